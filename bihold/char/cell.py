@@ -1,0 +1,185 @@
+"""Cell descriptions (cells/CELL.toml): ports, roles, storage nodes and the constraint tables to measure."""
+
+import os
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+ROLES = {"clock", "data", "output", "power", "ground", "nwell", "pwell", "scan_enable", "scan_in", "enable"}
+TIMING_TYPES = {"setup_rising", "hold_rising"}
+EDGES = {"rise", "fall"}
+OUTCOMES = {"switch", "keep"}
+
+
+class CellError(Exception):
+    pass
+
+
+def expand(text, where):
+    """A path from a description: $PDK_ROOT and other variables expanded, relative paths from the project root."""
+    expanded = os.path.expandvars(text)
+    if "$" in expanded:
+        raise CellError(f"{where}: unset variable in {text!r}")
+    path = Path(expanded)
+    return path if path.is_absolute() else ROOT / path
+
+
+@dataclass(frozen=True)
+class Constraint:
+    pin: str
+    timing_type: str
+    edge: str
+    outcome: str
+    side: dict = field(default_factory=dict)
+
+    @property
+    def kind(self):
+        return self.timing_type.split("_")[0]
+
+    @property
+    def table(self):
+        return f"{self.edge}_constraint"
+
+    @property
+    def name(self):
+        return f"{self.pin}_{self.timing_type}_{self.edge}"
+
+    @property
+    def data_levels(self):
+        """(from, to) of the constrained pin, as 0 or 1."""
+        return (0, 1) if self.edge == "rise" else (1, 0)
+
+    @property
+    def captured(self):
+        """The level the flop must store at the clock edge: the new one for setup, the old one for hold."""
+        start, end = self.data_levels
+        return end if self.kind == "setup" else start
+
+    @property
+    def q_levels(self):
+        """(Q before the edge, Q after it). A keep table starts with Q already at the stored level."""
+        after = self.captured
+        before = after if self.outcome == "keep" else 1 - after
+        return before, after
+
+
+@dataclass
+class Cell:
+    name: str
+    netlist: Path
+    ports: list
+    pins: dict
+    ff: dict
+    storage: dict
+    pushout: float
+    clock_to_q_guess_ps: float
+    constraints: list
+    area: float = None
+    kit: bool = False
+    lef: Path = None
+    verilog: Path = None
+    source: Path = None
+
+    def role(self, role):
+        found = [pin for pin, kind in self.pins.items() if kind == role]
+        if len(found) != 1:
+            raise CellError(f"{self.name}: {len(found)} pins have role {role}")
+        return found[0]
+
+    @property
+    def clock(self):
+        return self.role("clock")
+
+    @property
+    def output(self):
+        return self.role("output")
+
+    @property
+    def inputs(self):
+        return [pin for pin in self.ports if self.pins[pin] not in ("power", "ground", "nwell", "pwell", "output")]
+
+    def supply_level(self, pin, vdd):
+        kind = self.pins[pin]
+        if kind in ("power", "nwell"):
+            return vdd
+        if kind in ("ground", "pwell"):
+            return 0.0
+        raise CellError(f"{self.name}: {pin} is no supply")
+
+    def constraint(self, name):
+        for one in self.constraints:
+            if one.name == name:
+                return one
+        raise CellError(f"{self.name}: no constraint table {name}")
+
+
+def _require(data, key, where, kind=None):
+    if key not in data:
+        raise CellError(f"{where}: missing key {key}")
+    value = data[key]
+    if kind is not None and not isinstance(value, kind):
+        raise CellError(f"{where}: {key} must be {kind.__name__}, not {type(value).__name__}")
+    return value
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"no cell description {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}") from None
+    where = str(path)
+    name = _require(data, "name", where, str)
+    ports = _require(data, "ports", where, list)
+    pins = _require(data, "pins", where, dict)
+    if set(ports) != set(pins):
+        raise CellError(f"{where}: ports {sorted(ports)} and pins {sorted(pins)} differ")
+    for pin, role in pins.items():
+        if role not in ROLES:
+            raise CellError(f"{where}: pin {pin} has unknown role {role!r}")
+    ff = _require(data, "ff", where, dict)
+    for key in ("clocked_on", "next_state", "output", "function"):
+        _require(ff, key, f"{where} [ff]", str)
+    storage = _require(data, "storage", where, dict)
+    if not storage or any(value not in ("IQ", "!IQ") for value in storage.values()):
+        raise CellError(f"{where}: [storage] must map nodes to IQ or !IQ")
+    search = _require(data, "search", where, dict)
+    pushout = float(_require(search, "pushout", f"{where} [search]"))
+    if not 0 < pushout < 1:
+        raise CellError(f"{where}: pushout {pushout} is no fraction")
+    guess = float(_require(search, "clock_to_q_guess_ps", f"{where} [search]"))
+
+    constraints = []
+    for at, entry in enumerate(data.get("constraint", [])):
+        spot = f"{where} constraint {at + 1}"
+        one = Constraint(pin=_require(entry, "pin", spot, str), timing_type=_require(entry, "timing_type", spot, str),
+                         edge=_require(entry, "edge", spot, str), outcome=_require(entry, "outcome", spot, str),
+                         side=dict(entry.get("side", {})))
+        if one.pin not in pins:
+            raise CellError(f"{spot}: unknown pin {one.pin}")
+        if one.timing_type not in TIMING_TYPES:
+            raise CellError(f"{spot}: unknown timing_type {one.timing_type}")
+        if one.edge not in EDGES:
+            raise CellError(f"{spot}: unknown edge {one.edge}")
+        if one.outcome not in OUTCOMES:
+            raise CellError(f"{spot}: unknown outcome {one.outcome}")
+        for pin, level in one.side.items():
+            if pin not in pins or level not in (0, 1):
+                raise CellError(f"{spot}: side pin {pin} must be a pin held at 0 or 1")
+        if one.name in {other.name for other in constraints}:
+            raise CellError(f"{spot}: {one.name} is listed twice")
+        constraints.append(one)
+
+    return Cell(name=name, netlist=expand(_require(data, "netlist", where, str), where), ports=ports, pins=pins, ff=ff,
+                storage=storage, pushout=pushout, clock_to_q_guess_ps=guess, constraints=constraints,
+                area=data.get("area"), kit=bool(data.get("kit", False)),
+                lef=expand(data["lef"], where) if "lef" in data else None,
+                verilog=expand(data["verilog"], where) if "verilog" in data else None, source=path)
+
+
+def load_named(name, folder=ROOT / "cells"):
+    return load(Path(folder) / f"{name}.toml")
