@@ -36,8 +36,13 @@ OURS = ("STEP ", "PAIR ", "DONE ", "FATAL ", "ABORT ")
 
 
 def numbers(values):
-    """A compose list: each number in parentheses, because ngspice reads '-1 -2' as a subtraction."""
-    return " ".join(f"({value:.6f})" if isinstance(value, float) else f"({value})" for value in values)
+    """A compose list: each number in parentheses, because ngspice reads '-1 -2' as a subtraction. A lone
+    value gets an unused second one, because compose makes a scalar of one value and a scalar can't be indexed."""
+    values = list(values)
+    if len(values) == 1:
+        values.append(0)
+    return " ".join(f"({value:.6g})" if isinstance(value, float) and abs(value) < 1e-3 else
+                    f"({value:.6f})" if isinstance(value, float) else f"({value})" for value in values)
 
 
 def order_pairs(data_slews, clock_slews):

@@ -31,7 +31,7 @@ def job(cell, corner, edge, points, folder, settings=Settings(), title=None):
         "clock_node": cell.clock.lower(), "clock_pwl": deck.pwl_text([(0, 0), (1e-9, 0)], "clock"),
         "instance": instance(cell), "output_node": cell.output.lower(), "load": f"{loads[0]:.6g}",
         "initial": initial(cell, q_old, vdd), "point_count": len(points),
-        "clock_ramps": numbers(clock_ramps), "loads": " ".join(f"({value:.6g})" for value in loads),
+        "clock_ramps": numbers(clock_ramps), "loads": numbers(loads),
         "vdd": f"{vdd:.6g}", "q_old": f"{q_old * vdd:.6g}", "q_new": f"{q_new * vdd:.6g}",
         "input_threshold": f"{corner.threshold('input', 'rise'):.6g}",
         "output_threshold": f"{corner.threshold('output', edge):.6g}",

@@ -1,0 +1,149 @@
+"""Characterisation of a set of cells at one corner: tables, refinement, raw results, written Liberty."""
+
+import itertools
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from bihold.char import capacitance, constraint, delay, grids, raw, study
+from bihold.char.cell import ROOT
+from bihold.char.runner import run_all
+
+BUILD = ROOT / "build"
+ADDED_POINTS = 2            # refinement: points added to an axis of a table, at most
+DELAY_SHARE = 0.6           # share of signoff's 5% or 2 ps left to interpolation between delay points
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def interpolate(xs, ys, values, x, y):
+    """Bilinear inside, linear outside, as the table lookup does (values[i, j] at xs[i], ys[j])."""
+    def bracket(axis, point):
+        at = int(np.clip(np.searchsorted(axis, point) - 1, 0, len(axis) - 2))
+        return at, (point - axis[at]) / (axis[at + 1] - axis[at])
+    i, u = bracket(np.asarray(xs), x)
+    j, v = bracket(np.asarray(ys), y)
+    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def share_ps(value_ps, step_error_ps):
+    """The interpolation share of the unseen-point bound: the bound less search resolution and step error."""
+    return study.bound_ps(value_ps) - constraint.Settings.resolution_ps - step_error_ps
+
+
+def probe_pairs(data_index, clock_index):
+    """Midpoints of each data interval on the first and last clock rows, and of each clock interval on the
+    first and last data columns."""
+    pairs = [(mid, clock) for clock in (clock_index[0], clock_index[-1]) for mid in grids.midpoints(data_index)]
+    pairs += [(data, mid) for data in (data_index[0], data_index[-1]) for mid in grids.midpoints(clock_index)]
+    return pairs
+
+
+def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GRID_FILE):
+    """Measures every table of the cells and writes raw results. Returns a summary for the report."""
+    settings, method = study.load_grid(grid_file)
+    step_error = float(method["simulator"]["constraint_error_ps"])
+    indices = method["constraint"]["tables"]
+    runs = Path(build) / "runs" / corner.name
+    root = Path(build) / "raw"
+    started = time.monotonic()
+    summary = {"jobs": [], "refined": {}, "probes": {}}
+
+    def keep(finished):
+        for one in finished:
+            summary["jobs"].append((one.job.name, one.cpu, one.wall))
+        return finished
+
+    # FIRST ROUND: EVERY TABLE ON ITS STARTING INDEX
+    jobs, plan = [], []
+    starting = {}
+    for cell in cells:
+        for table in cell.constraints:
+            kind = f"{table.timing_type}_{table.edge}"
+            if kind not in indices:
+                raise study.StudyError(f"{grid_file}: no index for {kind}")
+            data_index, clock_index = tuple(indices[kind]["data_slews"]), tuple(indices[kind]["clock_slews"])
+            starting[(cell.name, table.name)] = (data_index, clock_index)
+            pairs = constraint.order_pairs(list(data_index), list(clock_index))
+            jobs.append(constraint.job(cell, corner, table, pairs, runs / cell.name / table.name, settings))
+            plan.append(("constraint", cell, table))
+        for edge in ("rise", "fall"):
+            points = [(slew, load) for slew in grids.DELAY_SLEWS for load in grids.DELAY_LOADS]
+            points += [(slew, load) for slew in grids.midpoints(grids.DELAY_SLEWS) for load in grids.midpoints(grids.DELAY_LOADS)]
+            jobs.append(delay.job(cell, corner, edge, points, runs / cell.name / f"delay_{edge}", settings))
+            plan.append(("delay", cell, edge))
+        jobs.append(capacitance.job(cell, corner, runs / cell.name / "capacitance", settings))
+        plan.append(("capacitance", cell, None))
+    finished = keep(run_all(jobs, workers))
+
+    tables = {}
+    for (kind, cell, what), one in zip(plan, finished):
+        if kind == "constraint":
+            tables[(cell.name, what.name)] = constraint.parse(one)
+        elif kind == "delay":
+            results = delay.parse(one, corner)
+            on = set(grids.DELAY_SLEWS), set(grids.DELAY_LOADS)
+            for result in results:
+                result["on_grid"] = result["clock_slew"] in on[0] and result["load"] in on[1]
+            raw.write(results, raw.path(corner.name, cell.name, f"delay.{what}", root))
+        else:
+            found = capacitance.parse(one, corner)
+            raw.write([{"cell": cell.name, "corner": corner.name, "pin": pin, "edge": edge, "value": value}
+                       for pin, edges in sorted(found.items()) for edge, value in sorted(edges.items())],
+                      raw.path(corner.name, cell.name, "capacitance", root))
+
+    # REFINEMENT: MIDPOINT PROBES, THEN THE ROWS AND COLUMNS OF ADDED POINTS
+    jobs, plan = [], []
+    for cell in cells:
+        for table in cell.constraints:
+            data_index, clock_index = starting[(cell.name, table.name)]
+            xs, ys, values = _grid(tables[(cell.name, table.name)])
+            pairs = probe_pairs(data_index, clock_index)
+            guesses = [float(interpolate(xs, ys, values, x, y)) for x, y in pairs]
+            jobs.append(constraint.job(cell, corner, table, pairs, runs / cell.name / f"{table.name}_probes", settings, guesses=guesses))
+            plan.append((cell, table, pairs, guesses))
+    finished = keep(run_all(jobs, workers))
+    jobs, added_plan = [], []
+    for (cell, table, pairs, guesses), one in zip(plan, finished):
+        results = constraint.parse(one)
+        raw.write(results, raw.path(corner.name, cell.name, f"probes.{table.name}", root))
+        data_index, clock_index = starting[(cell.name, table.name)]
+        misses = {"data": {}, "clock": {}}
+        for (x, y), guess, result in zip(pairs, guesses, results):
+            miss = abs(result["value_ps"] - guess) - share_ps(result["value_ps"], step_error)
+            axis, point = ("data", x) if x not in data_index else ("clock", y)
+            if miss > 0:
+                misses[axis][point] = max(misses[axis].get(point, 0), miss)
+        worst = max((abs(r["value_ps"] - g) - share_ps(r["value_ps"], step_error) for r, g in zip(results, guesses)), default=0)
+        summary["probes"][(cell.name, table.name)] = (len(pairs), worst)
+        added = {axis: sorted(sorted(found, key=found.get, reverse=True)[:ADDED_POINTS]) for axis, found in misses.items()}
+        summary["refined"][(cell.name, table.name)] = added
+        new_data = tuple(sorted(set(data_index) | set(added["data"])))
+        new_clock = tuple(sorted(set(clock_index) | set(added["clock"])))
+        missing = [(x, y) for x in new_data for y in new_clock if x not in data_index or y not in clock_index]
+        if missing:
+            xs, ys, values = _grid(tables[(cell.name, table.name)])
+            guesses = [float(interpolate(xs, ys, values, x, y)) for x, y in missing]
+            jobs.append(constraint.job(cell, corner, table, missing, runs / cell.name / f"{table.name}_added", settings, guesses=guesses))
+            added_plan.append((cell, table))
+    if jobs:
+        for (cell, table), one in zip(added_plan, keep(run_all(jobs, workers))):
+            tables[(cell.name, table.name)] += constraint.parse(one)
+    for (cell_name, table_name), results in tables.items():
+        raw.write(results, raw.path(corner.name, cell_name, f"constraint.{table_name}", root))
+
+    summary["cpu"] = sum(cpu for _, cpu, _ in summary["jobs"])
+    summary["wall"] = time.monotonic() - started
+    summary["transients"] = sum(result["transients"] for results in tables.values() for result in results)
+    summary["pairs"] = sum(len(results) for results in tables.values())
+    return summary
+
+
+def _grid(results):
+    from bihold.char.cellwriter import grid
+    return grid(results, "data_slew", "clock_slew", lambda record: record["value_ps"])

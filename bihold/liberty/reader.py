@@ -1,0 +1,346 @@
+"""Read Liberty into a bihold.liberty.tree.Group.
+
+``read(path)`` and ``parse(text, filename)`` return the library group.  The
+grammar (grammar.lark) is parsed by lark's LALR parser with the contextual
+lexer, building the tree directly in the parser's callbacks.
+
+After parsing, every ``index_N`` and ``values`` string is checked: each entry
+must be a strict Liberty number (tree.NUMBER_PATTERN; Python's float() is not
+used as the check since it accepts "0.05_08", "nan" and "inf"), and each
+``values`` row (a quoted string, or a bare number standing for a row of one
+entry) must have as many entries as the last index, with as many rows
+as the product of the other indices' lengths.  Indices come from the table
+group itself or from the template its argument names, which must exist in
+the library (``scalar`` is the built-in template with no index).
+
+A simple attribute may lack its ';' only at the end of a line.  Every error
+is a LibertyError carrying the file and line.
+"""
+
+from __future__ import annotations
+
+import gc
+import os
+import re
+import threading
+from pathlib import Path
+
+from lark import Lark, Transformer
+from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
+
+from .tree import NUMBER_PATTERN, Attribute, Group, LibertyError, Value, count_number_list
+
+__all__ = ["read", "parse", "check_tables", "find_template", "TEMPLATE_TYPES"]
+
+_GRAMMAR_PATH = Path(__file__).with_name("grammar.lark")
+_NUMBER_RE = re.compile(NUMBER_PATTERN)
+_INDEX_RE = re.compile(r"index_([0-9]+)")
+
+# Library-level groups that define table templates, searched in this order.
+TEMPLATE_TYPES = ("lu_table_template", "power_lut_template")
+
+_TERMINAL_TEXT = {
+    "LPAR": "'('", "RPAR": "')'", "LBRACE": "'{'", "RBRACE": "'}'",
+    "SEMI": "';'", "SEMICOLON": "';'", "COLON": "':'", "COMMA": "','",
+    "WORD": "a name or number", "STRING": "a quoted string", "$END": "end of file",
+}
+
+
+def _value(tok) -> Value:
+    if tok.type == "STRING":
+        return Value._raw(tok[1:-1], Value.STRING, tok.line)
+    text = str(tok)
+    return Value._raw(text, Value.NUMBER if _NUMBER_RE.fullmatch(text) else Value.WORD, tok.line)
+
+
+class _Build(Transformer):
+    """Callbacks run by the LALR parser as it reduces: no parse tree is kept."""
+
+    def __init__(self):
+        super().__init__()
+        # Simple attributes written without ';': (attribute, value token),
+        # checked after the parse (see _check_unterminated).
+        self.unterminated = []
+
+    def start(self, children):
+        return children[0]
+
+    def group(self, children):
+        tok = children[0]
+        args = children[1]
+        return Group._raw(str(tok), args if args is not None else [], children[2:], tok.line)
+
+    def simple(self, children):
+        tok = children[0]
+        attr = Attribute._raw(str(tok), [_value(children[1])], False, tok.line)
+        if children[2] is None:
+            self.unterminated.append((attr, children[1]))
+        return attr
+
+    def complex(self, children):
+        tok = children[0]
+        args = children[1]
+        return Attribute._raw(str(tok), args if args is not None else [], True, tok.line)
+
+    def args(self, children):
+        return [_value(t) for t in children]
+
+
+# One parser, built on first use; parses are serialised because the
+# transformer collects per-parse state (they hold the GIL throughout anyway).
+_parser_lock = threading.RLock()
+_parser_obj: Lark | None = None
+_builder: _Build | None = None
+
+
+def _parser() -> Lark:
+    global _parser_obj, _builder
+    with _parser_lock:
+        if _parser_obj is None:
+            _builder = _Build()
+            _parser_obj = Lark(
+                _GRAMMAR_PATH.read_text(),
+                parser="lalr",
+                lexer="contextual",
+                transformer=_builder,
+                maybe_placeholders=True,
+                propagate_positions=False,
+            )
+        return _parser_obj
+
+
+def read(path: str | os.PathLike) -> Group:
+    """Read and check a Liberty file; returns the library group."""
+    name = os.fspath(path)
+    try:
+        with open(name, "r", encoding="utf-8", errors="surrogateescape", newline="") as f:
+            text = f.read()
+    except OSError as e:
+        raise LibertyError(f"cannot read Liberty file: {e.strerror or e}", name, None) from e
+    return parse(text, filename=name)
+
+
+def parse(text: str, filename: str = "<string>") -> Group:
+    """Parse and check Liberty text; returns the library group."""
+    # The parse makes about a million objects and no reference cycles; the
+    # cyclic garbage collector would run hundreds of times for nothing
+    # (about 10% of a sky130 read), so it is paused meanwhile.
+    gc_was_enabled = gc.isenabled()
+    gc.disable()
+    try:
+        with _parser_lock:
+            parser = _parser()
+            _builder.unterminated = []
+            try:
+                lib = parser.parse(text)
+            except UnexpectedInput as e:
+                raise _syntax_error(e, text, filename) from None
+            finally:
+                unterminated, _builder.unterminated = _builder.unterminated, []
+        _check_unterminated(unterminated, text, filename)
+        _set_file(lib, filename)
+        check_tables(lib)
+    finally:
+        if gc_was_enabled:
+            gc.enable()
+    return lib
+
+
+# -- syntax errors -------------------------------------------------------------
+
+def _eof_line(text: str) -> int:
+    """Line of the last non-blank character (where a truncated file stops)."""
+    body = text.rstrip()
+    return body.count("\n") + 1
+
+
+def _open_groups(e: UnexpectedToken) -> list[tuple[str, int]]:
+    """(type, line) of the groups still open when the parser stopped."""
+    try:
+        stack = e.interactive_parser.parser_state.value_stack
+    except AttributeError:  # pragma: no cover - lark internals changed
+        return []
+    out = []
+    for i, item in enumerate(stack):
+        if getattr(item, "type", None) == "LBRACE":
+            # ... WORD LPAR [args] RPAR LBRACE: the group type is the WORD
+            # token found walking back to the LPAR.
+            for j in range(i - 1, -1, -1):
+                tok = stack[j]
+                if getattr(tok, "type", None) == "LPAR" and j > 0:
+                    head = stack[j - 1]
+                    out.append((str(head), getattr(head, "line", None)))
+                    break
+    return out
+
+
+def _syntax_error(e: UnexpectedInput, text: str, filename: str) -> LibertyError:
+    if isinstance(e, UnexpectedCharacters):
+        ch = text[e.pos_in_stream] if e.pos_in_stream < len(text) else ""
+        if ch == '"':
+            msg = "unterminated quoted string (no closing quote on its line)"
+        elif ch == "\\":
+            rest = text[e.pos_in_stream + 1:]
+            if rest.strip(" \t") == "":
+                msg = "file ends after a continuation backslash"
+            else:
+                msg = "backslash not followed by a newline"
+        elif text.startswith("/*", e.pos_in_stream):
+            msg = "unterminated comment"
+        else:
+            msg = f"unexpected character {ch!r}"
+        return LibertyError(f"syntax error: {msg}", filename, e.line)
+    if isinstance(e, UnexpectedToken):
+        tok = e.token
+        if tok.type == "$END":
+            open_groups = _open_groups(e)
+            msg = "unexpected end of file"
+            if open_groups:
+                where = ", ".join(f"{t} (line {ln})" for t, ln in open_groups)
+                msg += f"; groups not closed: {where}"
+            return LibertyError(msg, filename, _eof_line(text))
+        expected = sorted(_TERMINAL_TEXT.get(t, t) for t in e.expected)
+        if tok.type == "WORD":
+            found = f"word {str(tok)!r}"
+        elif tok.type == "STRING":
+            found = f"string {str(tok)}"
+        else:
+            found = f"{str(tok)!r}"
+        msg = f"syntax error: unexpected {found}"
+        if expected:
+            msg += f", expected {' or '.join(expected)}"
+        return LibertyError(msg, filename, tok.line)
+    if isinstance(e, UnexpectedEOF):  # pragma: no cover - LALR reports $END tokens
+        return LibertyError("unexpected end of file", filename, _eof_line(text))
+    return LibertyError(f"syntax error: {e}", filename, getattr(e, "line", None))  # pragma: no cover
+
+
+# What may follow a simple attribute's value when its ';' is left out:
+# blanks and one-line comments, then a newline (a backslash continuation does
+# not end the line) or a comment running onto the next line.
+_LINE_END_RE = re.compile(r"(?:[ \t\f]+|/\*[^\n]*?\*/)*(?:\r?\n|/\*)")
+
+
+def _check_unterminated(items, text: str, filename: str) -> None:
+    for attr, tok in items:
+        if not _LINE_END_RE.match(text, tok.end_pos):
+            line = tok.end_line if tok.end_line is not None else tok.line
+            raise LibertyError(
+                f"syntax error: missing ';' after {attr.name} : {tok} (only a line end may stand for it)",
+                filename, line)
+
+
+# -- post-parse pass -------------------------------------------------------------
+
+def _set_file(lib: Group, filename: str) -> None:
+    for g in lib.walk():
+        g.file = filename
+        for s in g.statements:
+            if type(s) is Attribute:
+                s.file = filename
+
+
+def _index_lengths(g: Group, seen: dict[str, int]) -> dict[int, int]:
+    """{N: number of points} of the index_N attributes of ``g``, each
+    strictly checked (``seen`` caches strings already checked)."""
+    out: dict[int, int] = {}
+    for s in g.statements:
+        if type(s) is not Attribute or not s.name.startswith("index_"):
+            continue
+        m = _INDEX_RE.fullmatch(s.name)
+        if not m:
+            continue
+        n = int(m.group(1))
+        if not s.is_complex or len(s.values) != 1 or s.values[0].kind != Value.STRING:
+            raise LibertyError(f"{s.name} must be {s.name} (\"n, n, ...\")", s.file, s.line)
+        if n < 1:
+            raise LibertyError(f"bad index name {s.name}", s.file, s.line)
+        if n in out:
+            raise LibertyError(f"{s.name} given twice in {g.type}", s.file, s.line)
+        text = s.values[0].text
+        count = seen.get(text)
+        if count is None:
+            count = seen[text] = count_number_list(text, s.file, s.values[0].line)
+        out[n] = count
+    return out
+
+
+def find_template(lib: Group, name: str | None) -> Group | None:
+    """The library-level template group named ``name`` (lu_table_template
+    first, then power_lut_template, then any other ``*_template``)."""
+    if name is None:
+        return None
+    found = None
+    rank_found = None
+    for g in lib.statements:
+        if type(g) is not Group or not g.type.endswith("_template") or g.name != name:
+            continue
+        rank = TEMPLATE_TYPES.index(g.type) if g.type in TEMPLATE_TYPES else len(TEMPLATE_TYPES)
+        if found is None or rank < rank_found:
+            found, rank_found = g, rank
+    return found
+
+
+def check_tables(lib: Group) -> None:
+    """Check every index_N and values string under ``lib`` (see module doc).
+
+    Raises LibertyError at the first problem, with the file and line.
+    """
+    seen: dict[str, int] = {}
+    templates: dict[str, dict[int, int] | None] = {}
+    for g in lib.walk():
+        idx = _index_lengths(g, seen)
+        values = None
+        for s in g.statements:
+            if type(s) is Attribute and s.name == "values":
+                if values is not None:
+                    raise LibertyError(f"values given twice in {g.type}", s.file, s.line)
+                values = s
+        if values is not None:
+            _check_values(lib, g, idx, values, templates, seen)
+
+
+def _check_values(lib, g, own, attr, templates, seen) -> None:
+    name = g.name if g.args else None
+    lengths: dict[int, int] = {}
+    if name is not None and name != "scalar":
+        if name not in templates:
+            t = find_template(lib, name)
+            templates[name] = _index_lengths(t, seen) if t is not None else None
+        tidx = templates[name]
+        if tidx is None:
+            raise LibertyError(f"{g.type} ({name}): template {name!r} not found", g.file, g.line)
+        lengths.update(tidx)
+    lengths.update(own)
+    dims = sorted(lengths)
+    if dims != list(range(1, len(dims) + 1)):
+        raise LibertyError(
+            f"{g.type} ({name}): indices {', '.join('index_%d' % d for d in dims)} are not index_1..index_N",
+            g.file, g.line)
+    if not attr.is_complex or not attr.values:
+        raise LibertyError("values must be values (\"n, n, ...\", ...) with quoted rows", attr.file, attr.line)
+    if dims:
+        per_row = lengths[dims[-1]]
+        n_rows = 1
+        for d in dims[:-1]:
+            n_rows *= lengths[d]
+    else:
+        per_row = n_rows = 1
+    for v in attr.values:
+        if v.kind == Value.STRING:
+            count = count_number_list(v.text, attr.file, v.line)
+        elif v.kind == Value.NUMBER:
+            count = 1  # values (0); as some sram libraries write a scalar
+        else:
+            raise LibertyError(f"bad number {v.text!r} in values (rows are quoted strings)",
+                               attr.file, v.line)
+        if count != per_row:
+            last = f"index_{dims[-1]}" if dims else "a scalar table"
+            raise LibertyError(
+                f"values row has {count} entries, {last} of {g.type} ({name}) has {per_row}",
+                attr.file, v.line)
+    if len(attr.values) != n_rows:
+        raise LibertyError(
+            f"values has {len(attr.values)} rows, {g.type} ({name}) needs {n_rows}"
+            + (" (len(index_1) for a 2-D table)" if len(dims) == 2 else ""),
+            attr.file, attr.line)
