@@ -4,7 +4,7 @@ import pytest
 
 from bihold.char import deck
 
-TEMPLATES = ["constraint.sp", "delay.sp", "capacitance.sp"]
+TEMPLATES = sorted(path.name for path in deck.DECKS.glob("*.sp") if ".control" in path.read_text())
 
 
 def test_render_fills_every_field():
@@ -42,7 +42,7 @@ def test_single_thread_before_the_first_analysis(name):
     text = deck.template(name)
     control = text[text.index(".control"):]
     threads = control.find("set num_threads=1")
-    first = min(match.start() for match in re.finditer(r"^\s*(tran|op|dc|ac)\b|<<measurements>>", control, re.M))
+    first = min(match.start() for match in re.finditer(r"^\s*(tran|op|dc|ac)\b|^\s*<<\w+>>\s*$", control, re.M))
     assert 0 <= threads < first
 
 

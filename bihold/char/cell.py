@@ -1,6 +1,7 @@
 """Cell descriptions (cells/CELL.toml): ports, roles, storage nodes and the constraint tables to measure."""
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -107,6 +108,19 @@ class Cell:
         if kind in ("ground", "pwell"):
             return 0.0
         raise CellError(f"{self.name}: {pin} is no supply")
+
+    def footprint_area(self):
+        """The written area: the description's, or the LEF macro's SIZE for a kit cell."""
+        if self.area is not None:
+            return float(self.area)
+        if self.lef is None or not self.lef.is_file():
+            raise CellError(f"{self.name}: no area and no LEF")
+        text = self.lef.read_text()
+        match = re.search(rf"^MACRO {re.escape(self.name)}\s*$(.*?)^END {re.escape(self.name)}\s*$", text, re.M | re.S)
+        size = match and re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match[1], re.M)
+        if not size:
+            raise CellError(f"{self.name}: no SIZE in {self.lef}")
+        return round(float(size[1]) * float(size[2]), 6)
 
     def constraint(self, name):
         for one in self.constraints:

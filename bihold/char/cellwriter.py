@@ -87,9 +87,7 @@ def header(name, corner):
 def cell_group(cell, corner, records, templates, library):
     """The cell group from its raw records: constraints, clock-to-Q and capacitance."""
     name = cell.name
-    if cell.area is None:
-        raise WriterError(f"{name}: no area")
-    group = Group("cell", [name], [Attribute.simple("area", float(cell.area))])
+    group = Group("cell", [name], [Attribute.simple("area", cell.footprint_area())])
     group.add(Group("ff", ["IQ", "IQ_N"], [Attribute.simple("clocked_on", cell.ff["clocked_on"], True),
                                           Attribute.simple("next_state", cell.ff["next_state"], True)]))
     for pin in cell.ports:

@@ -37,11 +37,18 @@ def share_ps(value_ps, step_error_ps):
 
 
 def probe_pairs(data_index, clock_index):
-    """Midpoints of each data interval on the first and last clock rows, and of each clock interval on the
-    first and last data columns."""
-    pairs = [(mid, clock) for clock in (clock_index[0], clock_index[-1]) for mid in grids.midpoints(data_index)]
-    pairs += [(data, mid) for data in (data_index[0], data_index[-1]) for mid in grids.midpoints(clock_index)]
-    return pairs
+    """Midpoints of each data interval on the first and last clock rows, of each clock interval on the first
+    and last data columns, and the centres of the cells on the diagonal and anti-diagonal, where a twist of the
+    surface shows that no straight edge does."""
+    data_mid, clock_mid = grids.midpoints(data_index), grids.midpoints(clock_index)
+    pairs = [(mid, clock) for clock in (clock_index[0], clock_index[-1]) for mid in data_mid]
+    pairs += [(data, mid) for data in (data_index[0], data_index[-1]) for mid in clock_mid]
+    count = max(len(data_mid), len(clock_mid))
+    centres = set()
+    for k in range(count):
+        i, j = k * len(data_mid) // count, k * len(clock_mid) // count
+        centres.update({(data_mid[i], clock_mid[j]), (data_mid[len(data_mid) - 1 - i], clock_mid[j])})
+    return pairs + sorted(centres)
 
 
 def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GRID_FILE):
@@ -116,9 +123,10 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
         misses = {"data": {}, "clock": {}}
         for (x, y), guess, result in zip(pairs, guesses, results):
             miss = abs(result["value_ps"] - guess) - share_ps(result["value_ps"], step_error)
-            axis, point = ("data", x) if x not in data_index else ("clock", y)
             if miss > 0:
-                misses[axis][point] = max(misses[axis].get(point, 0), miss)
+                for axis, point, index in (("data", x, data_index), ("clock", y, clock_index)):
+                    if point not in index:
+                        misses[axis][point] = max(misses[axis].get(point, 0), miss)
         worst = max((abs(r["value_ps"] - g) - share_ps(r["value_ps"], step_error) for r, g in zip(results, guesses)), default=0)
         summary["probes"][(cell.name, table.name)] = (len(pairs), worst)
         added = {axis: sorted(sorted(found, key=found.get, reverse=True)[:ADDED_POINTS]) for axis, found in misses.items()}

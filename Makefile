@@ -1,0 +1,51 @@
+# Bihold: two commands on a fresh machine, `make sample` and `make test`.
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+WORKERS ?= $(shell nproc)
+CELLS := bh_dff_tg_1 sky130_fd_sc_hd__dfxtp_1
+CORNER := tt_025C_1v80
+
+.PHONY: sample test lib kitmedian study bench signoff clean
+
+$(BIN)/bihold: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+# MAIN JOB: THE CI SAMPLE, CHARACTERISED, GATED AND SIGNED OFF
+sample: $(BIN)/bihold
+	$(BIN)/bihold --workers $(WORKERS) sample
+	signoff run signoff/cisample.toml
+
+test: $(BIN)/bihold
+	$(BIN)/pytest -q
+
+signoff:
+	signoff run signoff/cisample.toml
+
+# THE COMMITTED LIBRARY AND ITS VERILOG
+lib: sample
+	cp build/lib/cisample_$(CORNER).lib liberty/cisample_$(CORNER).lib
+	$(BIN)/bihold verilog liberty/cisample_$(CORNER).lib --cells bh_dff_tg_1
+
+# METHOD STUDIES: SIMULATOR STEP AND STARTING INDEX
+study: $(BIN)/bihold
+	$(BIN)/bihold --workers $(WORKERS) study
+
+# KIT FLOP AGAINST THE KIT: PLAIN NETLIST FROM THE SAMPLE, EXTRACTED LAYOUT RUN HERE
+kitmedian: $(BIN)/bihold
+	signoff extract signoff/cisample.toml sky130_fd_sc_hd__dfxtp_1
+	$(BIN)/bihold --build build/extracted_run --workers $(WORKERS) characterise \
+	    --cells cells/extracted/sky130_fd_sc_hd__dfxtp_1.toml --library kitdiag_extracted_$(CORNER) --write
+	$(BIN)/python -m bihold.qa.kitmedian --plain build/lib/cisample_$(CORNER)_candidates.lib \
+	    --extracted build/extracted_run/lib/kitdiag_extracted_$(CORNER).lib --report
+
+# ONE SESSION AGAINST ONE PROCESS A STEP
+bench: $(BIN)/bihold
+	$(BIN)/python -m bihold.char.bench
+
+clean:
+	rm -rf build

@@ -1,0 +1,588 @@
+"""Push-out at the written setup and hold values: grid corners and one inner point of each table, simulated with
+D placed exactly at the value and measured from the waveforms."""
+
+import argparse
+import math
+import os
+import re
+import shlex
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from bihold import liberty, runname
+from bihold.char import deck, study
+from bihold.char.cell import ROOT, CellError, load_named
+from bihold.char.constraint import initial, instance, settings_load, supplies
+from bihold.char.corner import UNITS, from_kit
+from bihold.char.runner import Job, JobError, run_all, trouble
+
+BUILD = ROOT / "build" / "qa" / "pushout"
+REPORT = ROOT / "reports" / "pushout.md"
+DEFAULT_CORNER = "tt_025C_1v80"
+DEFAULT_WORKERS = 3
+
+# JUDGEMENT
+TOLERANCE = 0.02            # window half-width around cell.pushout, our own figure
+PLACEMENT_PS = 0.01         # largest error of D's measured offset from the one asked for
+SETTLED = 0.1               # Q within this share of the swing of its level at the start and end
+
+# STIMULUS
+RELAXED_RAMPS = 2           # ramp lengths of each edge in the relaxed offset
+RELAXED_CLOCK_TO_Q = 3      # clock-to-Q guesses in the relaxed offset
+WINDOW_CLOCK_TO_Q = 4       # clock-to-Q guesses simulated after the clock ramp
+TAIL_PS = 100.0             # simulated after the D ramp
+MIN_ROWS = 20
+
+DATA_AXIS = "constrained_pin_transition"
+CLOCK_AXIS = "related_pin_transition"
+RUN = re.compile(r"RUN k=(\d+) file=(run\d+\.txt)$")
+DONE = re.compile(r"DONE runs=(\d+)$")
+OURS = ("RUN ", "DONE ")
+
+
+class PushoutError(Exception):
+    pass
+
+
+class MeasureError(Exception):
+    pass
+
+
+class WaveformError(MeasureError):
+    pass
+
+
+class CaptureError(MeasureError):
+    pass
+
+
+# MEASUREMENT
+
+@dataclass
+class Wave:
+    time: np.ndarray
+    volts: dict
+
+
+def read_waveform(path, nodes, stop):
+    """A wrdata file with one time column and v(node) columns, which must reach stop (s)."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"no waveform file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    header = ["time"] + [f"v({node})" for node in nodes]
+    if not lines or lines[0].split() != header:
+        found = lines[0].strip() if lines else "an empty file"
+        raise WaveformError(f"{path}: header {found!r}, expected {' '.join(header)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        parts = line.split()
+        try:
+            values = [float(part) for part in parts]
+        except ValueError:
+            raise WaveformError(f"{path} line {number}: garbled: {line.strip()!r}") from None
+        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path} line {number}: garbled: {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < MIN_ROWS:
+        raise WaveformError(f"{path}: {len(rows)} rows, fewer than {MIN_ROWS}")
+    table = np.array(rows)
+    time = table[:, 0]
+    if time[0] != 0 or np.any(np.diff(time) <= 0):
+        raise WaveformError(f"{path}: time does not start at 0 and rise")
+    if time[-1] < stop * (1 - 1e-6):
+        raise WaveformError(f"{path}: ends at {time[-1]:.6g} s of {stop:.6g} s")
+    return Wave(time, {node: table[:, at + 1] for at, node in enumerate(nodes)})
+
+
+def crossings(time, volts, level):
+    """[(time, +1 rising or -1 falling)] where volts passes level, by linear interpolation between samples."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    above = volts > level
+    found = []
+    for i in np.nonzero(above[1:] != above[:-1])[0]:
+        v0, v1 = volts[i], volts[i + 1]
+        found.append((float(time[i] + (level - v0) * (time[i + 1] - time[i]) / (v1 - v0)), 1 if v1 > v0 else -1))
+    return found
+
+
+def single_edge(time, volts, level, direction, what):
+    """The time of the one crossing of a source that must switch once, in the given direction."""
+    found = crossings(time, volts, level)
+    if len(found) != 1 or found[0][1] != direction:
+        raise WaveformError(f"{what} crosses its middle {len(found)} times, expected once {'rising' if direction > 0 else 'falling'}")
+    return found[0][0]
+
+
+def clock_to_q(time, clock, output, vdd, q_levels, settled=SETTLED):
+    """CLK 50% to Q 50% in seconds. Q must start at its old level, cross its middle once the right way after
+    the clock edge, and end at its new level."""
+    q_old, q_new = (level * vdd for level in q_levels)
+    edge = single_edge(time, clock, vdd / 2, 1, "CLK")
+    if abs(output[0] - q_old) > settled * vdd:
+        raise CaptureError(f"Q starts at {output[0]:.3f} V, not at its old level {q_old:.3g} V")
+    found = crossings(time, output, vdd / 2)
+    if len(found) != 1:
+        raise CaptureError(f"Q crosses its middle {len(found)} times")
+    when, direction = found[0]
+    if direction != (1 if q_new > q_old else -1):
+        raise CaptureError("Q crosses its middle the wrong way")
+    if abs(output[-1] - q_new) > settled * vdd:
+        raise CaptureError(f"Q ends at {output[-1]:.3f} V, not at its new level {q_new:.3g} V")
+    if when <= edge:
+        raise CaptureError("Q switches before the clock edge")
+    return when - edge
+
+
+def excursion(time, output, vdd, stored, settled=SETTLED):
+    """Largest distance of Q from its stored level, as a share of the swing. Q must never cross its middle and
+    must end at the stored level."""
+    keep = stored * vdd
+    found = crossings(time, output, vdd / 2)
+    if found:
+        raise CaptureError(f"Q crosses its middle {len(found)} times while it must hold {keep:.3g} V")
+    if abs(output[-1] - keep) > settled * vdd:
+        raise CaptureError(f"Q ends at {output[-1]:.3f} V, not at its stored level {keep:.3g} V")
+    above = float(np.max(output)) - keep
+    below = keep - float(np.min(output))
+    return max(above, below) / vdd
+
+
+def push_out(at_value, nominal):
+    if not nominal > 0:
+        raise CaptureError(f"nominal clock-to-Q {nominal!r}")
+    return at_value / nominal - 1
+
+
+def within(measure, target, tolerance=TOLERANCE):
+    return target - tolerance <= measure <= target + tolerance
+
+
+def placement_error(time, clock, data, vdd, data_direction, offset):
+    """D's measured 50% crossing less CLK's, less the offset asked for (all in seconds)."""
+    edge = single_edge(time, clock, vdd / 2, 1, "CLK")
+    return single_edge(time, data, vdd / 2, data_direction, "D") - edge - offset
+
+
+# GRID POINTS
+
+@dataclass
+class Point:
+    label: str
+    index: tuple
+    data_slew: float
+    clock_slew: float
+    value: float
+
+
+def inner_index(axis):
+    """The index of the inner point nearest the middle of the axis range; the lower one on a tie."""
+    if len(axis) < 3:
+        raise PushoutError(f"an axis of {len(axis)} points has no inner point")
+    middle = (axis[0] + axis[-1]) / 2
+    return min(range(1, len(axis) - 1), key=lambda k: (abs(axis[k] - middle), k))
+
+
+def grid_points(table):
+    """The four grid corners and one inner point, each with its value read by table lookup."""
+    if set(table.axes) != {DATA_AXIS, CLOCK_AXIS}:
+        raise PushoutError(f"table variables {sorted(table.axes)}, expected {DATA_AXIS} and {CLOCK_AXIS}")
+    data, clock = table.axes[DATA_AXIS], table.axes[CLOCK_AXIS]
+    picks = [("corner", (i, j)) for i in (0, len(data) - 1) for j in (0, len(clock) - 1)]
+    picks.append(("inner", (inner_index(data), inner_index(clock))))
+    points = []
+    for label, (i, j) in picks:
+        value = table.at(**{DATA_AXIS: float(data[i]), CLOCK_AXIS: float(clock[j])})
+        points.append(Point(label, (i, j), float(data[i]), float(clock[j]), value))
+    return points
+
+
+# LIBRARY AND CELL DESCRIPTIONS
+
+@dataclass
+class Planned:
+    cell: object
+    constraint: object
+    points: list
+
+
+@dataclass
+class Row:
+    cell: str
+    table: str
+    point: str = "-"
+    data_slew: float = None
+    clock_slew: float = None
+    value: float = None
+    nominal_ps: float = None
+    at_value_ps: float = None
+    measure: float = None
+    verdict: str = "fail"
+    note: str = ""
+
+
+def table_label(constraint):
+    return f"{constraint.pin} {constraint.timing_type} {constraint.table}"
+
+
+def point_label(point):
+    return f"{point.label} ({point.index[0]},{point.index[1]})"
+
+
+def not_one(number, what):
+    return f"no {what}" if number == 0 else f"{what} appears {number} times"
+
+
+def constraint_group(cell_group, cell, constraint):
+    """The one written table of a constraint, related to the cell's clock."""
+    pins = [group for group in cell_group.groups("pin") if group.name == constraint.pin]
+    if len(pins) != 1:
+        raise PushoutError(not_one(len(pins), f"pin group {constraint.pin} in {cell.name}"))
+    timings = [group for group in pins[0].groups("timing")
+               if group.get("timing_type") == constraint.timing_type and group.get("related_pin") == cell.clock]
+    if len(timings) != 1:
+        raise PushoutError(not_one(len(timings), f"{constraint.timing_type} timing group related to {cell.clock} on {constraint.pin}"))
+    tables = timings[0].groups(constraint.table)
+    if len(tables) != 1:
+        raise PushoutError(not_one(len(tables), f"{constraint.table} group in {constraint.pin} {constraint.timing_type}"))
+    return tables[0]
+
+
+def plan(library, cell_names, loader=load_named):
+    """(tables to simulate, failed rows) for the cells: a missing cell, description or table is a failed row, and
+    so is a written setup or hold table that the description does not list."""
+    planned, failed = [], []
+    for name in cell_names:
+        found = [group for group in library.groups("cell") if group.name == name]
+        if len(found) != 1:
+            failed.append(Row(name, "-", note=not_one(len(found), f"cell group {name} in the library")))
+            continue
+        try:
+            cell = loader(name)
+        except CellError as error:
+            failed.append(Row(name, "-", note=str(error)))
+            continue
+        listed = set()
+        for one in cell.constraints:
+            listed.add((one.pin, one.timing_type, one.table))
+            try:
+                table = liberty.table(library, constraint_group(found[0], cell, one))
+                planned.append(Planned(cell, one, grid_points(table)))
+            except (PushoutError, liberty.LibertyError) as error:
+                failed.append(Row(name, table_label(one), note=str(error)))
+        for pin in found[0].groups("pin"):
+            for timing in pin.groups("timing"):
+                kind = str(timing.get("timing_type", ""))
+                if not kind.startswith(("setup_", "hold_")):
+                    continue
+                for table in ("rise_constraint", "fall_constraint"):
+                    if timing.groups(table) and (pin.name, kind, table) not in listed:
+                        failed.append(Row(name, f"{pin.name} {kind} {table}", note="written, but not in the cell description"))
+    return planned, failed
+
+
+def library_unit(text, where):
+    match = re.fullmatch(r"\s*([0-9.]+)\s*([a-zA-Z]+)\s*", str(text))
+    if not match or match[2].lower() not in UNITS:
+        raise PushoutError(f"{where} {text!r} not understood")
+    return float(match[1]) * UNITS[match[2].lower()]
+
+
+def check_corner(library, corner):
+    """The library must be written at the corner and in its time unit, because slews and values are read in it."""
+    time_unit = library_unit(library.get("time_unit"), "time_unit")
+    if not math.isclose(time_unit, corner.time_unit, rel_tol=1e-9):
+        raise PushoutError(f"library time unit {time_unit} s, corner {corner.name} has {corner.time_unit} s")
+    for key, expected in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temperature)):
+        value = library.get(key)
+        if not isinstance(value, float) or not math.isclose(value, expected, rel_tol=1e-9, abs_tol=1e-12):
+            raise PushoutError(f"library {key} {value!r}, corner {corner.name} has {expected}")
+
+
+# STIMULUS AND JOBS
+
+@dataclass
+class Run:
+    point: Point
+    kind: str          # "relaxed" or "value"
+    value_ps: float    # offset in the safe direction
+    offset: float      # D middle less CLK middle (s)
+    file: str
+    stop: float        # s
+    clock_pwl: list
+    data_pwl: list
+
+
+def relaxed_ps(data_ramp_ps, clock_ramp_ps, guess_ps):
+    return RELAXED_RAMPS * (data_ramp_ps + clock_ramp_ps) + RELAXED_CLOCK_TO_Q * guess_ps
+
+
+def edges(kind, value_ps, data_ramp_ps, clock_ramp_ps, lead_ps, guess_ps):
+    """(clock start, data start, stop) in ps for D's middle value_ps before (setup) or after (hold) CLK's."""
+    offset = -value_ps if kind == "setup" else value_ps
+    clock_start, data_start = -clock_ramp_ps / 2, offset - data_ramp_ps / 2
+    shift = lead_ps - min(clock_start, data_start)
+    clock_start, data_start = clock_start + shift, data_start + shift
+    stop = max(clock_start + clock_ramp_ps + WINDOW_CLOCK_TO_Q * guess_ps, data_start + data_ramp_ps + TAIL_PS)
+    return clock_start, data_start, stop
+
+
+def sources(constraint, vdd, value_ps, data_ramp_ps, clock_ramp_ps, lead_ps, guess_ps):
+    """(clock PWL, data PWL, stop) in seconds and volts, checked for rising times."""
+    clock_start, data_start, stop = edges(constraint.kind, value_ps, data_ramp_ps, clock_ramp_ps, lead_ps, guess_ps)
+    start, end = (level * vdd for level in constraint.data_levels)
+    last = (stop + 1000.0) * 1e-12
+    clock = [(0.0, 0.0), (clock_start * 1e-12, 0.0), ((clock_start + clock_ramp_ps) * 1e-12, vdd), (last, vdd)]
+    data = [(0.0, start), (data_start * 1e-12, start), ((data_start + data_ramp_ps) * 1e-12, end), (last, end)]
+    return deck.check_pwl(clock, "clock"), deck.check_pwl(data, "data"), stop * 1e-12
+
+
+def pwl_numbers(points):
+    return " ".join(f"{time:.12g} {volts:.6g}" for time, volts in points)
+
+
+def runs_of(planned, corner, settings):
+    """A relaxed run and a run at the written value for each point."""
+    cell, one = planned.cell, planned.constraint
+    guess = cell.clock_to_q_guess_ps
+    runs = []
+    for point in planned.points:
+        data_ramp = corner.ramp(point.data_slew, one.edge) * 1e12
+        clock_ramp = corner.ramp(point.clock_slew, "rise") * 1e12
+        written = point.value * corner.time_unit * 1e12
+        for kind, value_ps in (("relaxed", relaxed_ps(data_ramp, clock_ramp, guess)), ("value", written)):
+            clock, data, stop = sources(one, corner.vdd, value_ps, data_ramp, clock_ramp, settings.lead_ps, guess)
+            offset = (-value_ps if one.kind == "setup" else value_ps) * 1e-12
+            runs.append(Run(point, kind, value_ps, offset, f"run{len(runs)}.txt", stop, clock, data))
+    return runs
+
+
+def nodes(cell, constraint):
+    return [cell.clock.lower(), constraint.pin.lower(), cell.output.lower()]
+
+
+def common_fields(cell, constraint, corner, settings, title):
+    """Fields shared by the push-out deck and the fixed-offset deck."""
+    return {
+        "title": title, "models": corner.models, "section": corner.process, "netlist": cell.netlist,
+        "options": settings.options, "temp": f"{corner.temperature:g}", "supplies": supplies(cell, corner.vdd, constraint.side),
+        "clock_node": cell.clock.lower(), "data_node": constraint.pin.lower(), "instance": instance(cell),
+        "output_node": cell.output.lower(), "load": f"{settings_load(cell, corner):.6g}",
+        "initial": initial(cell, constraint.q_levels[0], corner.vdd),
+    }
+
+
+def table_job(planned, corner, settings, folder):
+    """(job, runs) for one table: every run in one ngspice session, the sources altered between transients."""
+    cell, one = planned.cell, planned.constraint
+    runs = runs_of(planned, corner, settings)
+    clock_node, data_node, output_node = nodes(cell, one)
+    blocks = []
+    for at, run in enumerate(runs):
+        blocks.append("\n".join([
+            f"* {run.kind} {point_label(run.point)}",
+            f"alter @vclk[pwl] = [ {pwl_numbers(run.clock_pwl)} ]",
+            f"alter @vdat[pwl] = [ {pwl_numbers(run.data_pwl)} ]",
+            f"tran {settings.step_ps * 1e-12:.6g} {run.stop:.12g} 0 {settings.max_step_ps * 1e-12:.6g}",
+            f"wrdata {run.file} v({clock_node}) v({data_node}) v({output_node})",
+            f'echo "RUN k={at} file={run.file}"',
+            "destroy all"]))
+    start = one.data_levels[0] * corner.vdd
+    fields = common_fields(cell, one, corner, settings, f"* {cell.name} {one.name} push-out {corner.name}")
+    fields.update({
+        "clock_pwl": pwl_numbers([(0, 0), (1e-9, 0)]), "data_pwl": pwl_numbers([(0, start), (1e-9, start)]),
+        "runs": "\n\n".join(blocks), "run_count": len(runs)})
+    text = deck.render(deck.template("pushout.sp"), fields)
+    job = Job(name=f"{cell.name}.{one.name}.pushout", folder=Path(folder), deck=text,
+              meta={"cell": cell.name, "table": one.name, "runs": len(runs)})
+    return job, runs
+
+
+def log_files(log, count):
+    """The waveform files the RUN lines name, in order. Any ngspice fault, garbled, missing or extra line fails."""
+    problems = trouble(log, allowed=OURS)
+    if problems:
+        raise JobError("; ".join(problems[:5]))
+    files, done = [], None
+    for line in log.splitlines():
+        if line.startswith("RUN "):
+            match = RUN.match(line.strip())
+            if not match or int(match[1]) != len(files) or match[2] != f"run{match[1]}.txt":
+                raise JobError(f"garbled line: {line.strip()}")
+            files.append(match[2])
+        elif line.startswith("DONE "):
+            match = DONE.match(line.strip())
+            if not match or done is not None:
+                raise JobError(f"garbled line: {line.strip()}")
+            done = int(match[1])
+    if len(files) != count or done != count:
+        raise JobError(f"{len(files)} RUN lines and DONE {done} for {count} runs")
+    return files
+
+
+def figure(wave, cell, constraint, vdd):
+    """Clock-to-Q in seconds for a switching table, the Q excursion share for a keep-value table."""
+    clock_node, _, output_node = nodes(cell, constraint)
+    if constraint.outcome == "switch":
+        return clock_to_q(wave.time, wave.volts[clock_node], wave.volts[output_node], vdd, constraint.q_levels)
+    return excursion(wave.time, wave.volts[output_node], vdd, constraint.q_levels[0])
+
+
+def placed(wave, cell, constraint, vdd, offset):
+    """Fails when D's measured offset misses the one asked for by more than PLACEMENT_PS."""
+    clock_node, data_node, _ = nodes(cell, constraint)
+    direction = 1 if constraint.edge == "rise" else -1
+    error = placement_error(wave.time, wave.volts[clock_node], wave.volts[data_node], vdd, direction, offset)
+    if abs(error) > PLACEMENT_PS * 1e-12:
+        raise WaveformError(f"D is placed {error * 1e12:+.4f} ps off the offset asked for")
+
+
+def measure(planned, runs, finished, corner):
+    """One row a point from a finished table job."""
+    cell, one = planned.cell, planned.constraint
+    rows = {id(point): Row(cell.name, table_label(one), point_label(point), point.data_slew, point.clock_slew, point.value)
+            for point in planned.points}
+    try:
+        if finished.code != 0:
+            raise JobError(f"ngspice exit status {finished.code}")
+        files = log_files(finished.log, len(runs))
+    except JobError as error:
+        for row in rows.values():
+            row.note = f"{finished.job.folder}: {error}"
+        return list(rows.values())
+
+    results = {}
+    for run, file in zip(runs, files):
+        try:
+            wave = read_waveform(Path(finished.job.folder) / file, nodes(cell, one), run.stop)
+            placed(wave, cell, one, corner.vdd, run.offset)
+            results[(id(run.point), run.kind)] = figure(wave, cell, one, corner.vdd)
+        except MeasureError as error:
+            results[(id(run.point), run.kind)] = error
+
+    for point in planned.points:
+        row = rows[id(point)]
+        nominal, at_value = results[(id(point), "relaxed")], results[(id(point), "value")]
+        if isinstance(nominal, MeasureError):
+            row.note = f"relaxed run: {nominal}"
+            continue
+        if one.outcome == "switch":
+            row.nominal_ps = nominal * 1e12
+        if isinstance(at_value, MeasureError):
+            row.note = f"run at the value: {at_value}"
+            continue
+        if one.outcome == "switch":
+            row.at_value_ps = at_value * 1e12
+            row.measure = push_out(at_value, nominal)
+        else:
+            row.measure = at_value
+            row.note = f"relaxed excursion {100 * nominal:.2f}%"
+        row.verdict = "pass" if within(row.measure, cell.pushout) else "fail"
+    return list(rows.values())
+
+
+def check(library_path, cell_names, corner, workers=DEFAULT_WORKERS, build=BUILD):
+    """One row a point of every setup and hold table of the cells in a written library."""
+    corner = from_kit(corner) if isinstance(corner, str) else corner
+    settings, _ = study.load_grid()
+    library = liberty.read(library_path)
+    check_corner(library, corner)
+    planned, rows = plan(library, cell_names)
+    jobs = [table_job(one, corner, settings, Path(build) / corner.name / one.cell.name / one.constraint.name)
+            for one in planned]
+    if jobs:
+        finished = run_all([job for job, _ in jobs], workers)
+        for one, (_, runs), done in zip(planned, jobs, finished):
+            rows += measure(one, runs, done, corner)
+    order = {name: at for at, name in enumerate(cell_names)}
+    return sorted(rows, key=lambda row: order.get(row.cell, len(order)))
+
+
+# REPORT
+
+def shown(path):
+    """A path as a report gives it: relative to the project, or under $PDK_ROOT."""
+    text = str(path)
+    try:
+        return str(Path(text).resolve().relative_to(ROOT))
+    except ValueError:
+        pass
+    kits = os.environ.get("PDK_ROOT")
+    if kits and text.startswith(kits.rstrip("/") + "/"):
+        return "$PDK_ROOT" + text[len(kits.rstrip("/")):]
+    return text
+
+
+def _number(value, format):
+    return "-" if value is None else format.format(value)
+
+
+def write_report(rows, run, library_path, corner_name, problem=None, path=REPORT):
+    passed = sum(row.verdict == "pass" for row in rows)
+    lines = ["# Push-out at the written constraint values", "",
+             f"Made by {run}.", "",
+             f"Library {shown(library_path)} at {corner_name}. Every setup and hold table was read at its four grid corners "
+             "and at the inner grid point nearest the middle of each axis range. At each point one transient placed D's "
+             "50% crossing exactly at the written value from CLK's 50% crossing, and a relaxed one placed it "
+             f"{RELAXED_RAMPS} ramp lengths of each edge and {RELAXED_CLOCK_TO_Q} clock-to-Q guesses away on the safe "
+             "side for the nominal clock-to-Q. Each table ran in one ngspice session with the project's simulator "
+             "settings, and clock-to-Q was measured from the written waveforms by linear interpolation of the 50% "
+             "crossings.", "",
+             f"A switching table passes when its push-out is within {100 * TOLERANCE:g} points of the cell's push-out "
+             f"fraction. A keep-value table passes when the largest Q excursion, as a share of the swing, is within the "
+             "same window. A glitch, a Q that does not settle, or D placed more than "
+             f"{PLACEMENT_PS:g} ps off the value fails the point.", ""]
+    if problem:
+        lines += [f"The check could not run: {problem}", ""]
+    lines += [f"{passed} of {len(rows)} points pass.", "",
+              "| Cell | Table | Point | D slew (ns) | CLK slew (ns) | Value (ns) | Nominal clock-to-Q (ps) | "
+              "Clock-to-Q at value (ps) | Push-out or excursion (%) | Verdict |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.cell} | {row.table} | {row.point} | {_number(row.data_slew, '{:g}')} | "
+                     f"{_number(row.clock_slew, '{:g}')} | {_number(row.value, '{:.5f}')} | {_number(row.nominal_ps, '{:.2f}')} | "
+                     f"{_number(row.at_value_ps, '{:.2f}')} | {_number(None if row.measure is None else 100 * row.measure, '{:.2f}')} | "
+                     f"{row.verdict} |")
+    notes = [row for row in rows if row.note]
+    if notes:
+        lines += ["", "Notes:", ""]
+        lines += [f"- {' '.join(part for part in (row.cell, row.table, row.point) if part != '-')}: {row.note}" for row in notes]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="python -m bihold.qa.pushout")
+    parser.add_argument("library")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", default=DEFAULT_CORNER)
+    parser.add_argument("--workers", type=int, default=DEFAULT_WORKERS)
+    parser.add_argument("--build", default=str(BUILD))
+    parser.add_argument("--report", default=str(REPORT))
+    args = parser.parse_args(argv)
+    run = runname.name(shlex.join(["python", "-m", "bihold.qa.pushout"] + argv))
+    try:
+        rows = check(args.library, args.cells, args.corner, args.workers, args.build)
+    except Exception as error:  # a check that cannot run fails with its reason
+        problem = f"{type(error).__name__}: {error}"
+        write_report([], run, args.library, args.corner, problem, args.report)
+        print(f"pushout: {problem}", file=sys.stderr)
+        return 1
+    write_report(rows, run, args.library, args.corner, path=args.report)
+    for row in rows:
+        measure = "-" if row.measure is None else f"{100 * row.measure:.2f}%"
+        print(f"{row.verdict:4} {row.cell} {row.table} {row.point} value {_number(row.value, '{:.5f}')} ns "
+              f"tcq {_number(row.nominal_ps, '{:.2f}')} -> {_number(row.at_value_ps, '{:.2f}')} ps {measure} {row.note}")
+    failed = [row for row in rows if row.verdict != "pass"]
+    print(f"pushout: {len(rows) - len(failed)} of {len(rows)} points pass; report {args.report}")
+    return 1 if failed or not rows else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

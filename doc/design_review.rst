@@ -1,0 +1,137 @@
+Design review findings
+======================
+
+The plan was reviewed before any code was written (findings R1 to R16). A second review of the plan, made by
+reading the plan and the specification without simulation, added four cases (S1 to S4). This table says what the
+project did about each and which test or run covers it. A part that is not built yet points at its row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R1
+     - CI time did not close: about 10,000 transients at 0.55 s.
+     - high
+     - One ngspice session a table, warm-started brackets, a secant on the log of the push-out, a capture search
+       inside the narrowed interval, the simulator step chosen by measurement, and a fixed sample of two cells at tt.
+     - Each job prints its CPU and wall time in the CI log; README gives the measured CI time on 2 cores.
+   * - R2
+     - OMP_NUM_THREADS=1 leaves ngspice on two threads.
+     - high
+     - Every control script sets ``num_threads=1`` before its first analysis; the run folder's ``.spiceinit`` sets it too.
+     - ``tests/test_deck.py::test_single_thread_before_the_first_analysis`` fails when a template lacks the setting;
+       ``tests/test_search.py`` checks a job's CPU time against its wall time.
+   * - R3
+     - The kit's 3-point constraint grid misses the curve by 20 to 24 ps between points.
+     - high
+     - The starting index of each table kind holds the kit's points plus slews chosen from a measured row and
+       column at nine slews; refinement adds points where midpoint or cell-centre probes miss their share. The
+       first refinement used edge midpoints only, and the unseen-point gate then found bh_dff_tg_1's
+       D_hold_rising_fall 2.64 ps off at D and CLK slews of 0.04 ns against a 2 ps bound, a twist of the surface
+       that no edge shows. Cell-centre probes were added, and the gate passes.
+     - ``reports/curvature.md`` (the run and the chosen index), ``reports/unseen.md``.
+   * - R4
+     - A 3 ps bound alone is looser than 5% or 2 ps below 40 ps.
+     - medium
+     - The bound at a point is min(3 ps, max(2 ps, 5% of the direct value)).
+     - ``tests/test_unseen.py``: cases just past each limit, both signs.
+   * - R5
+     - edfxtp_1's DE tables leave Q unchanged, so a push-out search has nothing to push out; SE had no tables.
+     - high
+     - Each table names its outcome (``switch`` or ``keep``); a keep table fails at a Q excursion past 10% of the
+       swing or a lost level. SE and DE cells are not built yet.
+     - ``tests/test_search.py::test_keep_value_table_searches_on_the_excursion`` on
+       ``tests/cases/keep/bh_dff_tg_1_keep.toml``; ``plan:cell:sky130_fd_sc_hd__edfxtp_1`` and
+       ``plan:cell:bh_sdff_tg_1``.
+   * - R6
+     - The semantic diff's keys collide on the kits' repeated groups.
+     - high
+     - Not built yet (the Liberty verbs).
+     - ``plan:liberty:verbs``.
+   * - R7
+     - The what-if's expected slack change had the wrong sign, and a no-op clamp passed.
+     - medium
+     - Not built yet (the hold what-if).
+     - ``plan:whatif:hold``.
+   * - R8
+     - A failed transient reached Python as a valid line.
+     - high
+     - Sentinels, a new-plot check (``strcmp`` on ``curplot``), a check that the plot reaches its stop time, one
+       status word a step, crossing counts, PWLs checked before the deck is written, and any ngspice error or
+       warning text fails the job.
+     - ``tests/test_search.py``: a transient cut short, a missing transient, a failed measure after a switch, a PWL
+       going back in time, and garbled or missing log lines.
+   * - R9
+     - Slow and fast corners' goals were locked before CI built them.
+     - high
+     - Only tt_025C_1v80 is in the locked limits; the other corners are pending.
+     - ``signoff lock``; ``plan:corner:ss_100C_1v60``, ``plan:corner:ff_n40C_1v95``.
+   * - R10
+     - A garbled number in a values string passed the reader.
+     - medium
+     - Strict number pattern and row lengths at read time, with file and line in the error.
+     - ``tests/test_liberty_reader.py``: "0.05O8", "0.05_08", "nan", a short row, truncated files.
+   * - R11
+     - Planted-fault builds re-ran ngspice and were in no budget.
+     - medium
+     - Writer faults rebuild the library from raw results (``bihold write``); the push-out fault measures one named
+       table again on the kit's 3 by 3 points (``bihold retable``).
+     - The ``[[fault]]`` entries of ``signoff/cisample.toml``; each build prints its time.
+   * - R12
+     - A failed capture made the crossing measure fail, which failed every job.
+     - high
+     - Steps are classified from the final Q level and its 50% crossing count; clock-to-Q is measured only after Q
+       switched once.
+     - ``tests/test_search.py::test_one_pair_searches_with_failed_captures_and_no_error`` and
+       ``test_failed_measure_after_a_switch_fails_the_job``.
+   * - R13
+     - The plain kit median could be widened to 50% with the extracted run as its reason.
+     - high
+     - The plain bound stays 25%. dfxtp_1 misses it with our bench and is left out of the written library, listed
+       with both figures.
+     - ``reports/kit_median.md``; the goal in ``signoff/cisample.toml``; the rows for dfxtp_1 in ``signoff/pending``.
+   * - R14
+     - The first work item left its planted faults and the push-out check pending.
+     - high
+     - The three faults and the push-out check land with the search and the writer.
+     - The ``[[fault]]`` entries of ``signoff/cisample.toml``; ``reports/pushout.md``.
+   * - R15
+     - At 0.44 s a transient the sample needed about 156 CPU minutes.
+     - high
+     - The search was made fast first; the sample stays fixed with complete tables.
+     - README: the CI time on 2 cores and its run.
+   * - R16
+     - The kit-median bound lived only in the project's file.
+     - medium
+     - It stands in ``signoff/cisample.toml`` until the kit flops pass it; every change to ``signoff/`` is read at
+       each review.
+     - The goal; the lock once it is locked.
+   * - S1
+     - SE and DE constraints measured in one data state can be optimistic for the other.
+     - high
+     - The rule is written into the pending rows of the SE and DE cells: every sensitising side state is searched
+       and the largest value written, and the own checks run in every state. No such cell is built yet.
+     - ``plan:cell:bh_sdff_tg_1``, ``plan:cell:sky130_fd_sc_hd__edfxtp_1``.
+   * - S2
+     - CI runs the own gates only on the two sample cells, so other committed tables are not gated.
+     - high
+     - Holds for the plan. Today the only committed library is the sample, which CI rebuilds and gates whole; the
+       rule for the other libraries is a pending row.
+     - ``plan:gates:committed``.
+   * - S3
+     - The plan allowed a missed gate's bound to be doubled with a measured reason.
+     - high
+     - Holds for the plan. The project uses no wider bound: every gate's bound is the specification's, and a cell
+       that misses is left out and listed.
+     - The bounds in ``bihold/char/study.py`` (``bound_ps``), ``bihold/qa/pushout.py`` and ``bihold/qa/timedpath.py``.
+   * - S4
+     - Scaling the capacitance unit leaves internal power wrong by the scale factor.
+     - medium
+     - Holds for the plan. The scale verb is not built; its pending row carries the rule to scale by physical dimension.
+     - ``plan:liberty:verbs``.

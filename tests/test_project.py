@@ -1,0 +1,50 @@
+"""The project's own files agree with each other: fault patches, simulator settings, Verilog, pending rows."""
+
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from bihold import sample
+from bihold.char import study
+from bihold.char.cell import ROOT, load_named
+
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+CONFIGURATION = ROOT / "signoff" / "cisample.toml"
+
+
+def test_three_faults_are_planted():
+    names = {entry["patch"] for entry in tomllib.loads(CONFIGURATION.read_text())["fault"]}
+    assert names == {str(path.relative_to(ROOT)) for path in PATCHES} and len(names) == 3
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.name)
+def test_fault_patch_says_so_and_applies(patch):
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--silent"], cwd=ROOT, stdin=open(patch), capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_signoff_simulates_with_the_characterisation_settings():
+    settings, _ = study.load_grid()
+    assert tomllib.loads(CONFIGURATION.read_text())["spice"]["options"] == settings.options
+
+
+def test_committed_verilog_comes_from_the_committed_library():
+    from bihold.char import verilog
+    library = ROOT / "liberty" / "cisample_tt_025C_1v80.lib"
+    cell = load_named("bh_dff_tg_1")
+    assert (ROOT / "verilog" / "bh_dff_tg_1.v").read_text() == verilog.text(library, cell)
+
+
+def test_left_out_cells_come_from_the_pending_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# comment\ncisample:liberty:nokit_dff_1/tt_025C_1v80/present  left out\n"
+                       "cisample:liberty:other_1/ss_100C_1v60/present  other corner\nplan:cell:x  not built\n")
+    assert sample.left_out("tt_025C_1v80", pending=pending) == {"nokit_dff_1"}
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(sample.SampleError):
+        sample.left_out("tt_025C_1v80", pending=tmp_path / "none")

@@ -1,0 +1,319 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from bihold import liberty
+from bihold.char.cell import load_named
+from bihold.char.runner import JobError
+from bihold.qa import pushout
+
+CASES = Path(__file__).parent / "cases" / "pushout"
+VDD = 1.8
+NODES = ["clk", "d", "q"]
+
+
+def wave(points, times):
+    """Piecewise-linear volts at the times, from (time, volts) corners."""
+    corners = np.array(points, dtype=float)
+    return np.interp(times, corners[:, 0], corners[:, 1])
+
+
+def made_up(q_points, clock_mid=100e-12, data_mid=50e-12, data_rise=True, stop=1e-9, count=2001):
+    """A CLK that rises through its middle at clock_mid, a D edge at data_mid and Q from its corners."""
+    time = np.linspace(0, stop, count)
+    clock = wave([(0, 0), (clock_mid - 5e-12, 0), (clock_mid + 5e-12, VDD), (stop, VDD)], time)
+    start, end = (0, VDD) if data_rise else (VDD, 0)
+    data = wave([(0, start), (data_mid - 5e-12, start), (data_mid + 5e-12, end), (stop, end)], time)
+    return time, clock, data, wave(q_points, time)
+
+
+def write_wave(path, time, clock, data, output, header="time v(clk) v(d) v(q)"):
+    rows = [header] + [f" {t:.12e} {c:.12e} {d:.12e} {q:.12e}" for t, c, d, q in zip(time, clock, data, output)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+# WINDOW
+
+@pytest.mark.parametrize("share, inside", [(0.079, False), (0.081, True), (0.119, True), (0.121, False)])
+def test_push_out_window_edges(share, inside):
+    nominal = 200e-12
+    assert pushout.within(pushout.push_out(nominal * (1 + share), nominal), 0.10) is inside
+
+
+@pytest.mark.parametrize("share, inside", [(0.079, False), (0.081, True), (0.119, True), (0.121, False)])
+def test_excursion_window_edges(share, inside):
+    time, _, _, output = made_up([(0, 0), (300e-12, 0), (320e-12, share * VDD), (340e-12, 0), (1e-9, 0)])
+    assert pushout.within(pushout.excursion(time, output, VDD, 0), 0.10) is inside
+
+
+def test_push_out_needs_a_nominal_clock_to_q():
+    with pytest.raises(pushout.CaptureError):
+        pushout.push_out(100e-12, 0.0)
+
+
+# CROSSINGS AND CLOCK-TO-Q
+
+def test_clock_to_q_from_interpolated_crossings():
+    time, clock, _, output = made_up([(0, VDD), (290e-12, VDD), (320e-12, 0), (1e-9, 0)], count=1001)
+    tcq = pushout.clock_to_q(time, clock, output, VDD, (1, 0))
+    assert tcq == pytest.approx(205e-12, abs=1e-16)
+
+
+def test_crossings_interpolate_between_samples():
+    assert pushout.crossings([0, 1, 2], [0, 0.5, 1.5], 0.9) == [(pytest.approx(1.4), 1)]
+    assert pushout.crossings([0, 1, 2], [1.5, 1.5, 0.3], 0.9) == [(pytest.approx(1.5), -1)]
+
+
+def test_glitch_on_q_fails():
+    time, clock, _, output = made_up([(0, 0), (200e-12, 0), (220e-12, VDD), (240e-12, 0), (260e-12, VDD), (1e-9, VDD)])
+    with pytest.raises(pushout.CaptureError, match="3 times"):
+        pushout.clock_to_q(time, clock, output, VDD, (0, 1))
+
+
+def test_q_short_of_its_new_level_fails():
+    time, clock, _, output = made_up([(0, 0), (200e-12, 0), (260e-12, 1.2), (1e-9, 1.2)])
+    with pytest.raises(pushout.CaptureError, match="ends at"):
+        pushout.clock_to_q(time, clock, output, VDD, (0, 1))
+    time, clock, _, output = made_up([(0, 0), (200e-12, 0), (260e-12, 0.85), (1e-9, 0.85)])
+    with pytest.raises(pushout.CaptureError, match="0 times"):
+        pushout.clock_to_q(time, clock, output, VDD, (0, 1))
+
+
+def test_q_the_wrong_way_or_before_the_clock_fails():
+    time, clock, _, output = made_up([(0, VDD), (200e-12, VDD), (260e-12, 0), (1e-9, 0)])
+    with pytest.raises(pushout.CaptureError):
+        pushout.clock_to_q(time, clock, output, VDD, (0, 1))
+    time, clock, _, output = made_up([(0, 0), (60e-12, 0), (80e-12, VDD), (1e-9, VDD)])
+    with pytest.raises(pushout.CaptureError, match="before the clock"):
+        pushout.clock_to_q(time, clock, output, VDD, (0, 1))
+
+
+@pytest.mark.parametrize("above, below", [(0.20, 0.10), (0.10, 0.25)])
+def test_excursion_is_the_larger_side(above, below):
+    corners = [(0, 0), (300e-12, 0), (320e-12, above), (340e-12, 0), (400e-12, -below), (420e-12, 0), (1e-9, 0)]
+    time, _, _, output = made_up(corners)
+    assert pushout.excursion(time, output, VDD, 0) == pytest.approx(max(above, below) / VDD)
+    reversed_order = [(0, 0), (300e-12, 0), (320e-12, -below), (340e-12, 0), (400e-12, above), (420e-12, 0), (1e-9, 0)]
+    time, _, _, output = made_up(reversed_order)
+    assert pushout.excursion(time, output, VDD, 0) == pytest.approx(max(above, below) / VDD)
+
+
+def test_excursion_across_the_middle_fails():
+    time, _, _, output = made_up([(0, VDD), (300e-12, VDD), (320e-12, 0.5), (340e-12, VDD), (1e-9, VDD)])
+    with pytest.raises(pushout.CaptureError):
+        pushout.excursion(time, output, VDD, 1)
+
+
+def test_placement_error():
+    time, clock, data, _ = made_up([(0, 0), (1e-9, 0)], clock_mid=100e-12, data_mid=37.5e-12)
+    assert pushout.placement_error(time, clock, data, VDD, 1, -62.5e-12) == pytest.approx(0, abs=1e-17)
+    with pytest.raises(pushout.WaveformError):
+        pushout.placement_error(time, clock, data, VDD, -1, -62.5e-12)
+
+
+# WAVEFORM FILES AND LOGS
+
+def test_waveform_file_reads(tmp_path):
+    time, clock, data, output = made_up([(0, 0), (1e-9, 0)])
+    write_wave(tmp_path / "run0.txt", time, clock, data, output)
+    read = pushout.read_waveform(tmp_path / "run0.txt", NODES, 1e-9)
+    assert np.allclose(read.volts["clk"], clock) and len(read.time) == len(time)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(pushout.WaveformError, match="no waveform file"):
+        pushout.read_waveform(tmp_path / "run0.txt", NODES, 1e-9)
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    time, clock, data, output = made_up([(0, 0), (1e-9, 0)])
+    write_wave(tmp_path / "run0.txt", time, clock, data, output)
+    lines = (tmp_path / "run0.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    (tmp_path / "run0.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(pushout.WaveformError, match="garbled"):
+        pushout.read_waveform(tmp_path / "run0.txt", NODES, 1e-9)
+    lines[40] = " ".join(lines[41].split()[:3])
+    (tmp_path / "run0.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(pushout.WaveformError, match="garbled"):
+        pushout.read_waveform(tmp_path / "run0.txt", NODES, 1e-9)
+
+
+def test_waveform_file_with_other_columns_fails(tmp_path):
+    time, clock, data, output = made_up([(0, 0), (1e-9, 0)])
+    write_wave(tmp_path / "run0.txt", time, clock, data, output, header="time v(clk) v(q) v(d)")
+    with pytest.raises(pushout.WaveformError, match="header"):
+        pushout.read_waveform(tmp_path / "run0.txt", NODES, 1e-9)
+
+
+def test_short_waveform_file_fails(tmp_path):
+    time, clock, data, output = made_up([(0, 0), (1e-9, 0)])
+    write_wave(tmp_path / "run0.txt", time[:1500], clock[:1500], data[:1500], output[:1500])
+    with pytest.raises(pushout.WaveformError, match="ends at"):
+        pushout.read_waveform(tmp_path / "run0.txt", NODES, 1e-9)
+    write_wave(tmp_path / "run0.txt", time[:5], clock[:5], data[:5], output[:5])
+    with pytest.raises(pushout.WaveformError, match="rows"):
+        pushout.read_waveform(tmp_path / "run0.txt", NODES, time[4])
+    (tmp_path / "run0.txt").write_text("")
+    with pytest.raises(pushout.WaveformError):
+        pushout.read_waveform(tmp_path / "run0.txt", NODES, 1e-9)
+
+
+GOOD_LOG = "Circuit: * bh_dff_tg_1\nRUN k=0 file=run0.txt\nRUN k=1 file=run1.txt\nDONE runs=2\n"
+
+
+def test_log_names_the_files():
+    assert pushout.log_files(GOOD_LOG, 2) == ["run0.txt", "run1.txt"]
+
+
+@pytest.mark.parametrize("log", [
+    GOOD_LOG.replace("RUN k=1 file=run1.txt", "RUN k=1 file="),
+    GOOD_LOG.replace("RUN k=1", "RUN k=2"),
+    GOOD_LOG.replace("file=run1.txt", "file=run0.txt"),
+    GOOD_LOG.replace("DONE runs=2", "DONE runs=two"),
+    GOOD_LOG.replace("DONE runs=2\n", ""),
+    GOOD_LOG.replace("RUN k=1 file=run1.txt\n", ""),
+    GOOD_LOG + "Warning: singular matrix\n",
+    GOOD_LOG + "Error: no such vector v(q)\n",
+])
+def test_bad_log_fails(log):
+    with pytest.raises(JobError):
+        pushout.log_files(log, 2)
+
+
+# GRID POINTS AND THE LIBRARY
+
+@pytest.mark.parametrize("axis, index", [([0, 1, 6, 10], 2), ([0, 4, 9, 10], 1), ([0, 4, 6, 10], 1), ([0, 5, 10], 1)])
+def test_inner_index_is_nearest_the_middle(axis, index):
+    assert pushout.inner_index(axis) == index
+
+
+def test_inner_index_needs_three_points():
+    with pytest.raises(pushout.PushoutError):
+        pushout.inner_index([0.01, 1.5])
+
+
+def test_plan_reads_corners_and_inner_point_by_name():
+    library = liberty.read(CASES / "small.lib")
+    planned, failed = pushout.plan(library, ["bh_dff_tg_1"])
+    tables = {one.constraint.name: one.points for one in planned}
+    assert sorted(tables) == ["D_hold_rising_rise", "D_setup_rising_fall", "D_setup_rising_rise"]
+    rise = [(point.label, point.data_slew, point.clock_slew, point.value) for point in tables["D_setup_rising_rise"]]
+    assert rise == [("corner", 0.01, 0.01, 0.041), ("corner", 0.01, 1.5, 0.044), ("corner", 1.5, 0.01, 0.061),
+                    ("corner", 1.5, 1.5, 0.064), ("inner", 0.4, 0.9, pytest.approx(0.053))]
+    fall = [(point.data_slew, point.clock_slew, point.value) for point in tables["D_setup_rising_fall"]]
+    assert fall[1] == (0.01, 1.5, 0.14) and fall[2] == (1.5, 0.01, 0.31)
+
+
+def test_missing_table_and_unlisted_table_fail():
+    library = liberty.read(CASES / "small.lib")
+    _, failed = pushout.plan(library, ["bh_dff_tg_1"])
+    notes = {row.table: row for row in failed}
+    assert set(notes) == {"D hold_rising fall_constraint", "D setup_falling rise_constraint"}
+    assert all(row.verdict == "fail" for row in failed)
+    assert "no fall_constraint" in notes["D hold_rising fall_constraint"].note
+
+
+def test_missing_cell_and_missing_description_fail():
+    library = liberty.read(CASES / "small.lib")
+    planned, failed = pushout.plan(library, ["sky130_fd_sc_hd__dfxtp_1", "bh_nodesc_1"])
+    assert planned == []
+    assert [(row.cell, row.verdict) for row in failed] == [("sky130_fd_sc_hd__dfxtp_1", "fail"), ("bh_nodesc_1", "fail")]
+    assert "no cell group" in failed[0].note and "no cell description" in failed[1].note
+
+
+def test_library_at_another_corner_fails():
+    library = liberty.read(CASES / "small.lib")
+    corner = SimpleNamespace(name="tt_025C_1v80", time_unit=1e-9, vdd=1.8, temperature=25.0)
+    pushout.check_corner(library, corner)
+    for change in (dict(vdd=1.6), dict(temperature=100.0), dict(time_unit=1e-12)):
+        with pytest.raises(pushout.PushoutError):
+            pushout.check_corner(library, SimpleNamespace(**{**vars(corner), **change}))
+
+
+# ONE TABLE FROM ITS FILES
+
+def fake_table(tmp_path, runs, q_value):
+    """A finished job whose two waveform files show a nominal clock-to-Q of 200 ps and q_value's."""
+    cell = load_named("bh_dff_tg_1")
+    one = cell.constraint("D_setup_rising_rise")
+    point = pushout.Point("inner", (1, 1), 0.1, 0.1, 0.05)
+    planned = pushout.Planned(cell, one, [point])
+    stop = 1e-9
+    made = []
+    for at, (kind, offset) in enumerate(runs):
+        data_mid = 100e-12 + offset
+        corners = q_value if kind == "value" else [(0, 0), (290e-12, 0), (310e-12, VDD), (1e-9, VDD)]
+        time, clock, data, output = made_up(corners, clock_mid=100e-12, data_mid=data_mid)
+        write_wave(tmp_path / f"run{at}.txt", time, clock, data, output)
+        made.append(pushout.Run(point, kind, -offset * 1e12, offset, f"run{at}.txt", stop, [], []))
+    log = "".join(f"RUN k={at} file=run{at}.txt\n" for at in range(len(runs))) + f"DONE runs={len(runs)}\n"
+    finished = SimpleNamespace(job=SimpleNamespace(folder=tmp_path), log=log, code=0)
+    return planned, made, finished
+
+
+def test_measure_a_table_from_its_files(tmp_path):
+    q_value = [(0, 0), (310e-12, 0), (330e-12, VDD), (1e-9, VDD)]
+    planned, runs, finished = fake_table(tmp_path, [("relaxed", -60e-12), ("value", -50e-12)], q_value)
+    corner = SimpleNamespace(vdd=VDD)
+    [row] = pushout.measure(planned, runs, finished, corner)
+    assert row.nominal_ps == pytest.approx(200) and row.at_value_ps == pytest.approx(220)
+    assert row.measure == pytest.approx(0.10) and row.verdict == "pass"
+
+
+def test_measure_fails_a_point_with_a_short_file_or_a_misplaced_edge(tmp_path):
+    q_value = [(0, 0), (310e-12, 0), (330e-12, VDD), (1e-9, VDD)]
+    planned, runs, finished = fake_table(tmp_path, [("relaxed", -60e-12), ("value", -50e-12)], q_value)
+    runs[1].stop = 2e-9
+    [row] = pushout.measure(planned, runs, finished, SimpleNamespace(vdd=VDD))
+    assert row.verdict == "fail" and "ends at" in row.note
+    runs[1].stop, runs[1].offset = 1e-9, -50.02e-12
+    [row] = pushout.measure(planned, runs, finished, SimpleNamespace(vdd=VDD))
+    assert row.verdict == "fail" and "placed" in row.note
+
+
+def test_measure_fails_every_point_of_a_job_with_trouble(tmp_path):
+    q_value = [(0, 0), (310e-12, 0), (330e-12, VDD), (1e-9, VDD)]
+    planned, runs, finished = fake_table(tmp_path, [("relaxed", -60e-12), ("value", -50e-12)], q_value)
+    finished.log += "Warning: timestep too small\n"
+    [row] = pushout.measure(planned, runs, finished, SimpleNamespace(vdd=VDD))
+    assert row.verdict == "fail" and "timestep too small" in row.note
+    finished.log, finished.code = finished.log.replace("Warning: timestep too small\n", ""), 1
+    [row] = pushout.measure(planned, runs, finished, SimpleNamespace(vdd=VDD))
+    assert row.verdict == "fail" and "exit status" in row.note
+
+
+# COMMAND LINE
+
+@pytest.mark.kit
+def test_command_fails_on_a_garbled_library_and_a_missing_cell(tmp_path):
+    report = tmp_path / "pushout.md"
+    assert pushout.main([str(CASES / "garbled.lib"), "bh_dff_tg_1", "--report", str(report), "--build", str(tmp_path)]) == 1
+    assert "could not run" in report.read_text()
+    assert pushout.main([str(CASES / "small.lib"), "sky130_fd_sc_hd__dfxtp_1", "--report", str(report),
+                         "--build", str(tmp_path)]) == 1
+    assert "| fail |" in report.read_text() and "Made by `python -m bihold.qa.pushout" in report.read_text()
+
+
+# ONE SMALL NGSPICE JOB
+
+@pytest.mark.kit
+def test_one_table_job_in_ngspice(tmp_path):
+    from bihold.char import runner, study
+    from bihold.char.corner import from_kit
+
+    settings, _ = study.load_grid()
+    corner = from_kit("tt_025C_1v80")
+    cell = load_named("bh_dff_tg_1")
+    point = pushout.Point("inner", (1, 1), 0.01, 0.01, 0.3)
+    planned = pushout.Planned(cell, cell.constraint("D_setup_rising_rise"), [point])
+    job, runs = pushout.table_job(planned, corner, settings, tmp_path / "job")
+    assert "set num_threads=1" in job.deck and f".option {settings.options}" in job.deck
+    assert job.deck.count("destroy all") == 2 and job.deck.count("alter @vdat[pwl]") == 2
+    [row] = pushout.measure(planned, runs, runner.run(job), corner)
+
+    # D 300 ps ahead of the clock is far on the safe side: a good nominal, and no push-out to speak of.
+    assert row.note == "" and 100 < row.nominal_ps < 400
+    assert abs(row.measure) < 0.01 and row.verdict == "fail"

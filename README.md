@@ -1,0 +1,63 @@
+# Bihold
+
+Bihold is a Python toolkit for a foundation IP group that adds small flip-flops to sky130. It reads and writes
+Liberty, and it characterises setup, hold and clock-to-Q of the group's flops with ngspice, writing models that
+OpenSTA and Yosys read. Every number in a written library comes from our own ngspice runs on the machine's kits.
+
+## Set-up
+
+On a fresh machine with the kits in `$PDK_ROOT` and ngspice, OpenSTA (`sta`), Yosys and `signoff` on the path:
+
+    make sample     # characterise the CI sample, run the own gates, write the library and sign it off
+    make test       # the tests
+
+Both create the Python environment (`.venv`) on first use. `.ci/run` is what CI runs: it installs what it needs,
+runs `make test`, the sample and `signoff run` on every configuration, and prints `signoff/pending`.
+
+## Sign-off
+
+`signoff` is a tool the project needs: it is the project's sign-off, and it re-simulates what we write. Only a
+run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending` with its reason. The specification's limits are the locked `signoff/*.limits.toml` files.
+
+| Configuration | Cells | Library |
+|---|---|---|
+| signoff/cisample.toml | bh_dff_tg_1 (sky130_fd_sc_hd__dfxtp_1 listed, left out, see below) | build/lib/cisample_tt_025C_1v80.lib, built fresh in CI and compared with the committed liberty/cisample_tt_025C_1v80.lib |
+
+## Method
+
+A cell description (`cells/CELL.toml`) names the netlist, the pins and their roles, the storage nodes that set a
+prior state, and each constraint table with its expected outcome (Q switches, or Q keeps its value). Decks are
+templates in `decks/` with `<<field>>` fields. One ngspice process runs one table: it loads the models once and
+runs the whole search for every slew pair in its control script, moving the edges with `alter`.
+
+| Step | Rule |
+|---|---|
+| Offset | D 50% to CLK 50%, counted in the safe direction |
+| Failure | clock-to-Q pushed out by more than 10% (the cell description's `pushout`), or Q not at the new level with one 50% crossing |
+| Search | nominal clock-to-Q at a relaxed offset, a bracket warm-started from the neighbouring slew pair, a secant on the log of the push-out to 0.05 ps, then a bisection on the capture criterion to 1 ps |
+| Written value | the push-out criterion; both criteria are kept in `build/raw` |
+| Simulator | the settings chosen in `reports/step.md`, stored in `cells/grid.toml` |
+| Index | the kit's points plus points chosen from the curvature run in `reports/curvature.md`, refined by midpoint and cell-centre probes |
+
+The own accuracy gates run on every sample build and fail CI when missed:
+
+| Gate | Bound (the specification's) | Report |
+|---|---|---|
+| unseen constraint points, one third into each interval | min(3 ps, max(2 ps, 5%)) | reports/unseen.md |
+| push-out at the written values, four corners and one inner point of every table | 10% within 2 points | reports/pushout.md |
+| whole timed path, OpenSTA against ngspice of two flops back to back | 10% | reports/timed_path.md |
+| kit median of constraints, plain netlist | 25% | reports/kit_median.md |
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| bihold/liberty | grammar, reader, writer, tree, table lookup |
+| bihold/char | corner, cells, decks, jobs, searches, studies, flow, cell writer |
+| bihold/qa | own gates and checks: unseen points, push-out, timed path, kit median, second look, readers |
+| cells, verilog | our netlists, cell descriptions and behavioural models |
+| decks, sta | ngspice templates, OpenSTA and Yosys scripts |
+| signoff | configurations, locked limits, the pending list |
+| liberty, reports | committed Liberty and short reports, each naming the run that made it |
+| tests | pytest; cases/ (our inputs), faults/ (planted test bugs) |
