@@ -27,9 +27,12 @@ signoff:
 	signoff run signoff/cisample.toml
 
 # THE COMMITTED LIBRARY AND ITS VERILOG
-lib: sample
+lib: $(BIN)/bihold
+	$(BIN)/bihold --workers $(WORKERS) sample
 	cp build/lib/cisample_$(CORNER).lib liberty/cisample_$(CORNER).lib
 	$(BIN)/bihold verilog liberty/cisample_$(CORNER).lib --cells bh_dff_tg_1
+	cp build/reports/*.md reports/
+	signoff run signoff/cisample.toml
 
 # METHOD STUDIES: SIMULATOR STEP AND STARTING INDEX
 study: $(BIN)/bihold

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from bihold import runname
-from bihold.char import cellwriter, flow, verilog
+from bihold.char import cellwriter, flow
 from bihold.char.cell import ROOT, load_named
 from bihold.char.corner import from_kit
 from bihold.qa import kitmedian, pushout, readers, secondlook, timedpath, unseen
@@ -30,6 +30,30 @@ def left_out(corner, configuration=CONFIGURATION, pending=PENDING):
         if match:
             found.add(match[1])
     return found
+
+
+def write_summary(summary, medians, written, excluded, failures, wall, corner, path):
+    jobs = summary["jobs"]
+    lines = ["# CI sample", "", f"Made by {runname.name('bihold sample')}.", "",
+             f"Characterisation at {corner.name}: {summary['pairs']} constraint slew pairs (grid and added points), "
+             f"{summary['transients']} transients in their searches, {summary['transients'] / summary['pairs']:.1f} transients a "
+             f"pair, {len(jobs)} ngspice jobs, {summary['cpu']:.0f} CPU seconds and {summary['wall']:.0f} s of wall time. "
+             f"The whole sample, gates included, took {wall:.0f} s of wall time.", "",
+             "| Cell | Kit median of constraints (%) | Kit median of delays and slews (%) | Written |", "|---|---|---|---|"]
+    for name in sorted(set(medians) | {cell.name for cell in written} | excluded):
+        constraint, delay = medians.get(name, (None, None))
+        shown = [f"{value:.2f}" if value is not None else "no kit table" for value in (constraint, delay)]
+        state = "yes" if name in {cell.name for cell in written} else "left out (signoff/pending)"
+        lines.append(f"| {name} | {shown[0]} | {shown[1]} | {state} |")
+    lines += ["", "Refinement, points added a table and axis:", "", "| Cell | Table | Probes | Added data slews | Added clock slews |",
+              "|---|---|---|---|---|"]
+    for (cell, table), added in sorted(summary["refined"].items()):
+        count = summary["probes"][(cell, table)][0]
+        lines.append(f"| {cell} | {table} | {count} | {', '.join(f'{x:g}' for x in added['data']) or 'none'} | "
+                     f"{', '.join(f'{x:g}' for x in added['clock']) or 'none'} |")
+    lines += ["", "Failures: " + ("; ".join(failures) if failures else "none") + "."]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def stage(text):
@@ -126,15 +150,9 @@ def run(cell_names, corner_name, library_name, build, workers):
     problems, used = readers.check_yosys(library)
     failures += [f"Yosys: {problem}" for problem in problems]
     print(f"yosys cells: {used}", flush=True)
-    for cell in written:
-        if not cell.kit:
-            committed = ROOT / "verilog" / f"{cell.name}.v"
-            fresh = verilog.text(ROOT / "liberty" / f"{library_name}.lib", cell)
-            if not committed.is_file() or committed.read_text() != fresh:
-                failures.append(f"{committed} differs from `bihold verilog liberty/{library_name}.lib`")
-
     out["failures"] = failures
     out["wall"] = time.monotonic() - started
+    write_summary(summary, medians, written, excluded, failures, out["wall"], corner, build / "reports" / "sample.md")
     print(f"sample: wall {out['wall']:.0f} s", flush=True)
     for failure in failures:
         print(f"FAIL {failure}", flush=True)

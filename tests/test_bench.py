@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from bihold.char import bench
+from bihold.char import bench, constraint
 from bihold.char.cell import load_named
 from bihold.char.runner import JobError, run
 
@@ -25,26 +25,26 @@ def made_up_crossing(relaxed, pushout):
 # EDGE PLACEMENT
 
 def test_setup_edges_from_the_lead():
-    edges = bench.place("setup", 20, 40, 100, 10, 250)
+    edges = constraint.place("setup", 20, 40, 100, 10, 250)
     assert (edges.data_start, edges.data_end, edges.clock_start, edges.clock_end) == (10, 30, 100, 140)
     assert (edges.stop, edges.end) == (940, 1940)
 
 
 def test_setup_edges_shift_when_d_follows_the_clock():
-    edges = bench.place("setup", 20, 40, -50, 10, 250)
+    edges = constraint.place("setup", 20, 40, -50, 10, 250)
     assert (edges.clock_start, edges.clock_end, edges.data_start, edges.data_end) == (10, 50, 70, 90)
     assert edges.stop == 850
 
 
 def test_hold_edges_from_the_lead_and_shifted():
-    edges = bench.place("hold", 20, 40, 30, 10, 250)
+    edges = constraint.place("hold", 20, 40, 30, 10, 250)
     assert (edges.clock_start, edges.data_start, edges.data_end, edges.stop) == (10, 50, 70, 850)
-    edges = bench.place("hold", 20, 40, -40, 10, 250)
+    edges = constraint.place("hold", 20, 40, -40, 10, 250)
     assert (edges.data_start, edges.clock_start, edges.clock_end) == (10, 40, 80)
 
 
 def test_stop_follows_a_late_data_edge():
-    edges = bench.place("hold", 20, 40, 500, 10, 10)
+    edges = constraint.place("hold", 20, 40, 500, 10, 10)
     assert edges.stop == 590 and edges.end == 1590
 
 

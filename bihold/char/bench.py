@@ -39,36 +39,6 @@ class BenchError(Exception):
 
 # ONE STEP: PLACEMENT, DECK, MEASUREMENT
 
-@dataclass
-class Edges:
-    clock_start: float
-    clock_end: float
-    data_start: float
-    data_end: float
-    stop: float
-    end: float
-
-
-def place(kind, data_ramp, clock_ramp, offset, lead, window_tcq):
-    """Edge times in ps at an offset, as the control script places them. The stop leaves room for three
-    clock-to-Q times of window_tcq after the clock ramp."""
-    if kind == "setup":
-        data_mid = lead + data_ramp / 2
-        clock_mid = data_mid + offset
-        if clock_mid - clock_ramp / 2 < lead:
-            shift = lead - (clock_mid - clock_ramp / 2)
-            data_mid, clock_mid = data_mid + shift, clock_mid + shift
-    else:
-        clock_mid = lead + clock_ramp / 2
-        data_mid = clock_mid + offset
-        if data_mid - data_ramp / 2 < lead:
-            shift = lead - (data_mid - data_ramp / 2)
-            data_mid, clock_mid = data_mid + shift, clock_mid + shift
-    stop = clock_mid + clock_ramp / 2 + 3 * window_tcq + 50
-    stop = max(stop, data_mid + data_ramp / 2 + 50)
-    return Edges(clock_mid - clock_ramp / 2, clock_mid + clock_ramp / 2, data_mid - data_ramp / 2,
-                 data_mid + data_ramp / 2, stop, stop + 1000)
-
 
 def step_job(cell, corner, table, settings, data_ramp, clock_ramp, offset, window_tcq, folder):
     """(job, edges) for one transient at an offset in ps.
@@ -76,7 +46,7 @@ def step_job(cell, corner, table, settings, data_ramp, clock_ramp, offset, windo
     Times are written to 6 significant digits in seconds, as the control script's $& substitution writes them,
     so both ways simulate the same sources."""
     vdd = corner.vdd
-    edges = place(table.kind, data_ramp, clock_ramp, offset, settings.lead_ps, window_tcq)
+    edges = constraint.place(table.kind, data_ramp, clock_ramp, offset, settings.lead_ps, window_tcq)
     start, end = (level * vdd for level in table.data_levels)
     clock = [(0, 0), (edges.clock_start * 1e-12, 0), (edges.clock_end * 1e-12, vdd), (edges.end * 1e-12, vdd)]
     data = [(0, start), (edges.data_start * 1e-12, start), (edges.data_end * 1e-12, end), (edges.end * 1e-12, end)]
@@ -97,16 +67,6 @@ def step_job(cell, corner, table, settings, data_ramp, clock_ramp, offset, windo
     return Job(name=f"{cell.name}.{table.name}.{Path(folder).name}", folder=Path(folder), deck=text), edges
 
 
-def _number(text, what, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise JobError(f"unparsed {what} {text!r} in: {line}") from None
-    if not math.isfinite(value):
-        raise JobError(f"{what} is {text} in: {line}")
-    return value
-
-
 def measurement(log, code, stop):
     """(final Q, Q at the clock ramp's start, Q's 50% crossings, clock-to-Q in ps or None) from a step's log.
     A fault, an exit status, a missing, repeated or garbled line, or a transient short of stop (ps) fails."""
@@ -121,7 +81,7 @@ def measurement(log, code, stop):
     match = MEASURE.match(lines[0])
     if not match:
         raise JobError(f"garbled line: {lines[0]}")
-    qend, qstart, cross, tcq, tend = (_number(match[k], what, lines[0])
+    qend, qstart, cross, tcq, tend = (constraint.number(match[k], what, lines[0])
                                       for k, what in enumerate(("qend", "qstart", "cross", "tcq", "tend"), start=1))
     if cross < 0 or cross != int(cross):
         raise JobError(f"crossing count {match[3]} in: {lines[0]}")

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from bihold.char import deck
-from bihold.char.constraint import Settings, _number, initial, instance, supplies
+from bihold.char.constraint import Settings, number, initial, instance, supplies
 from bihold.char.grids import DELAY_LOADS, KIT_CONSTRAINT_SLEWS
 from bihold.char.runner import Job, JobError, trouble
 
@@ -53,7 +53,7 @@ def parse(finished, corner):
             pin = names[match[1]]
             if match[2] in found.get(pin, {}):
                 raise JobError(f"{job.name}: {pin} {match[2]} reported twice")
-            value = _number(match[3], "farads", line)
+            value = number(match[3], "farads", line)
             if value <= 0:
                 raise JobError(f"{job.name}: {pin} {match[2]}: capacitance {value}")
             found.setdefault(pin, {})[match[2]] = value / corner.capacitance_unit

@@ -3,6 +3,7 @@
 import math
 import re
 from dataclasses import dataclass
+from typing import NamedTuple
 from pathlib import Path
 
 from bihold.char import deck
@@ -173,9 +174,20 @@ def settings_load(cell, corner):
     return DELAY_LOADS[0] * corner.capacitance_unit
 
 
-def _edges(constraint, data_ramp, clock_ramp, offset, lead, guess):
-    """The clock and data PWLs at an offset, placed as the control script places them, checked for rising times."""
-    if constraint.kind == "setup":
+class Edges(NamedTuple):
+    """Edge times in ps: clock ramp start and end, data ramp start and end, transient stop, PWL end."""
+    clock_start: float
+    clock_end: float
+    data_start: float
+    data_end: float
+    stop: float
+    end: float
+
+
+def place(kind, data_ramp, clock_ramp, offset, lead, window_tcq):
+    """Edges at an offset, as the control script places them: the earlier ramp starts at lead, and the stop
+    leaves room for three clock-to-Q times of window_tcq after the clock ramp and for the whole data ramp."""
+    if kind == "setup":
         data_mid = lead + data_ramp / 2
         clock_mid = data_mid + offset
         if clock_mid - clock_ramp / 2 < lead:
@@ -187,21 +199,28 @@ def _edges(constraint, data_ramp, clock_ramp, offset, lead, guess):
         if data_mid - data_ramp / 2 < lead:
             shift = lead - (data_mid - data_ramp / 2)
             data_mid, clock_mid = data_mid + shift, clock_mid + shift
-    stop = max(clock_mid + clock_ramp / 2 + 3 * guess + 50, data_mid + data_ramp / 2 + 50)
-    end = stop + 1000
-    clock = [(0, 0), (clock_mid - clock_ramp / 2, 0), (clock_mid + clock_ramp / 2, 1), (end, 1)]
-    data = [(0, 0), (data_mid - data_ramp / 2, 0), (data_mid + data_ramp / 2, 1), (end, 1)]
+    stop = max(clock_mid + clock_ramp / 2 + 3 * window_tcq + 50, data_mid + data_ramp / 2 + 50)
+    return Edges(clock_mid - clock_ramp / 2, clock_mid + clock_ramp / 2, data_mid - data_ramp / 2,
+                 data_mid + data_ramp / 2, stop, stop + 1000)
+
+
+def _edges(constraint, data_ramp, clock_ramp, offset, lead, guess):
+    """The clock and data PWLs at an offset, checked for rising times."""
+    edges = place(constraint.kind, data_ramp, clock_ramp, offset, lead, guess)
+    clock = [(0, 0), (edges.clock_start, 0), (edges.clock_end, 1), (edges.end, 1)]
+    data = [(0, 0), (edges.data_start, 0), (edges.data_end, 1), (edges.end, 1)]
     deck.check_pwl(clock, "clock"), deck.check_pwl(data, "data")
     return clock, data
 
 
-def _number(text, what, line):
+def number(text, what, line, error=JobError):
+    """A finite number from a log line, or the error naming the line."""
     try:
         value = float(text)
     except ValueError:
-        raise JobError(f"unparsed {what} {text!r} in: {line}") from None
+        raise error(f"unparsed {what} {text!r} in: {line}") from None
     if not math.isfinite(value):
-        raise JobError(f"{what} is {text} in: {line}")
+        raise error(f"{what} is {text} in: {line}")
     return value
 
 
@@ -229,9 +248,9 @@ def parse(finished):
             word = match[4].upper()
             if word not in WORDS:
                 raise JobError(f"{job.name}: unknown status word in: {line}")
-            steps.append({"x_ps": _number(match[3], "x", line), "status": word,
+            steps.append({"x_ps": number(match[3], "x", line), "status": word,
                           "tcq_ps": float(match[5]) if word != "FAIL" and job.meta["outcome"] == "switch" else None,
-                          "excursion": _number(match[6], "excursion", line), "crossings": int(_number(match[7], "crossings", line))})
+                          "excursion": number(match[6], "excursion", line), "crossings": int(number(match[7], "crossings", line))})
         elif line.startswith("PAIR "):
             match = PAIR.match(line.strip())
             if not match:
@@ -239,12 +258,12 @@ def parse(finished):
             at = int(match[1])
             if at != len(results) or at >= len(pairs):
                 raise JobError(f"{job.name}: pair {at} out of order")
-            count = int(_number(match[8], "steps", line))
+            count = int(number(match[8], "steps", line))
             if count != len(steps) or count < 2:
                 raise JobError(f"{job.name}: pair {at} reports {count} steps, the log holds {len(steps)}")
-            if int(_number(match[9], "order", line)) != 0:
+            if int(number(match[9], "order", line)) != 0:
                 raise JobError(f"{job.name}: pair {at}: capture is not monotonic in the offset: {line}")
-            width = _number(match[3], "pushwidth", line)
+            width = number(match[3], "pushwidth", line)
             if not 0 < width <= job.meta["settings"]["resolution_ps"] * (1 + 1e-6):
                 raise JobError(f"{job.name}: pair {at}: push-out bracket {width} ps is not within the resolution")
             data, clock = pairs[at]
@@ -252,16 +271,16 @@ def parse(finished):
                 "cell": job.meta["cell"], "corner": job.meta["corner"], "pin": job.meta["pin"],
                 "timing_type": job.meta["timing_type"], "edge": job.meta["edge"], "table": job.meta["table"],
                 "outcome": job.meta["outcome"], "data_slew": data, "clock_slew": clock,
-                "value_ps": _number(match[2], "push", line), "bracket_ps": width,
-                "capture_ps": _number(match[4], "capture", line), "capture_bracket_ps": _number(match[5], "capwidth", line),
-                "clock_to_q_ps": _number(match[6], "tcqnom", line), "excursion": _number(match[7], "excursion", line),
+                "value_ps": number(match[2], "push", line), "bracket_ps": width,
+                "capture_ps": number(match[4], "capture", line), "capture_bracket_ps": number(match[5], "capwidth", line),
+                "clock_to_q_ps": number(match[6], "tcqnom", line), "excursion": number(match[7], "excursion", line),
                 "transients": count, "steps": steps})
             steps = []
         elif line.startswith("DONE "):
             match = DONE.match(line.strip())
             if not match:
                 raise JobError(f"{job.name}: garbled line: {line}")
-            done = int(_number(match[1], "pairs", line))
+            done = int(number(match[1], "pairs", line))
     if steps:
         raise JobError(f"{job.name}: steps after the last pair line")
     if len(results) != len(pairs) or done != len(pairs):

@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from bihold.char import deck
-from bihold.char.constraint import Settings, _number, initial, instance, numbers, supplies
+from bihold.char.constraint import Settings, number, initial, instance, numbers, supplies
 from bihold.char.runner import Job, JobError, trouble
 
 POINT = re.compile(r"POINT p=(\d+) delay=(\S+) slew=(\S+) window=(\S+) tries=(\S+)$")
@@ -65,7 +65,7 @@ def parse(finished, corner):
             at = int(match[1])
             if at != len(results) or at >= len(points):
                 raise JobError(f"{job.name}: point {at} out of order")
-            delay, slew = _number(match[2], "delay", line), _number(match[3], "slew", line)
+            delay, slew = number(match[2], "delay", line), number(match[3], "slew", line)
             if slew <= 0:
                 raise JobError(f"{job.name}: point {at}: slew {slew} ps")
             clock, load = points[at]
@@ -77,7 +77,7 @@ def parse(finished, corner):
             match = DONE.match(line.strip())
             if not match:
                 raise JobError(f"{job.name}: garbled line: {line}")
-            done = int(_number(match[1], "points", line))
+            done = int(number(match[1], "points", line))
     if len(results) != len(points) or done != len(points):
         raise JobError(f"{job.name}: {len(results)} of {len(points)} points reported, DONE says {done}")
     return results

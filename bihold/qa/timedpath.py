@@ -10,7 +10,7 @@ from pathlib import Path
 from bihold import runname
 from bihold.char import deck, study
 from bihold.char.cell import ROOT, CellError, load_named
-from bihold.char.constraint import numbers, supplies
+from bihold.char.constraint import number, numbers, supplies
 from bihold.char.corner import CornerError, _unit, from_kit
 from bihold.char.deck import DeckError
 from bihold.char.runner import Job, JobError, run_all, trouble
@@ -363,13 +363,7 @@ OURS = ("ARRIVAL ", "DONE ", "ABORT ")
 
 
 def _number(text, what, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise GateError(f"ngspice: unparsed {what} {text!r} in: {line}") from None
-    if not math.isfinite(value):
-        raise GateError(f"ngspice: {what} is {text} in: {line}")
-    return value
+    return number(text, f"ngspice: {what}", line, GateError)
 
 
 def spice_results(log, code, slews, edge, time_unit):
