@@ -88,9 +88,9 @@ def plot(rows_by_label, path):
 
     figure, axis = plt.subplots(figsize=(7, 4))
     for label, rows in rows_by_label.items():
-        axis.hist([100 * row[-1] for row in rows], bins=list(BINS) + [200], histtype="step", label=label)
+        axis.hist([min(100 * row[-1], 100) for row in rows], bins=list(range(0, 105, 5)), histtype="step", label=label)
     axis.axvline(25, linestyle="--", color="grey")
-    axis.set_xlabel("error against the kit's table (%)")
+    axis.set_xlabel("error against the kit's table (%), errors above 100% in the last bin")
     axis.set_ylabel("entries")
     axis.legend()
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -46,7 +46,7 @@ The own accuracy gates run on every sample build and fail CI when missed:
 |---|---|---|
 | unseen constraint points, one third into each interval | min(3 ps, max(2 ps, 5%)) | reports/unseen.md |
 | push-out at the written values, four corners and one inner point of every table | 10% within 2 points | reports/pushout.md |
-| whole timed path, OpenSTA against ngspice of two flops back to back | 10% | reports/timed_path.md |
+| whole timed path, OpenSTA against ngspice of two flops back to back | 10% | reports/timed_path.bh_dff_tg_1.md |
 | kit median of constraints, plain netlist | 25% | reports/kit_median.md |
 
 ## Layout

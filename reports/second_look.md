@@ -1,8 +1,8 @@
 # Second look at one point
 
-Made by `python -m bihold.qa.secondlook build/lib/cisample_tt_025C_1v80.lib --workers 3` at 8bf00562bb+changes, 2026-12-19 23:31 UTC.
+Made by `bihold sample` at 8bf00562bb+changes, 2026-12-19 23:40 UTC.
 
-Library build/lib/cisample_tt_025C_1v80.lib at tt_025C_1v80, cell bh_dff_tg_1, pin D. For the setup and hold values, the inner grid point of the table nearest the middle of each axis range was read, and D was placed by a plain transient with fixed sources 1 ps on the safe side and 1 ps on the unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice deck with the project's simulator settings, measured from the written waveforms.
+Library build/lib/cisample_tt_025C_1v80_candidates.lib at tt_025C_1v80, cell bh_dff_tg_1, pin D. For the setup and hold values, the inner grid point of the table nearest the middle of each axis range was read, and D was placed by a plain transient with fixed sources 1 ps on the safe side and 1 ps on the unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice deck with the project's simulator settings, measured from the written waveforms.
 
 The pin capacitance is set against a hand value from the gate areas of the transistors whose gate is the pin, W L Cox plus W times the source and drain overlaps, with toxe, epsrox, cgso and cgdo read from the kit's model cards at run time. The ratio bound of 0.7 to 1.4 is our own.
 
