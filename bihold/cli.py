@@ -1,5 +1,3 @@
-"""The bihold command: one verb a job."""
-
 import argparse
 import os
 import sys

@@ -1,5 +1,3 @@
-"""The name of a run, written into every generated file and report: command, commit and time."""
-
 import datetime
 import subprocess
 

@@ -1,5 +1,3 @@
-"""The CI sample: characterise the sample cells, run the own gates, and write the library of the cells that pass."""
-
 import re
 import sys
 import time

@@ -1,10 +1,3 @@
-"""Shared pytest set-up.
-
-Marker ``kit``: tests that read the PDK kits in place from $PDK_ROOT (slow;
-deselect with ``-m "not kit"``).  They fail, not skip, when a kit file is
-missing.
-"""
-
 import os
 from pathlib import Path
 

@@ -1,6 +1,3 @@
-"""bihold.liberty lookup: tables read by variable name, interpolation and
-extrapolation against hand calculations (tests/cases/liberty/lookup.lib)."""
-
 from pathlib import Path
 
 import numpy as np

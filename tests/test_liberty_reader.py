@@ -1,6 +1,3 @@
-"""bihold.liberty reader: errors with line numbers, the small case file, and
-kit smoke tests (marker "kit")."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""bihold.liberty writer: round trip, edited numbers, builders, comment line."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""The project's own files agree with each other: fault patches, simulator settings, Verilog, pending rows."""
-
 import subprocess
 import tomllib
 from pathlib import Path

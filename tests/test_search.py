@@ -1,5 +1,3 @@
-"""Search jobs: log parsing on written logs, and a few short ngspice runs."""
-
 import os
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Input pin capacitance: charge drawn from the driving source over the swing, for each edge."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Cell descriptions (cells/CELL.toml): ports, roles, storage nodes and the constraint tables to measure."""
-
 import os
 import re
 import tomllib

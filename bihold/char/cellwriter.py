@@ -1,5 +1,3 @@
-"""A Liberty library from raw results: the corner's header, templates, and one cell group a cell."""
-
 from pathlib import Path
 
 import numpy as np

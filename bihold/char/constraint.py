@@ -1,5 +1,3 @@
-"""Setup and hold searches: one ngspice job a table, every slew pair in one session."""
-
 import math
 import re
 from dataclasses import dataclass

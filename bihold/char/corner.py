@@ -1,5 +1,3 @@
-"""The corner: supply, temperature, units and thresholds from the kit's Liberty header, models from the kit."""
-
 import os
 import re
 from dataclasses import dataclass

@@ -1,5 +1,3 @@
-"""Deck templates with named fields, and PWL sources checked before they are written."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Clock-to-Q delay and output transition: one ngspice job a cell and output edge."""
-
 import re
 from pathlib import Path
 

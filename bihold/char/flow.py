@@ -1,5 +1,3 @@
-"""Characterisation of a set of cells at one corner: tables, refinement, raw results, written Liberty."""
-
 import itertools
 import sys
 import time
@@ -10,6 +8,7 @@ import numpy as np
 from bihold.char import capacitance, constraint, delay, grids, raw, study
 from bihold.char.cell import ROOT
 from bihold.char.runner import run_all
+from bihold.liberty import Table
 
 BUILD = ROOT / "build"
 ADDED_POINTS = 2            # refinement: points added to an axis of a table, at most
@@ -21,14 +20,8 @@ def log(text):
 
 
 def interpolate(xs, ys, values, x, y):
-    """Bilinear inside, linear outside, as the table lookup does (values[i, j] at xs[i], ys[j])."""
-    def bracket(axis, point):
-        at = int(np.clip(np.searchsorted(axis, point) - 1, 0, len(axis) - 2))
-        return at, (point - axis[at]) / (axis[at + 1] - axis[at])
-    i, u = bracket(np.asarray(xs), x)
-    j, v = bracket(np.asarray(ys), y)
-    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
-            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+    """The table lookup of the written library (bilinear inside, linear outside) on a grid of raw results."""
+    return Table({"data": xs, "clock": ys}, values).at(data=x, clock=y)
 
 
 def share_ps(value_ps, step_error_ps):

@@ -1,5 +1,3 @@
-"""Index grids: the delay grid, the constraint index chosen from a measured curvature, and point sets."""
-
 import numpy as np
 
 # The kit's 7-point delay axes are geometric series, regenerated here from their ends.

@@ -1,5 +1,3 @@
-"""Raw results: JSON lines under build/raw/CORNER/CELL/, one file a table or job kind."""
-
 import json
 import math
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Short Markdown reports and the generated grid file, each naming the run that made it."""
-
 from pathlib import Path
 
 from bihold.char import grids, study

@@ -1,5 +1,3 @@
-"""ngspice jobs: one process and one run folder a job, any concurrent.futures executor."""
-
 import concurrent.futures
 import os
 import re

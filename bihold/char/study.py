@@ -1,6 +1,3 @@
-"""The two runs that set the method: the simulator step against a 1 ps reference, and the constraint
-index from a measured curvature."""
-
 import dataclasses
 import tomllib
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Behavioural Verilog of our flops, with specify delays and limits read from named table entries."""
-
 from pathlib import Path
 
 from bihold.char.cell import ROOT

@@ -1,19 +1,3 @@
-"""Table look-up by variable name.
-
-A Liberty table (cell_rise, rise_constraint, rise_power, ...) names a
-template; the template says what each index means (variable_1,
-variable_2, ...).  The kits disagree on the order -- sky130_fd_sc_hd's
-constraint templates put related_pin_transition first, sg13g2's put
-constrained_pin_transition first -- so a table is only ever read through its
-variable names, never through index position::
-
-    t = table(lib, cell.group("pin", "Q").groups("timing")[0].group("cell_rise"))
-    t.at(input_net_transition=0.1, total_output_net_capacitance=0.01)
-
-``at`` interpolates bilinearly inside the grid and extrapolates linearly
-outside it from the two nearest points of each axis, as OpenSTA does.
-"""
-
 from __future__ import annotations
 
 import math

@@ -1,22 +1,3 @@
-"""Read Liberty into a bihold.liberty.tree.Group.
-
-``read(path)`` and ``parse(text, filename)`` return the library group.  The
-grammar (grammar.lark) is parsed by lark's LALR parser with the contextual
-lexer, building the tree directly in the parser's callbacks.
-
-After parsing, every ``index_N`` and ``values`` string is checked: each entry
-must be a strict Liberty number (tree.NUMBER_PATTERN; Python's float() is not
-used as the check since it accepts "0.05_08", "nan" and "inf"), and each
-``values`` row (a quoted string, or a bare number standing for a row of one
-entry) must have as many entries as the last index, with as many rows
-as the product of the other indices' lengths.  Indices come from the table
-group itself or from the template its argument names, which must exist in
-the library (``scalar`` is the built-in template with no index).
-
-A simple attribute may lack its ';' only at the end of a line.  Every error
-is a LibertyError carrying the file and line.
-"""
-
 from __future__ import annotations
 
 import gc

@@ -1,21 +1,3 @@
-"""In-memory Liberty tree: groups, attributes and values.
-
-The tree keeps what the file said, in the file's order, and each value keeps
-its source text, so that an unedited number is written back exactly as read
-("0.0508281000" stays "0.0508281000").  A number that is edited or created
-from Python is written with ``repr(float(x))``.
-
-Three classes:
-
-``Value``      one token: a number, a quoted string or a bare word.
-``Attribute``  ``name : value ;`` (simple) or ``name (v, v, ...) ;`` (complex).
-``Group``      ``type (args) { statements }``.
-
-``Group`` has look-up and editing helpers (``groups``, ``group``, ``get``,
-``attribute``, ``set``, ``delete``, ``add``) and ``values_attribute`` /
-``index_attribute`` build table attributes in the kits' layout.
-"""
-
 from __future__ import annotations
 
 import math

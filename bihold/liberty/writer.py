@@ -1,17 +1,3 @@
-"""Write a bihold.liberty.tree.Group as Liberty text.
-
-``dumps(group, comment=None) -> str`` and ``write(group, path, comment=None)``.
-Values are printed from the text they hold (a number read as "0.0508281000"
-is written "0.0508281000"; quoted strings as they were between the quotes).
-Indentation is 4 spaces a level.  A ``values`` attribute with several rows is
-written one row a line, continued with a backslash, as the kits lay it out::
-
-    values ("0.1, 0.2", \\
-        "0.3, 0.4");
-
-``comment`` (for generated libraries) becomes ``/* comment */`` on line 1.
-"""
-
 from __future__ import annotations
 
 import os

@@ -1,5 +1,3 @@
-"""Our constraint and delay tables against the kit's shipped tables: per-entry errors, medians, histograms."""
-
 import argparse
 import statistics
 import sys

@@ -1,6 +1,3 @@
-"""Push-out at the written setup and hold values: grid corners and one inner point of each table, simulated with
-D placed exactly at the value and measured from the waveforms."""
-
 import argparse
 import math
 import os

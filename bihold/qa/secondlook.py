@@ -1,6 +1,3 @@
-"""A second look at one point of each kind of figure that signoff does not re-simulate: a setup value and a hold
-value by fixed-offset transients, and a pin capacitance by hand from the gate areas."""
-
 import argparse
 import ast
 import math

@@ -1,5 +1,3 @@
-"""Unseen-point gate: a direct search at points one third into each interval against the written table."""
-
 import argparse
 import sys
 from pathlib import Path
