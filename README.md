@@ -49,6 +49,20 @@ The own accuracy gates run on every sample build and fail CI when missed:
 | whole timed path, OpenSTA against ngspice of two flops back to back | 10% | reports/timed_path.bh_dff_tg_1.md |
 | kit median of constraints, plain netlist | 25% | reports/kit_median.md |
 
+## Measured
+
+The whole CI run (`.ci/run` on a clean clone, an empty HOME, two cores by `taskset -c 0,1`) took 24 min 17 s at
+commit a802232 on 2026-12-20: 2.5 min for the environment and tests, 17.7 min for the sample (characterisation
+13.4 min, 576 constraint slew pairs at 11.8 transients a pair, `reports/sample.md`), and 4 min for signoff, of which
+the three planted faults took 236 s. One session a table costs about an eighth of the CPU time of one ngspice
+process a step on the same search (`reports/bench.md`).
+
+The kit flop sky130_fd_sc_hd__dfxtp_1 is characterised in every CI run but left out of the written library: on its
+plain netlist the median error of its constraint tables against the kit's is 27.8%, over the specification's 25%,
+and 11.7% on the kit's extracted layout against 10% (`reports/kit_median.md`, made by `make kitmedian`). Our own
+comparison and signoff's reference check gave the same medians on the same library (27.82% and 27.819% for the
+constraints, 24.55% and 24.553% for delays and slews).
+
 ## Layout
 
 | Folder | Contents |

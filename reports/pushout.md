@@ -1,6 +1,6 @@
 # Push-out at the written constraint values
 
-Made by `bihold sample` at 8bf00562bb+changes, 2026-12-19 23:40 UTC.
+Made by `bihold sample` at a8022326b4, 2026-12-20 00:10 UTC.
 
 Library build/lib/cisample_tt_025C_1v80_candidates.lib at tt_025C_1v80. Every setup and hold table was read at its four grid corners and at the inner grid point nearest the middle of each axis range. At each point one transient placed D's 50% crossing exactly at the written value from CLK's 50% crossing, and a relaxed one placed it 2 ramp lengths of each edge and 3 clock-to-Q guesses away on the safe side for the nominal clock-to-Q. Each table ran in one ngspice session with the project's simulator settings, and clock-to-Q was measured from the written waveforms by linear interpolation of the 50% crossings.
 

@@ -1,6 +1,6 @@
 # Second look at one point
 
-Made by `bihold sample` at 8bf00562bb+changes, 2026-12-19 23:40 UTC.
+Made by `bihold sample` at a8022326b4, 2026-12-20 00:11 UTC.
 
 Library build/lib/cisample_tt_025C_1v80_candidates.lib at tt_025C_1v80, cell bh_dff_tg_1, pin D. For the setup and hold values, the inner grid point of the table nearest the middle of each axis range was read, and D was placed by a plain transient with fixed sources 1 ps on the safe side and 1 ps on the unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice deck with the project's simulator settings, measured from the written waveforms.
 

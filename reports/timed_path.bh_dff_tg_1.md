@@ -1,6 +1,6 @@
 # Timed-path accuracy
 
-Made by `bihold sample` at 8bf00562bb+changes, 2026-12-19 23:40 UTC.
+Made by `bihold sample` at a8022326b4, 2026-12-20 00:11 UTC.
 
 Two bh_dff_tg_1 flops are placed back to back, r1/Q driving r2/D, both clocked from the port clk and r1/D driven from the port d. OpenSTA reads the library and reports the arrival at r2/D with an ideal clock whose edge is at 0, the clock slew set on the port and on the clock, and r2's D pin capacitance from the library as the only load. ngspice runs the same two netlists under a straight clock ramp of the same slew, with r1 storing the opposite level so that Q switches, and measures from the clock's input threshold to r2/D's output threshold. OpenSTA must be within 10% of ngspice for each clock slew and Q edge.
 

@@ -1,6 +1,6 @@
 # Unseen constraint points
 
-Made by `bihold sample` at 8bf00562bb+changes, 2026-12-19 23:40 UTC.
+Made by `bihold sample` at a8022326b4, 2026-12-20 00:10 UTC.
 
 Each point lies one third into an interval of the written index (the diagonal and anti-diagonal of those thirds, so every interval of both axes is visited). The direct value is a fresh push-out search there; the written value is the table lookup. The bound is the specification's: min(3 ps, max(2 ps, 5% of the direct value)).
 
