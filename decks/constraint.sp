@@ -118,14 +118,15 @@ while p < npairs
   while phase < 6
 
 * ONE STEP AT X: EDGES, TRANSIENT, STATUS
-    let tdat = lead + rd / 2
-    let tclk = tdat + sense * x
-    if tclk - rc / 2 < lead
-      let shift = lead - (tclk - rc / 2)
-      let tdat = tdat + shift
-      let tclk = tclk + shift
-    end
-    if sense < 0
+    if sense > 0
+      let tdat = lead + rd / 2
+      let tclk = tdat + x
+      if tclk - rc / 2 < lead
+        let shift = lead - (tclk - rc / 2)
+        let tdat = tdat + shift
+        let tclk = tclk + shift
+      end
+    else
       let tclk = lead + rc / 2
       let tdat = tclk + x
       if tdat - rd / 2 < lead

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before any code was written (findings R1 to R16). A second review of the plan, made by
-reading the plan and the specification without simulation, added four cases (S1 to S4). This table says what the
-project did about each and which test or run covers it. A part that is not built yet points at its row in
+Findings R1 to R16 are those that came with the plan, found before any code was written. Cases S1 to S4 were
+found later by reading the plan and the specification, with no simulation. This table says what the project did
+about each and which test or run covers it. A part that is not built yet points at its row in
 ``signoff/pending``.
 
 .. list-table::
