@@ -12,7 +12,7 @@ from bihold import runname
 from bihold.char import constraint, deck, study
 from bihold.char.cell import ROOT, load_named
 from bihold.char.corner import from_kit
-from bihold.char.runner import Job, JobError, run, trouble
+from bihold.char.runner import Job, JobError, faults, run
 
 BUILD = ROOT / "build" / "bench"
 REPORT = ROOT / "reports" / "bench.md"
@@ -70,9 +70,7 @@ def step_job(cell, corner, table, settings, data_ramp, clock_ramp, offset, windo
 def measurement(log, code, stop):
     """(final Q, Q at the clock ramp's start, Q's 50% crossings, clock-to-Q in ps or None) from a step's log.
     A fault, an exit status, a missing, repeated or garbled line, or a transient short of stop (ps) fails."""
-    problems = trouble(log, allowed=OURS)
-    if code != 0:
-        problems.append(f"ngspice exit status {code}")
+    problems = faults(log, code, OURS)
     if problems:
         raise JobError("; ".join(problems[:5]))
     lines = [line.strip() for line in log.splitlines() if line.startswith("MEASURE")]

@@ -4,7 +4,7 @@ from pathlib import Path
 from bihold.char import deck
 from bihold.char.constraint import Settings, number, initial, instance, supplies
 from bihold.char.grids import DELAY_LOADS, KIT_CONSTRAINT_SLEWS
-from bihold.char.runner import Job, JobError, trouble
+from bihold.char.runner import Job, JobError, faults
 
 CAP = re.compile(r"CAP pin=(\w+) edge=(rise|fall) farads=(\S+)$")
 OURS = ("CAP ", "DONE", "ABORT ")
@@ -35,10 +35,7 @@ def job(cell, corner, folder, settings=Settings(), title=None):
 def parse(finished, corner):
     """{pin: {"rise": value, "fall": value}} in library capacitance units."""
     job, log = finished.job, finished.log
-    problems = trouble(log, allowed=OURS)
-    problems += [line.strip() for line in log.splitlines() if line.startswith("ABORT ")]
-    if finished.code != 0:
-        problems.append(f"ngspice exit status {finished.code}")
+    problems = faults(log, finished.code, OURS)
     if problems:
         raise JobError(f"{job.name} ({job.folder}): " + "; ".join(problems[:5]))
     names = {pin.lower(): pin for pin in job.meta["pins"]}

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from typing import NamedTuple
 from pathlib import Path
 
-from bihold.char import deck
-from bihold.char.runner import Job, JobError, trouble
+from bihold.char import deck, grids
+from bihold.char.runner import Job, JobError, faults
 
 # SEARCH SETTINGS
 @dataclass(frozen=True)
@@ -168,8 +168,7 @@ def job(cell, corner, constraint, pairs, folder, settings=Settings(), guesses=No
 
 def settings_load(cell, corner):
     """Output load for constraint runs, in farads: the first load of the delay index."""
-    from bihold.char.grids import DELAY_LOADS
-    return DELAY_LOADS[0] * corner.capacitance_unit
+    return grids.DELAY_LOADS[0] * corner.capacitance_unit
 
 
 class Edges(NamedTuple):
@@ -225,12 +224,7 @@ def number(text, what, line, error=JobError):
 def parse(finished):
     """[pair results] from a finished job. Any ngspice fault, missing, extra or garbled line fails the job."""
     job, log = finished.job, finished.log
-    problems = trouble(log, allowed=OURS)
-    for line in log.splitlines():
-        if line.startswith(("FATAL ", "ABORT ")):
-            problems.append(line.strip())
-    if finished.code != 0:
-        problems.append(f"ngspice exit status {finished.code}")
+    problems = faults(log, finished.code, OURS)
     if problems:
         raise JobError(f"{job.name} ({job.folder}): " + "; ".join(problems[:5]))
     pairs = job.meta["pairs"]

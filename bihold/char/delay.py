@@ -3,7 +3,7 @@ from pathlib import Path
 
 from bihold.char import deck
 from bihold.char.constraint import Settings, number, initial, instance, numbers, supplies
-from bihold.char.runner import Job, JobError, trouble
+from bihold.char.runner import Job, JobError, faults
 
 POINT = re.compile(r"POINT p=(\d+) delay=(\S+) slew=(\S+) window=(\S+) tries=(\S+)$")
 DONE = re.compile(r"DONE points=(\S+)$")
@@ -48,10 +48,7 @@ def job(cell, corner, edge, points, folder, settings=Settings(), title=None):
 def parse(finished, corner):
     """[point results]: delay and transition in library time units."""
     job, log = finished.job, finished.log
-    problems = trouble(log, allowed=OURS)
-    problems += [line.strip() for line in log.splitlines() if line.startswith(("FATAL ", "ABORT "))]
-    if finished.code != 0:
-        problems.append(f"ngspice exit status {finished.code}")
+    problems = faults(log, finished.code, OURS)
     if problems:
         raise JobError(f"{job.name} ({job.folder}): " + "; ".join(problems[:5]))
     points, results, done = job.meta["points"], [], None

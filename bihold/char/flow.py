@@ -7,6 +7,7 @@ import numpy as np
 
 from bihold.char import capacitance, constraint, delay, grids, raw, study
 from bihold.char.cell import ROOT
+from bihold.char.cellwriter import grid
 from bihold.char.runner import run_all
 from bihold.liberty import Table
 
@@ -146,5 +147,4 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
 
 
 def _grid(results):
-    from bihold.char.cellwriter import grid
     return grid(results, "data_slew", "clock_slew", lambda record: record["value_ps"])

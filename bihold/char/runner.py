@@ -72,6 +72,15 @@ def trouble(log, allowed=()):
     return found
 
 
+def faults(log, code, allowed=(), stops=("FATAL ", "ABORT ")):
+    """Why a finished ngspice run can't be used: fault text, our own stop lines, a non-zero exit status."""
+    problems = trouble(log, allowed)
+    problems += [line.strip() for line in log.splitlines() if line.startswith(stops)]
+    if code != 0:
+        problems.append(f"ngspice exit status {code}")
+    return problems
+
+
 def _work(job, ngspice):
     return run(job, ngspice)
 

@@ -11,7 +11,7 @@ from bihold import liberty, runname
 from bihold.char import deck, study
 from bihold.char.cell import ROOT, load_named
 from bihold.char.corner import from_kit
-from bihold.char.runner import Job, JobError, run_all, trouble
+from bihold.char.runner import Job, JobError, faults, run_all
 from bihold.qa import pushout
 
 BUILD = ROOT / "build" / "qa" / "second_look"
@@ -58,9 +58,7 @@ def offset_verdict(safe, unsafe, limit):
 
 def wave_file(log, code):
     """The waveform file the WAVE line names. Any ngspice fault or a missing or garbled line fails."""
-    problems = trouble(log, allowed=OURS)
-    if code != 0:
-        problems.append(f"ngspice exit status {code}")
+    problems = faults(log, code, OURS)
     if problems:
         raise JobError("; ".join(problems[:5]))
     lines = [line.strip() for line in log.splitlines() if line.startswith("WAVE ")]

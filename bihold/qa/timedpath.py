@@ -13,7 +13,7 @@ from bihold.char.cell import ROOT, CellError, load_named
 from bihold.char.constraint import number, numbers, supplies
 from bihold.char.corner import CornerError, _unit, from_kit
 from bihold.char.deck import DeckError
-from bihold.char.runner import Job, JobError, run_all, trouble
+from bihold.char.runner import Job, JobError, faults, run_all
 from bihold.liberty import LibertyError, read, table
 from bihold.qa.readers import FLAGGED, run as run_tool, unusable_path
 
@@ -368,10 +368,7 @@ def _number(text, what, line):
 
 def spice_results(log, code, slews, edge, time_unit):
     """[Measured] a slew, in order, from one session's log. Any ngspice fault, stray or garbled line fails."""
-    problems = trouble(log, allowed=OURS)
-    problems += [line.strip() for line in log.splitlines() if line.startswith("ABORT ")]
-    if code != 0:
-        problems.append(f"ngspice exit status {code}")
+    problems = faults(log, code, OURS)
     if problems:
         raise GateError(f"ngspice Q {edge}: " + "; ".join(problems[:5]))
     results, done = [], None
