@@ -7,7 +7,7 @@ WORKERS ?= $(shell nproc)
 CELLS := bh_dff_tg_1 sky130_fd_sc_hd__dfxtp_1
 CORNER := tt_025C_1v80
 
-.PHONY: sample test lib kitmedian study bench signoff clean
+.PHONY: sample test lib kitmedian prelayout study bench signoff clean
 
 $(BIN)/bihold: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -21,9 +21,11 @@ sample: $(BIN)/bihold
 	signoff run signoff/cisample.toml
 
 test: $(BIN)/bihold
+	$(BIN)/bihold prelayout write
 	$(BIN)/pytest -q
 
-signoff:
+signoff: $(BIN)/bihold
+	$(BIN)/bihold prelayout write
 	signoff run signoff/cisample.toml
 
 # THE COMMITTED LIBRARY AND ITS VERILOG
@@ -38,13 +40,13 @@ lib: $(BIN)/bihold
 study: $(BIN)/bihold
 	$(BIN)/bihold --workers $(WORKERS) study
 
-# KIT FLOP AGAINST THE KIT: PLAIN NETLIST FROM THE SAMPLE, EXTRACTED LAYOUT RUN HERE
+# KIT FLOP AGAINST THE KIT: BARE PLAIN, ESTIMATED (THE GATE) AND EXTRACTED, EACH CHARACTERISED HERE
 kitmedian: $(BIN)/bihold
-	signoff extract signoff/cisample.toml sky130_fd_sc_hd__dfxtp_1
-	$(BIN)/bihold --build build/extracted_run --workers $(WORKERS) characterise \
-	    --cells cells/extracted/sky130_fd_sc_hd__dfxtp_1.toml --library kitdiag_extracted_$(CORNER) --write
-	$(BIN)/python -m bihold.qa.kitmedian --plain build/lib/cisample_$(CORNER)_candidates.lib \
-	    --extracted build/extracted_run/lib/kitdiag_extracted_$(CORNER).lib --report
+	$(BIN)/python -m bihold.qa.kitmedian run --workers $(WORKERS)
+
+# PRE-LAYOUT ESTIMATE: FIT ON THE KIT'S EXTRACTED CELLS, CHOOSE A VARIANT, WRITE cells/prelayout.toml
+prelayout: $(BIN)/bihold
+	$(BIN)/bihold --workers $(WORKERS) prelayout fit
 
 # ONE SESSION AGAINST ONE PROCESS A STEP
 bench: $(BIN)/bihold

@@ -52,7 +52,7 @@ def step_job(cell, corner, table, settings, data_ramp, clock_ramp, offset, windo
     data = [(0, start), (edges.data_start * 1e-12, start), (edges.data_end * 1e-12, end), (edges.end * 1e-12, end)]
     fields = {
         "title": f"* {cell.name} {table.name} {corner.name} step at {offset:.6g} ps",
-        "models": corner.models, "section": corner.process, "netlist": cell.netlist, "options": settings.options,
+        "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
         "temp": f"{corner.temperature:g}", "supplies": constraint.supplies(cell, vdd, table.side),
         "clock_node": cell.clock.lower(), "data_node": table.pin.lower(),
         "clock_pwl": deck.pwl_text(clock, "clock"), "data_pwl": deck.pwl_text(data, "data"),

@@ -16,7 +16,7 @@ def job(cell, corner, folder, settings=Settings(), title=None):
     sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pwl({deck.pwl_text([(0, 0), (1e-9, 0)], pin)})" for pin in pins)
     fields = {
         "title": title or f"* {cell.name} pin capacitance {corner.name}",
-        "models": corner.models, "section": corner.process, "netlist": cell.netlist, "options": settings.options,
+        "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
         "temp": f"{corner.temperature:g}", "supplies": supplies(cell, corner.vdd), "sources": sources,
         "instance": instance(cell), "output_node": cell.output.lower(),
         "load": f"{DELAY_LOADS[0] * corner.capacitance_unit:.6g}", "initial": initial(cell, 0, corner.vdd),

@@ -80,6 +80,17 @@ class Cell:
     lef: Path = None
     verilog: Path = None
     source: Path = None
+    estimate: bool = True
+    index: dict = field(default_factory=dict)   # table name -> (data slews, clock slews), fixed: no refinement
+
+    def simulated_netlist(self, corner_name, build=ROOT / "build"):
+        """The netlist every bench simulates: the pre-layout estimate of a plain netlist, or the netlist as drawn."""
+        if not self.estimate:
+            return self.netlist
+        path = Path(build) / corner_name / f"{self.name}.spice"
+        if not path.is_file():
+            raise CellError(f"{self.name}: no estimated netlist {path}: run bihold prelayout write")
+        return path
 
     def role(self, role):
         found = [pin for pin, kind in self.pins.items() if kind == role]
@@ -186,11 +197,26 @@ def load(path):
             raise CellError(f"{spot}: {one.name} is listed twice")
         constraints.append(one)
 
+    index = {}
+    for table_name, entry in data.get("index", {}).items():
+        spot = f"{where} [index.{table_name}]"
+        if table_name not in {one.name for one in constraints}:
+            raise CellError(f"{spot}: no such constraint table")
+        axes = []
+        for key in ("data_slews", "clock_slews"):
+            values = _require(entry, key, spot, list)
+            if len(values) < 2 or any(not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0
+                                      for value in values) or any(b <= a for a, b in zip(values, values[1:])):
+                raise CellError(f"{spot}: {key} must be two or more rising positive slews")
+            axes.append(tuple(float(value) for value in values))
+        index[table_name] = tuple(axes)
+
     return Cell(name=name, netlist=expand(_require(data, "netlist", where, str), where), ports=ports, pins=pins, ff=ff,
                 storage=storage, pushout=pushout, clock_to_q_guess_ps=guess, constraints=constraints,
                 area=data.get("area"), kit=bool(data.get("kit", False)),
                 lef=expand(data["lef"], where) if "lef" in data else None,
-                verilog=expand(data["verilog"], where) if "verilog" in data else None, source=path)
+                verilog=expand(data["verilog"], where) if "verilog" in data else None, source=path,
+                estimate=_require(data, "estimate", where, bool) if "estimate" in data else True, index=index)
 
 
 def load_named(name, folder=ROOT / "cells"):

@@ -137,7 +137,7 @@ def job(cell, corner, constraint, pairs, folder, settings=Settings(), guesses=No
 
     fields = {
         "title": title or f"* {cell.name} {constraint.name} {corner.name}",
-        "models": corner.models, "section": corner.process, "netlist": cell.netlist, "options": settings.options,
+        "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
         "temp": f"{corner.temperature:g}", "supplies": supplies(cell, vdd, constraint.side),
         "clock_node": cell.clock.lower(), "data_node": constraint.pin.lower(),
         "clock_pwl": deck.pwl_text([(0, 0), (1e-9, 0)], "clock"),

@@ -24,7 +24,7 @@ def job(cell, corner, edge, points, folder, settings=Settings(), title=None):
     side = {pin: q_new for pin in [cell.ff["next_state"]]}
     fields = {
         "title": title or f"* {cell.name} clock-to-Q {edge} {corner.name}",
-        "models": corner.models, "section": corner.process, "netlist": cell.netlist, "options": settings.options,
+        "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
         "temp": f"{corner.temperature:g}", "supplies": supplies(cell, vdd, side),
         "clock_node": cell.clock.lower(), "clock_pwl": deck.pwl_text([(0, 0), (1e-9, 0)], "clock"),
         "instance": instance(cell), "output_node": cell.output.lower(), "load": f"{loads[0]:.6g}",

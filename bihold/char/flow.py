@@ -45,6 +45,17 @@ def probe_pairs(data_index, clock_index):
     return pairs + sorted(centres)
 
 
+def starting_index(cell, table, indices, grid_file=study.GRID_FILE):
+    """(data slews, clock slews) a table starts on: the index recorded in the cell description, which is kept
+    as it is, or the method's index for the table kind, which refinement may extend."""
+    if table.name in cell.index:
+        return cell.index[table.name]
+    kind = f"{table.timing_type}_{table.edge}"
+    if kind not in indices:
+        raise study.StudyError(f"{grid_file}: no index for {kind}")
+    return tuple(indices[kind]["data_slews"]), tuple(indices[kind]["clock_slews"])
+
+
 def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GRID_FILE):
     """Measures every table of the cells and writes raw results. Returns a summary for the report."""
     settings, method = study.load_grid(grid_file)
@@ -53,7 +64,7 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
     runs = Path(build) / "runs" / corner.name
     root = Path(build) / "raw"
     started = time.monotonic()
-    summary = {"jobs": [], "refined": {}, "probes": {}}
+    summary = {"jobs": [], "refined": {}, "probes": {}, "fixed": []}
 
     def keep(finished):
         for one in finished:
@@ -65,10 +76,9 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
     starting = {}
     for cell in cells:
         for table in cell.constraints:
-            kind = f"{table.timing_type}_{table.edge}"
-            if kind not in indices:
-                raise study.StudyError(f"{grid_file}: no index for {kind}")
-            data_index, clock_index = tuple(indices[kind]["data_slews"]), tuple(indices[kind]["clock_slews"])
+            data_index, clock_index = starting_index(cell, table, indices, grid_file)
+            if table.name in cell.index:
+                summary["fixed"].append((cell.name, table.name))
             starting[(cell.name, table.name)] = (data_index, clock_index)
             pairs = constraint.order_pairs(list(data_index), list(clock_index))
             jobs.append(constraint.job(cell, corner, table, pairs, runs / cell.name / table.name, settings))
@@ -102,6 +112,8 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
     jobs, plan = [], []
     for cell in cells:
         for table in cell.constraints:
+            if table.name in cell.index:
+                continue
             data_index, clock_index = starting[(cell.name, table.name)]
             xs, ys, values = _grid(tables[(cell.name, table.name)])
             pairs = probe_pairs(data_index, clock_index)

@@ -364,7 +364,7 @@ def nodes(cell, constraint):
 def common_fields(cell, constraint, corner, settings, title):
     """Fields shared by the push-out deck and the fixed-offset deck."""
     return {
-        "title": title, "models": corner.models, "section": corner.process, "netlist": cell.netlist,
+        "title": title, "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name),
         "options": settings.options, "temp": f"{corner.temperature:g}", "supplies": supplies(cell, corner.vdd, constraint.side),
         "clock_node": cell.clock.lower(), "data_node": constraint.pin.lower(), "instance": instance(cell),
         "output_node": cell.output.lower(), "load": f"{settings_load(cell, corner):.6g}",

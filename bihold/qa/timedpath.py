@@ -337,7 +337,7 @@ def job(cell, corner, edge, slews, folder, settings):
     data_pin(cell)                  # refuses a cell with inputs besides clock and data
     fields = {
         "title": f"* {cell.name} timed path, Q {edge}, {corner.name}",
-        "models": corner.models, "section": corner.process, "netlist": cell.netlist, "options": settings.options,
+        "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
         "temp": f"{corner.temperature:g}", "supplies": supplies(cell, vdd),
         "data_node": DATA_NET, "data_level": f"{q_new * vdd:.6g}",
         "clock_node": CLOCK_NET, "clock_pwl": deck.pwl_text([(0, 0), (1e-9, 0)], "clock"),

@@ -1,0 +1,283 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bihold.char import prefit, prelayout, spice
+from bihold.char.cell import ROOT, CellError, load, load_named
+
+CASES = Path(__file__).parent / "cases" / "prelayout"
+CELLS = CASES / "cells.spice"
+
+
+@pytest.fixture
+def estimate():
+    return prelayout.load(CASES / "coefficients.toml")
+
+
+def subcircuit(name):
+    return spice.read(CELLS, name)
+
+
+def device_line(text, name):
+    (line,) = [line for line in text.splitlines() if line.startswith(name + " ")]
+    return dict(word.split("=") for word in line.split() if "=" in word)
+
+
+# NETLIST READER
+def test_kit_sizes_read_in_microns():
+    buffer = subcircuit("bh_test_buf")
+    assert [device.w for device in buffer.transistors] == pytest.approx([0.42, 0.64, 0.65, 1.0])
+
+
+def test_element_other_than_transistor_or_capacitor_fails():
+    with pytest.raises(spice.SpiceError, match="R0"):
+        subcircuit("bh_test_resistor")
+
+
+def test_missing_subcircuit_and_garbled_number_fail(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no subcircuit"):
+        subcircuit("bh_test_nokit")
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt bad A VGND\nX0 A A VGND VGND sky130_fd_pr__nfet_01v8 w=0.4x2 l=0.15\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="no SPICE number"):
+        spice.read(bad, "bad").transistors[0].w
+
+
+def test_truncated_subcircuit_fails(tmp_path):
+    cut = tmp_path / "cut.spice"
+    cut.write_text(CELLS.read_text().split(".ends", 1)[0])
+    with pytest.raises(spice.SpiceError, match="no .ends"):
+        spice.read(cut, "bh_test_nand2")
+
+
+# TERMINAL CLASSES AND GEOMETRY
+def test_classes_of_a_nand():
+    nand = subcircuit("bh_test_nand2")
+    supplies = prelayout.supplies_of(nand)
+    classes = {(nand.transistors[at].name, side): kind for at, side, kind in prelayout.terminal_classes(nand, supplies)}
+    assert classes == {("XN1", "drain"): "contacted_1", ("XN1", "source"): "series",
+                       ("XN2", "drain"): "series", ("XN2", "source"): "supply",
+                       ("XP1", "drain"): "contacted_2", ("XP1", "source"): "supply",
+                       ("XP2", "drain"): "supply", ("XP2", "source"): "contacted_2"}
+
+
+def test_geometry_of_a_contacted_end_and_a_shared_end(estimate):
+    text, _ = prelayout.estimated_text(subcircuit("bh_test_nand2"), estimate)
+    # XN1 drain on Y, the only n diffusion there: 0.26 x 0.42 = 0.1092 um2, 2.0 x 0.42 + 0.52 = 1.36 um
+    # XN1 source on the series node: 0.15 x 0.42 = 0.063 um2, 1.0 x 0.42 + 0.4 = 0.82 um
+    first = device_line(text, "XN1")
+    assert float(first["ad"]) == pytest.approx(0.1092) and float(first["pd"]) == pytest.approx(1.36)
+    assert float(first["as"]) == pytest.approx(0.063) and float(first["ps"]) == pytest.approx(0.82)
+    # XP2 source on Y, shared with XP1: 0.16 x 0.64 = 0.1024 um2, 1.0 x 0.64 + 0.4 = 1.04 um
+    # XP2 drain on VPWR: 0.21 x 0.64 = 0.1344 um2, 1.2 x 0.64 + 0.5 = 1.268 um
+    second = device_line(text, "XP2")
+    assert float(second["as"]) == pytest.approx(0.1024) and float(second["ps"]) == pytest.approx(1.04)
+    assert float(second["ad"]) == pytest.approx(0.1344) and float(second["pd"]) == pytest.approx(1.268)
+
+
+def test_kit_units_keep_their_text(estimate):
+    text, _ = prelayout.estimated_text(subcircuit("bh_test_buf"), estimate)
+    third = device_line(text, "X2")
+    assert third["w"] == "650000u"
+    # X output, one n diffusion: 0.26 x 0.65 = 0.169 um2
+    assert float(third["ad"]) == pytest.approx(0.169)
+
+
+# WIRING
+def test_wiring_of_a_net_with_no_gate_and_of_a_series_node(estimate):
+    nand = subcircuit("bh_test_nand2")
+    wiring = prelayout.wiring_of(nand, prelayout.supplies_of(nand), estimate)
+    # Y: no gate, three diffusions, a port, one stage: 0.1 + 0.15 + 0.3 + 0.4 = 0.95 fF
+    assert wiring["Y"] == pytest.approx(0.95)
+    # A: two gates, a port, one stage: 0.1 + 0.4 + 0.3 + 0.4 = 1.2 fF
+    assert wiring["A"] == pytest.approx(1.2)
+    assert "mid" not in wiring
+
+
+def test_wiring_capacitors_go_to_ground(estimate):
+    text, _ = prelayout.estimated_text(subcircuit("bh_test_buf"), estimate)
+    capacitors = [line.split() for line in text.splitlines() if line.startswith("Cwire")]
+    assert {words[1] for words in capacitors} == {"A", "X", "n1"}
+    assert {words[2] for words in capacitors} == {"VGND"}
+    # n1: two gates, two diffusions, two stages: 0.1 + 0.4 + 0.1 + 0.8 = 1.4 fF
+    assert [float(words[3]) for words in capacitors if words[1] == "n1"] == [pytest.approx(1.4e-15)]
+
+
+def test_netlist_with_geometry_or_capacitors_is_refused(estimate):
+    for name in ("bh_test_drawn", "bh_test_wired"):
+        with pytest.raises(prelayout.PrelayoutError, match="already carries"):
+            prelayout.estimated_text(subcircuit(name), estimate)
+
+
+def test_netlist_used_as_drawn_is_left_as_it_is(tmp_path):
+    from bihold.qa.kitmedian import diagnosis_cells
+
+    cells = diagnosis_cells(load_named("sky130_fd_sc_hd__dfxtp_1"), tmp_path / "drawn.spice")
+    assert cells["extracted"].simulated_netlist("tt_025C_1v80") == tmp_path / "drawn.spice"
+    assert cells["extracted"].storage == {"a_891_413": "IQ", "a_1059_315": "!IQ"}
+    assert cells["bare plain"].simulated_netlist("tt_025C_1v80") == cells["estimated"].netlist
+
+
+def test_plain_cell_without_its_estimate_fails(tmp_path):
+    cell = load_named("bh_dff_tg_1")
+    with pytest.raises(CellError, match="no estimated netlist"):
+        cell.simulated_netlist("tt_025C_1v80", build=tmp_path)
+
+
+# THE FIT
+def net(gates, diffusions, port=False, stages=1):
+    return prelayout.Net(name="n", port=port, gates=gates, diffusions=diffusions, stages=set(range(stages)))
+
+
+def test_fit_on_a_tiny_set_against_a_hand_least_squares():
+    # C = a + b x gates on three nets: gates 1, 2, 3 and C 1.0, 1.5, 2.5 fF.
+    # Normal equations: 3a + 6b = 5, 6a + 14b = 11.5, so b = 0.75 and a = 1/6.
+    rows = [("c1", "x", net(1, 0), 1.0), ("c1", "y", net(2, 0), 1.5), ("c2", "z", net(3, 0), 2.5)]
+    constant, slope = prefit.fit_wiring(rows, ["constant", "gates"])
+    assert slope == pytest.approx(0.75) and constant == pytest.approx(1 / 6)
+
+
+def test_fit_with_too_few_nets_fails():
+    with pytest.raises(prefit.FitError):
+        prefit.fit_wiring([("c1", "x", net(1, 0), 1.0)], ["constant", "gates"])
+
+
+def test_leave_one_cell_out_leaves_the_cell_out():
+    # Leaving c2 out, the fit through (1, 1.0), (2, 1.5) and (4, 2.5) is exact: C = 0.5 + 0.5 gates, so z is 2.0
+    # against 2.5.
+    rows = [("c1", "x", net(1, 0), 1.0), ("c1", "y", net(2, 0), 1.5), ("c2", "z", net(3, 0), 2.5),
+            ("c3", "w", net(2, 0), 1.5), ("c3", "v", net(4, 0), 2.5)]
+    errors = prefit.leave_one_cell_out(rows, ["constant", "gates"])
+    assert len(errors) == 5
+    assert errors[2] == pytest.approx(-0.5)
+
+
+def test_geometry_fit_through_the_origin():
+    # Perimeter 2 w + 0.5 and area 0.26 w at widths 0.5, 1.0 and 1.5, in every class of both polarities.
+    rows = [(polarity, kind, width, 0.26 * width, 2 * width + 0.5) for polarity in prelayout.POLARITIES
+            for kind in prelayout.CLASSES for width in (0.5, 1.0, 1.5)]
+    # One more n series terminal of width 1 and area 0.36: length = sum(w a) / sum(w w) = (0.91 + 0.36) / 4.5
+    rows.append(("n", "series", 1.0, 0.36, 2.5))
+    fitted = prefit.fit_geometry(rows)
+    assert fitted[("p", "supply")] == pytest.approx((0.26, 2.0, 0.5))
+    assert fitted[("n", "series")][0] == pytest.approx(1.27 / 4.5)
+
+
+def test_geometry_class_with_too_few_terminals_fails():
+    rows = [("n", kind, 0.5, 0.13, 1.5) for kind in prelayout.CLASSES] * 3
+    with pytest.raises(prefit.FitError, match="p supply"):
+        prefit.fit_geometry(rows)
+
+
+def test_matching_learns_a_renamed_series_node():
+    plain = subcircuit("bh_test_nand2")
+    extracted = spice.read_text(CELLS.read_text().replace("mid", "net_1_425_0_235").replace(
+        "w=0.42 l=0.15", "w=0.42 l=0.15 ad=0.1 as=0.2 pd=1 ps=2").replace(
+        "w=0.64 l=0.15", "w=0.64 l=0.15 ad=0.3 as=0.4 pd=3 ps=4"), "bh_test_nand2")
+    terminals, totals = prefit.match(plain, extracted, prelayout.supplies_of(plain))
+    assert terminals[(0, "source")] == (0.2, 2.0)
+    assert set(totals) == {"A", "B", "Y", "mid"}
+
+
+def test_matching_refuses_a_device_with_no_twin():
+    plain = subcircuit("bh_test_nand2")
+    extracted = spice.read_text(CELLS.read_text().replace("XP2 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=0.64",
+                                                          "XP2 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=0.84"), "bh_test_nand2")
+    with pytest.raises(prefit.FitError, match="XP2"):
+        prefit.match(plain, extracted, prelayout.supplies_of(plain))
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no netlist"):
+        prefit.pairs(["inv_1"], {prefit.full("inv_1"): tmp_path / "sky130_fd_sc_hd__inv_1.spice"})
+
+
+# COEFFICIENTS FILE
+GARBLES = [
+    ("coefficients_ff = [0.1, 0.2, 0.05, 0.3, 0.4]", "coefficients_ff = [0.1, 0.2, 0.05, 0.3]", "one length"),
+    ("coefficients_ff = [0.1, 0.2, 0.05, 0.3, 0.4]", "coefficients_ff = [0.1, 0.2, nan, 0.3, 0.4]", "finite"),
+    ('"stages"]', '"wires"]', "unknown wiring term"),
+    ("[geometry.p.contacted_many]\nlength = 0.17", "[geometry.p.contacted_lots]\nlength = 0.17", "unknown classes"),
+    ("[geometry.n.series]\nlength = 0.15", "[geometry.n.series]\nlength = -0.15", "no positive"),
+    ("[wiring]", "[wiring", "Expected"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", GARBLES)
+def test_garbled_coefficients_fail(tmp_path, old, new, message):
+    text = (CASES / "coefficients.toml").read_text()
+    assert old in text
+    path = tmp_path / "prelayout.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(prelayout.PrelayoutError, match=message):
+        prelayout.load(path)
+
+
+def test_missing_coefficients_fail(tmp_path):
+    with pytest.raises(prelayout.PrelayoutError, match="no coefficients file"):
+        prelayout.load(tmp_path / "prelayout.toml")
+
+
+# DIGESTS
+def test_changed_coefficient_fails_the_digest_check(tmp_path, estimate):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copy(ROOT / "cells" / "bh_dff_tg_1.toml", cells)
+    cell = load(cells / "bh_dff_tg_1.toml")
+    _, digest = prelayout.estimate_cell(cell, estimate)
+    library = tmp_path / "test.lib"
+    library.write_text(f"/* Generated for the test; pre-layout estimate test {estimate.digest}; netlist digests "
+                       f"bh_dff_tg_1={digest}. Do not edit. */\nlibrary (test) {{\n  cell (bh_dff_tg_1) {{\n  }}\n}}\n")
+    assert prelayout.check_libraries([library], estimate, cells) == []
+
+    text = (CASES / "coefficients.toml").read_text().replace("coefficients_ff = [0.1,", "coefficients_ff = [0.11,")
+    changed = tmp_path / "changed.toml"
+    changed.write_text(text)
+    (problem,) = prelayout.check_libraries([library], prelayout.load(changed), cells)
+    assert "bh_dff_tg_1 was characterised on estimate" in problem
+
+
+def test_library_without_digests_fails(tmp_path, estimate):
+    library = tmp_path / "test.lib"
+    library.write_text("/* Generated for the test. */\nlibrary (test) {\n  cell (bh_dff_tg_1) {\n  }\n}\n")
+    (problem,) = prelayout.check_libraries([library], estimate)
+    assert "records no netlist digests" in problem
+
+
+def test_estimated_file_states_its_digest(tmp_path, estimate):
+    cell = load_named("bh_dff_tg_1")
+    path, digest = prelayout.write_cell(cell, "tt_025C_1v80", estimate, tmp_path)
+    assert prelayout.digest_of_file(path) == digest
+    path.write_text(path.read_text().replace("Cwire0", "Cwire99"))
+    with pytest.raises(prelayout.PrelayoutError, match="does not match"):
+        prelayout.digest_of_file(path)
+
+
+def test_configured_cells_of_the_sample():
+    assert set(prelayout.configured([ROOT / "signoff" / "cisample.toml"])) == {
+        ("tt_025C_1v80", "bh_dff_tg_1"), ("tt_025C_1v80", "sky130_fd_sc_hd__dfxtp_1")}
+
+
+def test_clock_nets_of_a_buffer():
+    buffer = subcircuit("bh_test_buf")
+    assert prefit.clock_nets(buffer, prelayout.supplies_of(buffer), clock="A") == ["n1", "X"]
+
+
+def test_storage_nodes_of_a_latch_output():
+    buffer = subcircuit("bh_test_buf")
+    assert prefit.storage_nodes(buffer, prelayout.supplies_of(buffer), "X") == ("A", "n1")
+
+
+def test_compare_medians_and_signed_error():
+    extracted = {("D_setup_rising_rise", 0.01, 0.01): 100.0, ("D_setup_rising_rise", 0.5, 0.01): 200.0,
+                 ("D_setup_rising_rise", 1.5, 0.01): -50.0, ("cell_rise", 0.01, 0.001): 300.0}
+    estimated = {("D_setup_rising_rise", 0.01, 0.01): 110.0, ("D_setup_rising_rise", 0.5, 0.01): 180.0,
+                 ("D_setup_rising_rise", 1.5, 0.01): -45.0, ("cell_rise", 0.01, 0.001): 330.0}
+    found = prefit.compare(estimated, extracted)
+    assert found["constraints"][0] == pytest.approx(10.0)
+    assert found["constraints"][1] == pytest.approx(np.mean([10.0, -20.0, 5.0]))
+    assert found["delays"] == (pytest.approx(10.0), pytest.approx(30.0), 1)
+    with pytest.raises(prefit.FitError):
+        prefit.compare({**estimated, ("cell_fall", 0.01, 0.001): 1.0}, extracted)
