@@ -7,7 +7,7 @@ WORKERS ?= $(shell nproc)
 CELLS := bh_dff_tg_1 sky130_fd_sc_hd__dfxtp_1
 CORNER := tt_025C_1v80
 
-.PHONY: sample test lib kitmedian prelayout study bench signoff clean
+.PHONY: sample test lib kitmedian prelayout prelayout-flops study bench signoff clean
 
 $(BIN)/bihold: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -47,6 +47,10 @@ kitmedian: $(BIN)/bihold
 # PRE-LAYOUT ESTIMATE: FIT ON THE KIT'S EXTRACTED CELLS, CHOOSE A VARIANT, WRITE cells/prelayout.toml
 prelayout: $(BIN)/bihold
 	$(BIN)/bihold --workers $(WORKERS) prelayout fit
+
+# AFTER THE CHOICE: EVERY VARIANT ON THE GATED KIT FLOPS, A DIAGNOSIS (reports/prelayout_flops.md)
+prelayout-flops: $(BIN)/bihold
+	$(BIN)/bihold --workers $(WORKERS) prelayout flops
 
 # ONE SESSION AGAINST ONE PROCESS A STEP
 bench: $(BIN)/bihold

@@ -120,6 +120,15 @@ def prelayout_fit_command(args):
     return 0
 
 
+def prelayout_flops_command(args):
+    from bihold.char import prefit
+    from bihold.char.corner import from_kit
+
+    rows = prefit.diagnose_flops(from_kit(args.corner), args.workers, Path(args.build))
+    print(f"prelayout flops: {len(rows)} runs; reports/prelayout_flops.md written")
+    return 0
+
+
 def prelayout_write_command(args):
     from bihold.char import prelayout
 
@@ -193,6 +202,9 @@ def main(argv=None):
     fit = steps.add_parser("fit", help="fit the estimate on the kit's extracted cells and choose a variant")
     fit.add_argument("--corner", default=DEFAULT_CORNER)
     fit.set_defaults(handler=prelayout_fit_command)
+    flops = steps.add_parser("flops", help="after the choice: every variant's estimate of the gated kit flops, a diagnosis")
+    flops.add_argument("--corner", default=DEFAULT_CORNER)
+    flops.set_defaults(handler=prelayout_flops_command)
     write = steps.add_parser("write", help="write build/CORNER/CELL.spice for every cell and corner of the configurations")
     write.add_argument("configurations", nargs="*", default=None)
     write.set_defaults(handler=prelayout_write_command)

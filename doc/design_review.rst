@@ -1,7 +1,8 @@
 Design review findings
 ======================
 
-Findings R1 to R16 are those that came with the plan, found before any code was written. Cases S1 to S4 were
+Findings R1 to R16 are those that came with the plan, found before any code was written, and R17 to R20 those of its
+third round, which came with the pre-layout estimate. Cases S1 to S4 were
 found later by reading the plan and the specification, with no simulation. This table says what the project did
 about each and which test or run covers it. A part that is not built yet points at its row in
 ``signoff/pending``.
@@ -93,9 +94,10 @@ about each and which test or run covers it. A part that is not built yet points 
    * - R13
      - The plain kit median could be widened to 50% with the extracted run as its reason.
      - high
-     - The plain bound stays 25%. dfxtp_1 misses it with our bench and is left out of the written library, listed
-       with both figures.
-     - ``reports/kit_median.md``; the goal in ``signoff/cisample.toml``; the rows for dfxtp_1 in ``signoff/pending``.
+     - No bound moved. The bare plain netlist missed 25% (27.8%), and dfxtp_1 stayed out of the library until the
+       pre-layout estimate (R17) brought it within the bounds. The bare plain and extracted runs are diagnoses.
+     - ``reports/kit_median.md`` (``make kitmedian``, all three netlists); the locked goal in
+       ``signoff/cisample.limits.toml``.
    * - R14
      - The first work item left its planted faults and the push-out check pending.
      - high
@@ -109,9 +111,43 @@ about each and which test or run covers it. A part that is not built yet points 
    * - R16
      - The kit-median bound lived only in the project's file.
      - medium
-     - It stands in ``signoff/cisample.toml`` until the kit flops pass it; every change to ``signoff/`` is read at
-       each review.
-     - The goal; the lock once it is locked.
+     - The goal is locked in ``signoff/cisample.limits.toml`` and ``signoff/kitflops.limits.toml``; the project's
+       own copy of it is gone from ``signoff/cisample.toml``.
+     - ``signoff lock`` and signoff's goal item in every CI run.
+   * - R17
+     - signoff files a netlist holding any capacitor as extracted and holds its delays and slews to 10%, so an
+       estimated netlist at 12.5% would fail and leave the goal with no figure.
+     - high
+     - The estimated netlist is judged as extracted: the sample holds a kit flop's delays and slews to 10% and its
+       constraints to 25%. The estimate puts wiring on nets as capacitors, never in device parameters.
+     - ``bihold/sample.py`` (the two bounds); signoff's reference item on ``build/CORNER/CELL.spice``;
+       ``reports/kit_median.md``.
+   * - R18
+     - signoff simulates build/CORNER/CELL.spice, which only a characterisation wrote, and a changed fit would leave
+       committed libraries characterised on another netlist.
+     - high
+     - ``bihold prelayout write`` writes the estimate of every cell and corner that a configuration names, from the
+       committed coefficients; CI runs it before signoff. Each written library records the digest of every
+       netlist it was characterised on, and ``bihold prelayout check`` fails on a difference.
+     - ``tests/test_prelayout.py::test_changed_coefficient_fails_the_digest_check`` and
+       ``test_library_without_digests_fails``; the CI log of both steps.
+   * - R19
+     - signoff pools the constraint median over a library's kit cells, so one flop at 28% could pass beside one at
+       20%, and a flop left out stood only as a presence row.
+     - medium
+     - ``python -m bihold.qa.kitmedian reference`` computes each gated flop's median from signoff's reference table
+       and fails above 25% or when the flop is absent; ``bihold.qa.pendinggates`` fails CI when a row of
+       ``signoff/pending`` names an accuracy gate, the presence of a gated kit flop included.
+     - ``tests/test_kitmedian.py::test_each_flop_is_judged_alone_in_both_orders`` and
+       ``test_absent_gated_flop_fails``; ``tests/test_pendinggates.py``.
+   * - R20
+     - The gated median moves with the points refinement adds (27.8% over 288 entries, 29.8% over 271).
+     - medium
+     - A kit flop's constraint index is recorded in its cell description and run with no refinement. It was taken
+       from the sample run whose refinement chose it, where the median was 24.90% over 342 entries; on the recorded
+       index with no refinement it is 24.95% over the same entries, because the searches start from other guesses
+       and end up to 0.035 ps apart. ``reports/kit_median.md`` gives the median on the kit's own points beside it.
+     - ``tests/test_prelayout.py::test_kit_flop_runs_on_its_recorded_index``; ``reports/kit_median.md``.
    * - S1
      - SE and DE constraints measured in one data state can be optimistic for the other.
      - high

@@ -281,3 +281,54 @@ def test_compare_medians_and_signed_error():
     assert found["delays"] == (pytest.approx(10.0), pytest.approx(30.0), 1)
     with pytest.raises(prefit.FitError):
         prefit.compare({**estimated, ("cell_fall", 0.01, 0.001): 1.0}, extracted)
+
+
+# RECORDED INDEX OF A KIT FLOP
+def test_kit_flop_runs_on_its_recorded_index(monkeypatch, tmp_path):
+    from bihold.char import constraint, flow, study
+    from bihold.char.corner import from_kit
+
+    cell = load_named("sky130_fd_sc_hd__dfxtp_1")
+    assert set(cell.index) == {table.name for table in cell.constraints}
+    _, method = study.load_grid()
+    indices = method["constraint"]["tables"]
+    for table in cell.constraints:
+        assert flow.starting_index(cell, table, indices) == cell.index[table.name]
+    kind = indices["hold_rising_fall"]
+    assert cell.index["D_hold_rising_fall"] != (tuple(kind["data_slews"]), tuple(kind["clock_slews"]))
+
+    class Stop(Exception):
+        pass
+
+    submitted = []
+
+    def capture(jobs, workers=None):
+        submitted.extend(jobs)
+        raise Stop
+
+    monkeypatch.setattr(flow, "run_all", capture)
+    with pytest.raises(Stop):
+        flow.run_cells([cell], from_kit("tt_025C_1v80"), "test", 1, tmp_path)
+    for table in cell.constraints:
+        (job,) = [job for job in submitted if job.meta.get("table") == table.table and
+                  job.meta.get("timing_type") == table.timing_type and job.meta.get("pin") == table.pin]
+        data, clock = cell.index[table.name]
+        assert job.meta["pairs"] == [list(pair) for pair in constraint.order_pairs(list(data), list(clock))]
+
+
+def test_index_of_a_table_the_cell_lacks_fails(tmp_path):
+    text = (ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml").read_text().replace("[index.D_hold_rising_fall]",
+                                                                                 "[index.D_hold_rising_sideways]")
+    path = tmp_path / "sky130_fd_sc_hd__dfxtp_1.toml"
+    path.write_text(text)
+    with pytest.raises(CellError, match="no such constraint table"):
+        load(path)
+
+
+def test_index_that_does_not_rise_fails(tmp_path):
+    text = (ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml").read_text().replace(
+        "data_slews = [0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5]", "data_slews = [0.01, 0.2, 0.1, 0.35, 0.5, 0.75, 1, 1.5]", 1)
+    path = tmp_path / "sky130_fd_sc_hd__dfxtp_1.toml"
+    path.write_text(text)
+    with pytest.raises(CellError, match="rising positive"):
+        load(path)

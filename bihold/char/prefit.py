@@ -193,11 +193,13 @@ def match(plain, extracted, supplies):
 
 def pairs(names, extracted_paths, kit=None):
     kit = kit or kit_netlist()
-    text = kit.read_text()
+    texts = spice.chunks(kit.read_text())
     out = {}
     for name in names:
         cell = full(name)
-        plain = spice.read_text(text, cell, str(kit))
+        if cell not in texts:
+            raise FitError(f"{kit}: no subcircuit {cell}")
+        plain = spice.read_text(texts[cell], cell, str(kit))
         extracted = spice.read(extracted_paths[cell], cell)
         supplies = prelayout.supplies_of(plain)
         terminals, totals = match(plain, extracted, supplies)
@@ -516,6 +518,29 @@ def log(text):
 
 
 # THE RUN
+def fit_variants(training_pairs, validation_pairs=None):
+    """Every training set with every set of terms, fitted; per-net figures when validation pairs are given."""
+    variants = []
+    for set_name, names in TRAINING_SETS.items():
+        chosen_pairs = {full(name): training_pairs[full(name)] for name in names}
+        geometry = fit_geometry(geometry_rows(chosen_pairs))
+        rows = wiring_rows(chosen_pairs)
+        for term_name, terms in TERM_SETS.items():
+            variant = Variant(name=f"{set_name}_{term_name}", training=set_name, terms=terms)
+            variant.estimate = rounded(make_estimate(variant.name, terms, fit_wiring(rows, terms), geometry))
+            variants.append(variant)
+            if validation_pairs is None:
+                continue
+            variant.training_rms = rms([estimated - extracted for *_, estimated, extracted in per_net_errors(variant.estimate, chosen_pairs)])
+            variant.loco_rms = rms(leave_one_cell_out(rows, terms))
+            validation = per_net_errors(variant.estimate, validation_pairs)
+            variant.validation_rms = rms([estimated - extracted for *_, estimated, extracted in validation])
+            variant.validation_median = float(np.median([abs(estimated - extracted) for *_, estimated, extracted in validation]))
+            log(f"{variant.name}: training rms {variant.training_rms:.3f} fF, leave-one-cell-out {variant.loco_rms:.3f} fF, "
+                f"validation {variant.validation_rms:.3f} fF")
+    return variants
+
+
 def fit(corner, workers=None, build=ROOT / "build", coefficients=prelayout.COEFFICIENTS,
         report=ROOT / "reports" / "prelayout.md"):
     run = runname.name("make prelayout")
@@ -530,23 +555,7 @@ def fit(corner, workers=None, build=ROOT / "build", coefficients=prelayout.COEFF
     validation_pairs = pairs(VALIDATION, paths)
 
     log("== fit the variants")
-    variants = []
-    for set_name, names in TRAINING_SETS.items():
-        chosen_pairs = {full(name): training_pairs[full(name)] for name in names}
-        geometry = fit_geometry(geometry_rows(chosen_pairs))
-        rows = wiring_rows(chosen_pairs)
-        for term_name, terms in TERM_SETS.items():
-            variant = Variant(name=f"{set_name}_{term_name}", training=set_name, terms=terms)
-            wiring = fit_wiring(rows, terms)
-            variant.estimate = rounded(make_estimate(variant.name, terms, wiring, geometry))
-            variant.training_rms = rms([estimated - extracted for *_, estimated, extracted in per_net_errors(variant.estimate, chosen_pairs)])
-            variant.loco_rms = rms(leave_one_cell_out(rows, terms))
-            validation = per_net_errors(variant.estimate, validation_pairs)
-            variant.validation_rms = rms([estimated - extracted for *_, estimated, extracted in validation])
-            variant.validation_median = float(np.median([abs(estimated - extracted) for *_, estimated, extracted in validation]))
-            variants.append(variant)
-            log(f"{variant.name}: training rms {variant.training_rms:.3f} fF, leave-one-cell-out {variant.loco_rms:.3f} fF, "
-                f"validation {variant.validation_rms:.3f} fF")
+    variants = fit_variants(training_pairs, validation_pairs)
 
     log("== latch pairs through the bench")
     settings, _ = study.load_grid()
@@ -661,3 +670,61 @@ def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pa
                          f"{estimated - extracted:+.3f} |")
         lines.append("")
     return "\n".join(lines) + "\n"
+
+
+# EVERY VARIANT ON THE GATED FLOPS, AFTER THE CHOICE
+def diagnose_flops(corner, workers=None, build=ROOT / "build", report=ROOT / "reports" / "prelayout_flops.md"):
+    """Each variant's estimate of every gated kit flop that has a cell description, through the kit-median bench
+    on the flop's recorded index. It reads the choice from the committed coefficients and writes nothing that the
+    choice reads."""
+    import dataclasses
+
+    from bihold.char import cellwriter, flow
+    from bihold.char.cell import load_named
+    from bihold.qa import kitmedian
+
+    run = runname.name("make prelayout-flops")
+    committed = prelayout.load()
+    folder = Path(build).resolve() / "prelayout"
+    training_names = sorted({name for names in TRAINING_SETS.values() for name in names})
+    paths = extract(training_names, folder / "extracted")
+    variants = fit_variants(pairs(training_names, paths))
+    same = [variant for variant in variants if variant.estimate.canonical() == committed.canonical()]
+    if len(same) != 1:
+        raise FitError("cells/prelayout.toml is not one of the variants the fit gives now: run make prelayout")
+    cells = [load_named(full(name)) for name in GATED_FLOPS if (ROOT / "cells" / f"{full(name)}.toml").is_file()]
+    rows = []
+    for cell in cells:
+        missing = {table.name for table in cell.constraints} - set(cell.index)
+        if missing:
+            raise FitError(f"{cell.name}: no recorded index for {sorted(missing)}")
+        for variant in variants:
+            where = folder / "flops" / variant.name
+            where.mkdir(parents=True, exist_ok=True)
+            netlist = where / f"{cell.name}.spice"
+            netlist.write_text(prelayout.estimate_cell(cell, variant.estimate)[0])
+            one = dataclasses.replace(cell, netlist=netlist, estimate=False)
+            log(f"== {cell.name} on {variant.name}")
+            flow.run_cells([one], corner, f"flopdiag_{variant.name}", workers, where)
+            library = where / "lib" / f"flopdiag_{variant.name}.lib"
+            cellwriter.write_library(f"flopdiag_{variant.name}", corner, [one], library,
+                                     f"Generated by bihold from raw ngspice results ({run}); diagnosis only. Do not edit.",
+                                     where / "raw")
+            found = kitmedian.measure(library, corner.kit_library, cell.name)
+            rows.append((cell.name, variant.name, variant is same[0], found))
+    lines = ["# Every variant of the estimate on the gated kit flops", "", f"Made by {run}.", "",
+             "A diagnosis, made after the choice. Each variant of reports/prelayout.md (refitted here from the same "
+             "extractions) estimates the gated kit flop's plain netlist, which then runs through the constraint and "
+             "clock-to-Q benches on the index recorded in its cell description. The figures are the kit medians of "
+             "reports/kit_median.md (the specification's 25% on constraints and 10% on delays and slews for the "
+             "estimated netlist). They were not used to choose the variant, and the report is written after the "
+             "coefficients are.", "",
+             "| Cell | Variant | Chosen | Constraint median (%) | On the kit's points (%) | Delay and slew median (%) |",
+             "|---|---|---|---|---|---|"]
+    for cell_name, variant_name, chosen, found in rows:
+        on_points = [row for row in found["constraints"] if row[5]]
+        lines.append(f"| {cell_name} | {variant_name} | {'yes' if chosen else ''} | "
+                     f"{kitmedian.median_pct(found['constraints']):.2f} | {kitmedian.median_pct(on_points):.2f} | "
+                     f"{kitmedian.median_pct(found['delays']):.2f} |")
+    Path(report).write_text("\n".join(lines) + "\n")
+    return rows

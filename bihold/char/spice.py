@@ -177,6 +177,22 @@ def read_text(text, name, where="netlist"):
     return found
 
 
+def chunks(text):
+    """{subcircuit name: its text}, so one subcircuit of a large netlist can be read without scanning it all."""
+    found = {}
+    name, lines = None, []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) >= 2:
+            name, lines = words[1], []
+        if name is not None:
+            lines.append(line)
+            if words and words[0].lower().startswith(".ends"):
+                found.setdefault(name, "\n".join(lines) + "\n")
+                name = None
+    return found
+
+
 def read(path, name):
     path = Path(path)
     if not path.is_file():

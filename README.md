@@ -22,9 +22,23 @@ run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that e
 
 | Configuration | Cells | Library |
 |---|---|---|
-| signoff/cisample.toml | bh_dff_tg_1 (sky130_fd_sc_hd__dfxtp_1 listed, left out, see below) | build/lib/cisample_tt_025C_1v80.lib, built fresh in CI and compared with the committed liberty/cisample_tt_025C_1v80.lib |
+| signoff/cisample.toml | bh_dff_tg_1, sky130_fd_sc_hd__dfxtp_1 | build/lib/cisample_tt_025C_1v80.lib, built fresh in CI and compared with the committed liberty/cisample_tt_025C_1v80.lib |
+
+signoff simulates the same estimated netlists as our benches (`netlist = "build/{corner}/{cell}.spice"`), which
+`bihold prelayout write` makes from the committed coefficients before every signoff run.
 
 ## Method
+
+A plain netlist, ours or the kit's, has no source/drain geometry and no wiring. Every bench therefore simulates its
+pre-layout estimate, build/CORNER/CELL.spice: AD, AS, PD and PS on each transistor from the class of each terminal
+(on a supply, a series node, or a contacted node shared by one, two or more diffusions of its polarity), and a
+capacitor to ground on every net from a linear model of the net's gate and diffusion terminals, whether it is a
+port, and how many channel-connected stages it reaches. Both are fitted on the kit's extracted layouts (`signoff
+extract`) of latches, clock gates and combinational cells, never a flip-flop, and the variant is chosen by its
+per-net error on validation cells and by two latch pairs run through the same benches, estimated against extracted
+(`make prelayout`, `reports/prelayout.md`, coefficients in `cells/prelayout.toml`). Each written library records the
+digest of every netlist it was characterised on, and `bihold prelayout check` fails when the current estimate
+differs.
 
 A cell description (`cells/CELL.toml`) names the netlist, the pins and their roles, the storage nodes that set a
 prior state, and each constraint table with its expected outcome (Q switches, or Q keeps its value). Decks are
@@ -38,7 +52,7 @@ runs the whole search for every slew pair in its control script, moving the edge
 | Search | nominal clock-to-Q at a relaxed offset, a bracket warm-started from the neighbouring slew pair, a secant on the log of the push-out to 0.05 ps, then a bisection on the capture criterion to 1 ps |
 | Written value | the push-out criterion; both criteria are kept in `build/raw` |
 | Simulator | the settings chosen in `reports/step.md`, stored in `cells/grid.toml` |
-| Index | the kit's points plus points chosen from the curvature run in `reports/curvature.md`, refined by midpoint and cell-centre probes |
+| Index | the kit's points plus points chosen from the curvature run in `reports/curvature.md`, refined by midpoint and cell-centre probes; a kit flop runs on the index recorded in its cell description, with no refinement |
 
 The own accuracy gates run on every sample build and fail CI when missed:
 
@@ -47,7 +61,11 @@ The own accuracy gates run on every sample build and fail CI when missed:
 | unseen constraint points, one third into each interval | min(3 ps, max(2 ps, 5%)) | reports/unseen.md |
 | push-out at the written values, four corners and one inner point of every table | 10% within 2 points | reports/pushout.md |
 | whole timed path, OpenSTA against ngspice of two flops back to back | 10% | reports/timed_path.bh_dff_tg_1.md |
-| kit median of constraints, plain netlist | 25% | reports/kit_median.md |
+| kit median of each kit flop on its estimated netlist: constraints, and delays and slews | 25% and 10% | reports/kit_median.md |
+
+CI also checks each gated kit flop's constraint median from signoff's reference table
+(`python -m bihold.qa.kitmedian reference`), the committed libraries' estimate digests (`bihold prelayout check`),
+and that no row of `signoff/pending` names an accuracy gate (`python -m bihold.qa.pendinggates`).
 
 ## Measured
 
@@ -68,9 +86,9 @@ constraints, 24.55% and 24.553% for delays and slews).
 | Folder | Contents |
 |---|---|
 | bihold/liberty | grammar, reader, writer, tree, table lookup |
-| bihold/char | corner, cells, decks, jobs, searches, studies, flow, cell writer |
-| bihold/qa | own gates and checks: unseen points, push-out, timed path, kit median, second look, readers |
-| cells, verilog | our netlists, cell descriptions and behavioural models |
+| bihold/char | corner, cells, SPICE reader, pre-layout estimate and its fit, decks, jobs, searches, studies, flow, cell writer |
+| bihold/qa | own gates and checks: unseen points, push-out, timed path, kit median, second look, readers, pending list |
+| cells, verilog | our netlists, cell descriptions, the estimate's coefficients (`cells/prelayout.toml`) and behavioural models |
 | decks, sta | ngspice templates, OpenSTA and Yosys scripts |
 | signoff | configurations, locked limits, the pending list |
 | liberty, reports | committed Liberty and short reports, each naming the run that made it |

@@ -1,6 +1,6 @@
 # Second look at one point
 
-Made by `bihold sample` at a8022326b4, 2026-12-20 00:11 UTC.
+Made by `bihold sample` at 6b90a02639+changes, 2026-12-20 08:03 UTC.
 
 Library build/lib/cisample_tt_025C_1v80_candidates.lib at tt_025C_1v80, cell bh_dff_tg_1, pin D. For the setup and hold values, the inner grid point of the table nearest the middle of each axis range was read, and D was placed by a plain transient with fixed sources 1 ps on the safe side and 1 ps on the unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice deck with the project's simulator settings, measured from the written waveforms.
 
@@ -8,9 +8,9 @@ The pin capacitance is set against a hand value from the gate areas of the trans
 
 | Figure | Where | Written | Second look | Limit | Verdict |
 |---|---|---|---|---|---|
-| setup | bh_dff_tg_1 D setup_rising rise_constraint at D 0.75 ns, CLK 0.75 ns | 0.07690 ns | nominal clock-to-Q 267.77 ps; push-out 8.38% at +1 ps, push-out 12.65% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
-| hold | bh_dff_tg_1 D hold_rising fall_constraint at D 0.75 ns, CLK 0.75 ns | -0.21766 ns | nominal clock-to-Q 267.77 ps; push-out 9.70% at +1 ps, push-out 10.31% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
-| capacitance | bh_dff_tg_1 D capacitance | 1.0900 fF | hand 1.2943 fF, ratio 0.842 | ratio 0.7 to 1.4 (our own bound) | pass |
+| setup | bh_dff_tg_1 D setup_rising rise_constraint at D 0.75 ns, CLK 0.75 ns | 0.11815 ns | nominal clock-to-Q 423.30 ps; push-out 9.42% at +1 ps, push-out 10.64% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
+| hold | bh_dff_tg_1 D hold_rising fall_constraint at D 0.75 ns, CLK 0.75 ns | -0.24438 ns | nominal clock-to-Q 423.30 ps; push-out 9.79% at +1 ps, push-out 10.22% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
+| capacitance | bh_dff_tg_1 D capacitance | 1.5509 fF | hand 1.2943 fF, ratio 1.198 | ratio 0.7 to 1.4 (our own bound) | pass |
 
 Gates on D in the hand value:
 
