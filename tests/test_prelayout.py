@@ -332,3 +332,10 @@ def test_index_that_does_not_rise_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(CellError, match="rising positive"):
         load(path)
+
+
+def test_device_of_no_known_polarity_fails_the_estimate(estimate, tmp_path):
+    odd = tmp_path / "odd.spice"
+    odd.write_text(".subckt bh_test_odd A VGND Y\nX0 Y A VGND VGND bh_oddfet w=0.42 l=0.15\n.ends\n")
+    with pytest.raises(spice.SpiceError, match="neither an nfet nor a pfet"):
+        prelayout.estimated_text(spice.read(odd, "bh_test_odd"), estimate)

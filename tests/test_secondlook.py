@@ -115,10 +115,10 @@ def test_no_model_card_in_range_fails(tmp_path):
         secondlook.gates_on(secondlook.Kit(KIT, "tt"), netlist, "bh_long_1", "A")
 
 
-def capacitance_setup():
+def capacitance_setup(simulated=CELLS):
     library = liberty.read(CASES / "gate.lib")
-    cell = SimpleNamespace(name="bh_gate_1", netlist=CELLS)
-    corner = SimpleNamespace(models=KIT, process="tt")
+    cell = SimpleNamespace(name="bh_gate_1", netlist=CELLS, simulated_netlist=lambda corner_name: simulated)
+    corner = SimpleNamespace(models=KIT, process="tt", name="tt_025C_1v80")
     return library, library.group("cell", "bh_gate_1"), cell, corner
 
 
@@ -127,6 +127,24 @@ def test_capacitance_look_against_the_hand_value():
     look = secondlook.capacitance_look(library, group, cell, corner, pin="A")
     hand = sum(gate.capacitance for gate in look.gates)
     assert 0.7 <= 0.0033e-12 / hand <= 1.4 and look.verdict == "pass"
+    assert "(wire 0.0000 fF)" in look.second
+
+
+def test_wire_on_the_pin_joins_the_hand_value(tmp_path):
+    # The same cell with a 1 fF wire capacitor on A, as the pre-layout estimate writes it: the hand value grows
+    # by exactly 1 fF and the ratio falls with it.
+    text = CELLS.read_text()
+    start = text.index(".subckt bh_gate_1")
+    end = text.index(".ends", start)
+    wired = tmp_path / "estimated.spice"
+    wired.write_text(text[start:end] + "Cwire0 A VGND 1e-15\n.ends\n")
+    library, group, cell, corner = capacitance_setup(wired)
+    plain = secondlook.capacitance_look(library, group, cell, corner, pin="A")
+    cell.simulated_netlist = lambda corner_name: wired
+    look = secondlook.capacitance_look(library, group, cell, corner, pin="A")
+    plain_hand = sum(gate.capacitance for gate in plain.gates)
+    assert "(wire 1.0000 fF)" in look.second
+    assert float(look.second.split()[1]) == pytest.approx((plain_hand + 1e-15) * 1e15, abs=1e-4)
 
 
 @pytest.mark.parametrize("pin, message", [("B", "has no cgdo"), ("C", "has no capacitance"), ("Y", "no pin group Y")])

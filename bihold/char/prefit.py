@@ -289,7 +289,6 @@ class Variant:
     loco_rms: float = None
     validation_rms: float = None
     validation_median: float = None
-    geometry_error: dict = None
     bench: dict = None
 
 

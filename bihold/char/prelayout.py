@@ -155,6 +155,15 @@ class Estimate:
         return "\n".join(lines) + "\n"
 
 
+def _toml(path, missing):
+    if not Path(path).is_file():
+        raise PrelayoutError(missing)
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise PrelayoutError(f"{path}: {error}") from None
+
+
 def _finite(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise PrelayoutError(f"{where}: {value!r} is no finite number")
@@ -165,12 +174,7 @@ def load(path=COEFFICIENTS):
     """The estimate from its coefficients file. A missing key, an unknown term, a class or polarity left out,
     or a value that is no finite number is an error."""
     path = Path(path)
-    if not path.is_file():
-        raise PrelayoutError(f"no coefficients file {path}: run make prelayout")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise PrelayoutError(f"{path}: {error}") from None
+    data = _toml(path, f"no coefficients file {path}: run make prelayout")
     for key in ("variant", "wiring", "geometry"):
         if key not in data:
             raise PrelayoutError(f"{path}: missing {key}")
@@ -318,12 +322,7 @@ def configured(configurations=None):
         path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
     found = []
     for path in paths:
-        if not path.is_file():
-            raise PrelayoutError(f"no configuration {path}")
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise PrelayoutError(f"{path}: {error}") from None
+        data = _toml(path, f"no configuration {path}")
         corners = [corner.get("name") for corner in data.get("corner", [])]
         cells = list(data.get("library", {}).get("cells", [])) + [cell.get("name") for cell in data.get("cell", [])]
         if not corners or not cells or None in corners or None in cells:

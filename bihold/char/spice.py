@@ -158,7 +158,6 @@ def read_text(text, name, where="netlist"):
             found.transistors.append(Transistor(name=words[0], drain=nets[0], gate=nets[1], source=nets[2], body=nets[3],
                                                 model=nets[4], params=_params([w for w in words[1:] if "=" in w], spot),
                                                 line=line_number))
-            found.transistors[-1].polarity
         elif kind == "c":
             if len(words) != 4:
                 raise SpiceError(f"{spot}: capacitor {words[0]} must be 'name net net value'")

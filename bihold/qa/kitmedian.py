@@ -106,7 +106,7 @@ def plot(rows_by_label, path):
 
 
 def _median(rows):
-    return f"{median_pct(rows):.1f}" if rows else "none"
+    return f"{median_pct(rows):.2f}" if rows else "none"
 
 
 def report(results, run, index_note="", path=ROOT / "reports" / "kit_median.md"):

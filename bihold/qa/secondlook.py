@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bihold import liberty, runname
-from bihold.char import deck, study
+from bihold.char import deck, spice, study
 from bihold.char.cell import ROOT, load_named
 from bihold.char.corner import from_kit
 from bihold.char.runner import Job, JobError, faults, run_all
@@ -414,6 +414,12 @@ def ratio_verdict(written, hand, bound=BOUND):
     return bound[0] <= written / hand <= bound[1]
 
 
+def wire_capacitance(netlist, cell_name, pin):
+    """Farads of the capacitors on the pin in the netlist that is simulated (the pre-layout estimate's wire)."""
+    subcircuit = spice.read(netlist, cell_name)
+    return sum(capacitor.value for capacitor in subcircuit.capacitors if pin in (capacitor.first, capacitor.second))
+
+
 def capacitance_look(library, cell_group, cell, corner, pin=PIN):
     pins = [group for group in cell_group.groups("pin") if group.name == pin]
     if len(pins) != 1:
@@ -427,10 +433,12 @@ def capacitance_look(library, cell_group, cell, corner, pin=PIN):
     farads = unit[0] * pushout.library_unit(f"1{unit[1]}", "capacitive_load_unit")
     kit = Kit(corner.models, corner.process)
     gates = gates_on(kit, cell.netlist, cell.name, pin)
-    hand = sum(gate.capacitance for gate in gates)
+    wire = wire_capacitance(cell.simulated_netlist(corner.name), cell.name, pin)
+    hand = sum(gate.capacitance for gate in gates) + wire
     ratio = written * farads / hand
     look = Look("capacitance", f"{cell.name} {pin} capacitance", f"{written * farads * 1e15:.4f} fF",
-                f"hand {hand * 1e15:.4f} fF, ratio {ratio:.3f}", f"ratio {BOUND[0]:g} to {BOUND[1]:g} (our own bound)")
+                f"hand {hand * 1e15:.4f} fF (wire {wire * 1e15:.4f} fF), ratio {ratio:.3f}",
+                f"ratio {BOUND[0]:g} to {BOUND[1]:g} (our own bound)")
     look.verdict = "pass" if ratio_verdict(written * farads, hand) else "miss"
     look.gates = gates
     return look
@@ -484,7 +492,8 @@ def write_report(looks, run, library_path, corner_name, problem=None, path=REPOR
              "simulator settings, measured from the written waveforms.", "",
              "The pin capacitance is set against a hand value from the gate areas of the transistors whose gate is the "
              "pin, W L Cox plus W times the source and drain overlaps, with toxe, epsrox, cgso and cgdo read from the "
-             f"kit's model cards at run time. The ratio bound of {BOUND[0]:g} to {BOUND[1]:g} is our own.", ""]
+             "kit's model cards at run time, plus the capacitors on the pin in the simulated netlist (the pre-layout "
+             f"estimate's wire). The ratio bound of {BOUND[0]:g} to {BOUND[1]:g} is our own.", ""]
     if problem:
         lines += [f"The check could not run: {problem}", ""]
     lines += ["| Figure | Where | Written | Second look | Limit | Verdict |", "|---|---|---|---|---|---|"]
