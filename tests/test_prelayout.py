@@ -339,3 +339,9 @@ def test_device_of_no_known_polarity_fails_the_estimate(estimate, tmp_path):
     odd.write_text(".subckt bh_test_odd A VGND Y\nX0 Y A VGND VGND bh_oddfet w=0.42 l=0.15\n.ends\n")
     with pytest.raises(spice.SpiceError, match="neither an nfet nor a pfet"):
         prelayout.estimated_text(spice.read(odd, "bh_test_odd"), estimate)
+
+
+def test_committed_libraries_match_the_committed_estimate():
+    libraries = sorted((ROOT / "liberty").glob("*.lib"))
+    assert libraries
+    assert prelayout.check_libraries(libraries) == []

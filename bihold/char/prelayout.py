@@ -379,7 +379,7 @@ def check_libraries(paths, estimate=None, folder=ROOT / "cells"):
     """Problems: a library whose recorded netlist digests differ from the current estimate of its cells."""
     import re
 
-    from bihold.char.cell import load
+    from bihold.char.cell import load as load_cell
 
     estimate = estimate or load()
     problems = []
@@ -396,7 +396,7 @@ def check_libraries(paths, estimate=None, folder=ROOT / "cells"):
             if name not in digests:
                 problems.append(f"{path}: {name} has no recorded netlist digest")
                 continue
-            cell = load(Path(folder) / f"{name}.toml")
+            cell = load_cell(Path(folder) / f"{name}.toml")
             if not cell.estimate:
                 if digests[name] != "as-drawn":
                     problems.append(f"{path}: {name} records {digests[name]}, but its netlist is used as drawn")
