@@ -617,11 +617,17 @@ def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pa
     for variant in variants:
         lines.append(f"| {variant.name} | {', '.join(variant.terms)} | {variant.training_rms:.3f} | {variant.loco_rms:.3f} | "
                      f"{variant.validation_rms:.3f} | {variant.validation_median:.3f} | "
-                     f"{pooled(variant.bench, 'constraints'):.1f} | {pooled(variant.bench, 'delays'):.1f} |")
+                     f"{pooled(variant.bench, 'constraints'):.2f} | {pooled(variant.bench, 'delays'):.2f} |")
+    lowest = min(variant.validation_rms for variant in variants)
+    runners = sorted((variant for variant in variants if variant is not chosen and variant.validation_rms <= PERNET_MARGIN * lowest),
+                     key=lambda variant: pooled(variant.bench, "constraints"))
     lines += ["", f"The rule: among the variants whose validation rms is within {PERNET_MARGIN:g} times the lowest, take "
               "the one with the lowest latch constraint median, then the lowest delay median. It chose "
-              f"**{chosen.name}**. No kit flop figure enters the rule.", "",
-              "## Coefficients", "", f"Written to cells/prelayout.toml (estimate digest {estimate.digest}).", "",
+              f"**{chosen.name}**. No kit flop figure enters the rule."]
+    if runners:
+        gap = pooled(runners[0].bench, "constraints") - pooled(chosen.bench, "constraints")
+        lines += ["", f"The next under the rule is {runners[0].name}, {gap:.3f} points of latch constraint median behind."]
+    lines += ["", "## Coefficients", "", f"Written to cells/prelayout.toml (estimate digest {estimate.digest}).", "",
               "| Wiring term | Coefficient (fF) |", "|---|---|"]
     lines += [f"| {term} | {value:.4g} |" for term, value in zip(estimate.terms, estimate.wiring_ff)]
     lines += ["", "| Polarity | Class | Length (um) | Perimeter per width | Perimeter (um) |", "|---|---|---|---|---|"]

@@ -69,17 +69,30 @@ and that no row of `signoff/pending` names an accuracy gate (`python -m bihold.q
 
 ## Measured
 
-The whole CI run (`.ci/run` on a clean clone, an empty HOME, two cores by `taskset -c 0,1`) took 24 min 17 s at
-commit a802232 on 2026-12-20: 2.5 min for the environment and tests, 17.7 min for the sample (characterisation
-13.4 min, 576 constraint slew pairs at 11.8 transients a pair, `reports/sample.md`), and 4 min for signoff, of which
-the three planted faults took 236 s. One session a table costs about an eighth of the CPU time of one ngspice
-process a step on the same search (`reports/bench.md`).
+The whole CI run (`.ci/run` on a clean clone, an empty HOME, two cores by `taskset -c 0,1`, while other runs used
+the machine's other six cores) took 23 min 45 s at commit 5397f4d on 2026-12-20: 2.4 min for the environment and
+tests, 17.5 min for the sample (characterisation 13.2 min, 674 constraint slew pairs at 12.0 transients a pair,
+`reports/sample.md`), and 3.8 min for signoff, of which the three planted faults took 220 s. That run ended at its
+last own check, the digest check of the committed libraries, on a bug fixed in commit 21d08a6; the times are its
+own. One session a table costs about an eighth of the CPU time of one ngspice process a step on the same search
+(`reports/bench.md`).
 
-The kit flop sky130_fd_sc_hd__dfxtp_1 is characterised in every CI run but left out of the written library: on its
-plain netlist the median error of its constraint tables against the kit's is 27.8%, over the specification's 25%,
-and 11.7% on the kit's extracted layout against 10% (`reports/kit_median.md`, made by `make kitmedian`). Our own
-comparison and signoff's reference check gave the same medians on the same library (27.82% and 27.819% for the
-constraints, 24.55% and 24.553% for delays and slews).
+The kit flop sky130_fd_sc_hd__dfxtp_1 is in the written library, characterised on its estimated netlist. Against the
+kit's tables its constraint median is 24.95% over 342 entries (the specification's bound is 25%) and its delay and
+slew median 6.50% (bound 10%), from our bench (`make kitmedian` at 5397f4d, `reports/kit_median.md`) and from
+signoff's reference table in the CI run at 5397f4d alike. The bare plain netlist gives 27.31% and 24.55%, the kit's
+extracted layout 11.52% and 5.40%.
+
+The constraint pass is narrow:
+
+- On the kit's own 3 by 3 points alone the median is 27.7% (a diagnosis).
+- The estimate puts the flop's two internal clock nets (a_27_47, a_193_47) 0.82 and 0.87 fF below their extracted
+  totals (`reports/prelayout.md`), so the internal clock runs early: setup comes out 17 to 21% high and hold 32 to
+  35% too negative at the median.
+- Of the six variants of the estimate, only the chosen one brings the flop within 25%; the others give 27.7% to
+  34.1% (`reports/prelayout_flops.md`, a diagnosis made after the choice). The latch-pair bench that chose it puts
+  the next variant under the rule, drive1_stages, only 0.04 points behind (`reports/prelayout.md`), while on the
+  flop the two are 5.4 points apart (24.95% and 30.34%).
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Pre-layout estimate
 
-Made by `make prelayout` at f5cb006d3a+changes, 2026-12-20 07:31 UTC.
+Made by `make prelayout` at 21d08a6dee+changes, 2026-12-20 08:38 UTC.
 
 A plain netlist has no source/drain geometry and no wiring. Before it is simulated, the bench writes an estimated netlist (build/CORNER/CELL.spice) that adds both: AD, AS, PD and PS on every transistor from the class of each terminal, and a capacitor from every signal net to ground from a linear model of the net's terminals. Both are fitted by least squares on the kit's extracted layouts (signoff extract) of the training cells below, which are latches, clock gates and combinational cells. No flip-flop is in any cell set.
 
@@ -29,14 +29,16 @@ Each variant is a training set and a set of wiring terms. Per-net errors are est
 
 | Variant | Nets | Training rms (fF) | Leave-one-cell-out rms (fF) | Validation rms (fF) | Validation median abs (fF) | Latch constraints (%) | Latch delays and slews (%) |
 |---|---|---|---|---|---|---|---|
-| drive1_counts | constant, gates, diffusions, port | 0.221 | 0.234 | 0.221 | 0.088 | 6.4 | 1.6 |
-| drive1_stages | constant, gates, diffusions, port, stages | 0.220 | 0.239 | 0.221 | 0.084 | 6.3 | 1.0 |
-| drive1_stages_squared | constant, gates, diffusions, port, stages, stages_squared | 0.219 | 0.240 | 0.218 | 0.085 | 6.8 | 1.5 |
-| all_counts | constant, gates, diffusions, port | 0.270 | 0.278 | 0.210 | 0.099 | 6.4 | 1.5 |
-| all_stages | constant, gates, diffusions, port, stages | 0.244 | 0.255 | 0.229 | 0.084 | 6.3 | 1.4 |
-| all_stages_squared | constant, gates, diffusions, port, stages, stages_squared | 0.241 | 0.254 | 0.227 | 0.093 | 6.7 | 1.2 |
+| drive1_counts | constant, gates, diffusions, port | 0.221 | 0.234 | 0.221 | 0.088 | 6.36 | 1.62 |
+| drive1_stages | constant, gates, diffusions, port, stages | 0.220 | 0.239 | 0.221 | 0.084 | 6.30 | 1.00 |
+| drive1_stages_squared | constant, gates, diffusions, port, stages, stages_squared | 0.219 | 0.240 | 0.218 | 0.085 | 6.81 | 1.49 |
+| all_counts | constant, gates, diffusions, port | 0.270 | 0.278 | 0.210 | 0.099 | 6.41 | 1.46 |
+| all_stages | constant, gates, diffusions, port, stages | 0.244 | 0.255 | 0.229 | 0.084 | 6.26 | 1.35 |
+| all_stages_squared | constant, gates, diffusions, port, stages, stages_squared | 0.241 | 0.254 | 0.227 | 0.093 | 6.74 | 1.23 |
 
 The rule: among the variants whose validation rms is within 1.2 times the lowest, take the one with the lowest latch constraint median, then the lowest delay median. It chose **all_stages**. No kit flop figure enters the rule.
+
+The next under the rule is drive1_stages, 0.038 points of latch constraint median behind.
 
 ## Coefficients
 
