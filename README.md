@@ -79,7 +79,7 @@ own. One session a table costs about an eighth of the CPU time of one ngspice pr
 
 The kit flop sky130_fd_sc_hd__dfxtp_1 is in the written library, characterised on its estimated netlist. Against the
 kit's tables its constraint median is 24.95% over 342 entries (the specification's bound is 25%) and its delay and
-slew median 6.50% (bound 10%), from our bench (`make kitmedian` at 5397f4d, `reports/kit_median.md`) and from
+slew median 6.50% (bound 10%), from our bench (`make kitmedian` at 6d68b48 from a fresh clone, `reports/kit_median.md`) and from
 signoff's reference table in the CI run at 5397f4d alike. The bare plain netlist gives 27.31% and 24.55%, the kit's
 extracted layout 11.52% and 5.40%.
 
