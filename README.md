@@ -79,16 +79,16 @@ own. One session a table costs about an eighth of the CPU time of one ngspice pr
 
 The kit flop sky130_fd_sc_hd__dfxtp_1 is in the written library, characterised on its estimated netlist. Against the
 kit's tables its constraint median is 24.95% over 342 entries (the specification's bound is 25%) and its delay and
-slew median 6.50% (bound 10%), from our bench (`make kitmedian` at 6d68b48 from a fresh clone, `reports/kit_median.md`) and from
-signoff's reference table in the CI run at 5397f4d alike. The bare plain netlist gives 27.31% and 24.55%, the kit's
-extracted layout 11.52% and 5.40%.
+slew median 6.50% (bound 10%). Our bench gave these figures (`make kitmedian` at 6d68b48 from a fresh clone,
+`reports/kit_median.md`), and so did signoff's reference table in the CI run at 5397f4d. The bare plain netlist
+gives 27.31% and 24.55%, the kit's extracted layout 11.52% and 5.40%.
 
 The constraint pass is narrow:
 
 - On the kit's own 3 by 3 points alone the median is 27.7% (a diagnosis).
 - The estimate puts the flop's two internal clock nets (a_27_47, a_193_47) 0.82 and 0.87 fF below their extracted
-  totals (`reports/prelayout.md`), so the internal clock runs early: setup comes out 17 to 21% high and hold 32 to
-  35% too negative at the median.
+  totals (`reports/prelayout.md`). The constraint errors are one-sided, setup 17 to 21% high and hold 32 to 35% too
+  negative at the median of each table, which is what an internal clock that switches early would give.
 - Of the six variants of the estimate, only the chosen one brings the flop within 25%; the others give 27.7% to
   34.1% (`reports/prelayout_flops.md`, a diagnosis made after the choice). The latch-pair bench that chose it puts
   the next variant under the rule, drive1_stages, only 0.04 points behind (`reports/prelayout.md`), while on the
