@@ -31,6 +31,16 @@ def left_out(corner, configuration=CONFIGURATION, pending=PENDING):
     return found
 
 
+def median_bounds(cell):
+    """(constraints, delays and slews) bounds in %: an estimated netlist holds capacitors, so its delays and
+    slews are judged as extracted."""
+    return KIT_MEDIAN_BOUND, EXTRACTED_MEDIAN_BOUND if cell.estimate else KIT_MEDIAN_BOUND
+
+
+def misses_median(medians, bounds):
+    return any(value > bound for value, bound in zip(medians, bounds))
+
+
 def write_summary(summary, medians, written, excluded, failures, wall, corner, path):
     jobs = summary["jobs"]
     lines = ["# CI sample", "", f"Made by {runname.name('bihold sample')}.", "",
@@ -130,7 +140,7 @@ def run(cell_names, corner_name, library_name, build, workers):
         if cell.kit:
             found = kitmedian.measure(candidates, corner.kit_library, cell.name)
             medians[cell.name] = (kitmedian.median_pct(found["constraints"]), kitmedian.median_pct(found["delays"]))
-            bounds[cell.name] = (KIT_MEDIAN_BOUND, EXTRACTED_MEDIAN_BOUND if cell.estimate else KIT_MEDIAN_BOUND)
+            bounds[cell.name] = median_bounds(cell)
             print(f"kit median {cell.name}: constraints {medians[cell.name][0]:.2f}% (bound {bounds[cell.name][0]:g}%), "
                   f"delays and slews {medians[cell.name][1]:.2f}% (bound {bounds[cell.name][1]:g}%, "
                   f"{'estimated netlist, judged as extracted' if cell.estimate else 'netlist as drawn'})", flush=True)
@@ -140,7 +150,7 @@ def run(cell_names, corner_name, library_name, build, workers):
     for cell in cells:
         missed = [gate for gate, cells_missing in (("unseen points", missed_unseen), ("push-out", missed_pushout),
                                                     ("timed path", missed_path)) if cell.name in cells_missing]
-        if cell.name in medians and any(value > bound for value, bound in zip(medians[cell.name], bounds[cell.name])):
+        if cell.name in medians and misses_median(medians[cell.name], bounds[cell.name]):
             missed.append("kit median")
         if cell.name in excluded:
             if not missed:

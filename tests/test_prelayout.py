@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 from pathlib import Path
 
@@ -345,3 +346,49 @@ def test_committed_libraries_match_the_committed_estimate():
     libraries = sorted((ROOT / "liberty").glob("*.lib"))
     assert libraries
     assert prelayout.check_libraries(libraries) == []
+
+
+# THE CHOICE OF A VARIANT
+def variant(name, validation_rms, constraints, delays=1.0):
+    found = prefit.Variant(name=name, training="drive1", terms=["constant"])
+    found.validation_rms = validation_rms
+    found.bench = {"pair a": {"constraints": (constraints - 0.5, 0.0, 36), "delays": (delays, 0.0, 36)},
+                   "pair b": {"constraints": (constraints + 0.5, 0.0, 36), "delays": (delays, 0.0, 36)}}
+    return found
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_choice_takes_the_lower_latch_median_in_both_orders(order):
+    pair = [variant("first", 0.22, 6.30), variant("second", 0.23, 6.26)]
+    assert prefit.choose(pair if order == 0 else pair[::-1]).name == "second"
+
+
+def test_choice_leaves_out_a_variant_just_past_the_per_net_margin():
+    # 0.2 x 1.2 = 0.24: a validation rms of 0.2401 is out, however good its latch median.
+    best = variant("best bench", 0.2401, 5.0)
+    assert prefit.choose([variant("lowest rms", 0.2, 7.0), best]).name == "lowest rms"
+    best.validation_rms = 0.2399
+    assert prefit.choose([variant("lowest rms", 0.2, 7.0), best]).name == "best bench"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_choice_breaks_a_tie_on_the_delay_median(order):
+    pair = [variant("slow", 0.2, 6.0, delays=1.5), variant("fast", 0.2, 6.0, delays=1.2)]
+    assert prefit.choose(pair if order == 0 else pair[::-1]).name == "fast"
+
+
+# THE SAMPLE'S KIT-MEDIAN BOUNDS
+def test_estimated_kit_flop_is_held_to_the_extracted_bound_on_delays():
+    from bihold import sample
+
+    cell = load_named("sky130_fd_sc_hd__dfxtp_1")
+    assert sample.median_bounds(cell) == (25.0, 10.0)
+    assert sample.median_bounds(dataclasses.replace(cell, estimate=False)) == (25.0, 25.0)
+
+
+@pytest.mark.parametrize("medians, missed", [((25.0, 10.0), False), ((25.01, 9.0), True), ((24.0, 10.01), True),
+                                             ((10.01, 9.99), False)])
+def test_kit_median_just_past_each_bound(medians, missed):
+    from bihold import sample
+
+    assert sample.misses_median(medians, (25.0, 10.0)) is missed
