@@ -160,6 +160,170 @@ def verilog_command(args):
     return 0
 
 
+# LIBERTY VERBS
+
+def _liberty_inputs(paths):
+    from bihold.liberty.verbs import read_inputs
+    return read_inputs(paths)
+
+
+def liberty_split_command(args):
+    from bihold.liberty import read
+    from bihold.liberty.verbs import write_split
+
+    manifest = write_split(read(args.library_file), args.out, source=args.library_file)
+    print(f"wrote {manifest.parent} ({len(manifest.read_text().splitlines()) - 2} cells)")
+    return 0
+
+
+def liberty_merge_command(args):
+    from bihold.liberty.verbs import merge, write_atomic
+
+    merged = merge(_liberty_inputs(args.inputs))
+    write_atomic(merged, args.out)
+    print(f"wrote {args.out} ({len(merged.groups('cell'))} cells)")
+    return 0
+
+
+def liberty_subset_command(args):
+    from bihold.liberty import read
+    from bihold.liberty.verbs import subset, write_atomic
+
+    write_atomic(subset(read(args.library_file), args.cells), args.out)
+    print(f"wrote {args.out}")
+    return 0
+
+
+def liberty_scale_command(args):
+    from bihold.liberty import read
+    from bihold.liberty.scale import scale_tables, scale_units
+    from bihold.liberty.tree import LibertyError
+    from bihold.liberty.verbs import write_atomic
+
+    units = args.time_unit is not None or args.capacitive_load_unit is not None
+    if units == (args.factor is not None):
+        raise LibertyError("scale needs either --time-unit/--capacitive-load-unit or --factor with --tables")
+    if (args.factor is None) != (args.tables is None):
+        raise LibertyError("--factor and --tables go together")
+    library = read(args.library_file)
+    if units:
+        library = scale_units(library, time_unit=args.time_unit, capacitive_load_unit=args.capacitive_load_unit)
+    else:
+        library = scale_tables(library, args.factor, args.tables)
+    write_atomic(library, args.out)
+    print(f"wrote {args.out}")
+    return 0
+
+
+def liberty_edit_command(args):
+    from bihold.liberty import read
+    from bihold.liberty.tree import LibertyError
+    from bihold.liberty.verbs import edit, write_atomic
+
+    setting = None
+    if args.set is not None:
+        if "=" not in args.set:
+            raise LibertyError(f"--set needs NAME=VALUE, not {args.set!r}")
+        name, text = args.set.split("=", 1)
+        setting = (name.strip(), text)
+    write_atomic(edit(read(args.library_file), args.path, set_attribute=setting, delete=args.delete), args.out)
+    print(f"wrote {args.out}")
+    return 0
+
+
+def liberty_clamp_command(args):
+    from bihold.liberty import read
+    from bihold.liberty.scale import clamp
+    from bihold.liberty.verbs import write_atomic
+
+    library, count = clamp(read(args.library_file), args.name, timing_types=tuple(args.timing_types),
+                           tables=tuple(args.tables), cells=args.cells)
+    write_atomic(library, args.out)
+    print(f"wrote {args.out} ({count} negative entries set to zero)")
+    return 0
+
+
+def liberty_diff_command(args):
+    from bihold.liberty.diff import diff_files
+
+    differences = diff_files(args.a, args.b, limit=args.limit)
+    for difference in differences:
+        print(difference)
+    if differences:
+        more = " (stopped at --limit)" if args.limit is not None and len(differences) >= args.limit else ""
+        print(f"{len(differences)} differences{more}")
+        return 1
+    return 0
+
+
+def liberty_roundtrip_command(args):
+    from bihold.liberty import roundtrip
+
+    return roundtrip.main(args)
+
+
+def _liberty_parser(verbs):
+    liberty = verbs.add_parser("liberty", help="read, edit, split, merge, scale, clamp and compare Liberty")
+    steps = liberty.add_subparsers(dest="step", required=True)
+
+    split = steps.add_parser("split", help="one complete library a cell, and a manifest of cell order")
+    split.add_argument("library_file")
+    split.add_argument("-o", "--out", required=True, help="new or empty folder")
+    split.set_defaults(handler=liberty_split_command)
+
+    merge = steps.add_parser("merge", help="cells of several libraries with one header into one library")
+    merge.add_argument("inputs", nargs="+", help="Liberty files, or one split folder")
+    merge.add_argument("-o", "--out", required=True)
+    merge.set_defaults(handler=liberty_merge_command)
+
+    subset = steps.add_parser("subset", help="keep the named cells")
+    subset.add_argument("library_file")
+    subset.add_argument("--cells", nargs="+", required=True)
+    subset.add_argument("-o", "--out", required=True)
+    subset.set_defaults(handler=liberty_subset_command)
+
+    scale = steps.add_parser("scale", help="change the time or capacitance unit, or multiply table kinds by a factor")
+    scale.add_argument("library_file")
+    scale.add_argument("--time-unit", help="for example 1ps")
+    scale.add_argument("--capacitive-load-unit", help="for example 1ff")
+    scale.add_argument("--factor")
+    scale.add_argument("--tables", nargs="+", help="table kinds for --factor, for example cell_rise cell_fall")
+    scale.add_argument("-o", "--out", required=True)
+    scale.set_defaults(handler=liberty_scale_command)
+
+    edit = steps.add_parser("edit", help="set or delete an attribute at a path")
+    edit.add_argument("library_file")
+    edit.add_argument("--path", required=True,
+                      help="for example 'cell (NAME)/pin (D)/timing [related_pin=CLK, timing_type=setup_rising]'")
+    action = edit.add_mutually_exclusive_group(required=True)
+    action.add_argument("--set", help="NAME=VALUE, VALUE as written after 'NAME :' or a parenthesised list")
+    action.add_argument("--delete", help="attribute name")
+    edit.add_argument("-o", "--out", required=True)
+    edit.set_defaults(handler=liberty_edit_command)
+
+    clamp = steps.add_parser("clamp", help="negative entries of constraint tables set to zero, under a new name")
+    clamp.add_argument("library_file")
+    clamp.add_argument("--name", required=True, help="the new library name")
+    clamp.add_argument("--timing-types", nargs="+", default=["hold_rising", "hold_falling"])
+    clamp.add_argument("--tables", nargs="+", default=["rise_constraint", "fall_constraint"])
+    clamp.add_argument("--cells", nargs="+")
+    clamp.add_argument("-o", "--out", required=True)
+    clamp.set_defaults(handler=liberty_clamp_command)
+
+    compare = steps.add_parser("diff", help="semantic difference of two libraries; status 1 when they differ")
+    compare.add_argument("a")
+    compare.add_argument("b")
+    compare.add_argument("--limit", type=int, help="stop after this many differences")
+    compare.set_defaults(handler=liberty_diff_command)
+
+    roundtrip = steps.add_parser("roundtrip", help="read, split, merge, write, OpenSTA and diff of kit libraries")
+    roundtrip.add_argument("files", nargs="*", help="Liberty files (default: the CI sample)")
+    roundtrip.add_argument("--all", action="store_true", help="every sky130_fd_sc_hd and sg13g2_stdcell corner")
+    roundtrip.add_argument("--report", help="report to write (markdown)")
+    roundtrip.add_argument("--work", default="build/roundtrip", help="work folder")
+    roundtrip.set_defaults(handler=liberty_roundtrip_command)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bihold")
     parser.add_argument("--build", default="build", help="build folder (default: build)")
@@ -218,12 +382,21 @@ def main(argv=None):
     verilog.add_argument("--out-dir", default="verilog")
     verilog.set_defaults(handler=verilog_command)
 
+    _liberty_parser(verbs)
+
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
     except Exception as error:  # every failure ends the command with its message and a non-zero status
+        from bihold.liberty.tree import LibertyError
+
         if os.environ.get("BIHOLD_TRACE"):
             raise
+        if args.verb == "liberty":
+            # Status 1 is diff's "they differ", so a Liberty verb that fails returns 2.
+            kind = "" if isinstance(error, LibertyError) else f"{type(error).__name__}: "
+            print(f"bihold liberty {args.step}: {kind}{error}", file=sys.stderr)
+            return 2
         print(f"bihold {args.verb}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
