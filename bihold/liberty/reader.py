@@ -8,6 +8,7 @@ from pathlib import Path
 
 from lark import Lark, Transformer
 from lark.exceptions import UnexpectedCharacters, UnexpectedEOF, UnexpectedInput, UnexpectedToken
+from lark.lexer import Lexer, Token
 
 from .tree import NUMBER_PATTERN, Attribute, Group, LibertyError, Value, count_number_list
 
@@ -67,6 +68,56 @@ class _Build(Transformer):
         return [_value(t) for t in children]
 
 
+# The grammar's terminals as one scanner.  lark's own lexer costs about half
+# of a sky130 read; this one makes the same tokens (GAP dropped) from a single
+# regex, so the patterns must stay those of grammar.lark.
+_PUNCTUATION = {"(": "LPAR", ")": "RPAR", "{": "LBRACE", "}": "RBRACE", ":": "COLON", ",": "COMMA", ";": "SEMI"}
+_TERMINALS = {}
+for _line in _GRAMMAR_PATH.read_text().splitlines():
+    _m = re.match(r"(STRING|WORD|GAP): /(.*)/$", _line)
+    if _m:
+        _TERMINALS[_m.group(1)] = _m.group(2)
+_TOKEN_RE = re.compile("(%s)|(%s)|(%s)|([(){}:,;])" % (_TERMINALS["GAP"], _TERMINALS["STRING"], _TERMINALS["WORD"]))
+
+
+class _Scanner(Lexer):
+    def __init__(self, lexer_conf):
+        pass
+
+    def lex(self, text):
+        new = str.__new__
+        punctuation = _PUNCTUATION
+        line = 1
+        position = 0
+        for m in _TOKEN_RE.finditer(text):
+            start = m.start()
+            if start != position:
+                break
+            kind = m.lastindex
+            value = m.group()
+            position = m.end()
+            if kind == 1:
+                line += value.count("\n")
+                continue
+            token = new(Token, value)
+            if kind == 2:
+                token.type = "STRING"
+                end_line = line + value.count("\n")
+            else:
+                token.type = "WORD" if kind == 3 else punctuation[value]
+                end_line = line
+            token.value = value
+            token.start_pos = start
+            token.end_pos = position
+            token.line = line
+            token.end_line = end_line
+            token.column = token.end_column = None
+            line = end_line
+            yield token
+        if position != len(text):
+            raise UnexpectedCharacters(text, position, line, position - text.rfind("\n", 0, position))
+
+
 # One parser, built on first use; parses are serialised because the
 # transformer collects per-parse state (they hold the GIL throughout anyway).
 _parser_lock = threading.RLock()
@@ -82,7 +133,7 @@ def _parser() -> Lark:
             _parser_obj = Lark(
                 _GRAMMAR_PATH.read_text(),
                 parser="lalr",
-                lexer="contextual",
+                lexer=_Scanner,
                 transformer=_builder,
                 maybe_placeholders=True,
                 propagate_positions=False,
