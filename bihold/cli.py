@@ -321,6 +321,9 @@ def _liberty_parser(verbs):
     roundtrip.add_argument("--all", action="store_true", help="every sky130_fd_sc_hd and sg13g2_stdcell corner")
     roundtrip.add_argument("--report", help="report to write (markdown)")
     roundtrip.add_argument("--work", default="build/roundtrip", help="work folder")
+    roundtrip.add_argument("--peer", action="store_true",
+                           help="also time liberty-parser on sky130 tt and run its round trip of sg13g2 typ")
+    roundtrip.add_argument("--peer-repeats", type=int, default=3)
     roundtrip.set_defaults(handler=liberty_roundtrip_command)
 
 

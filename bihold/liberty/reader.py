@@ -152,8 +152,10 @@ def read(path: str | os.PathLike) -> Group:
     return parse(text, filename=name)
 
 
-def parse(text: str, filename: str = "<string>") -> Group:
-    """Parse and check Liberty text; returns the library group."""
+def parse(text: str, filename: str = "<string>", check: bool = True) -> Group:
+    """Parse and check Liberty text; returns the library group.  With
+    check=False the index and values strings are left unchecked (for a
+    fragment whose templates are elsewhere, checked once it is placed)."""
     # The parse makes about a million objects and no reference cycles; the
     # cyclic garbage collector would run hundreds of times for nothing
     # (about 10% of a sky130 read), so it is paused meanwhile.
@@ -171,7 +173,8 @@ def parse(text: str, filename: str = "<string>") -> Group:
                 unterminated, _builder.unterminated = _builder.unterminated, []
         _check_unterminated(unterminated, text, filename)
         _set_file(lib, filename)
-        check_tables(lib)
+        if check:
+            check_tables(lib)
     finally:
         if gc_was_enabled:
             gc.enable()

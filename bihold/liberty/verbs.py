@@ -308,7 +308,7 @@ def _attribute_from_text(name: str, text: str) -> Attribute:
     body = text.strip()
     statement = f"{name} {body} ;" if body.startswith("(") else f"{name} : {body} ;"
     try:
-        holder = parse(f"library (edit) {{\n{statement}\n}}\n", filename="<edit value>")
+        holder = parse(f"library (edit) {{\n{statement}\n}}\n", filename="<edit value>", check=False)
     except LibertyError as e:
         raise LibertyError(f"bad value for {name}: {text!r} ({e.message})") from None
     attributes = holder.attributes()

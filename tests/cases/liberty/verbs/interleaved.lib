@@ -1,0 +1,73 @@
+/* Cells with header statements between and after them, as some kit files
+   place operating conditions or templates after the first cells. */
+library (bh_interleaved) {
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    capacitive_load_unit (1, pf);
+    voltage_map (VPWR, 1.8);
+    voltage_map (VGND, 0.0);
+    lu_table_template (bh_del_2) {
+        variable_1 : input_net_transition;
+        index_1 ("0.01, 0.5");
+    }
+    cell (bh_inv_1) {
+        area : 3.75;
+        pin (A) {
+            direction : input;
+            capacitance : 0.0023;
+        }
+        pin (Y) {
+            direction : output;
+            function : "!A";
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                cell_rise (bh_del_2) {
+                    values ("0.031, 0.412");
+                }
+                cell_fall (bh_del_2) {
+                    values ("0.022, 0.297");
+                }
+            }
+        }
+    }
+    operating_conditions (tt) {
+        voltage : 1.8;
+        temperature : 25;
+    }
+    cell (bh_buf_1) {
+        area : 3.75;
+        pin (A) {
+            direction : input;
+            capacitance : 0.0017;
+        }
+        pin (X) {
+            direction : output;
+            function : "A";
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                when : "A";
+                cell_rise (bh_del_2) {
+                    values ("0.051, 0.433");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                when : "!A";
+                cell_rise (bh_del_2) {
+                    values ("0.052, 0.434");
+                }
+            }
+        }
+    }
+    cell (bh_buf_2) {
+        area : 5.0;
+        pin (A) {
+            direction : input;
+            capacitance : 0.0024;
+        }
+    }
+    default_operating_conditions : tt;
+}
