@@ -1,0 +1,56 @@
+# Each line below was found by reading the case file itself (grep -n, or
+# its line count for a truncated file), not from the reader's output.
+# words is a phrase the error message must contain.
+
+[truncated_in_group]
+file = "truncated_in_group.lib"
+line = 319  # last line, inside pin ("Q")
+words = "unexpected end of file"
+
+[truncated_in_string]
+file = "truncated_in_string.lib"
+line = 171  # last line, no closing quote and no newline
+words = "unterminated quoted string"
+
+[truncated_after_backslash]
+file = "truncated_after_backslash.lib"
+line = 193  # last line, the backslash is the last byte
+words = "continuation backslash"
+
+[extra_brace]
+file = "extra_brace.lib"
+# The extra '}' (line 121) leaves pin Y at library level and the cell's own
+# '}' then closes the library, so the first token past the end is cell
+# bh_dff_1.
+line = 206
+words = "expected end of file"
+
+[missing_brace]
+file = "missing_brace.lib"
+line = 374  # last line, the library's '}' closes cell bh_inv_1
+words = "groups not closed: library"
+
+[bad_number_letter_o]
+file = "bad_number_letter_o.lib"
+line = 161
+words = "bad number '0.05O8'"
+
+[bad_number_underscore]
+file = "bad_number_underscore.lib"
+line = 291
+words = "bad number '0.05_08'"
+
+[bad_number_nan]
+file = "bad_number_nan.lib"
+line = 135
+words = "bad number 'nan'"
+
+[short_row]
+file = "short_row.lib"
+line = 330
+words = "row has 6 entries"
+
+[extra_row]
+file = "extra_row.lib"
+line = 301  # values ( of the table
+words = "values has 4 rows"
