@@ -369,3 +369,27 @@ def test_kit_sg13g2(sg13g2):
     st = re.search(r'table\s*:\s*"((?:[^"\\]|\\.)*)"', raw, re.S).group(1)
     tables = [a.values[0].text for g in lib.walk() if g.type == "statetable" for a in g.attributes("table")]
     assert tables[0] == st
+
+
+# WHERE GROUPS MAY STAND
+
+def test_extra_brace_named_at_the_brace():
+    # The extra '}' after pin D closes the cell; the library then closes one
+    # '}' early and everything after it is past the end.
+    text = BASE.replace("      }\n    }\n  }\n}\n", "      }\n    }\n  }\n  cell (d) {\n    area : 1;\n  }\n}\n")
+    text = text.replace("    pin (D) {", "    }\n    pin (D) {")
+    err = expect_error(text, line_of(text, "    }\n    pin (D)"), "extra '}'")
+    assert "pin (D)" in str(err) and "cell (c)" in str(err)
+
+
+def test_missing_brace_named_at_the_group_after_it():
+    # Cell c loses its '}', so cell d is read inside it and the file ends
+    # with the library open.
+    text = BASE.replace("      }\n    }\n  }\n}\n", "      }\n    }\n  cell (d) {\n    area : 1;\n  }\n}\n")
+    err = expect_error(text, line_of(text, "cell (d)"), "missing before it")
+    assert "stands in cell (c)" in str(err)
+
+
+def test_misplaced_group_in_a_file_that_parses():
+    text = BASE.replace("    pin (D) {\n      timing () {", "    timing () {\n      pin (D) {")
+    expect_error(text, line_of(text, "    timing () {"), "timing () stands in cell (c)")

@@ -50,7 +50,7 @@ class _Build(Transformer):
     def group(self, children):
         tok = children[0]
         args = children[1]
-        return Group._raw(str(tok), args if args is not None else [], children[2:], tok.line)
+        return Group._raw(str(tok), args if args is not None else [], children[2:-1], tok.line, children[-1].line)
 
     def simple(self, children):
         tok = children[0]
@@ -173,12 +173,113 @@ def parse(text: str, filename: str = "<string>", check: bool = True) -> Group:
                 unterminated, _builder.unterminated = _builder.unterminated, []
         _check_unterminated(unterminated, text, filename)
         _set_file(lib, filename)
+        misplaced = _misplaced(lib)
+        if misplaced is not None:
+            raise LibertyError(misplaced[0], filename, misplaced[1])
         if check:
             check_tables(lib)
     finally:
         if gc_was_enabled:
             gc.enable()
     return lib
+
+
+# -- where groups may stand -------------------------------------------------------
+
+# A common group found under the wrong parent is an error.  In a file that
+# still parses it is how an extra or a missing '}' shows.
+_PARENTS = {
+    "library": (),
+    "cell": ("library",),
+    "lu_table_template": ("library",),
+    "power_lut_template": ("library",),
+    "operating_conditions": ("library",),
+    "wire_load": ("library",),
+    "wire_load_selection": ("library",),
+    "test_cell": ("cell",),
+    "pg_pin": ("cell",),
+    "leakage_power": ("cell",),
+    "pin": ("cell", "bus", "bundle", "test_cell"),
+    "bus": ("cell", "test_cell"),
+    "bundle": ("cell", "test_cell"),
+    "ff": ("cell", "test_cell"),
+    "latch": ("cell", "test_cell"),
+    "statetable": ("cell", "test_cell"),
+    "timing": ("pin", "bus", "bundle"),
+    "internal_power": ("pin", "bus", "bundle"),
+    "cell_rise": ("timing",),
+    "cell_fall": ("timing",),
+    "rise_transition": ("timing",),
+    "fall_transition": ("timing",),
+    "rise_constraint": ("timing",),
+    "fall_constraint": ("timing",),
+}
+
+
+def _head(g: Group) -> str:
+    return f"{g.type} ({', '.join(v.source() for v in g.args)})"
+
+
+def _misplaced(root: Group) -> tuple[str, int] | None:
+    """(message, line) for the first group, in file order, under a parent it
+    may not have; None when every group stands where it may."""
+    stack = [root]
+    while stack:
+        g = stack.pop()
+        previous = None
+        children = []
+        for s in g.statements:
+            if type(s) is not Group:
+                continue
+            allowed = _PARENTS.get(s.type)
+            if allowed is not None and g.type not in allowed:
+                if previous is not None and previous.end_line is not None \
+                        and previous.type in _ancestors(s.type):
+                    return (f"{_head(s)} (line {s.line}) stands in {_head(g)}: {_head(previous)} "
+                            f"(line {previous.line}) is closed at line {previous.end_line}, "
+                            f"probably by an extra '}}'", previous.end_line)
+                return (f"{_head(s)} stands in {_head(g)} (line {g.line}), where it may not: "
+                        f"a '}}' is probably missing before it", s.line)
+            previous = s
+            children.append(s)
+        stack.extend(reversed(children))
+    return None
+
+
+def _ancestors(kind: str) -> set[str]:
+    """Every group type that may stand above ``kind``."""
+    out: set[str] = set()
+    todo = list(_PARENTS.get(kind, ()))
+    while todo:
+        parent = todo.pop()
+        if parent not in out:
+            out.add(parent)
+            todo.extend(_PARENTS.get(parent, ()))
+    return out
+
+
+def _partial_tree(e: UnexpectedToken) -> Group | None:
+    """The groups built before the parser stopped, nested as they were open."""
+    try:
+        stack = e.interactive_parser.parser_state.value_stack
+    except AttributeError:  # pragma: no cover - lark internals changed
+        return None
+    root = Group._raw("", [], [], None)
+    open_groups = [root]
+    for i, item in enumerate(stack):
+        if type(item) is Group:
+            open_groups[-1].statements.append(item)
+        elif isinstance(item, Token) and item.type == "LBRACE":
+            for j in range(i - 1, 0, -1):
+                if isinstance(stack[j], Token) and stack[j].type == "LPAR":
+                    head = stack[j - 1]
+                    group = Group._raw(str(head), [], [], head.line)
+                    open_groups[-1].statements.append(group)
+                    open_groups.append(group)
+                    break
+    if len(root.statements) == 1 and type(root.statements[0]) is Group:
+        return root.statements[0]
+    return None
 
 
 # -- syntax errors -------------------------------------------------------------
@@ -226,6 +327,10 @@ def _syntax_error(e: UnexpectedInput, text: str, filename: str) -> LibertyError:
             msg = f"unexpected character {ch!r}"
         return LibertyError(f"syntax error: {msg}", filename, e.line)
     if isinstance(e, UnexpectedToken):
+        partial = _partial_tree(e)
+        misplaced = _misplaced(partial) if partial is not None else None
+        if misplaced is not None:
+            return LibertyError(misplaced[0], filename, misplaced[1])
         tok = e.token
         if tok.type == "$END":
             open_groups = _open_groups(e)

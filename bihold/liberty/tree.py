@@ -332,7 +332,7 @@ class Group:
     (quoted=None: bare if a valid word, else quoted).
     """
 
-    __slots__ = ("type", "args", "statements", "line", "file")
+    __slots__ = ("type", "args", "statements", "line", "file", "end_line")
 
     def __init__(self, type: str, args: Iterable[Any] = (), statements: Iterable[Any] = (),
                  line: int | None = None, file: str | None = None, quoted: bool | None = None):
@@ -345,15 +345,17 @@ class Group:
             self.add(s)
         self.line = line
         self.file = file
+        self.end_line = None
 
     @classmethod
-    def _raw(cls, type, args, statements, line):
+    def _raw(cls, type, args, statements, line, end_line=None):
         g = object.__new__(cls)
         g.type = type
         g.args = args
         g.statements = statements
         g.line = line
         g.file = None
+        g.end_line = end_line
         return g
 
     # -- names --------------------------------------------------------------

@@ -19,16 +19,16 @@ words = "continuation backslash"
 
 [extra_brace]
 file = "extra_brace.lib"
-# The extra '}' (line 121) leaves pin Y at library level and the cell's own
-# '}' then closes the library, so the first token past the end is cell
-# bh_dff_1.
-line = 206
-words = "expected end of file"
+# The extra '}' on line 122 closes cell bh_inv_1, so pin Y (line 123) stands
+# at library level, where a pin may not.
+line = 122
+words = "probably by an extra '}'"
 
 [missing_brace]
 file = "missing_brace.lib"
-line = 374  # last line, the library's '}' closes cell bh_inv_1
-words = "groups not closed: library"
+# Cell bh_inv_1 lost its '}', so cell bh_dff_1 (line 204) is read inside it.
+line = 204
+words = "a '}' is probably missing before it"
 
 [bad_number_letter_o]
 file = "bad_number_letter_o.lib"
