@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import gc
+import itertools
 import os
 import re
 import threading
@@ -43,6 +44,9 @@ class _Build(Transformer):
         # Simple attributes written without ';': (attribute, value token),
         # checked after the parse (see _check_unterminated).
         self.unterminated = []
+        # Line of every '}', appended by the scanner.
+        self.closing_lines = []
+        self.closed = itertools.count()
 
     def start(self, children):
         return children[0]
@@ -50,7 +54,9 @@ class _Build(Transformer):
     def group(self, children):
         tok = children[0]
         args = children[1]
-        return Group._raw(str(tok), args if args is not None else [], children[2:-1], tok.line, children[-1].line)
+        # Groups are reduced in the order of their closing braces.
+        return Group._raw(str(tok), args if args is not None else [], children[2:], tok.line,
+                          self.closing_lines[next(self.closed)])
 
     def simple(self, children):
         tok = children[0]
@@ -87,6 +93,7 @@ class _Scanner(Lexer):
     def lex(self, text):
         new = str.__new__
         punctuation = _PUNCTUATION
+        closing_lines = _builder.closing_lines
         line = 1
         position = 0
         for m in _TOKEN_RE.finditer(text):
@@ -106,6 +113,8 @@ class _Scanner(Lexer):
             else:
                 token.type = "WORD" if kind == 3 else punctuation[value]
                 end_line = line
+                if value == "}":
+                    closing_lines.append(line)
             token.value = value
             token.start_pos = start
             token.end_pos = position
@@ -165,12 +174,15 @@ def parse(text: str, filename: str = "<string>", check: bool = True) -> Group:
         with _parser_lock:
             parser = _parser()
             _builder.unterminated = []
+            _builder.closing_lines = []
+            _builder.closed = itertools.count()
             try:
                 lib = parser.parse(text)
             except UnexpectedInput as e:
                 raise _syntax_error(e, text, filename) from None
             finally:
                 unterminated, _builder.unterminated = _builder.unterminated, []
+                _builder.closing_lines = []
         _check_unterminated(unterminated, text, filename)
         _set_file(lib, filename)
         misplaced = _misplaced(lib)
