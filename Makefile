@@ -7,7 +7,7 @@ WORKERS ?= $(shell nproc)
 CELLS := bh_dff_tg_1 sky130_fd_sc_hd__dfxtp_1
 CORNER := tt_025C_1v80
 
-.PHONY: sample test lib kitmedian prelayout prelayout-flops study bench signoff clean
+.PHONY: sample test lib kitmedian prelayout prelayout-flops study bench signoff roundtrip clean
 
 $(BIN)/bihold: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -51,6 +51,10 @@ prelayout: $(BIN)/bihold
 # AFTER THE CHOICE: EVERY VARIANT ON THE GATED KIT FLOPS, A DIAGNOSIS (reports/prelayout_flops.md)
 prelayout-flops: $(BIN)/bihold
 	$(BIN)/bihold --workers $(WORKERS) prelayout flops
+
+# LIBERTY ROUND TRIP OF EVERY sky130_fd_sc_hd AND sg13g2_stdcell CORNER, AND THE PEER READER
+roundtrip: $(BIN)/bihold
+	$(BIN)/bihold --workers $(WORKERS) liberty roundtrip --all --peer --report reports/roundtrip.md
 
 # ONE SESSION AGAINST ONE PROCESS A STEP
 bench: $(BIN)/bihold

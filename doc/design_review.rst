@@ -51,10 +51,19 @@ about each and which test or run covers it. A part that is not built yet points 
        ``tests/cases/keep/bh_dff_tg_1_keep.toml``; ``plan:cell:sky130_fd_sc_hd__edfxtp_1`` and
        ``plan:cell:bh_sdff_tg_1``.
    * - R6
-     - The semantic diff's keys collide on the kits' repeated groups.
+     - The semantic diff's keys collide on the kits' repeated groups. In the sky130 tt file 67 keys of timing groups
+       are shared by two groups that differ only in timing_sense, on 31 pins (counted on the file with the diff's
+       keys less timing_sense); leakage_power, internal_power, ccsn_first_stage and CCS noise vector groups repeat
+       with no arguments.
      - high
-     - Not built yet (the Liberty verbs).
-     - ``plan:liberty:verbs``.
+     - Keys per group kind (timing with timing_sense and sdf_cond; internal_power; leakage_power; vector groups by
+       reference_time and every index but the time axis; repeated complex attributes by name and first value),
+       then order among equal keys, and a count difference is reported (``bihold/liberty/diff.py``).
+     - ``tests/test_liberty_diff.py``: ``test_edit_in_second_member`` edits one value in the second member of each
+       kind of repeated group in ``tests/cases/liberty/diff/repeated.lib`` and requires exactly that difference;
+       ``test_deleted_second_member_is_a_count_difference``, ``test_swapped_members_with_equal_keys_differ``;
+       ``test_kit_tt_timing_sense_pair`` and ``test_kit_ccsnoise_second_ccsn_vector`` on the kit files. The round
+       trip (``make roundtrip``, ``reports/roundtrip.md``) gives an empty diff on all 24 kit files.
    * - R7
      - The what-if's expected slack change had the wrong sign, and a no-op clamp passed.
      - medium
@@ -76,8 +85,12 @@ about each and which test or run covers it. A part that is not built yet points 
    * - R10
      - A garbled number in a values string passed the reader.
      - medium
-     - Strict number pattern and row lengths at read time, with file and line in the error.
-     - ``tests/test_liberty_reader.py``: "0.05O8", "0.05_08", "nan", a short row, truncated files.
+     - Strict number pattern and row lengths at read time, with file and line in the error. Common groups are
+       checked against the parents they may have, so an extra or a missing '}' is named where it stands.
+     - ``tests/test_liberty_reader.py``: "0.05O8", "0.05_08", "nan", a short row, truncated files, braces.
+       ``tests/test_liberty_bad.py``: the corpus in ``tests/cases/liberty/bad`` (three truncations, an extra and
+       a missing '}', the three bad numbers, a short row, a row too many) fails every ``bihold liberty`` verb at
+       its expected file and line and writes nothing.
    * - R11
      - Planted-fault builds re-ran ngspice and were in no budget.
      - medium

@@ -14,6 +14,10 @@ from .tree import (
 )
 from .writer import dumps, write
 
+# The verbs load on use (``from bihold.liberty.verbs import merge``, and
+# likewise .diff, .scale and .roundtrip), so that reading a library does not
+# import them.
+
 __all__ = [
     "read",
     "parse",

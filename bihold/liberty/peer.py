@@ -86,6 +86,13 @@ def roundtrip(source: Path, work: Path) -> dict:
 
 
 def section(result: dict, peer_roundtrip: dict | None = None, ours: dict | None = None) -> str:
+    text = benchmark_section(result)
+    if peer_roundtrip is not None:
+        text += roundtrip_section(peer_roundtrip, ours)
+    return text
+
+
+def benchmark_section(result: dict) -> str:
     lines = [
         "## Peer reader",
         "",
@@ -102,30 +109,34 @@ def section(result: dict, peer_roundtrip: dict | None = None, ours: dict | None 
         f"Write: {result['write_ratio']:.2f}.",
         "",
     ]
-    if peer_roundtrip is not None:
-        sta = peer_roundtrip["sta"]
-        lines += [
-            f"liberty-parser's own round trip of {peer_roundtrip['file']} (its parse, then its text), read by OpenSTA "
-            "and compared with the file by our semantic diff, beside ours from the table above:",
-            "",
-            "| Writer | OpenSTA warnings | OpenSTA errors | Cells counted | Diff against the file |",
-            "|---|---|---|---|---|",
-        ]
-        for name, sta, differences, error in (
-                ("liberty-parser", sta, peer_roundtrip["differences"], peer_roundtrip["error"]),
-                ("bihold.liberty", ours["sta"] if ours else None, ours["differences"] if ours else None,
-                 ours["error"] if ours else "not run")):
-            if sta is None:
-                lines.append(f"| {name} | - | - | - | {error or 'not run'} |")
-                continue
-            shown = error or ("empty" if differences == 0 else f"{differences} differences")
-            lines.append(f"| {name} | {len(sta['warnings'])} | {len(sta['errors'])} | {sta['cells']} | {shown} |")
-        lines.append("")
-        for line in sta["warnings"][:5]:
-            lines.append(f"- OpenSTA on liberty-parser's file: `{line}`")
-        for line in peer_roundtrip["shown"]:
-            lines.append(f"- diff: `{line}`")
-        lines.append("")
+    return "\n".join(lines)
+
+
+def roundtrip_section(peer_roundtrip: dict, ours: dict | None) -> str:
+    lines = [
+        f"liberty-parser's own round trip of {peer_roundtrip['file']} (its parse, then its text), read by OpenSTA "
+        "and compared with the file by our semantic diff, beside ours:",
+        "",
+        "| Writer | OpenSTA warnings | OpenSTA errors | Cells counted | Diff against the file |",
+        "|---|---|---|---|---|",
+    ]
+    rows = [("liberty-parser", peer_roundtrip["sta"], peer_roundtrip["differences"], peer_roundtrip["error"])]
+    if ours is None:
+        rows.append(("bihold.liberty", None, None, "not run"))
+    else:
+        rows.append(("bihold.liberty", ours["sta"], ours["differences"], ours["error"]))
+    for name, sta, differences, error in rows:
+        if sta is None:
+            lines.append(f"| {name} | - | - | - | {error or 'not run'} |")
+            continue
+        shown = error or ("empty" if differences == 0 else f"{differences} differences")
+        lines.append(f"| {name} | {len(sta['warnings'])} | {len(sta['errors'])} | {sta['cells']} | {shown} |")
+    lines.append("")
+    for line in peer_roundtrip["sta"]["warnings"][:5]:
+        lines.append(f"- OpenSTA on liberty-parser's file: `{line}`")
+    for line in peer_roundtrip["shown"]:
+        lines.append(f"- diff: `{line}`")
+    lines.append("")
     return "\n".join(lines)
 
 
