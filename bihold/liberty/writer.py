@@ -16,6 +16,10 @@ def _args(values: list[Value]) -> str:
 def _check_value(v: Value) -> None:
     # Values built with Value(...) are checked on creation; this catches
     # text changed afterwards (v.text = ...) so the output always parses.
+    text = v.text
+    if v.kind == Value.STRING and type(text) is str and '"' not in text and "\n" not in text \
+            and "\\" not in text:
+        return
     try:
         Value(v.text, v.kind)
     except LibertyError as e:
