@@ -184,12 +184,12 @@ def details(results: list[dict]) -> str:
     return "\n".join(out) + ("\n" if out else "")
 
 
-def report(results: list[dict], run_name: str, workers: int, peer: str | None = None) -> str:
+def report(results: list[dict], run_name: str, workers: int, wall: float, peer: str | None = None) -> str:
     failed = [r for r in results if not r["passed"]]
     text = [
         "# Liberty round trip of the kit libraries",
         "",
-        f"Made by {run_name}, {workers} workers, one file a worker.",
+        f"Made by {run_name}, {workers} workers, one file a worker, {wall:.0f} s of wall time for the round trip.",
         "",
         "Each kit file is read, split into one complete library a cell with a manifest of cell order, merged back "
         "from the cell files, and written. OpenSTA reads the written file (`read_liberty`, then a count of its "
@@ -218,7 +218,9 @@ def main(args) -> int:
         if not path.is_file():
             raise LibertyError(f"no such file: {path}")
     workers = args.workers
+    start = time.perf_counter()
     results = run(files, args.work, workers)
+    wall = time.perf_counter() - start
     command = "bihold liberty roundtrip" + (" --all" if args.all else "") + (
         "" if args.all or not args.files else " " + " ".join(str(f) for f in args.files))
     peer = None
@@ -229,7 +231,7 @@ def main(args) -> int:
         ours = next((r for r in results if r["file"] == sg13g2_typ.name), None)
         peer = peer_module.section(peer_module.benchmark(sky130_tt, repeats=args.peer_repeats),
                                    peer_module.roundtrip(sg13g2_typ, Path(args.work) / "peer"), ours)
-    text = report(results, runname.name(command), workers, peer)
+    text = report(results, runname.name(command), workers, wall, peer)
     print(table(results))
     print(details(results))
     if args.report:

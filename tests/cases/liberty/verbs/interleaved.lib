@@ -28,6 +28,12 @@ library (bh_interleaved) {
                 cell_fall (bh_del_2) {
                     values ("0.022, 0.297");
                 }
+                rise_transition (bh_del_2) {
+                    values ("0.041, 0.611");
+                }
+                fall_transition (bh_del_2) {
+                    values ("0.027, 0.402");
+                }
             }
         }
     }
@@ -51,6 +57,15 @@ library (bh_interleaved) {
                 cell_rise (bh_del_2) {
                     values ("0.051, 0.433");
                 }
+                cell_fall (bh_del_2) {
+                    values ("0.047, 0.398");
+                }
+                rise_transition (bh_del_2) {
+                    values ("0.036, 0.590");
+                }
+                fall_transition (bh_del_2) {
+                    values ("0.030, 0.415");
+                }
             }
             timing () {
                 related_pin : "A";
@@ -58,6 +73,15 @@ library (bh_interleaved) {
                 when : "!A";
                 cell_rise (bh_del_2) {
                     values ("0.052, 0.434");
+                }
+                cell_fall (bh_del_2) {
+                    values ("0.047, 0.398");
+                }
+                rise_transition (bh_del_2) {
+                    values ("0.036, 0.590");
+                }
+                fall_transition (bh_del_2) {
+                    values ("0.030, 0.415");
                 }
             }
         }
