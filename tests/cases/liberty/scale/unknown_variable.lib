@@ -1,0 +1,19 @@
+library (bh_unknown_variable) {
+    time_unit : "1ns";
+    capacitive_load_unit (1, pf);
+    lu_table_template (bh_delay_2) {
+        variable_1 : bh_input_slope;
+        index_1 ("0.01, 0.5");
+    }
+    cell (bh_buf_1) {
+        pin (X) {
+            direction : output;
+            timing () {
+                related_pin : "A";
+                cell_rise (bh_delay_2) {
+                    values ("0.0412, 0.0933");
+                }
+            }
+        }
+    }
+}
