@@ -157,16 +157,20 @@ def test_table_index_beyond_template():
     index_1 ("1, 2");
   }
   cell (c) {
-    cell_rise (one) {
-      index_2 ("1, 2");
-      values ("1, 2", "3, 4");
+    pin (Y) {
+      timing () {
+        cell_rise (one) {
+          index_2 ("1, 2");
+          values ("1, 2", "3, 4");
+        }
+      }
     }
   }
 }
 """
     lib = parse(text)
     with pytest.raises(LibertyError, match="index_2"):
-        table(lib, lib.group("cell").group("cell_rise"))
+        table(lib, lib.group("cell").group("pin").group("timing").group("cell_rise"))
 
 
 def test_table_constructor_checks():
