@@ -88,7 +88,7 @@ def roundtrip(source: Path, work: Path) -> dict:
 def section(result: dict, peer_roundtrip: dict | None = None, ours: dict | None = None) -> str:
     text = benchmark_section(result)
     if peer_roundtrip is not None:
-        text += roundtrip_section(peer_roundtrip, ours)
+        text += "\n" + roundtrip_section(peer_roundtrip, ours)
     return text
 
 
