@@ -10,9 +10,11 @@ On a fresh machine with the kits in `$PDK_ROOT` and ngspice, OpenSTA (`sta`), Yo
 
     make sample     # characterise the CI sample, run the own gates, write the library and sign it off
     make test       # the tests
+    make roundtrip  # Liberty round trip of every sky130_fd_sc_hd and sg13g2_stdcell corner
 
-Both create the Python environment (`.venv`) on first use. `.ci/run` is what CI runs: it installs what it needs,
-runs `make test`, the sample and `signoff run` on every configuration, and prints `signoff/pending`.
+Each creates the Python environment (`.venv`) on first use. `.ci/run` is what CI runs: it installs what it needs,
+runs `make test`, the Liberty round trip of three kit files, the sample and `signoff run` on every configuration,
+and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -26,6 +28,36 @@ run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that e
 
 signoff simulates the same estimated netlists as our benches (`netlist = "build/{corner}/{cell}.spice"`), which
 `bihold prelayout write` makes from the committed coefficients before every signoff run.
+
+## Liberty
+
+The reader is a lark LALR grammar (`bihold/liberty/grammar.lark`) fed by a scanner that matches the grammar's
+terminals with one regex. Every statement keeps its line, and every value its source text, so an unedited number is
+written exactly as read. At read time every index and values string must hold strict Liberty numbers (no
+underscore, no nan) with as many entries a row as its index, and the common groups must stand under the parents
+Liberty allows, which places an extra or a missing `}` at its line. Any failure is a `LibertyError` with the file and
+line, and a `bihold liberty` verb that fails returns status 2 and writes nothing.
+
+| Verb (`bihold liberty ...`) | Behaviour |
+|---|---|
+| `split LIB -o DIR` | one complete library a cell, each cell at its place among the header's statements, and `DIR/manifest` with the cell order |
+| `merge DIR` or `merge FILE... -o OUT` | cells of several libraries under one header; a header that differs is an error naming the first differing statement |
+| `subset LIB --cells ...` | keep the named cells |
+| `scale LIB --time-unit 1ps` or `--capacitive-load-unit 1ff` | exact decimal change of unit by each number's dimension (internal power energies follow the capacitance unit); an attribute, table or template variable of unknown dimension is an error |
+| `scale LIB --factor F --tables KIND...` | multiply the values of the named table kinds |
+| `edit LIB --path P --set NAME=VALUE` or `--delete NAME` | one attribute at a path such as `cell (X)/pin (Q)/timing [related_pin=CLK] [2]` |
+| `clamp LIB --name NEW` | negative entries of the hold tables (or the named constraint tables) written as 0.0 under a new library name |
+| `diff A B` | semantic difference, each with both files' line numbers; status 1 when any |
+
+The diff matches named groups by type and arguments, timing groups by related_pin, timing_type, timing_sense, when
+and sdf_cond, internal_power by related_pin, related_pg_pin and when, leakage_power by when and related_pg_pin, and
+vector groups by reference_time and every index but the time axis. Members that still share a key are paired in
+order, and a difference in their count is reported. Numbers and table entries compare as floats.
+
+`make roundtrip` reads each of the 24 kit files, splits it, merges the cell files back, writes the result, has
+OpenSTA read it and compares it with the input (`reports/roundtrip.md`). It also times liberty-parser, the peer
+reader, on the sky130 tt file in the same process, and runs liberty-parser's own round trip of sg13g2 typ_1p20V_25C
+through OpenSTA. FIGURES
 
 ## Method
 
@@ -98,7 +130,7 @@ The constraint pass is narrow:
 
 | Folder | Contents |
 |---|---|
-| bihold/liberty | grammar, reader, writer, tree, table lookup |
+| bihold/liberty | grammar, reader, writer, tree, table lookup, verbs, semantic diff, scale and clamp, round trip, peer benchmark |
 | bihold/char | corner, cells, SPICE reader, pre-layout estimate and its fit, decks, jobs, searches, studies, flow, cell writer |
 | bihold/qa | own gates and checks: unseen points, push-out, timed path, kit median, second look, readers, pending list |
 | cells, verilog | our netlists, cell descriptions, the estimate's coefficients (`cells/prelayout.toml`) and behavioural models |
