@@ -171,8 +171,9 @@ def liberty_split_command(args):
     from bihold.liberty import read
     from bihold.liberty.verbs import write_split
 
-    manifest = write_split(read(args.library_file), args.out, source=args.library_file)
-    print(f"wrote {manifest.parent} ({len(manifest.read_text().splitlines()) - 2} cells)")
+    library = read(args.library_file)
+    manifest = write_split(library, args.out, source=args.library_file)
+    print(f"wrote {manifest.parent} ({len(library.groups('cell'))} cells)")
     return 0
 
 

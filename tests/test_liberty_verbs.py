@@ -234,6 +234,12 @@ def test_edit_table_checked_again():
         edit(lib, "cell (bh_inv_1)/pin (Y)/timing/cell_rise", set_attribute=("values", '("1, 2_0")'))
 
 
+def test_edit_template_checks_every_table_that_uses_it():
+    lib = read(INTERLEAVED)
+    with pytest.raises(LibertyError, match="values row has 2 entries, index_1 of cell_rise \\(bh_del_2\\) has 3"):
+        edit(lib, "lu_table_template (bh_del_2)", set_attribute=("index_1", '("0.01, 0.1, 0.5")'))
+
+
 # OUTPUT
 
 def test_write_atomic_keeps_old_file_on_failure(tmp_path):

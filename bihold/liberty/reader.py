@@ -228,10 +228,6 @@ _PARENTS = {
 }
 
 
-def _head(g: Group) -> str:
-    return f"{g.type} ({', '.join(v.source() for v in g.args)})"
-
-
 def _misplaced(root: Group) -> tuple[str, int] | None:
     """(message, line) for the first group, in file order, under a parent it
     may not have; None when every group stands where it may."""
@@ -247,10 +243,10 @@ def _misplaced(root: Group) -> tuple[str, int] | None:
             if allowed is not None and g.type not in allowed:
                 if previous is not None and previous.end_line is not None \
                         and previous.type in _ancestors(s.type):
-                    return (f"{_head(s)} (line {s.line}) stands in {_head(g)}: {_head(previous)} "
+                    return (f"{s._where()} (line {s.line}) stands in {g._where()}: {previous._where()} "
                             f"(line {previous.line}) is closed at line {previous.end_line}, "
                             f"probably by an extra '}}'", previous.end_line)
-                return (f"{_head(s)} stands in {_head(g)} (line {g.line}), where it may not: "
+                return (f"{s._where()} stands in {g._where()} (line {g.line}), where it may not: "
                         f"a '}}' is probably missing before it", s.line)
             previous = s
             children.append(s)
@@ -433,14 +429,16 @@ def find_template(lib: Group, name: str | None) -> Group | None:
     return found
 
 
-def check_tables(lib: Group) -> None:
-    """Check every index_N and values string under ``lib`` (see module doc).
+def check_tables(lib: Group, within: Group | None = None) -> None:
+    """Check every index_N and values string under ``lib`` (see module doc),
+    or only those under ``within``, a group of ``lib``, with ``lib``'s
+    templates.
 
     Raises LibertyError at the first problem, with the file and line.
     """
     seen: dict[str, int] = {}
     templates: dict[str, dict[int, int] | None] = {}
-    for g in lib.walk():
+    for g in (lib if within is None else within).walk():
         idx = _index_lengths(g, seen)
         values = None
         for s in g.statements:

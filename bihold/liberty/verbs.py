@@ -5,6 +5,7 @@ import re
 import tempfile
 from pathlib import Path
 
+from .diff import _plain
 from .reader import check_tables, parse, read
 from .tree import Attribute, Group, LibertyError, Value, is_number
 from .writer import dumps
@@ -106,14 +107,7 @@ def _cell_of(part: Group) -> Group:
 # MERGE
 
 def _same_value(a: Value, b: Value) -> bool:
-    if a.kind == b.kind and a.text == b.text:
-        return True
-    x, y = a.value, b.value
-    if isinstance(x, str) and is_number(x.strip()):
-        x = float(x)
-    if isinstance(y, str) and is_number(y.strip()):
-        y = float(y)
-    return x == y
+    return (a.kind == b.kind and a.text == b.text) or _plain(a) == _plain(b)
 
 
 def _same(a: Group | Attribute, b: Group | Attribute) -> bool:
@@ -121,6 +115,8 @@ def _same(a: Group | Attribute, b: Group | Attribute) -> bool:
     stack = [(a, b)]
     while stack:
         x, y = stack.pop()
+        if x is y:
+            continue
         if type(x) is not type(y):
             return False
         if type(x) is Attribute:
@@ -137,7 +133,7 @@ def _same(a: Group | Attribute, b: Group | Attribute) -> bool:
 
 def _describe(s: Group | Attribute) -> str:
     if type(s) is Group:
-        return f"{s.type} ({', '.join(v.source() for v in s.args)})"
+        return s._where()
     if s.is_complex:
         return f"{s.name} ({', '.join(v.source() for v in s.values)})"
     return f"{s.name} : {s.values[0].source()}"
@@ -165,8 +161,8 @@ def merge(libs: list[Group]) -> Group:
         if lib.type != first.type or not all(_same_value(u, v) for u, v in zip(lib.args, first.args)) \
                 or len(lib.args) != len(first.args):
             raise LibertyError(
-                f"header differs from {first.file}: {_describe_group_head(lib)} here, "
-                f"{_describe_group_head(first)} at {_where(first)}", lib.file, lib.line)
+                f"header differs from {first.file}: {_describe(lib)} here, "
+                f"{_describe(first)} at {_where(first)}", lib.file, lib.line)
         position = 0
         cells = []
         for s in lib.statements:
@@ -200,10 +196,6 @@ def merge(libs: list[Group]) -> Group:
     out = Group._raw(first.type, first.args, statements, first.line)
     out.file = first.file
     return out
-
-
-def _describe_group_head(g: Group) -> str:
-    return f"{g.type} ({', '.join(v.source() for v in g.args)})"
 
 
 # SUBSET
@@ -294,7 +286,7 @@ def resolve(lib: Group, path: str) -> list[Group]:
         if len(found) != 1:
             if not found:
                 raise LibertyError(f"path step {step.strip()!r} matches no group in "
-                                   f"{_describe_group_head(here)}", here.file, here.line)
+                                   f"{_describe(here)}", here.file, here.line)
             lines = ", ".join(str(g.line) for g in found)
             raise LibertyError(f"path step {step.strip()!r} matches {len(found)} groups (lines {lines}); "
                                f"add a selector", here.file, here.line)
@@ -346,14 +338,19 @@ def edit(lib: Group, path: str, set_attribute: tuple[str, str] | None = None,
         present = target.attributes(name)
         if len(present) > 1:
             lines = ", ".join(str(a.line) for a in present)
-            raise LibertyError(f"{name} appears {len(present)} times in {_describe_group_head(target)} "
+            raise LibertyError(f"{name} appears {len(present)} times in {_describe(target)} "
                                f"(lines {lines}); delete it and set it once", target.file, target.line)
         target.set(name, new)
     else:
         if target.delete(delete) == 0:
-            raise LibertyError(f"no attribute {delete} in {_describe_group_head(target)}",
+            raise LibertyError(f"no attribute {delete} in {_describe(target)}",
                                target.file, target.line)
-    check_tables(copies[0])
+    # An edited template can change any table that uses it; any other edit
+    # only the tables at and below the edited group.
+    if target.type.endswith("_template") or target is copies[0]:
+        check_tables(copies[0])
+    else:
+        check_tables(copies[0], within=target)
     return copies[0]
 
 
