@@ -266,18 +266,21 @@ def _ancestors(kind: str) -> set[str]:
     return out
 
 
-def _partial_tree(e: UnexpectedToken) -> Group | None:
-    """The groups built before the parser stopped, nested as they were open."""
+def _partial_tree(e: UnexpectedToken) -> tuple[Group | None, list[Group]]:
+    """The groups built before the parser stopped, nested as they were open,
+    and the open ones, outermost first (holding only their finished groups)."""
     try:
         stack = e.interactive_parser.parser_state.value_stack
     except AttributeError:  # pragma: no cover - lark internals changed
-        return None
+        return None, []
     root = Group._raw("", [], [], None)
     open_groups = [root]
     for i, item in enumerate(stack):
         if type(item) is Group:
             open_groups[-1].statements.append(item)
         elif isinstance(item, Token) and item.type == "LBRACE":
+            # ... WORD LPAR [args] RPAR LBRACE: the group type is the WORD
+            # token found walking back to the LPAR.
             for j in range(i - 1, 0, -1):
                 if isinstance(stack[j], Token) and stack[j].type == "LPAR":
                     head = stack[j - 1]
@@ -285,9 +288,8 @@ def _partial_tree(e: UnexpectedToken) -> Group | None:
                     open_groups[-1].statements.append(group)
                     open_groups.append(group)
                     break
-    if len(root.statements) == 1 and type(root.statements[0]) is Group:
-        return root.statements[0]
-    return None
+    top = root.statements[0] if len(root.statements) == 1 and type(root.statements[0]) is Group else None
+    return top, open_groups[1:]
 
 
 # -- syntax errors -------------------------------------------------------------
@@ -296,26 +298,6 @@ def _eof_line(text: str) -> int:
     """Line of the last non-blank character (where a truncated file stops)."""
     body = text.rstrip()
     return body.count("\n") + 1
-
-
-def _open_groups(e: UnexpectedToken) -> list[tuple[str, int]]:
-    """(type, line) of the groups still open when the parser stopped."""
-    try:
-        stack = e.interactive_parser.parser_state.value_stack
-    except AttributeError:  # pragma: no cover - lark internals changed
-        return []
-    out = []
-    for i, item in enumerate(stack):
-        if getattr(item, "type", None) == "LBRACE":
-            # ... WORD LPAR [args] RPAR LBRACE: the group type is the WORD
-            # token found walking back to the LPAR.
-            for j in range(i - 1, -1, -1):
-                tok = stack[j]
-                if getattr(tok, "type", None) == "LPAR" and j > 0:
-                    head = stack[j - 1]
-                    out.append((str(head), getattr(head, "line", None)))
-                    break
-    return out
 
 
 def _syntax_error(e: UnexpectedInput, text: str, filename: str) -> LibertyError:
@@ -335,16 +317,15 @@ def _syntax_error(e: UnexpectedInput, text: str, filename: str) -> LibertyError:
             msg = f"unexpected character {ch!r}"
         return LibertyError(f"syntax error: {msg}", filename, e.line)
     if isinstance(e, UnexpectedToken):
-        partial = _partial_tree(e)
+        partial, still_open = _partial_tree(e)
         misplaced = _misplaced(partial) if partial is not None else None
         if misplaced is not None:
             return LibertyError(misplaced[0], filename, misplaced[1])
         tok = e.token
         if tok.type == "$END":
-            open_groups = _open_groups(e)
             msg = "unexpected end of file"
-            if open_groups:
-                where = ", ".join(f"{t} (line {ln})" for t, ln in open_groups)
+            if still_open:
+                where = ", ".join(f"{g.type} (line {g.line})" for g in still_open)
                 msg += f"; groups not closed: {where}"
             return LibertyError(msg, filename, _eof_line(text))
         expected = sorted(_TERMINAL_TEXT.get(t, t) for t in e.expected)
