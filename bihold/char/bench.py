@@ -53,7 +53,7 @@ def step_job(cell, corner, table, settings, data_ramp, clock_ramp, offset, windo
     fields = {
         "title": f"* {cell.name} {table.name} {corner.name} step at {offset:.6g} ps",
         "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
-        "temp": f"{corner.temperature:g}", "supplies": constraint.supplies(cell, vdd, table.side),
+        "temp": f"{corner.temperature:g}", "supplies": constraint.supplies(cell, vdd, table.side, driven=(table.pin,)),
         "clock_node": cell.clock.lower(), "data_node": table.pin.lower(),
         "clock_pwl": deck.pwl_text(clock, "clock"), "data_pwl": deck.pwl_text(data, "data"),
         "instance": constraint.instance(cell), "output_node": cell.output.lower(),

@@ -17,7 +17,7 @@ def job(cell, corner, folder, settings=Settings(), title=None):
     fields = {
         "title": title or f"* {cell.name} pin capacitance {corner.name}",
         "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
-        "temp": f"{corner.temperature:g}", "supplies": supplies(cell, corner.vdd), "sources": sources,
+        "temp": f"{corner.temperature:g}", "supplies": supplies(cell, corner.vdd, driven=pins), "sources": sources,
         "instance": instance(cell), "output_node": cell.output.lower(),
         "load": f"{DELAY_LOADS[0] * corner.capacitance_unit:.6g}", "initial": initial(cell, 0, corner.vdd),
         "vdd": f"{corner.vdd:.6g}", "ramp": deck.ps(corner.ramp(KIT_CONSTRAINT_SLEWS[0], "rise") * 1e12),

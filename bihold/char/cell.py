@@ -82,6 +82,7 @@ class Cell:
     source: Path = None
     estimate: bool = True
     index: dict = field(default_factory=dict)   # table name -> (data slews, clock slews), fixed: no refinement
+    held: dict = field(default_factory=dict)    # pin -> 0 or 1, held in every bench
 
     def simulated_netlist(self, corner_name, build=ROOT / "build"):
         """The netlist every bench simulates: the pre-layout estimate of a plain netlist, or the netlist as drawn."""
@@ -197,6 +198,13 @@ def load(path):
             raise CellError(f"{spot}: {one.name} is listed twice")
         constraints.append(one)
 
+    held = dict(data.get("held", {}))
+    for pin, level in held.items():
+        if pin not in pins or pins[pin] in ("power", "ground", "nwell", "pwell", "output", "clock") or level not in (0, 1):
+            raise CellError(f"{where}: [held] {pin} must be an input pin held at 0 or 1")
+        if pin == ff["next_state"]:
+            raise CellError(f"{where}: [held] {pin} is the data pin that the benches drive")
+
     index = {}
     for table_name, entry in data.get("index", {}).items():
         spot = f"{where} [index.{table_name}]"
@@ -216,7 +224,8 @@ def load(path):
                 area=data.get("area"), kit=bool(data.get("kit", False)),
                 lef=expand(data["lef"], where) if "lef" in data else None,
                 verilog=expand(data["verilog"], where) if "verilog" in data else None, source=path,
-                estimate=_require(data, "estimate", where, bool) if "estimate" in data else True, index=index)
+                estimate=_require(data, "estimate", where, bool) if "estimate" in data else True, index=index,
+                held=held)
 
 
 def load_named(name, folder=ROOT / "cells"):

@@ -80,8 +80,11 @@ def bounds(constraint, data_ramp, clock_ramp, guess):
     return relaxed, tight
 
 
-def supplies(cell, vdd, side=None):
-    lines, side = [], side or {}
+def supplies(cell, vdd, side=None, driven=()):
+    """Supply sources, and a source at its level for each held pin and side pin; pins in driven have sources
+    of their own."""
+    lines = []
+    side = {pin: level for pin, level in {**cell.held, **(side or {})}.items() if pin not in driven}
     for pin in cell.ports:
         role = cell.pins[pin]
         if role in ("power", "nwell") :
@@ -138,7 +141,7 @@ def job(cell, corner, constraint, pairs, folder, settings=Settings(), guesses=No
     fields = {
         "title": title or f"* {cell.name} {constraint.name} {corner.name}",
         "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
-        "temp": f"{corner.temperature:g}", "supplies": supplies(cell, vdd, constraint.side),
+        "temp": f"{corner.temperature:g}", "supplies": supplies(cell, vdd, constraint.side, driven=(constraint.pin,)),
         "clock_node": cell.clock.lower(), "data_node": constraint.pin.lower(),
         "clock_pwl": deck.pwl_text([(0, 0), (1e-9, 0)], "clock"),
         "data_pwl": deck.pwl_text([(0, start * vdd), (1e-9, start * vdd)], "data"),

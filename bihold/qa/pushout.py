@@ -365,7 +365,7 @@ def common_fields(cell, constraint, corner, settings, title):
     """Fields shared by the push-out deck and the fixed-offset deck."""
     return {
         "title": title, "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name),
-        "options": settings.options, "temp": f"{corner.temperature:g}", "supplies": supplies(cell, corner.vdd, constraint.side),
+        "options": settings.options, "temp": f"{corner.temperature:g}", "supplies": supplies(cell, corner.vdd, constraint.side, driven=(constraint.pin,)),
         "clock_node": cell.clock.lower(), "data_node": constraint.pin.lower(), "instance": instance(cell),
         "output_node": cell.output.lower(), "load": f"{settings_load(cell, corner):.6g}",
         "initial": initial(cell, constraint.q_levels[0], corner.vdd),
