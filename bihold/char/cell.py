@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 
-ROLES = {"clock", "data", "output", "power", "ground", "nwell", "pwell", "scan_enable", "scan_in", "enable"}
+ROLES = {"clock", "data", "output", "power", "ground", "nwell", "pwell", "scan_enable", "scan_in", "enable", "reset", "set"}
 TIMING_TYPES = {"setup_rising", "hold_rising"}
 EDGES = {"rise", "fall"}
 OUTCOMES = {"switch", "keep"}

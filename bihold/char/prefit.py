@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from bihold import runname
-from bihold.char import constraint, delay, grids, prelayout, spice, study
+from bihold import gated, runname
+from bihold.char import constraint, delay, grids, loops, prelayout, spice, study
 from bihold.char.cell import ROOT, Cell, Constraint
 from bihold.char.runner import run_all
 
@@ -18,7 +18,8 @@ PREFIX = "sky130_fd_sc_hd__"
 EXTRACT_CONFIGURATION = "signoff/cisample.toml"
 
 # CELL SETS
-# Latches and clock gates, then combinational cells. No flip-flop is in any set.
+# Latches and clock gates, then combinational cells, then the kit's flip-flops with set, reset or both. No cell of a
+# gated flop's core is in any set (bihold.gated).
 LATCHES_1 = ["dlclkp_1", "dlrbn_1", "dlrbp_1", "dlrtn_1", "dlrtp_1", "sdlclkp_1", "lpflow_inputisolatch_1"]
 LATCHES_WIDE = ["dlclkp_2", "dlclkp_4", "dlrbn_2", "dlrbp_2", "dlrtn_2", "dlrtn_4", "dlrtp_2", "dlrtp_4", "dlxtn_2",
                 "dlxtn_4", "dlxbn_2", "sdlclkp_2", "sdlclkp_4"]
@@ -28,19 +29,36 @@ GATES_1 = ["inv_1", "buf_1", "clkbuf_1", "clkinv_1", "nand2_1", "nand3_1", "nor2
            "a2bb2o_1", "a21bo_1", "ebufn_1", "einvn_1", "dlygate4sd1_1", "and4_1", "nand4_1", "a41o_1", "a32o_1",
            "a311o_1", "a2111o_1", "a222oi_1"]
 GATES_WIDE = ["inv_2", "buf_2", "nand2_2", "nor2_2", "a21oi_2", "o21ai_2", "mux2_2", "xor2_2", "and2_2", "or2_2"]
+FLOPS_1 = ["dfbbn_1", "dfbbp_1", "dfrbp_1", "dfrtn_1", "dfrtp_1", "dfsbp_1", "dfstp_1", "sdfbbn_1", "sdfbbp_1",
+           "sdfrbp_1", "sdfrtn_1", "sdfrtp_1", "sdfsbp_1", "sdfstp_1"]
+FLOPS_WIDE = ["dfbbn_2", "dfrbp_2", "dfrtp_2", "dfrtp_4", "dfsbp_2", "dfstp_2", "dfstp_4", "sdfbbn_2", "sdfrbp_2",
+              "sdfrtp_2", "sdfrtp_4", "sdfsbp_2", "sdfstp_2", "sdfstp_4"]
 VALIDATION = ["dlxtn_1", "dlxtp_1", "dlxbn_1", "dlxbp_1", "mux2i_1", "xnor3_1", "ha_1", "nor2b_1", "or3b_1",
               "o2bb2a_1", "o21ba_1", "einvp_1", "clkdlybuf4s15_1", "or4_1", "nor4_1", "o41a_1", "o32a_1", "o311a_1",
               "o2111a_1"]
-TRAINING_SETS = {"drive1": LATCHES_1 + GATES_1, "all": LATCHES_1 + LATCHES_WIDE + GATES_1 + GATES_WIDE}
-TERM_SETS = {"counts": ["constant", "gates", "diffusions", "port"],
-             "stages": ["constant", "gates", "diffusions", "port", "stages"],
-             "stages_squared": ["constant", "gates", "diffusions", "port", "stages", "stages_squared"]}
-# Diagnosis only: the gated kit flops' own extracted nets, read after the choice.
-GATED_FLOPS = ["dfxtp_1", "edfxtp_1"]
+TRAINING_SETS = {"drive1": LATCHES_1 + GATES_1 + FLOPS_1,
+                 "all": LATCHES_1 + LATCHES_WIDE + GATES_1 + GATES_WIDE + FLOPS_1 + FLOPS_WIDE}
+BASE_TERMS = ["constant", "gates", "diffusions", "port", "stages"]
+TERM_SETS = {"stages": BASE_TERMS,
+             "reach": BASE_TERMS + ["reach"],
+             "marks": BASE_TERMS + ["clock", "setreset"],
+             "marks_reach": BASE_TERMS + ["clock", "setreset", "clock_reach", "setreset_reach"],
+             "reach_marks": BASE_TERMS + ["reach", "clock", "setreset"],
+             "reach_marks_reach": BASE_TERMS + ["reach", "clock", "setreset", "clock_reach", "setreset_reach"]}
 
-# Latch pairs for the bench: a negative latch as master and a positive one as slave, so the pair is timed by the
-# same constraint and clock-to-Q benches as a flop.
-LATCH_PAIRS = [("dlxtn_1", "dlxtp_1"), ("dlxbn_1", "dlxbp_1")]
+# THE CORE RULE, FIXED BEFORE THE FIRST FIT
+# A flop's core is the set of its inputs other than its clock, the clock being the input from which its clock-kind
+# marked nets are driven through single-input stages. Drives, clock senses and output variants share a core.
+CORE_NAMES = {("D", "RESET_B"): "dfr", ("D", "SET_B"): "dfs", ("D", "RESET_B", "SET_B"): "dfbb",
+              ("D", "RESET_B", "SCD", "SCE"): "sdfr", ("D", "SCD", "SCE", "SET_B"): "sdfs",
+              ("D", "RESET_B", "SCD", "SCE", "SET_B"): "sdfbb"}
+
+# Held-out flops through the benches, one a core, positive-edge with one output; pins held so D is captured.
+BENCH_FLOPS = {"dfr": "dfrtp_1", "dfs": "dfstp_1", "sdfr": "sdfrtp_1"}
+HELD = {"RESET_B": ("reset", 1), "SET_B": ("set", 1), "SCE": ("scan_enable", 0), "SCD": ("scan_in", 0)}
+
+# Diagnosis only: the gated kit flops' own extracted nets, read after the choice.
+GATED_FLOPS = [name[len(PREFIX):] for name in gated.GATED_FLOPS]
 PERNET_MARGIN = 1.2
 
 
@@ -286,25 +304,33 @@ class Variant:
     terms: list
     estimate: prelayout.Estimate = None
     training_rms: float = None
-    loco_rms: float = None
+    loco: list = None                # [(cell, net, estimated fF, extracted fF, kind)] of every flop net, its core held out
     validation_rms: float = None
     validation_median: float = None
-    bench: dict = None
+    bench: dict = None               # bench flop -> comparison, each estimated with its own core held out
+
+    @property
+    def loco_rms(self):
+        return rms([estimated - extracted for _, _, estimated, extracted, _ in self.loco])
+
+    def loco_kind(self, kind):
+        return [estimated - extracted for _, _, estimated, extracted, found in self.loco if found == kind]
 
 
 def make_estimate(name, terms, wiring, geometry):
     return prelayout.Estimate(variant=name, terms=tuple(terms), wiring_ff=tuple(wiring), geometry=dict(geometry))
 
 
-def per_net_errors(estimate, found):
-    """[(cell, net, estimated fF, extracted fF)] for every non-series signal net of the pairs."""
+def per_net_errors(estimate, found, kinds=False):
+    """[(cell, net, estimated fF, extracted fF)] for every non-series signal net of the pairs, with the net's
+    marked kind ("clock", "setreset" or "") last when kinds is set."""
     rows = []
     for pair in found.values():
         wiring = prelayout.wiring_of(pair.plain, pair.supplies, estimate)
         for name, net in prelayout.nets(pair.plain, pair.supplies).items():
             if net.series or name not in pair.totals:
                 continue
-            rows.append((pair.name, name, wiring.get(name, 0.0), pair.totals[name]))
+            rows.append((pair.name, name, wiring.get(name, 0.0), pair.totals[name]) + ((net.kind,) if kinds else ()))
     return rows
 
 
@@ -330,44 +356,122 @@ def diffusion_errors(estimate, found):
     return rows
 
 
-# LATCH-PAIR BENCH
-def storage_nodes(subcircuit, supplies, output):
-    """(IQ node, !IQ node) of a latch: Q is an inverter of !IQ, and !IQ an inverter of IQ."""
-    def input_of(net):
-        gates = {device.gate for device in subcircuit.transistors if net in (device.drain, device.source)
-                 and ({device.drain, device.source} & supplies)}
-        if len(gates) != 1:
-            raise FitError(f"{subcircuit.name}: {net} is not driven by one inverter (gates {sorted(gates)})")
-        return gates.pop()
-
-    inverted = input_of(output)
-    return input_of(inverted), inverted
-
-
-def pair_netlist(master, slave, master_path, slave_path, name):
-    """A wrapper subcircuit: master (GATE_N on CLK) into slave (GATE on CLK)."""
-    def connect(subcircuit, data, output):
-        nodes = []
-        for port in subcircuit.ports:
-            nodes.append({"D": data, "GATE": "CLK", "GATE_N": "CLK", "Q": output}.get(port, port if port in prelayout.KIT_SUPPLIES
-                                                                                          else f"{output}_{port.lower()}"))
-        return " ".join(nodes)
-
-    return "\n".join([f"* Latch pair: {master.name} as master, {slave.name} as slave. Generated by bihold prelayout fit.",
-                      f'.include "{master_path}"', f'.include "{slave_path}"',
-                      f".subckt {name} CLK D VGND VNB VPB VPWR Q",
-                      f"xmaster {connect(master, 'D', 'mid')} {master.name}",
-                      f"xslave {connect(slave, 'mid', 'Q')} {slave.name}", ".ends", ""])
+# CORES
+def _clock_sources(structure, net, limit):
+    """The input ports from which a net is driven through stages with a single gate input."""
+    for _ in range(limit):
+        if net in structure.inputs:
+            return {net}
+        drivers = [stage for stage in structure.stages if net in stage.outputs and not stage.passing]
+        if len(drivers) != 1 or len(drivers[0].gates) != 1:
+            return set()
+        (net,) = drivers[0].gates
+    return set()
 
 
-def pair_cell(name, netlist, storage):
-    pins = {"CLK": "clock", "D": "data", "Q": "output", "VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
+def core_of(subcircuit, supplies=None):
+    """The core of a kit flop by the rule above; a netlist without two loops and a clock-kind net is an error."""
+    supplies = supplies or prelayout.supplies_of(subcircuit)
+    structure = loops.analyse(subcircuit, supplies)
+    clocks = sorted(net for net, kind in structure.kinds.items() if kind == "clock")
+    if len(structure.loops) < 2 or not clocks:
+        raise FitError(f"{subcircuit.name}: {len(structure.loops)} storage loops and no clock-kind net, so no flip-flop")
+    sources = set()
+    for net in clocks:
+        sources |= _clock_sources(structure, net, len(structure.stages))
+    if len(sources) != 1:
+        raise FitError(f"{subcircuit.name}: clock-kind nets {clocks} are driven from inputs {sorted(sources)}, not one")
+    key = tuple(sorted(set(structure.inputs) - sources))
+    return CORE_NAMES.get(key, "+".join(key))
+
+
+def cores(found):
+    """{cell: core} for the flops among the pairs."""
+    out = {}
+    for name, pair in found.items():
+        if gated.on_gated_core(name):
+            raise FitError(f"{name} is built on a gated flop's core and may not be in any set")
+        if gated.allowed_flop(name):
+            out[name] = core_of(pair.plain, pair.supplies)
+    return out
+
+
+def check_sets():
+    """Every set is free of the gated cores, and training and validation share no cell."""
+    named = [name for names in TRAINING_SETS.values() for name in names] + VALIDATION
+    gated_ones = sorted({name for name in named if gated.on_gated_core(name)})
+    if gated_ones:
+        raise FitError(f"cells of a gated flop's core in a cell set: {gated_ones}")
+    shared = sorted(set(named[:-len(VALIDATION)]) & set(VALIDATION))
+    if shared:
+        raise FitError(f"cells both in training and in validation: {shared}")
+    flops = {name for name in named if gated.allowed_flop(name)}
+    if flops & set(VALIDATION):
+        raise FitError(f"flops in the validation cells: {sorted(flops & set(VALIDATION))}; flops are validated by core")
+
+
+# LEAVE ONE CORE OUT
+def fit_pairs(found, terms, name):
+    """An estimate fitted on the pairs: geometry and wiring."""
+    return rounded(make_estimate(name, terms, fit_wiring(wiring_rows(found), terms), fit_geometry(geometry_rows(found))))
+
+
+def without_core(found, core_by_cell, core):
+    return {name: pair for name, pair in found.items() if core_by_cell.get(name) != core}
+
+
+def leave_one_core_out(found, core_by_cell, terms):
+    """[(cell, net, estimated fF, extracted fF, kind)] of every flop net, each core estimated by a fit on the
+    training cells without it."""
+    rows = []
+    for core in sorted(set(core_by_cell.values())):
+        estimate = fit_pairs(without_core(found, core_by_cell, core), terms, f"without_{core}")
+        held_out = {name: pair for name, pair in found.items() if core_by_cell.get(name) == core}
+        rows += per_net_errors(estimate, held_out, kinds=True)
+    return rows
+
+
+# FLOPS THROUGH THE BENCHES
+def storage_of(subcircuit, supplies, structure, output="Q"):
+    """{node: "IQ" or "!IQ"}: the two output nets of the loop that the output's inverting chain reads."""
+    net, sense = output, "IQ"
+    for _ in range(len(structure.stages)):
+        drivers = [stage for stage in structure.stages if net in stage.outputs and not stage.passing]
+        if len(drivers) != 1:
+            raise FitError(f"{subcircuit.name}: {net} is driven by {len(drivers)} logic stages")
+        signals = sorted(drivers[0].gates - set(structure.inputs))
+        if len(signals) != 1:
+            raise FitError(f"{subcircuit.name}: {net} is driven from {signals}, not from one internal net")
+        net, sense = signals[0], "!IQ" if sense == "IQ" else "IQ"
+        for (first, second), nets in zip(structure.loops, structure.loop_nets):
+            pair = (structure.stages[first], structure.stages[second])
+            if net in pair[0].outputs | pair[1].outputs:
+                reader = pair[1] if net in pair[0].outputs else pair[0]
+                other = sorted(reader.outputs)
+                if len(other) != 1:
+                    raise FitError(f"{subcircuit.name}: the loop at {net} has a stage with outputs {other}")
+                return {net: sense, other[0]: "!IQ" if sense == "IQ" else "IQ"}
+    raise FitError(f"{subcircuit.name}: no storage loop behind {output}")
+
+
+def flop_cell(name, netlist, subcircuit, storage):
+    """A bench description of a kit flop: D constrained against CLK, Q measured, set, reset and scan pins held."""
+    pins = {}
+    for port in subcircuit.ports:
+        if port in prelayout.KIT_SUPPLIES:
+            pins[port] = prelayout.KIT_SUPPLIES[port]
+        elif port in HELD:
+            pins[port] = HELD[port][0]
+        else:
+            pins[port] = {"CLK": "clock", "D": "data", "Q": "output"}.get(port)
+            if pins[port] is None:
+                raise FitError(f"{subcircuit.name}: port {port} has no bench role")
     tables = [Constraint(pin="D", timing_type=timing_type, edge=edge, outcome="switch")
-              for timing_type in ("setup_rising", "hold_rising") for edge in ("rise", "fall")]
-    return Cell(name=name, netlist=Path(netlist), ports=["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"], pins=pins,
+              for timing_type in ("hold_rising", "setup_rising") for edge in ("rise", "fall")]
+    return Cell(name=name, netlist=Path(netlist), ports=list(subcircuit.ports), pins=pins,
                 ff={"clocked_on": "CLK", "next_state": "D", "output": "Q", "function": "IQ"}, storage=storage,
-                pushout=0.10, clock_to_q_guess_ps=250, constraints=tables, area=1.0, kit=False,
-                estimate=False)
+                pushout=0.10, clock_to_q_guess_ps=250, constraints=tables, area=1.0, kit=True, estimate=False,
+                held={port: HELD[port][1] for port in subcircuit.ports if port in HELD})
 
 
 def bench_jobs(cell, corner, settings, folder):
@@ -398,79 +502,105 @@ def bench_values(finished, plan, corner):
     return values
 
 
+TABLE_ORDER = ("D_hold_rising_rise", "D_hold_rising_fall", "D_setup_rising_rise", "D_setup_rising_fall",
+               "cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def signed(values):
+    """(median signed difference, share above, share below) of differences in ps."""
+    values = list(values)
+    return (float(statistics.median(values)), sum(value > 0 for value in values) / len(values),
+            sum(value < 0 for value in values) / len(values))
+
+
 def compare(estimated, extracted):
-    """Median relative error (%) and mean signed error (ps) of constraints and of delays and slews."""
+    """Per table, estimated against extracted: {table: (median signed ps, share above, share below, median
+    |difference| / |extracted| in %, entries)}, and the medians in % over the constraint and the delay entries."""
     if set(estimated) != set(extracted):
         raise FitError("the estimated and extracted benches measured different points")
-    out = {}
+    zero = [key for key, value in extracted.items() if value == 0]
+    if zero:
+        raise FitError(f"extracted value is zero at {zero[0]}")
+    tables = {}
+    for table in TABLE_ORDER:
+        keys = [key for key in extracted if key[0] == table]
+        if not keys:
+            raise FitError(f"no {table} entries in the bench")
+        tables[table] = signed(estimated[key] - extracted[key] for key in keys) + (
+            100 * statistics.median(abs(estimated[key] - extracted[key]) / abs(extracted[key]) for key in keys), len(keys))
+    unknown = {key[0] for key in extracted} - set(TABLE_ORDER)
+    if unknown:
+        raise FitError(f"unknown bench tables {sorted(unknown)}")
+    pooled = {}
     for kind, keep in (("constraints", lambda key: key[0].startswith("D_")), ("delays", lambda key: not key[0].startswith("D_"))):
         keys = [key for key in extracted if keep(key)]
-        zero = [key for key in keys if extracted[key] == 0]
-        if zero:
-            raise FitError(f"extracted value is zero at {zero[0]}")
-        relative = [abs(estimated[key] - extracted[key]) / abs(extracted[key]) for key in keys]
-        out[kind] = (100 * statistics.median(relative), float(np.mean([estimated[key] - extracted[key] for key in keys])), len(keys))
-    return out
+        pooled[kind] = 100 * statistics.median(abs(estimated[key] - extracted[key]) / abs(extracted[key]) for key in keys)
+    return {"tables": tables, **pooled}
 
 
-def run_bench(variants, extracted_paths, corner, settings, folder, workers):
-    """Every variant's latch pairs and the extracted ones through the constraint and clock-to-Q benches.
-    Returns {variant name: {pair: comparison}} and {pair: extracted values}."""
-    kit = kit_netlist().read_text()
+def run_bench(variants, found, core_by_cell, extracted_paths, corner, settings, folder, workers):
+    """Each bench flop through the benches, estimated by every variant fitted without the flop's core, and from
+    its extracted layout. Returns {variant: {flop: comparison}} and {flop: extracted values}."""
     folder = Path(folder).resolve()
-    labels = ["extracted"] + [variant.name for variant in variants]
     jobs, plans = [], []
-    for master_name, slave_name in LATCH_PAIRS:
-        master_plain = spice.read_text(kit, full(master_name), "kit")
-        slave_plain = spice.read_text(kit, full(slave_name), "kit")
-        pair_name = f"latchpair_{master_name}_{slave_name}"
-        for label in labels:
-            where = folder / label / pair_name
+    for core, short in BENCH_FLOPS.items():
+        name = full(short)
+        pair = found[name]
+        if core_by_cell.get(name) != core:
+            raise FitError(f"{name} is of core {core_by_cell.get(name)}, listed as the bench flop of {core}")
+        structure = loops.analyse(pair.plain, pair.supplies)
+        storage = storage_of(pair.plain, pair.supplies, structure)
+        for label in ["extracted"] + [variant.name for variant in variants]:
+            where = folder / label / short
             where.mkdir(parents=True, exist_ok=True)
             if label == "extracted":
-                master_path, slave_path = extracted_paths[full(master_name)], extracted_paths[full(slave_name)]
-                slave = spice.read(slave_path, full(slave_name))
-                master = spice.read(master_path, full(master_name))
+                netlist = extracted_paths[name]
+                extracted = spice.read(netlist, name)
+                cell = flop_cell(name, netlist, extracted, {extracted_name(node): sense for node, sense in storage.items()})
             else:
-                estimate = next(variant.estimate for variant in variants if variant.name == label)
-                master, slave = master_plain, slave_plain
-                master_path, slave_path = where / f"{master.name}.spice", where / f"{slave.name}.spice"
-                master_path.write_text(prelayout.estimated_text(master, estimate, source="(kit netlist)")[0])
-                slave_path.write_text(prelayout.estimated_text(slave, estimate, source="(kit netlist)")[0])
-            high, low = storage_nodes(slave, prelayout.supplies_of(slave), "Q")
-            netlist = where / f"{pair_name}.spice"
-            netlist.write_text(pair_netlist(master, slave, Path(master_path).resolve(), Path(slave_path).resolve(), pair_name))
-            cell = pair_cell(pair_name, netlist, {f"xslave.{high}": "IQ", f"xslave.{low}": "!IQ"})
+                variant = next(one for one in variants if one.name == label)
+                training = {cell: found[cell] for cell in map(full, TRAINING_SETS[variant.training])}
+                estimate = fit_pairs(without_core(training, core_by_cell, core), variant.terms, f"{label}_without_{core}")
+                netlist = where / f"{name}.spice"
+                netlist.write_text(prelayout.estimated_text(pair.plain, estimate, source="(kit netlist)")[0])
+                cell = flop_cell(name, netlist, pair.plain, storage)
             more, plan = bench_jobs(cell, corner, settings, where / "runs")
             jobs += more
-            plans.append((pair_name, label, len(more), plan))
+            plans.append((short, label, len(more), plan))
     finished = run_all(jobs, workers)
     measured, at = {}, 0
-    for pair_name, label, count, plan in plans:
-        measured[(pair_name, label)] = bench_values(finished[at:at + count], plan, corner)
+    for short, label, count, plan in plans:
+        measured[(short, label)] = bench_values(finished[at:at + count], plan, corner)
         at += count
-    results = {}
-    for variant in variants:
-        results[variant.name] = {pair: compare(measured[(pair, variant.name)], measured[(pair, "extracted")])
-                                 for pair in {name for name, _ in measured}}
-    return results, {pair: measured[(pair, "extracted")] for pair in {name for name, _ in measured}}
+    results = {variant.name: {short: compare(measured[(short, variant.name)], measured[(short, "extracted")])
+                              for short in BENCH_FLOPS.values()} for variant in variants}
+    return results, {short: measured[(short, "extracted")] for short in BENCH_FLOPS.values()}
+
+
+def worst(comparisons, prefix):
+    """The largest |median signed difference| in ps over the bench flops' tables whose name starts with prefix."""
+    return max(abs(comparison["tables"][table][0]) for comparison in comparisons.values()
+               for table in comparison["tables"] if table.startswith(prefix))
 
 
 def pooled(comparisons, kind):
-    """The median over both pairs of a kind, pooled as the mean of the pair medians."""
-    return float(np.mean([comparison[kind][0] for comparison in comparisons.values()]))
+    """The mean over the bench flops of their medians of a kind."""
+    return float(np.mean([comparison[kind] for comparison in comparisons.values()]))
 
 
 # THE CHOICE
 def choose(variants):
-    """Among the variants whose validation per-net rms is within PERNET_MARGIN of the lowest, the one whose latch
-    pairs' constraints come closest to the extracted ones; ties go to the lower delay median."""
-    lowest = min(variant.validation_rms for variant in variants)
-    eligible = [variant for variant in variants if variant.validation_rms <= PERNET_MARGIN * lowest]
-    return min(eligible, key=lambda variant: (round(pooled(variant.bench, "constraints"), 6),
+    """Among the variants whose leave-one-core-out per-net rms on the flops is within PERNET_MARGIN of the lowest,
+    the one whose held-out flops' hold comes closest to their extracted layout's (the largest |median signed hold
+    difference| of any table, to 0.1 ps), then setup the same way, then the constraint and the delay medians."""
+    lowest = min(variant.loco_rms for variant in variants)
+    eligible = [variant for variant in variants if variant.loco_rms <= PERNET_MARGIN * lowest]
+    return min(eligible, key=lambda variant: (round(worst(variant.bench, "D_hold"), 1), round(worst(variant.bench, "D_setup"), 1),
+                                             round(pooled(variant.bench, "constraints"), 6),
                                              round(pooled(variant.bench, "delays"), 6), variant.name))
 
 
+# COEFFICIENTS
 def coefficients_text(variant, run, training):
     estimate = variant.estimate
     lines = [f"# Generated by bihold prelayout fit ({run}). Do not edit: run make prelayout.",
@@ -494,49 +624,30 @@ def rounded(estimate):
                                         for key, values in estimate.geometry.items()})
 
 
-# DIAGNOSIS NETS
-def clock_nets(subcircuit, supplies, clock="CLK"):
-    """Nets driven by a stage whose only gate input is the clock, and by a stage whose only input is one of those."""
-    found, frontier = [], {clock}
-    for _ in range(2):
-        driven = set()
-        stage = prelayout.stages(subcircuit, supplies)
-        for group in set(stage):
-            members = [device for device, owner in zip(subcircuit.transistors, stage) if owner == group]
-            gates = {device.gate for device in members}
-            if gates <= frontier:
-                driven |= {net for device in members for net in (device.drain, device.source) if net not in supplies}
-        driven -= set(found) | {clock}
-        found += sorted(driven)
-        frontier = driven
-    return found
-
-
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
 # THE RUN
-def fit_variants(training_pairs, validation_pairs=None):
-    """Every training set with every set of terms, fitted; per-net figures when validation pairs are given."""
+def fit_variants(training_pairs, core_by_cell, validation_pairs=None):
+    """Every training set with every set of terms, fitted on the whole set; leave-one-core-out and validation
+    figures when validation pairs are given."""
     variants = []
     for set_name, names in TRAINING_SETS.items():
         chosen_pairs = {full(name): training_pairs[full(name)] for name in names}
-        geometry = fit_geometry(geometry_rows(chosen_pairs))
-        rows = wiring_rows(chosen_pairs)
         for term_name, terms in TERM_SETS.items():
             variant = Variant(name=f"{set_name}_{term_name}", training=set_name, terms=terms)
-            variant.estimate = rounded(make_estimate(variant.name, terms, fit_wiring(rows, terms), geometry))
+            variant.estimate = fit_pairs(chosen_pairs, terms, variant.name)
             variants.append(variant)
             if validation_pairs is None:
                 continue
             variant.training_rms = rms([estimated - extracted for *_, estimated, extracted in per_net_errors(variant.estimate, chosen_pairs)])
-            variant.loco_rms = rms(leave_one_cell_out(rows, terms))
+            variant.loco = leave_one_core_out(chosen_pairs, core_by_cell, terms)
             validation = per_net_errors(variant.estimate, validation_pairs)
             variant.validation_rms = rms([estimated - extracted for *_, estimated, extracted in validation])
             variant.validation_median = float(np.median([abs(estimated - extracted) for *_, estimated, extracted in validation]))
-            log(f"{variant.name}: training rms {variant.training_rms:.3f} fF, leave-one-cell-out {variant.loco_rms:.3f} fF, "
-                f"validation {variant.validation_rms:.3f} fF")
+            log(f"{variant.name}: training rms {variant.training_rms:.3f} fF, flops with their core held out "
+                f"{variant.loco_rms:.3f} fF, validation cells {variant.validation_rms:.3f} fF")
     return variants
 
 
@@ -544,24 +655,25 @@ def fit(corner, workers=None, build=ROOT / "build", coefficients=prelayout.COEFF
         report=ROOT / "reports" / "prelayout.md"):
     run = runname.name("make prelayout")
     folder = Path(build).resolve() / "prelayout"
+    check_sets()
     training_names = sorted({name for names in TRAINING_SETS.values() for name in names})
-    overlap = (set(training_names) | set(VALIDATION)) & set(GATED_FLOPS)
-    if overlap or set(training_names) & set(VALIDATION):
-        raise FitError(f"cell sets overlap: {sorted(overlap or set(training_names) & set(VALIDATION))}")
-    log(f"== extract {len(training_names) + len(VALIDATION)} cells")
+    log(f"== extract {len(training_names) + len(VALIDATION) + len(GATED_FLOPS)} cells")
     paths = extract(training_names + VALIDATION + GATED_FLOPS, folder / "extracted")
     training_pairs = pairs(training_names, paths)
     validation_pairs = pairs(VALIDATION, paths)
+    core_by_cell = cores(training_pairs)
 
     log("== fit the variants")
-    variants = fit_variants(training_pairs, validation_pairs)
+    variants = fit_variants(training_pairs, core_by_cell, validation_pairs)
 
-    log("== latch pairs through the bench")
+    log("== held-out flops through the benches")
     settings, _ = study.load_grid()
-    results, extracted_values = run_bench(variants, paths, corner, settings, folder / "bench", workers)
+    results, extracted_values = run_bench(variants, training_pairs, core_by_cell, paths, corner, settings,
+                                          folder / "bench", workers)
     for variant in variants:
         variant.bench = results[variant.name]
-        log(f"{variant.name}: latch pairs, constraints {pooled(variant.bench, 'constraints'):.1f}%, "
+        log(f"{variant.name}: worst hold median {worst(variant.bench, 'D_hold'):.1f} ps, worst setup median "
+            f"{worst(variant.bench, 'D_setup'):.1f} ps, constraints {pooled(variant.bench, 'constraints'):.1f}%, "
             f"delays {pooled(variant.bench, 'delays'):.1f}%")
 
     chosen = choose(variants)
@@ -573,7 +685,7 @@ def fit(corner, workers=None, build=ROOT / "build", coefficients=prelayout.COEFF
 
     chosen_training = {full(name): training_pairs[full(name)] for name in TRAINING_SETS[chosen.training]}
     flop_pairs = pairs(GATED_FLOPS, paths)
-    text = report_text(run, variants, chosen, chosen_training, validation_pairs, flop_pairs, extracted_values)
+    text = report_text(run, variants, chosen, chosen_training, validation_pairs, flop_pairs, core_by_cell, extracted_values)
     Path(report).write_text(text)
     return chosen
 
@@ -582,14 +694,37 @@ def _names(names):
     return ", ".join(name.replace(PREFIX, "") for name in names)
 
 
-def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pairs, extracted_values):
+def _range(values):
+    return f"{min(values):+.2f} to {max(values):+.2f} ({rms(values):.3f})" if values else "none"
+
+
+def own_structures():
+    """{cell: (Structure, subcircuit)} of our own cells with a plain netlist, from their descriptions."""
+    from bihold.char.cell import load as load_cell
+
+    out = {}
+    for path in sorted((ROOT / "cells").glob("*.toml")):
+        if path.name == "prelayout.toml" or path.name == "grid.toml":
+            continue
+        cell = load_cell(path)
+        if cell.kit or not cell.estimate:
+            continue
+        subcircuit = spice.read(cell.netlist, cell.name)
+        out[cell.name] = (loops.analyse(subcircuit, prelayout.supplies_of(subcircuit, cell.pins), cell.pins), subcircuit)
+    return out
+
+
+def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pairs, core_by_cell, extracted_values):
     estimate = chosen.estimate
+    kit_flops = {name: pair for name, pair in training_pairs.items() if name in core_by_cell}
     lines = ["# Pre-layout estimate", "", f"Made by {run}.", "",
              "A plain netlist has no source/drain geometry and no wiring. Before it is simulated, the bench writes an "
              "estimated netlist (build/CORNER/CELL.spice) that adds both: AD, AS, PD and PS on every transistor from the "
              "class of each terminal, and a capacitor from every signal net to ground from a linear model of the net's "
-             "terminals. Both are fitted by least squares on the kit's extracted layouts (signoff extract) of the training "
-             "cells below, which are latches, clock gates and combinational cells. No flip-flop is in any cell set.", "",
+             "terminals and of its place among the cell's storage loops. Both are fitted by least squares on the kit's "
+             "extracted layouts (signoff extract) of the training cells below: latches, clock gates, combinational cells "
+             "and the kit's flip-flops with set, reset or both. No cell of the gated flops' cores (the dfxtp, dfxbp, edfxtp, "
+             "edfxbp, sdfxtp, sdfxbp, sedfxtp and sedfxbp families) is in any set.", "",
              "## Terminal classes and wiring terms", "",
              "| Class | Terminal |", "|---|---|",
              "| supply | on VPWR or VGND |",
@@ -598,37 +733,87 @@ def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pa
              "| contacted_2 | one of two diffusions of its polarity on its net |",
              "| contacted_many | one of three or more |", "",
              "Area is length x width, and perimeter is a x width + b, per class and polarity. A series net gets no wire. "
-             "The wiring terms are counts over the net: gate terminals (gates), source and drain terminals (diffusions), "
-             "whether it is a port (port), and the number of channel-connected stages it touches (stages). A prediction "
-             "below zero is written as no capacitor.", "",
-             "## Cell sets", "",
+             "A prediction below zero is written as no capacitor.", "",
+             "| Wiring term | Value on a net |", "|---|---|",
+             "| constant | 1 |", "| gates | gate terminals |", "| diffusions | source and drain terminals |",
+             "| port | 1 on a port |", "| stages | channel-connected stages it touches |",
+             "| reach | devices in the storage-loop rule's stages it touches, through a gate or a channel |",
+             "| clock, setreset | 1 on a marked net of that kind |",
+             "| clock_reach, setreset_reach | reach on a marked net of that kind |", "",
+             "Storage loops are found from the netlist alone (bihold/char/loops.py). A transmission gate with a side on no "
+             "gate belongs to its logic stage, the others are stages of their own, directed in rounds from the nets already "
+             "driven, and a storage loop is a pair of stages that lead to each other. A net is marked when it controls "
+             "access devices of two or more loops. It is of the set/reset kind when one of those devices has a supply on "
+             "its channel, and of the clock kind otherwise. Both rules and the core rule below were written before the "
+             "first fit.", "",
+             "## Cell sets and cores", "",
              f"- drive1 training ({len(TRAINING_SETS['drive1'])} cells): {_names(TRAINING_SETS['drive1'])}",
-             f"- all training ({len(TRAINING_SETS['all'])} cells): drive1 and {_names(LATCHES_WIDE + GATES_WIDE)}",
-             f"- validation ({len(VALIDATION)} cells, in no fit): {_names(VALIDATION)}",
-             f"- latch pairs for the bench, all four latches from the validation set: "
-             + "; ".join(f"{master} into {slave}" for master, slave in LATCH_PAIRS), "",
-             "## Variants and the choice", "",
-             "Each variant is a training set and a set of wiring terms. Per-net errors are estimated minus extracted total "
-             "capacitance (coupling counted to ground). The latch pairs run through the constraint bench on the kit's 3 by 3 "
-             "points (four tables) and the clock-to-Q bench on 3 by 3 points, from the estimated netlists and from the "
-             "extracted ones; the figure is the median of |estimated - extracted| / |extracted|, averaged over the two pairs.", "",
-             "| Variant | Nets | Training rms (fF) | Leave-one-cell-out rms (fF) | Validation rms (fF) | Validation median abs (fF) | "
-             "Latch constraints (%) | Latch delays and slews (%) |", "|---|---|---|---|---|---|---|---|"]
+             f"- all training ({len(TRAINING_SETS['all'])} cells): drive1 and {_names(LATCHES_WIDE + GATES_WIDE + FLOPS_WIDE)}",
+             f"- validation cells ({len(VALIDATION)}, in no fit): {_names(VALIDATION)}",
+             "- flops: each core is held out of the fit in turn (leave one core out), and its flops are estimated by the "
+             "fit on the rest. A flop's core is the set of its inputs other than its clock.", ""]
+    lines += ["| Core | Flops |", "|---|---|"]
+    for core in sorted(set(core_by_cell.values())):
+        lines.append(f"| {core} | {_names(sorted(name for name, found in core_by_cell.items() if found == core))} |")
+    lines += ["", "Bench flops, one of each of three held-out cores: " + ", ".join(
+        f"{short} ({core})" for core, short in BENCH_FLOPS.items()) + ", with " + ", ".join(
+        f"{pin} at {level}" for pin, (_, level) in HELD.items()) + " where the flop has the pin.", ""]
+
+    lines += ["## Marked nets", "",
+              "Every flop of the sets, the gated kit flops and our own cells. No net of a latch, clock gate or "
+              "combinational cell of the sets is marked.", "",
+              "| Cell | Core | Loops | Marked nets (kind, reach) |", "|---|---|---|---|"]
+    structures = {name: loops.analyse(pair.plain, pair.supplies) for name, pair in {**kit_flops, **flop_pairs}.items()}
+    for name in sorted(kit_flops) + sorted(flop_pairs):
+        structure = structures[name]
+        marked = ", ".join(f"{net} ({structure.kinds[net]}, {structure.reach[net]})" for net in structure.marked)
+        lines.append(f"| {name.replace(PREFIX, '')} | {core_by_cell.get(name, 'gated')} | {len(structure.loops)} | {marked} |")
+    own = own_structures()
+    for name, (structure, _) in own.items():
+        marked = ", ".join(f"{net} ({structure.kinds[net]}, {structure.reach[net]})" for net in structure.marked)
+        lines.append(f"| {name} | own | {len(structure.loops)} | {marked} |")
+    wrongly = []
+    for name, pair in {**training_pairs, **validation_pairs}.items():
+        if name not in core_by_cell and loops.analyse(pair.plain, pair.supplies).marked:
+            wrongly.append(name)
+    if wrongly:
+        lines += ["", f"Marked nets in cells that are no flip-flop: {_names(wrongly)}."]
+    held_out_reach = {kind: sorted(structures[name].reach[net] for name in kit_flops for net in structures[name].marked
+                                   if structures[name].kinds[net] == kind) for kind in ("clock", "setreset")}
+    lines += ["", "Reach of the marked nets on the held-out cores against our cells:", "",
+              "| Kind | Held-out cores | Our cells | Covered |", "|---|---|---|---|"]
+    for kind, values in held_out_reach.items():
+        ours = {f"{name} {net}": structure.reach[net] for name, (structure, _) in own.items() for net in structure.marked
+                if structure.kinds[net] == kind}
+        covered = all(min(values) <= value <= max(values) for value in ours.values()) if values else not ours
+        shown = ", ".join(f"{label} {value}" for label, value in ours.items()) or "none"
+        lines.append(f"| {kind} | {min(values) if values else '-'} to {max(values) if values else '-'} | {shown} | "
+                     f"{'yes' if covered else 'no'} |")
+
+    lines += ["", "## Variants and the choice", "",
+              "Each variant is a training set and a set of wiring terms. Per-net errors are estimated minus extracted total "
+              "capacitance (coupling counted to ground). The flop columns are leave one core out: each flop's nets are "
+              "estimated by the variant fitted without its core. The bench flops run through the constraint bench on the "
+              "kit's 3 by 3 points (four tables) and the clock-to-Q bench on 3 by 3 points, estimated by the variant fitted "
+              "without their core and from their extracted layout. The hold and setup columns give the largest |median "
+              "signed difference| of any table over the bench flops, estimated minus extracted.", "",
+              "| Variant | Training rms (fF) | Flops, core held out, rms (fF) | Clock nets (fF) | Set/reset nets (fF) | "
+              "Validation cells rms (fF) | Worst hold median (ps) | Worst setup median (ps) | Constraints (%) | "
+              "Delays and slews (%) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for variant in variants:
-        lines.append(f"| {variant.name} | {', '.join(variant.terms)} | {variant.training_rms:.3f} | {variant.loco_rms:.3f} | "
-                     f"{variant.validation_rms:.3f} | {variant.validation_median:.3f} | "
-                     f"{pooled(variant.bench, 'constraints'):.2f} | {pooled(variant.bench, 'delays'):.2f} |")
-    lowest = min(variant.validation_rms for variant in variants)
-    runners = sorted((variant for variant in variants if variant is not chosen and variant.validation_rms <= PERNET_MARGIN * lowest),
-                     key=lambda variant: pooled(variant.bench, "constraints"))
-    lines += ["", f"The rule: among the variants whose validation rms is within {PERNET_MARGIN:g} times the lowest, take "
-              "the one with the lowest latch constraint median, then the lowest delay median. It chose "
-              f"**{chosen.name}**. No kit flop figure enters the rule."]
-    if runners:
-        gap = pooled(runners[0].bench, "constraints") - pooled(chosen.bench, "constraints")
-        lines += ["", f"The next under the rule is {runners[0].name}, {gap:.3f} points of latch constraint median behind."]
-    lines += ["", "## Coefficients", "", f"Written to cells/prelayout.toml (estimate digest {estimate.digest}).", "",
-              "| Wiring term | Coefficient (fF) |", "|---|---|"]
+        lines.append(f"| {variant.name} | {variant.training_rms:.3f} | {variant.loco_rms:.3f} | "
+                     f"{_range(variant.loco_kind('clock'))} | {_range(variant.loco_kind('setreset'))} | "
+                     f"{variant.validation_rms:.3f} | {worst(variant.bench, 'D_hold'):.1f} | "
+                     f"{worst(variant.bench, 'D_setup'):.1f} | {pooled(variant.bench, 'constraints'):.2f} | "
+                     f"{pooled(variant.bench, 'delays'):.2f} |")
+    lines += ["", "Clock and set/reset columns: the range of estimated minus extracted, with the rms in parentheses.", "",
+              f"The rule: among the variants whose flop rms with the core held out is within {PERNET_MARGIN:g} times the "
+              "lowest, take the one with the least worst hold median, to 0.1 ps, then the least worst setup median, then "
+              f"the lowest constraint median, then the lowest delay median. It chose **{chosen.name}**. No figure of a "
+              "gated kit flop enters the rule."]
+
+    lines += ["", "## Coefficients", "", f"Written to cells/prelayout.toml (estimate digest {estimate.digest}), fitted on "
+              f"the whole {chosen.training} training set.", "", "| Wiring term | Coefficient (fF) |", "|---|---|"]
     lines += [f"| {term} | {value:.4g} |" for term, value in zip(estimate.terms, estimate.wiring_ff)]
     lines += ["", "| Polarity | Class | Length (um) | Perimeter per width | Perimeter (um) |", "|---|---|---|---|---|"]
     for (polarity, kind), values in sorted(estimate.geometry.items()):
@@ -636,8 +821,9 @@ def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pa
 
     lines += ["", "## Per-net error of the chosen variant", "",
               "| Cells | Nets | rms (fF) | Median abs (fF) | Mean (fF) | Largest abs (fF) |", "|---|---|---|---|---|---|"]
-    for label, found in (("training", training_pairs), ("validation", validation_pairs)):
-        errors = [estimated - extracted for *_, estimated, extracted in per_net_errors(estimate, found)]
+    for label, errors in (("training, whole fit", [e - x for *_, e, x in per_net_errors(estimate, training_pairs)]),
+                          ("flops, core held out", [e - x for _, _, e, x, _ in chosen.loco]),
+                          ("validation cells", [e - x for *_, e, x in per_net_errors(estimate, validation_pairs)])):
         lines.append(f"| {label} | {len(errors)} | {rms(errors):.3f} | {np.median(np.abs(errors)):.3f} | "
                      f"{np.mean(errors):+.3f} | {np.max(np.abs(errors)):.3f} |")
     lines += ["", "Diffusion per net and polarity (supplies left out), estimated against extracted:", "",
@@ -650,29 +836,47 @@ def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pa
         lines.append(f"| {label} | {len(rows)} | {np.median(np.abs(area)):.1f} | {np.median(np.abs(perimeter)):.1f} | "
                      f"{np.mean(area):+.1f} |")
 
-    lines += ["", "## Latch pairs, estimated against extracted", "",
-              "| Variant | Pair | Constraint entries | Constraint median (%) | Constraint mean error (ps) | "
-              "Delay and slew entries | Delay and slew median (%) | Delay and slew mean error (ps) |",
-              "|---|---|---|---|---|---|---|---|"]
+    lines += ["", "## Marked nets of the held-out cores, chosen variant", "",
+              "Each flop's marked nets, estimated by the chosen terms fitted without the flop's core, against their "
+              "extracted totals.", "", "| Flop | Net | Kind | Estimated (fF) | Extracted (fF) | Error (fF) |",
+              "|---|---|---|---|---|---|"]
+    for cell, net, estimated, extracted, kind in sorted(chosen.loco):
+        if kind:
+            lines.append(f"| {cell.replace(PREFIX, '')} | {net} | {kind} | {estimated:.3f} | {extracted:.3f} | "
+                         f"{estimated - extracted:+.3f} |")
+    for label, keep in (("all flops", lambda cell: True), ("scan flops", lambda cell: core_by_cell[cell].startswith("s"))):
+        for kind in ("clock", "setreset"):
+            errors = [e - x for cell, _, e, x, found in chosen.loco if found == kind and keep(cell)]
+            lines.append("")
+            lines.append(f"{label.capitalize()}, {kind} nets: {len(errors)} nets, error {_range(errors)} fF, "
+                         f"mean {np.mean(errors):+.3f} fF." if errors else f"{label.capitalize()}, {kind} nets: none.")
+    scan_clock = [abs(e - x) for cell, _, e, x, kind in chosen.loco if kind == "clock" and core_by_cell[cell].startswith("s")]
+    all_clock = [abs(e - x) for _, _, e, x, kind in chosen.loco if kind == "clock"]
+    lines += ["", f"Clock nets within 0.3 fF of extracted: {sum(value <= 0.3 for value in all_clock)} of {len(all_clock)} "
+              f"(largest miss {max(all_clock):.3f} fF); on the scan flops {sum(value <= 0.3 for value in scan_clock)} of "
+              f"{len(scan_clock)} (largest {max(scan_clock):.3f} fF). The scan flops' clock-net residual is the measure of "
+              "how far the estimate of a scan flop of our own can be trusted."]
+
+    lines += ["", "## Held-out flops through the benches, estimated against extracted", "",
+              "Each table's median signed difference (estimated minus extracted, ps), the share of entries above and "
+              "below, and the median of |difference| / |extracted|. Hold first.", "",
+              "| Variant | Flop | Table | Median (ps) | Above | Below | Median (%) | Entries |", "|---|---|---|---|---|---|---|---|"]
     for variant in variants:
-        for pair, comparison in sorted(variant.bench.items()):
-            constraints, delays = comparison["constraints"], comparison["delays"]
-            lines.append(f"| {variant.name} | {pair} | {constraints[2]} | {constraints[0]:.1f} | {constraints[1]:+.2f} | "
-                         f"{delays[2]} | {delays[0]:.1f} | {delays[1]:+.2f} |")
+        for flop, comparison in variant.bench.items():
+            for table, (median, above, below, relative, count) in comparison["tables"].items():
+                lines.append(f"| {variant.name} | {flop} | {table} | {median:+.2f} | {above:.0%} | {below:.0%} | "
+                             f"{relative:.1f} | {count} |")
 
     lines += ["", "## Diagnosis: the gated kit flops' own extracted nets", "",
-              "The chosen estimate against each net's extracted total on the two kit flops that the kit-median gate "
-              "judges. These nets were in no fit and in no choice. Clock nets are those driven by a stage whose only input "
-              "is CLK, and by a stage whose only input is one of those.", ""]
+              "The chosen estimate against each net's extracted total on the gated kit flops. These nets were in no fit "
+              "and in no choice.", ""]
     for name, pair in sorted(flop_pairs.items()):
-        rows = [row for row in per_net_errors(estimate, {name: pair})]
-        errors = [estimated - extracted for *_, estimated, extracted in rows]
-        clocks = clock_nets(pair.plain, pair.supplies)
+        rows = per_net_errors(estimate, {name: pair}, kinds=True)
+        errors = [estimated - extracted for _, _, estimated, extracted, _ in rows]
         lines += [f"{name}: {len(rows)} nets, rms {rms(errors):.3f} fF, mean {np.mean(errors):+.3f} fF.", "",
-                  "| Net | Clock net | Estimated (fF) | Extracted (fF) | Error (fF) |", "|---|---|---|---|---|"]
-        for _, net, estimated, extracted in sorted(rows, key=lambda row: -row[3]):
-            lines.append(f"| {net} | {'yes' if net in clocks else ''} | {estimated:.3f} | {extracted:.3f} | "
-                         f"{estimated - extracted:+.3f} |")
+                  "| Net | Kind | Estimated (fF) | Extracted (fF) | Error (fF) |", "|---|---|---|---|---|"]
+        for _, net, estimated, extracted, kind in sorted(rows, key=lambda row: -row[3]):
+            lines.append(f"| {net} | {kind} | {estimated:.3f} | {extracted:.3f} | {estimated - extracted:+.3f} |")
         lines.append("")
     return "\n".join(lines) + "\n"
 
@@ -693,11 +897,16 @@ def diagnose_flops(corner, workers=None, build=ROOT / "build", report=ROOT / "re
     folder = Path(build).resolve() / "prelayout"
     training_names = sorted({name for names in TRAINING_SETS.values() for name in names})
     paths = extract(training_names, folder / "extracted")
-    variants = fit_variants(pairs(training_names, paths))
+    training_pairs = pairs(training_names, paths)
+    variants = fit_variants(training_pairs, cores(training_pairs))
     same = [variant for variant in variants if variant.estimate.canonical() == committed.canonical()]
     if len(same) != 1:
         raise FitError("cells/prelayout.toml is not one of the variants the fit gives now: run make prelayout")
-    cells = [load_named(full(name)) for name in GATED_FLOPS if (ROOT / "cells" / f"{full(name)}.toml").is_file()]
+    undescribed = [full(name) for name in GATED_FLOPS if not (ROOT / "cells" / f"{full(name)}.toml").is_file()]
+    if undescribed:
+        raise FitError(f"gated kit flops with no cell description in cells/: {', '.join(undescribed)}; the diagnosis "
+                       "runs each gated flop on the index its description records")
+    cells = [load_named(full(name)) for name in GATED_FLOPS]
     rows = []
     for cell in cells:
         missing = {table.name for table in cell.constraints} - set(cell.index)

@@ -7,14 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from bihold.char import spice
+from bihold.char import loops, spice
 from bihold.char.cell import ROOT
 
 COEFFICIENTS = ROOT / "cells" / "prelayout.toml"
 KIT_SUPPLIES = {"VPWR": "power", "VGND": "ground", "VPB": "nwell", "VNB": "pwell"}
 POLARITIES = ("n", "p")
 CLASSES = ("supply", "series", "contacted_1", "contacted_2", "contacted_many")
-TERMS = ("constant", "gates", "diffusions", "port", "stages", "stages_squared")
+TERMS = ("constant", "gates", "diffusions", "port", "stages", "stages_squared", "reach", "clock", "setreset",
+         "clock_reach", "setreset_reach")
 
 
 class PrelayoutError(Exception):
@@ -30,6 +31,8 @@ class Net:
     diffusions: int = 0
     stages: set = field(default_factory=set)
     polarities: set = field(default_factory=set)
+    reach: int = 0          # devices in the stages it touches, by the storage-loop rule's stages
+    kind: str = ""          # "clock" or "setreset" for a net that controls access devices of two or more loops
 
     @property
     def series(self):
@@ -76,9 +79,10 @@ def stages(subcircuit, supplies):
     return [root(at) for at in range(len(subcircuit.transistors))]
 
 
-def nets(subcircuit, supplies):
+def nets(subcircuit, supplies, roles=None):
     """{net: Net} for every signal net (supplies left out)."""
     stage = stages(subcircuit, supplies)
+    structure = loops.analyse(subcircuit, supplies, roles)
     found = {}
 
     def get(name):
@@ -101,6 +105,9 @@ def nets(subcircuit, supplies):
     for port in subcircuit.ports:
         if port not in supplies:
             get(port)
+    for name, net in found.items():
+        net.reach = structure.reach.get(name, 0)
+        net.kind = structure.kinds.get(name, "")
     return found
 
 
@@ -126,8 +133,10 @@ def terminal_classes(subcircuit, supplies):
 
 
 def term_values(net, terms):
+    clock, setreset = float(net.kind == "clock"), float(net.kind == "setreset")
     values = {"constant": 1.0, "gates": float(net.gates), "diffusions": float(net.diffusions), "port": float(net.port),
-              "stages": float(len(net.stages)), "stages_squared": float(len(net.stages)) ** 2}
+              "stages": float(len(net.stages)), "stages_squared": float(len(net.stages)) ** 2, "reach": float(net.reach),
+              "clock": clock, "setreset": setreset, "clock_reach": clock * net.reach, "setreset_reach": setreset * net.reach}
     unknown = [term for term in terms if term not in values]
     if unknown:
         raise PrelayoutError(f"unknown wiring terms {unknown}")
@@ -222,10 +231,10 @@ def geometry_of(subcircuit, supplies, estimate):
     return out
 
 
-def wiring_of(subcircuit, supplies, estimate):
+def wiring_of(subcircuit, supplies, estimate, roles=None):
     """{net: capacitance in fF} for every signal net that is not a series diffusion, never below zero."""
     out = {}
-    for name, net in nets(subcircuit, supplies).items():
+    for name, net in nets(subcircuit, supplies, roles).items():
         if net.series:
             continue
         value = float(np.dot(term_values(net, estimate.terms), estimate.wiring_ff))
@@ -249,7 +258,7 @@ def estimated_text(subcircuit, estimate, roles=None, source="", note=""):
     supplies = supplies_of(subcircuit, roles)
     ground = ground_of(subcircuit, roles)
     geometry = geometry_of(subcircuit, supplies, estimate)
-    wiring = wiring_of(subcircuit, supplies, estimate)
+    wiring = wiring_of(subcircuit, supplies, estimate, roles)
     lines = [f".subckt {subcircuit.name} {' '.join(subcircuit.ports)}"]
     for at, device in enumerate(subcircuit.transistors):
         params = " ".join(f"{key}={value}" for key, value in device.params.items())
