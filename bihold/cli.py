@@ -129,6 +129,15 @@ def prelayout_flops_command(args):
     return 0
 
 
+def prelayout_compare_command(args):
+    from bihold import runname
+    from bihold.char import prefit
+
+    path = prefit.before_after(args.before, args.after, args.cells, runname.name("bihold prelayout compare"))
+    print(f"prelayout compare: {', '.join(args.cells)} written to {path}")
+    return 0
+
+
 def prelayout_write_command(args):
     from bihold.char import prelayout
 
@@ -376,6 +385,12 @@ def main(argv=None):
     write = steps.add_parser("write", help="write build/CORNER/CELL.spice for every cell and corner of the configurations")
     write.add_argument("configurations", nargs="*", default=None)
     write.set_defaults(handler=prelayout_write_command)
+    compare = steps.add_parser("compare", help="our flops' tables before and after a change of the estimate, at the end "
+                                               "of reports/prelayout.md")
+    compare.add_argument("before")
+    compare.add_argument("after")
+    compare.add_argument("--cells", nargs="+", default=["bh_dff_tg_1"])
+    compare.set_defaults(handler=prelayout_compare_command)
     check = steps.add_parser("check", help="fail when a library's recorded estimate differs from the current one")
     check.add_argument("libraries", nargs="+")
     check.set_defaults(handler=prelayout_check_command)

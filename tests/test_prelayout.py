@@ -261,27 +261,86 @@ def test_configured_cells_of_the_sample():
         ("tt_025C_1v80", "bh_dff_tg_1"), ("tt_025C_1v80", "sky130_fd_sc_hd__dfxtp_1")}
 
 
-def test_clock_nets_of_a_buffer():
-    buffer = subcircuit("bh_test_buf")
-    assert prefit.clock_nets(buffer, prelayout.supplies_of(buffer), clock="A") == ["n1", "X"]
+# CORES, STORAGE NODES AND THE BENCH COMPARISON
+def kit_subcircuit(name):
+    kit = prefit.kit_netlist()
+    return spice.read_text(spice.chunks(kit.read_text())[prefit.full(name)], prefit.full(name), str(kit))
 
 
-def test_storage_nodes_of_a_latch_output():
-    buffer = subcircuit("bh_test_buf")
-    assert prefit.storage_nodes(buffer, prelayout.supplies_of(buffer), "X") == ("A", "n1")
+@pytest.mark.parametrize("name, core", [("dfrtp_1", "dfr"), ("dfrtn_1", "dfr"), ("dfstp_2", "dfs"), ("dfbbn_1", "dfbb"),
+                                        ("sdfrbp_1", "sdfr"), ("sdfsbp_1", "sdfs"), ("sdfbbp_1", "sdfbb")])
+def test_core_rule_on_a_name_of_each_core(name, core):
+    assert prefit.core_of(kit_subcircuit(name)) == core
 
 
-def test_compare_medians_and_signed_error():
-    extracted = {("D_setup_rising_rise", 0.01, 0.01): 100.0, ("D_setup_rising_rise", 0.5, 0.01): 200.0,
-                 ("D_setup_rising_rise", 1.5, 0.01): -50.0, ("cell_rise", 0.01, 0.001): 300.0}
-    estimated = {("D_setup_rising_rise", 0.01, 0.01): 110.0, ("D_setup_rising_rise", 0.5, 0.01): 180.0,
-                 ("D_setup_rising_rise", 1.5, 0.01): -45.0, ("cell_rise", 0.01, 0.001): 330.0}
+def test_core_rule_refuses_a_latch():
+    with pytest.raises(prefit.FitError, match="no flip-flop"):
+        prefit.core_of(kit_subcircuit("dlxtp_1"))
+
+
+@pytest.mark.parametrize("name, refused", [("dfxtp_1", True), ("dfrtp_1", False), ("sedfxtp_4", True), ("dfrbp_2", False)])
+def test_family_exclusion_just_inside_and_outside(name, refused):
+    pair = prefit.Pair(prefit.full(name), kit_subcircuit(name), None, prelayout.KIT_SUPPLIES.keys(), {}, {})
+    if refused:
+        with pytest.raises(prefit.FitError, match="gated flop's core"):
+            prefit.cores({pair.name: pair})
+    else:
+        assert prefit.cores({pair.name: pair}) == {pair.name: "dfr"}
+
+
+def test_cell_sets_hold_no_gated_core_and_every_allowed_flop():
+    from bihold import gated
+
+    prefit.check_sets()
+    kit = spice.chunks(prefit.kit_netlist().read_text())
+    allowed = {name[len(prefit.PREFIX):] for name in kit if gated.allowed_flop(name)}
+    assert set(prefit.FLOPS_1 + prefit.FLOPS_WIDE) == allowed
+    assert not any(gated.on_gated_core(name) for names in prefit.TRAINING_SETS.values() for name in names)
+
+
+def test_leave_one_core_out_fits_without_the_core_it_estimates(monkeypatch):
+    fitted = []
+    monkeypatch.setattr(prefit, "fit_pairs", lambda found, terms, name: fitted.append(sorted(found)) or name)
+    monkeypatch.setattr(prefit, "per_net_errors", lambda estimate, found, kinds: [(cell, estimate) for cell in found])
+    found = {"inv": None, "r1": None, "r2": None, "s1": None}
+    rows = prefit.leave_one_core_out(found, {"r1": "dfr", "r2": "dfr", "s1": "dfs"}, ["constant"])
+    assert fitted == [["inv", "s1"], ["inv", "r1", "r2"]]
+    assert rows == [("r1", "without_dfr"), ("r2", "without_dfr"), ("s1", "without_dfs")]
+
+
+def test_storage_nodes_of_a_reset_flop():
+    # Worked by hand on the kit netlist: Q is an inverter of a_1283_21#, which a NAND of a_1108_47# and RESET_B drives.
+    plain = kit_subcircuit("dfrtp_1")
+    supplies = prelayout.supplies_of(plain)
+    from bihold.char import loops
+
+    found = prefit.storage_of(plain, supplies, loops.analyse(plain, supplies))
+    assert found == {"a_1283_21#": "!IQ", "a_1108_47#": "IQ"}
+
+
+def bench_values(hold, setup, delay):
+    values = {}
+    for table in prefit.TABLE_ORDER:
+        base = hold if "hold" in table else setup if "setup" in table else delay
+        for at, value in enumerate(base):
+            values[(table, 0.01 * (at + 1), 0.01)] = value
+    return values
+
+
+def test_compare_gives_signed_medians_and_shares():
+    extracted = bench_values([-100.0, -50.0, -20.0], [100.0, 200.0, 300.0], [300.0, 300.0, 300.0])
+    estimated = bench_values([-110.0, -60.0, -30.0], [110.0, 180.0, 300.0], [330.0, 300.0, 300.0])
     found = prefit.compare(estimated, extracted)
-    assert found["constraints"][0] == pytest.approx(10.0)
-    assert found["constraints"][1] == pytest.approx(np.mean([10.0, -20.0, 5.0]))
-    assert found["delays"] == (pytest.approx(10.0), pytest.approx(30.0), 1)
-    with pytest.raises(prefit.FitError):
-        prefit.compare({**estimated, ("cell_fall", 0.01, 0.001): 1.0}, extracted)
+    median, above, below, relative, count = found["tables"]["D_hold_rising_rise"]
+    # A uniform 10 ps smaller hold on negative values reads as -10 ps, every entry below.
+    assert (median, above, below, count) == (-10.0, 0.0, 1.0, 3)
+    assert relative == pytest.approx(20.0)
+    assert found["tables"]["D_setup_rising_fall"][:3] == (0.0, pytest.approx(1 / 3), pytest.approx(1 / 3))
+    assert found["delays"] == pytest.approx(0.0)
+    with pytest.raises(prefit.FitError, match="different points"):
+        prefit.compare({**estimated, ("cell_fall", 9.0, 0.001): 1.0}, extracted)
+    with pytest.raises(prefit.FitError, match="zero"):
+        prefit.compare(estimated, {**extracted, ("cell_rise", 0.01, 0.01): 0.0})
 
 
 # RECORDED INDEX OF A KIT FLOP
@@ -349,31 +408,36 @@ def test_committed_libraries_match_the_committed_estimate():
 
 
 # THE CHOICE OF A VARIANT
-def variant(name, validation_rms, constraints, delays=1.0):
+def variant(name, loco_rms, hold, setup=5.0, constraints=6.0, delays=1.0):
     found = prefit.Variant(name=name, training="drive1", terms=["constant"])
-    found.validation_rms = validation_rms
-    found.bench = {"pair a": {"constraints": (constraints - 0.5, 0.0, 36), "delays": (delays, 0.0, 36)},
-                   "pair b": {"constraints": (constraints + 0.5, 0.0, 36), "delays": (delays, 0.0, 36)}}
+    found.loco = [("c", "n", loco_rms, 0.0, "")]
+    tables = {"D_hold_rising_rise": (hold - 1.0, 0, 1, 5.0, 9), "D_hold_rising_fall": (-hold, 0, 1, 5.0, 9),
+              "D_setup_rising_rise": (setup, 1, 0, 5.0, 9)}
+    found.bench = {"flop a": {"tables": tables, "constraints": constraints, "delays": delays},
+                   "flop b": {"tables": {key: (value[0] / 2,) + value[1:] for key, value in tables.items()},
+                              "constraints": constraints, "delays": delays}}
     return found
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_choice_takes_the_lower_latch_median_in_both_orders(order):
-    pair = [variant("first", 0.22, 6.30), variant("second", 0.23, 6.26)]
+def test_choice_takes_the_smaller_worst_hold_median_in_both_orders(order):
+    pair = [variant("first", 0.20, hold=8.0, setup=1.0), variant("second", 0.21, hold=7.0, setup=9.0)]
     assert prefit.choose(pair if order == 0 else pair[::-1]).name == "second"
 
 
 def test_choice_leaves_out_a_variant_just_past_the_per_net_margin():
-    # 0.2 x 1.2 = 0.24: a validation rms of 0.2401 is out, however good its latch median.
-    best = variant("best bench", 0.2401, 5.0)
-    assert prefit.choose([variant("lowest rms", 0.2, 7.0), best]).name == "lowest rms"
-    best.validation_rms = 0.2399
-    assert prefit.choose([variant("lowest rms", 0.2, 7.0), best]).name == "best bench"
+    # 0.2 x 1.2 = 0.24: a flop rms of 0.2401 is out, however good its hold.
+    best = variant("best bench", 0.2401, hold=1.0)
+    assert prefit.choose([variant("lowest rms", 0.2, hold=9.0), best]).name == "lowest rms"
+    best.loco = [("c", "n", 0.2399, 0.0, "")]
+    assert prefit.choose([variant("lowest rms", 0.2, hold=9.0), best]).name == "best bench"
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_choice_breaks_a_tie_on_the_delay_median(order):
-    pair = [variant("slow", 0.2, 6.0, delays=1.5), variant("fast", 0.2, 6.0, delays=1.2)]
+def test_choice_breaks_a_hold_tie_on_setup_then_on_the_medians(order):
+    pair = [variant("worse setup", 0.2, hold=6.0, setup=4.0), variant("better setup", 0.2, hold=6.0, setup=3.0)]
+    assert prefit.choose(pair if order == 0 else pair[::-1]).name == "better setup"
+    pair = [variant("slow", 0.2, hold=6.0, delays=1.5), variant("fast", 0.2, hold=6.0, delays=1.2)]
     assert prefit.choose(pair if order == 0 else pair[::-1]).name == "fast"
 
 
@@ -392,3 +456,34 @@ def test_kit_median_just_past_each_bound(medians, missed):
     from bihold import sample
 
     assert sample.misses_median(medians, (25.0, 10.0)) is missed
+
+
+# OUR FLOPS BEFORE AND AFTER
+def test_before_and_after_gives_the_change_in_ps(tmp_path):
+    from bihold.liberty import read, write
+    from bihold.liberty.scale import scale_tables
+
+    before = ROOT / "liberty" / "cisample_tt_025C_1v80.lib"
+    after = tmp_path / "after.lib"
+    write(scale_tables(read(before), "2", ["rise_constraint", "fall_constraint"]), after)
+    report = tmp_path / "prelayout.md"
+    report.write_text("# Pre-layout estimate\n\nbody\n")
+    prefit.before_after(before, after, ["bh_dff_tg_1"], "test run", report)
+    prefit.before_after(before, after, ["bh_dff_tg_1"], "test run", report)
+    text = report.read_text()
+    assert text.count(prefit.BEFORE_AFTER) == 1 and text.startswith("# Pre-layout estimate\n\nbody\n")
+    rows = [line.split(" | ") for line in text.splitlines() if line.startswith("| bh_dff_tg_1 |")]
+    assert len(rows) == 18
+    for row in rows:
+        old, new, change = float(row[5]), float(row[6]), float(row[7].rstrip(" |"))
+        assert change == pytest.approx(new - old, abs=0.11)
+        assert new == pytest.approx(2 * old if "constraint" in row[3] else old, abs=0.11)
+
+
+def test_before_and_after_refuses_other_time_units(tmp_path):
+    other = tmp_path / "other.lib"
+    other.write_text((ROOT / "liberty" / "cisample_tt_025C_1v80.lib").read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"'))
+    report = tmp_path / "prelayout.md"
+    report.write_text("# Pre-layout estimate\n")
+    with pytest.raises(prefit.FitError, match="time units"):
+        prefit.before_after(ROOT / "liberty" / "cisample_tt_025C_1v80.lib", other, ["bh_dff_tg_1"], "test", report)

@@ -942,3 +942,52 @@ def diagnose_flops(corner, workers=None, build=ROOT / "build", report=ROOT / "re
                      f"{kitmedian.median_pct(found['delays']):.2f} |")
     Path(report).write_text("\n".join(lines) + "\n")
     return rows
+
+
+# OUR FLOPS BEFORE AND AFTER A CHANGE OF THE ESTIMATE
+BEFORE_AFTER = "## Our flops before and after the estimate"
+
+
+def _timing_tables(library, cell_name):
+    """{(pin, timing_type, table kind): table} of a cell's constraint and clock-to-Q tables."""
+    from bihold.liberty import table
+
+    out = {}
+    for pin in library.group("cell", cell_name).groups("pin"):
+        for timing in pin.groups("timing"):
+            for kind in ("rise_constraint", "fall_constraint", "cell_rise", "cell_fall"):
+                for group in timing.groups(kind):
+                    out[(pin.name, timing.get("timing_type"), kind)] = table(library, group)
+    return out
+
+
+def before_after(before, after, cells, run, report=ROOT / "reports" / "prelayout.md"):
+    """Writes, at the end of the report, each named cell's constraint and clock-to-Q values on the diagonal of the
+    new table's index (first, middle and last points), before and after, in ps."""
+    from bihold.liberty import read
+
+    old, new = read(before), read(after)
+    units = {"1ns": 1000.0, "1ps": 1.0}
+    if old.get("time_unit") != new.get("time_unit") or new.get("time_unit") not in units:
+        raise FitError(f"time units {old.get('time_unit')} and {new.get('time_unit')}: no common unit in ns or ps")
+    scale = units[new.get("time_unit")]
+    lines = [BEFORE_AFTER, "", f"Made by {run}: {before} against {after}, looked up on the diagonal of the new "
+             "table's index (first, middle and last points of each axis), in ps.", "",
+             "| Cell | Pin | Arc | Table | Point | Before (ps) | After (ps) | Change (ps) |", "|---|---|---|---|---|---|---|---|"]
+    for cell_name in cells:
+        old_tables, new_tables = _timing_tables(old, cell_name), _timing_tables(new, cell_name)
+        if set(old_tables) != set(new_tables) or not new_tables:
+            raise FitError(f"{cell_name}: the two libraries hold different tables")
+        for key, found in sorted(new_tables.items()):
+            names = list(found.axes)
+            for at in (0, None, -1):
+                point = {name: float(axis[len(axis) // 2] if at is None else axis[at]) for name, axis in found.axes.items()}
+                value, earlier = found.at(point) * scale, old_tables[key].at(point) * scale
+                shown = ", ".join(f"{point[name]:g}" for name in names)
+                lines.append(f"| {cell_name} | {key[0]} | {key[1]} | {key[2]} | {shown} | {earlier:.1f} | {value:.1f} | "
+                             f"{value - earlier:+.1f} |")
+    path = Path(report)
+    text = path.read_text()
+    text = text.split("\n" + BEFORE_AFTER, 1)[0].rstrip("\n") + "\n\n" + "\n".join(lines) + "\n"
+    path.write_text(text)
+    return path
