@@ -248,3 +248,20 @@ def test_kit_cells_other_than_flops_have_no_marked_net(kit_file):
         if not is_flop(name) and structure.marked:
             misses[name] = structure.kinds
     assert misses == {}
+
+
+# LISTED MISSES (signoff/pending, plan:prelayout:loops_*)
+MISSES = CASES / "misses.spice"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the rule finds no loop when the output reads the feedback node")
+def test_latch_with_its_output_on_the_feedback_node_has_one_loop():
+    structure = structure_of(spice.read(MISSES, "bh_test_latch_qfb"))
+    assert len(structure.loops) == 1
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: clock devices next to the rails read as the set/reset kind")
+def test_clock_devices_next_to_the_rails_are_of_the_clock_kind():
+    structure = structure_of(spice.read(MISSES, "bh_test_dff_ckrail"))
+    assert structure.marked == ["ck", "ckb"]
+    assert structure.kinds == {"ck": "clock", "ckb": "clock"}
