@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from bihold import gated
 from bihold.qa import pendinggates
 from bihold.qa.pendinggates import PendingError
 
@@ -124,3 +125,16 @@ def test_cli_counts_the_gate_rows(tmp_path, cells, capsys):
 
 def test_committed_list_runs():
     assert isinstance(pendinggates.problems(), list)
+
+
+# GATED FLOPS
+
+@pytest.mark.parametrize("flop", gated.GATED_FLOPS)
+def test_every_gated_flop_is_named_by_its_short_name(tmp_path, cells, flop):
+    short = flop.removeprefix(gated.KIT_PREFIX)
+    (problem,) = pendinggates.problems(pending(tmp_path, f"plan:char:{short}  left out for now"), cells)
+    assert f"names the gated kit flop {flop}" in problem
+
+
+def test_gated_flops_come_from_one_module():
+    assert pendinggates.GATED_FLOPS is gated.GATED_FLOPS

@@ -349,13 +349,13 @@ def test_kit_flop_runs_on_its_recorded_index(monkeypatch, tmp_path):
     from bihold.char.corner import from_kit
 
     cell = load_named("sky130_fd_sc_hd__dfxtp_1")
-    assert set(cell.index) == {table.name for table in cell.constraints}
+    assert set(cell.index["tt_025C_1v80"]) == {table.name for table in cell.constraints}
     _, method = study.load_grid()
     indices = method["constraint"]["tables"]
     for table in cell.constraints:
-        assert flow.starting_index(cell, table, indices) == cell.index[table.name]
+        assert flow.starting_index(cell, table, "tt_025C_1v80", indices) == cell.index["tt_025C_1v80"][table.name]
     kind = indices["hold_rising_fall"]
-    assert cell.index["D_hold_rising_fall"] != (tuple(kind["data_slews"]), tuple(kind["clock_slews"]))
+    assert cell.index["tt_025C_1v80"]["D_hold_rising_fall"] != (tuple(kind["data_slews"]), tuple(kind["clock_slews"]))
 
     class Stop(Exception):
         pass
@@ -372,13 +372,13 @@ def test_kit_flop_runs_on_its_recorded_index(monkeypatch, tmp_path):
     for table in cell.constraints:
         (job,) = [job for job in submitted if job.meta.get("table") == table.table and
                   job.meta.get("timing_type") == table.timing_type and job.meta.get("pin") == table.pin]
-        data, clock = cell.index[table.name]
+        data, clock = cell.index["tt_025C_1v80"][table.name]
         assert job.meta["pairs"] == [list(pair) for pair in constraint.order_pairs(list(data), list(clock))]
 
 
 def test_index_of_a_table_the_cell_lacks_fails(tmp_path):
-    text = (ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml").read_text().replace("[index.D_hold_rising_fall]",
-                                                                                 "[index.D_hold_rising_sideways]")
+    text = (ROOT / "cells" / "sky130_fd_sc_hd__dfxtp_1.toml").read_text().replace("[index.tt_025C_1v80.D_hold_rising_fall]",
+                                                                                 "[index.tt_025C_1v80.D_hold_rising_sideways]")
     path = tmp_path / "sky130_fd_sc_hd__dfxtp_1.toml"
     path.write_text(text)
     with pytest.raises(CellError, match="no such constraint table"):

@@ -1,8 +1,12 @@
+import functools
+import math
 import os
 import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from bihold.liberty import LibertyError, parse, table
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -81,7 +85,7 @@ class Cell:
     verilog: Path = None
     source: Path = None
     estimate: bool = True
-    index: dict = field(default_factory=dict)   # table name -> (data slews, clock slews), fixed: no refinement
+    index: dict = field(default_factory=dict)   # corner -> table name -> (data slews, clock slews), no refinement
     held: dict = field(default_factory=dict)    # pin -> 0 or 1, held in every bench
 
     def simulated_netlist(self, corner_name, build=ROOT / "build"):
@@ -148,6 +152,83 @@ def _require(data, key, where, kind=None):
     return value
 
 
+# RECORDED INDEX
+INDEX_AXES = {"data_slews": "constrained_pin_transition", "clock_slews": "related_pin_transition"}
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_cell(path, name, stamp):
+    first = re.compile(r"^\s*cell\s*\(", re.M)
+    text = Path(path).read_text()
+    start = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(name)}"?\s*\)', text, re.M)
+    if start is None:
+        raise CellError(f"{path}: no cell {name}")
+    after = first.search(text, start.end())
+    body = text[start.start():after.start()] + "}\n" if after else text[start.start():]
+    return parse(text[:first.search(text).start()] + body, filename=str(path))
+
+
+def kit_cell(path, name):
+    """A Liberty file's header and one of its cells, parsed alone because a whole kit file takes seconds to read.
+    Line numbers in a parse error count from the start of that text."""
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"no Liberty file {path}")
+    return _kit_cell(str(path), name, path.stat().st_mtime_ns)
+
+
+def kit_index_points(cell, corner_name, table_names):
+    """{constraint table: {template variable: the kit's index points}} of the named tables of a kit cell at a corner,
+    read by variable name from the kit's Liberty for that corner."""
+    from bihold.char.corner import CornerError, from_kit
+
+    try:
+        path = from_kit(corner_name).kit_library
+        library = kit_cell(path, cell.name)
+        kit_pins = {pin.name: pin for pin in library.group("cell", cell.name).groups("pin")}
+    except (CornerError, LibertyError) as error:
+        raise CellError(f"{cell.name} at {corner_name}: {error}") from None
+    found = {}
+    for one in [cell.constraint(name) for name in table_names]:
+        timings = [timing for timing in kit_pins[one.pin].groups("timing") if timing.get("related_pin") == cell.clock
+                   and timing.get("timing_type") == one.timing_type] if one.pin in kit_pins else []
+        groups = [group for timing in timings for group in timing.groups(one.table)]
+        if len(groups) != 1:
+            raise CellError(f"{cell.name} at {corner_name}: {path} has {len(groups)} {one.table} tables of "
+                            f"{one.timing_type} on {one.pin}, not one")
+        try:
+            axes = table(library, groups[0]).axes
+        except LibertyError as error:
+            raise CellError(f"{cell.name} at {corner_name}: {error}") from None
+        found[one.name] = {variable: tuple(float(point) for point in points) for variable, points in axes.items()}
+    return found
+
+
+def _check_recorded_index(cell, where):
+    """Every corner of a recorded index must be a kit corner, and a kit cell's recorded index must hold the kit's
+    own index points of that corner, so the kit median can be taken on the shipped values."""
+    from bihold.char.corner import CornerError, from_kit
+
+    for corner_name, tables in cell.index.items():
+        if not cell.kit:
+            try:
+                from_kit(corner_name)
+            except CornerError as error:
+                raise CellError(f"{where} [index.{corner_name}]: {error}") from None
+            continue
+        kit_points = kit_index_points(cell, corner_name, tables)
+        for table_name, axes in tables.items():
+            spot = f"{where} [index.{corner_name}.{table_name}]"
+            if set(kit_points[table_name]) != set(INDEX_AXES.values()):
+                raise CellError(f"{spot}: the kit's table has variables {sorted(kit_points[table_name])}, "
+                                f"not {sorted(INDEX_AXES.values())}")
+            for (key, variable), recorded in zip(INDEX_AXES.items(), axes):
+                for point in kit_points[table_name][variable]:
+                    if not any(math.isclose(point, value, rel_tol=1e-9) for value in recorded):
+                        raise CellError(f"{spot}: {key} lacks the kit's point {point:g} ({variable} of the kit's "
+                                        f"table at {corner_name})")
+
+
 def load(path):
     path = Path(path)
     if not path.is_file():
@@ -206,26 +287,32 @@ def load(path):
             raise CellError(f"{where}: [held] {pin} is the data pin that the benches drive")
 
     index = {}
-    for table_name, entry in data.get("index", {}).items():
-        spot = f"{where} [index.{table_name}]"
-        if table_name not in {one.name for one in constraints}:
-            raise CellError(f"{spot}: no such constraint table")
-        axes = []
-        for key in ("data_slews", "clock_slews"):
-            values = _require(entry, key, spot, list)
-            if len(values) < 2 or any(not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0
-                                      for value in values) or any(b <= a for a, b in zip(values, values[1:])):
-                raise CellError(f"{spot}: {key} must be two or more rising positive slews")
-            axes.append(tuple(float(value) for value in values))
-        index[table_name] = tuple(axes)
+    for corner_name, tables in data.get("index", {}).items():
+        if not isinstance(tables, dict) or not all(isinstance(entry, dict) for entry in tables.values()):
+            raise CellError(f"{where} [index.{corner_name}]: a recorded index is kept per corner, as [index.CORNER.TABLE]")
+        index[corner_name] = {}
+        for table_name, entry in tables.items():
+            spot = f"{where} [index.{corner_name}.{table_name}]"
+            if table_name not in {one.name for one in constraints}:
+                raise CellError(f"{spot}: no such constraint table")
+            axes = []
+            for key in INDEX_AXES:
+                values = _require(entry, key, spot, list)
+                if len(values) < 2 or any(not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0
+                                          for value in values) or any(b <= a for a, b in zip(values, values[1:])):
+                    raise CellError(f"{spot}: {key} must be two or more rising positive slews")
+                axes.append(tuple(float(value) for value in values))
+            index[corner_name][table_name] = tuple(axes)
 
-    return Cell(name=name, netlist=expand(_require(data, "netlist", where, str), where), ports=ports, pins=pins, ff=ff,
+    cell = Cell(name=name, netlist=expand(_require(data, "netlist", where, str), where), ports=ports, pins=pins, ff=ff,
                 storage=storage, pushout=pushout, clock_to_q_guess_ps=guess, constraints=constraints,
                 area=data.get("area"), kit=bool(data.get("kit", False)),
                 lef=expand(data["lef"], where) if "lef" in data else None,
                 verilog=expand(data["verilog"], where) if "verilog" in data else None, source=path,
                 estimate=_require(data, "estimate", where, bool) if "estimate" in data else True, index=index,
                 held=held)
+    _check_recorded_index(cell, where)
+    return cell
 
 
 def load_named(name, folder=ROOT / "cells"):

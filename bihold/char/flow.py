@@ -45,11 +45,12 @@ def probe_pairs(data_index, clock_index):
     return pairs + sorted(centres)
 
 
-def starting_index(cell, table, indices, grid_file=study.GRID_FILE):
-    """(data slews, clock slews) a table starts on: the index recorded in the cell description, which is kept
-    as it is, or the method's index for the table kind, which refinement may extend."""
-    if table.name in cell.index:
-        return cell.index[table.name]
+def starting_index(cell, table, corner_name, indices, grid_file=study.GRID_FILE):
+    """(data slews, clock slews) a table starts on: the index recorded in the cell description for the corner,
+    which is kept as it is, or the method's index for the table kind, which refinement may extend."""
+    recorded = cell.index.get(corner_name, {})
+    if table.name in recorded:
+        return recorded[table.name]
     kind = f"{table.timing_type}_{table.edge}"
     if kind not in indices:
         raise study.StudyError(f"{grid_file}: no index for {kind}")
@@ -76,8 +77,8 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
     starting = {}
     for cell in cells:
         for table in cell.constraints:
-            data_index, clock_index = starting_index(cell, table, indices, grid_file)
-            if table.name in cell.index:
+            data_index, clock_index = starting_index(cell, table, corner.name, indices, grid_file)
+            if table.name in cell.index.get(corner.name, {}):
                 summary["fixed"].append((cell.name, table.name))
             starting[(cell.name, table.name)] = (data_index, clock_index)
             pairs = constraint.order_pairs(list(data_index), list(clock_index))
@@ -112,7 +113,7 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
     jobs, plan = [], []
     for cell in cells:
         for table in cell.constraints:
-            if table.name in cell.index:
+            if table.name in cell.index.get(corner.name, {}):
                 continue
             data_index, clock_index = starting[(cell.name, table.name)]
             xs, ys, values = _grid(tables[(cell.name, table.name)])

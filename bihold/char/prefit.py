@@ -909,7 +909,7 @@ def diagnose_flops(corner, workers=None, build=ROOT / "build", report=ROOT / "re
     cells = [load_named(full(name)) for name in GATED_FLOPS]
     rows = []
     for cell in cells:
-        missing = {table.name for table in cell.constraints} - set(cell.index)
+        missing = {table.name for table in cell.constraints} - set(cell.index.get(corner.name, {}))
         if missing:
             raise FitError(f"{cell.name}: no recorded index for {sorted(missing)}")
         for variant in variants:

@@ -1,14 +1,20 @@
 import argparse
 import dataclasses
+import decimal
+import math
+import re
 import statistics
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from bihold import runname
-from bihold.char.cell import ROOT
+from bihold.char.cell import ROOT, kit_cell
+from bihold.gated import GATED_FLOPS
 from bihold.liberty import read, table
+from bihold.qa.pendinggates import CELLS, PENDING, read_rows
 
 CONSTRAINTS = ("rise_constraint", "fall_constraint")
 DELAYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -16,10 +22,23 @@ SLEW_KEYS = ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise", "
              "slew_upper_threshold_pct_fall", "slew_derate_from_library")
 BINS = (0, 5, 10, 15, 20, 25, 30, 40, 50, 75, 100)
 KIT_MEDIAN_BOUND = 25.0
+TIME_UNITS_PS = {"ps": 1.0, "ns": 1e3, "us": 1e6}
+ORDER = ("hold", "setup")          # hold tables first in every listing
 
 
 class MedianError(Exception):
     pass
+
+
+class Entry(NamedTuple):
+    arc: tuple                     # (pin, related_pin, timing_type)
+    kind: str                      # rise_constraint, cell_rise, ...
+    point: dict                    # {template variable: value}
+    own: float                     # ours, in the table's time unit
+    kit: float
+    on_kit_points: bool
+    difference_ps: float           # ours minus the kit's
+    error: float                   # |ours - kit| / |kit|
 
 
 def _arcs(cell):
@@ -34,6 +53,14 @@ def _arcs(cell):
     return found
 
 
+def time_unit_ps(library):
+    text = library.get("time_unit")
+    match = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*(ps|ns|us)\s*", str(text)) if text is not None else None
+    if not match:
+        raise MedianError(f"library {library.name}: time_unit {text!r} not understood")
+    return float(match[1]) * TIME_UNITS_PS[match[2]]
+
+
 def inside(point, axes):
     return all(0.99 * axis[0] <= point[name] <= 1.01 * axis[-1] for name, axis in axes.items())
 
@@ -44,11 +71,13 @@ def on_points(point, axes):
 
 
 def errors(own_library, kit_library, cell_name, kinds):
-    """[(arc, table kind, point, own value, kit value, on the kit's points, relative error)] for each own entry
-    inside the kit's table."""
+    """[Entry] for each own entry inside the kit's table."""
     for key in SLEW_KEYS:
         if own_library.get(key) != kit_library.get(key):
             raise MedianError(f"{key} differs from the kit's, and slews would need stretching")
+    unit_ps = time_unit_ps(own_library)
+    if unit_ps != time_unit_ps(kit_library):
+        raise MedianError(f"time_unit {own_library.get('time_unit')} differs from the kit's {kit_library.get('time_unit')}")
     own_cell, kit_cell = own_library.group("cell", cell_name), kit_library.group("cell", cell_name)
     own_arcs, kit_arcs = _arcs(own_cell), _arcs(kit_cell)
     rows = []
@@ -70,8 +99,8 @@ def errors(own_library, kit_library, cell_name, kinds):
                     if kit_value == 0:
                         raise MedianError(f"{cell_name} {key} {kind}: the kit's value is zero at {point}")
                     own_value = float(mine.values[at])
-                    rows.append((key, kind, point, own_value, kit_value, on_points(point, theirs.axes),
-                                 abs(own_value - kit_value) / abs(kit_value)))
+                    rows.append(Entry(key, kind, point, own_value, kit_value, on_points(point, theirs.axes),
+                                      (own_value - kit_value) * unit_ps, abs(own_value - kit_value) / abs(kit_value)))
     if not rows:
         raise MedianError(f"{cell_name}: no entry lies inside the kit's tables")
     return rows
@@ -79,6 +108,31 @@ def errors(own_library, kit_library, cell_name, kinds):
 
 def median_pct(rows):
     return 100 * statistics.median(row[-1] for row in rows)
+
+
+def spread(rows):
+    """(entries, median error in %, median of ours minus the kit's in ps, % of entries above the kit's, % below),
+    or None for no entry."""
+    if not rows:
+        return None
+    differences = [row.difference_ps for row in rows]
+    return (len(rows), median_pct(rows), statistics.median(differences),
+            100 * sum(value > 0 for value in differences) / len(rows), 100 * sum(value < 0 for value in differences) / len(rows))
+
+
+def table_order(key):
+    """Hold tables first, then setup, then the delay and slew tables; key is (timing_type, table kind)."""
+    timing_type, kind = key
+    rank = next((at for at, word in enumerate(ORDER) if timing_type.startswith(word)), len(ORDER))
+    return rank, timing_type, kind
+
+
+def by_table(rows):
+    """{(timing_type, table kind): rows}, in table_order."""
+    found = {}
+    for row in rows:
+        found.setdefault((row.arc[2], row.kind), []).append(row)
+    return {key: found[key] for key in sorted(found, key=table_order)}
 
 
 def histogram(rows):
@@ -109,22 +163,33 @@ def _median(rows):
     return f"{median_pct(rows):.2f}" if rows else "none"
 
 
+def _spread_cells(rows):
+    found = spread(rows)
+    if found is None:
+        return "0 | none | none | none | none"
+    count, median, signed, above, below = found
+    return f"{count} | {median:.1f} | {signed:+.2f} | {above:.0f} | {below:.0f}"
+
+
 def report(results, run, index_note="", path=ROOT / "reports" / "kit_median.md"):
-    """results: {label: {"constraints": rows, "delays": rows, "bounds": (pct, pct) or None, "library": path,
+    """results: {label: {"constraints": [Entry], "delays": [Entry], "bounds": (pct, pct) or None, "library": path,
     "role": text}}. The first label with bounds is the gate."""
     lines = ["# Kit flop against the kit's tables", "", f"Made by {run}.", "",
              "The kit's flop runs through our benches three ways: from its bare plain netlist, from the pre-layout estimate "
              "of that netlist (build/CORNER/CELL.spice, which every bench and signoff simulate), and from the kit's "
              "extracted layout (signoff extract). Each entry of our table that lies inside the kit's index range is compared "
-             "with the kit's table, looked up by variable name at our slews and load, and the error is |ours - kit| / |kit|. "
+             "with the kit's table, looked up by variable name at our slews and load. The error is |ours - kit| / |kit|, "
+             "and the signed difference is ours minus the kit's in ps, so a hold that is too small (optimistic) reads as "
+             "negative.", "",
              "The estimated netlist is the gate. It holds capacitors, so signoff judges its delays and slews as extracted "
-             "(the specification's 10% on the median) and its constraints by the locked goal (the specification's 25%). "
-             "The other two are diagnoses. The median over the entries on the kit's own index points is given beside each "
-             "figure, also as a diagnosis, because entries added by refinement move the median.", "",
+             "(the specification's 10% on the median). Its constraint median must be within the specification's 25% twice, "
+             "over all entries and over the entries on the kit's own index points, which are the shipped values. Between "
+             "its points the kit's table is interpolated, which misses the kit's own curve, and entries added by refinement "
+             "move the median over all entries. The other two netlists are diagnoses.", "",
              "| Netlist | Role | Constraint entries | Constraint median (%) | On the kit's points (%) | Delay and slew entries | "
              "Delay and slew median (%) | On the kit's points (%) | Bounds (%) |", "|---|---|---|---|---|---|---|---|---|"]
     for label, found in results.items():
-        kit_points = {kind: [row for row in found[kind] if row[5]] for kind in ("constraints", "delays")}
+        kit_points = {kind: [row for row in found[kind] if row.on_kit_points] for kind in ("constraints", "delays")}
         bounds = found.get("bounds")
         shown = f"{bounds[0]:g} and {bounds[1]:g}" if bounds else "none (diagnosis)"
         lines.append(f"| {label} | {found['role']} | {len(found['constraints'])} | {_median(found['constraints'])} | "
@@ -132,16 +197,19 @@ def report(results, run, index_note="", path=ROOT / "reports" / "kit_median.md")
                      f"{_median(kit_points['delays'])} | {shown} |")
     if index_note:
         lines += ["", index_note]
-    lines += ["", "## Median by table", "", "| Arc | Table | " + " | ".join(f"{label} (%)" for label in results) + " |",
-              "|---|---|" + "---|" * len(results)]
-    groups = {}
+
+    # BY TABLE
+    lines += ["", "## By table", "",
+              "Each table twice, over all its entries and over those on the kit's own index points. Above and below give the "
+              "share of entries where ours is larger or smaller than the kit's."]
     for label, found in results.items():
-        for row in found["constraints"] + found["delays"]:
-            groups.setdefault((row[0][2], row[1]), {}).setdefault(label, []).append(row)
-    for (timing_type, kind), by_label in sorted(groups.items()):
-        lines.append(f"| {timing_type} | {kind} | " + " | ".join(
-            f"{median_pct(by_label[label]):.1f} ({len(by_label[label])})" if label in by_label else "none"
-            for label in results) + " |")
+        lines += ["", f"### {label[0].upper()}{label[1:]} netlist", "",
+                  "| Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) | Below (%) |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for (timing_type, kind), rows in by_table(found["constraints"] + found["delays"]).items():
+            lines.append(f"| {timing_type} | {kind} | all | {_spread_cells(rows)} |")
+            lines.append(f"| {timing_type} | {kind} | kit's points | {_spread_cells([row for row in rows if row.on_kit_points])} |")
+
     gate = next((label for label, found in results.items() if found.get("bounds")), None)
     if gate:
         lines += ["", f"## Histogram of the gate's constraint errors ({gate})", "",
@@ -159,12 +227,22 @@ def measure(library_path, kit_path, cell_name):
     return {"constraints": errors(own, kit, cell_name, CONSTRAINTS), "delays": errors(own, kit, cell_name, DELAYS)}
 
 
-def diagnosis_cells(cell, extracted_netlist):
-    """{label: cell}: the bare plain netlist and the extracted layout beside the estimated netlist (the gate).
-    All three keep the cell description's recorded index, so their tables share their points."""
+def medians(found):
+    """(constraint median, constraint median on the kit's points, delay and slew median) in % of measure()'s rows."""
+    on_points = [row for row in found["constraints"] if row.on_kit_points]
+    if not on_points:
+        raise MedianError("no constraint entry lies on the kit's own index points")
+    return median_pct(found["constraints"]), median_pct(on_points), median_pct(found["delays"])
+
+
+def diagnosis_cells(cell, extracted_netlist, estimated_netlist=None):
+    """{label: cell}: the bare plain netlist and the extracted layout beside the estimated netlist (the gate), which
+    is read from estimated_netlist when given, else from the default build folder. All three keep the cell
+    description's recorded index, so their tables share their points."""
     from bihold.char.prefit import extracted_name
 
-    return {"estimated": cell,
+    estimated = cell if estimated_netlist is None else dataclasses.replace(cell, netlist=Path(estimated_netlist), estimate=False)
+    return {"estimated": estimated,
             "bare plain": dataclasses.replace(cell, estimate=False),
             "extracted": dataclasses.replace(cell, netlist=Path(extracted_netlist), estimate=False,
                                              storage={extracted_name(node): sense for node, sense in cell.storage.items()})}
@@ -175,7 +253,7 @@ ROLES = {"estimated": "gate", "bare plain": "diagnosis", "extracted": "diagnosis
 
 def run(cell_name, corner_name, workers, build=ROOT / "build", report_path=ROOT / "reports" / "kit_median.md",
         png=ROOT / "build" / "kit_median.png"):
-    """Characterises a kit flop three ways and writes the report; returns {label: (constraint median, delay median)}."""
+    """Characterises a kit flop three ways and writes the report; returns {label: medians()}."""
     from bihold.char import cellwriter, flow, prefit, prelayout
     from bihold.char.cell import load_named
     from bihold.char.corner import from_kit
@@ -184,41 +262,70 @@ def run(cell_name, corner_name, workers, build=ROOT / "build", report_path=ROOT 
     cell = load_named(cell_name)
     if not cell.kit or not cell.estimate:
         raise MedianError(f"{cell_name} is no kit cell with a pre-layout estimate")
-    if {table.name for table in cell.constraints} - set(cell.index):
-        raise MedianError(f"{cell_name}: every constraint table needs its index recorded in the cell description")
+    recorded = cell.index.get(corner.name, {})
+    if {table.name for table in cell.constraints} - set(recorded):
+        raise MedianError(f"{cell_name}: every constraint table needs its index at {corner.name} recorded in the cell "
+                          "description")
     estimate = prelayout.load()
-    prelayout.write_cell(cell, corner.name, estimate, build)
+    estimated, _ = prelayout.write_cell(cell, corner.name, estimate, build)
     extracted = prefit.extract([cell_name], Path(build) / "extracted")[cell_name]
     command = runname.name("make kitmedian")
     results = {}
-    for label, one in diagnosis_cells(cell, extracted).items():
+    for label, one in diagnosis_cells(cell, extracted, estimated).items():
         folder = Path(build) / "kitmedian" / label.replace(" ", "_")
         flow.run_cells([one], corner, f"kitdiag_{label.replace(' ', '_')}", workers, folder)
         library = folder / "lib" / f"kitdiag_{label.replace(' ', '_')}_{corner.name}.lib"
+
+        # The estimated netlist is recorded by its digest in the build folder it was written to.
+        recorded_cell = cell if label == "estimated" else one
         comment = (f"Generated by bihold from raw ngspice results ({command}); {cell_name} from its {label} netlist at "
-                   f"{corner.name}; {prelayout.record([one], corner.name, build)}. Do not edit.")
+                   f"{corner.name}; {prelayout.record([recorded_cell], corner.name, build)}. Do not edit.")
         cellwriter.write_library(f"kitdiag_{label.replace(' ', '_')}_{corner.name}", corner, [one], library, comment, folder / "raw")
         found = measure(library, corner.kit_library, cell_name)
         bounds = (KIT_MEDIAN_BOUND, 10.0) if label == "estimated" else None
         results[label] = found | {"bounds": bounds, "library": library.relative_to(ROOT) if library.is_relative_to(ROOT) else library,
                                   "role": ROLES[label]}
-    note = ("The constraint tables run on the index recorded in the kit flop's cell description, with no refinement: "
+    note = (f"The constraint tables run on the index recorded in the kit flop's cell description for {corner.name}, with "
+            "no refinement: "
             + "; ".join(f"{name} D {', '.join(f'{x:g}' for x in index[0])} by CLK {', '.join(f'{y:g}' for y in index[1])}"
-                        for name, index in sorted(cell.index.items())) + ".")
+                        for name, index in sorted(recorded.items())) + ".")
     report(results, command, note, report_path)
     plot({label: found["constraints"] for label, found in results.items()}, png)
-    return {label: (median_pct(found["constraints"]), median_pct(found["delays"])) for label, found in results.items()}
+    return {label: medians(found) for label, found in results.items()}
 
 
 # SIGNOFF'S REFERENCE TABLE
 REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+REFERENCE_FILE = re.compile(r"reference\.(\w+)\.csv")
+POSITION = re.compile(r"\d+(?: \d+)*")
 
 
-def reference_medians(path):
-    """{cell: (constraint median in %, entries)} from signoff's models/reference.CORNER.csv. A missing file, other
-    columns, an unparsed number or a zero kit value is an error."""
+class ReferenceRow(NamedTuple):
+    line: int
+    cell: str
+    arc: str
+    timing_type: str
+    table: str
+    position: tuple                # the entry's place in our table's index_1, index_2, ..., counted from 0
+    own_ps: float
+    kit_ps: float
+    own_text: str
+    kit_text: str
+
+
+@dataclasses.dataclass
+class ReferenceFlop:
+    entries: list                  # [Entry] of the constraint rows, values in ps
+    kit_entries: dict              # {(arc, table kind): entries of the kit's own table}
+    library: Path
+
+
+def read_reference(path):
+    """[ReferenceRow] of signoff's models/reference.CORNER.csv. Its index column holds the entry's positions in our
+    table, index_1 first and counted from 0, separated by a space (read from the CI sample's table, where each own_ps
+    is our library's value at those positions). A missing file, other columns, a short row, an unparsed number or
+    index is an error."""
     import csv
-    import math
 
     path = Path(path)
     if not path.is_file():
@@ -227,7 +334,7 @@ def reference_medians(path):
         rows = list(csv.reader(stream))
     if not rows or rows[0] != REFERENCE_COLUMNS:
         raise MedianError(f"{path}: columns {rows[0] if rows else 'none'}, expected {REFERENCE_COLUMNS}")
-    found = {}
+    found = []
     for number, row in enumerate(rows[1:], 2):
         if len(row) != len(REFERENCE_COLUMNS):
             raise MedianError(f"{path}:{number}: {len(row)} fields")
@@ -238,25 +345,179 @@ def reference_medians(path):
             raise MedianError(f"{path}:{number}: unparsed value in {row}") from None
         if not (math.isfinite(own) and math.isfinite(kit)):
             raise MedianError(f"{path}:{number}: value is not finite in {row}")
-        if record["table"] not in CONSTRAINTS:
-            continue
-        if kit == 0:
-            raise MedianError(f"{path}:{number}: the kit's value is zero")
-        found.setdefault(record["cell"], []).append(abs(own - kit) / abs(kit))
-    return {cell: (100 * statistics.median(values), len(values)) for cell, values in found.items()}
+        if not POSITION.fullmatch(record["index"]):
+            raise MedianError(f"{path}:{number}: unparsed index {record['index']!r}, expected positions such as '0 2'")
+        found.append(ReferenceRow(number, record["cell"], record["arc"], record["timing_type"], record["table"],
+                                  tuple(int(word) for word in record["index"].split()), own, kit, record["own_ps"],
+                                  record["kit_ps"]))
+    return found
 
 
-def reference_problems(path, flops, bound=KIT_MEDIAN_BOUND):
-    """Each gated kit flop must be in signoff's reference table with its own constraint median within the bound."""
-    medians = reference_medians(path)
-    problems = []
+def corner_of(path):
+    match = REFERENCE_FILE.fullmatch(Path(path).name)
+    if not match:
+        raise MedianError(f"{path}: the file name is not reference.CORNER.csv, so the corner is unknown")
+    return match[1]
+
+
+def configured_libraries(path, corner_name):
+    """Our libraries that signoff compared: the corner's lib list in signoff/NAME.toml, where NAME is the folder
+    that holds the reference table's models/."""
+    import glob
+    import os
+    import tomllib
+
+    path = Path(path).resolve()
+    configuration = ROOT / "signoff" / f"{path.parent.parent.name}.toml"
+    if path.parent.name != "models" or not configuration.is_file():
+        raise MedianError(f"{path}: no configuration {configuration} for it; name our library with --library")
+    data = tomllib.loads(configuration.read_text())
+    patterns = [pattern for corner in data.get("corner", []) if corner.get("name") == corner_name
+                for pattern in corner.get("lib", [])]
+    found = sorted({Path(name) for pattern in patterns
+                    for name in glob.glob(str(ROOT / os.path.expandvars(pattern)))})
+    if not found:
+        raise MedianError(f"{configuration}: no library of corner {corner_name} found ({patterns or 'none named'})")
+    return found
+
+
+def _half_digit(text):
+    """Half a unit in the last printed digit of a number, the most that rounding it for print can move it."""
+    return 0.5 * 10.0 ** decimal.Decimal(text.strip()).as_tuple().exponent
+
+
+def _single_table(library, arcs, key, kind, where):
+    groups = arcs[key].groups(kind) if key in arcs else []
+    if len(groups) != 1:
+        raise MedianError(f"{where}: {len(groups)} {kind} tables for {key}, not one")
+    return table(library, groups[0])
+
+
+def _reference_flop(path, rows, flop, libraries, kit_path):
+    holders = [(library, own) for library, own in libraries if flop in {cell.name for cell in own.groups("cell")}]
+    if len(holders) != 1:
+        raise MedianError(f"{flop}: in {len(holders)} of our libraries {[str(library) for library, _ in libraries]}, not one")
+    library, own = holders[0]
+    kit = kit_cell(kit_path, flop)
+    own_unit, kit_unit = time_unit_ps(own), time_unit_ps(kit)
+    own_arcs, kit_arcs = _arcs(own.group("cell", flop)), _arcs(kit.group("cell", flop))
+
+    tables, kit_entries = {}, {}
+    for key, timing in own_arcs.items():
+        for kind in CONSTRAINTS:
+            if timing.groups(kind):
+                mine = _single_table(own, own_arcs, key, kind, library)
+                theirs = _single_table(kit, kit_arcs, key, kind, kit_path)
+                if set(mine.axes) != set(theirs.axes):
+                    raise MedianError(f"{flop} {key} {kind}: axes {sorted(mine.axes)} and {sorted(theirs.axes)} differ")
+                tables[(key, kind)] = (mine, theirs)
+                kit_entries[(key, kind)] = theirs.values.size
+
+    entries, seen = [], set()
+    for row in rows:
+        where = f"{path}:{row.line}"
+        pins = row.arc.split("-")
+        if len(pins) != 2:
+            raise MedianError(f"{where}: arc {row.arc!r} is not RELATED-PIN")
+        key = (pins[1], pins[0], row.timing_type)
+        if (key, row.table) not in tables:
+            raise MedianError(f"{where}: {flop} has no {row.table} for {key} in {library}")
+        mine, theirs = tables[(key, row.table)]
+        if len(row.position) != len(mine.axes) or any(at >= len(axis) for at, axis in zip(row.position, mine.axes.values())):
+            raise MedianError(f"{where}: index {row.position} lies outside our table of {mine.values.shape} entries")
+        if (key, row.table, row.position) in seen:
+            raise MedianError(f"{where}: entry {row.position} of {row.timing_type} {row.table} appears twice")
+        seen.add((key, row.table, row.position))
+        point = {name: float(axis[at]) for (name, axis), at in zip(mine.axes.items(), row.position)}
+
+        # Both cross-checks hold the reading of the index column to our library's values and the kit's shipped ones.
+        own_value = float(mine.values[row.position]) * own_unit
+        if abs(own_value - row.own_ps) > _half_digit(row.own_text) + 1e-9 * abs(own_value):
+            raise MedianError(f"{where}: our value at {point} is {own_value:g} ps in {library}, the reference table "
+                              f"gives {row.own_text}; it was not made from that library")
+        on_kit_points = on_points(point, theirs.axes)
+        if on_kit_points:
+            kit_value = theirs.at(point) * kit_unit
+            if abs(kit_value - row.kit_ps) > _half_digit(row.kit_text) + 1e-9 * abs(kit_value):
+                raise MedianError(f"{where}: the kit's value at {point} is {kit_value:g} ps in {kit_path}, the "
+                                  f"reference table gives {row.kit_text}")
+        if row.kit_ps == 0:
+            raise MedianError(f"{where}: the kit's value is zero")
+        entries.append(Entry(key, row.table, point, row.own_ps, row.kit_ps, on_kit_points, row.own_ps - row.kit_ps,
+                             abs(row.own_ps - row.kit_ps) / abs(row.kit_ps)))
+    return ReferenceFlop(entries, kit_entries, library)
+
+
+def reference_flops(path, flops=GATED_FLOPS, libraries=None, kit_library=None):
+    """{flop: ReferenceFlop} of each named flop with a constraint row in signoff's reference table. Our libraries
+    come from the signoff configuration unless given, and the kit's Liberty from the corner in the file name."""
+    rows = read_reference(path)
+    corner_name = corner_of(path)
+    present = sorted({row.cell for row in rows if row.table in CONSTRAINTS and row.cell in flops})
+    if not present:
+        return {}
+    if kit_library is None:
+        from bihold.char.corner import from_kit
+
+        kit_library = from_kit(corner_name).kit_library
+    ours = [(Path(library), read(library)) for library in (libraries or configured_libraries(path, corner_name))]
+    return {flop: _reference_flop(path, [row for row in rows if row.cell == flop and row.table in CONSTRAINTS], flop,
+                                  ours, kit_library)
+            for flop in present}
+
+
+def planned(pending):
+    """The keys of signoff/pending."""
+    return {key for _, key, _ in read_rows(pending)[0]}
+
+
+def reference_problems(path, flops=GATED_FLOPS, bound=KIT_MEDIAN_BOUND, libraries=None, kit_library=None,
+                       cells_folder=CELLS, pending=PENDING):
+    """(problems, {flop: ReferenceFlop}, planned flops). A gated flop with a cell description must be in the reference
+    table, and one with none must stand in signoff/pending as plan:cell:NAME. Each present flop's constraint median
+    must be within the bound over all entries and over the entries on the kit's own index points, and every table
+    must have as many entries on those points as the kit's own table has."""
+    found = reference_flops(path, flops, libraries, kit_library)
+    problems, waiting = [], []
     for flop in flops:
-        if flop not in medians:
-            problems.append(f"{flop}: no constraint entry in {path}; the gated kit flop is absent")
-        elif medians[flop][0] > bound:
-            problems.append(f"{flop}: constraint median {medians[flop][0]:.2f}% over {medians[flop][1]} entries, "
-                            f"above the specification's {bound:g}%")
-    return problems, medians
+        if flop not in found:
+            if (Path(cells_folder) / f"{flop}.toml").is_file():
+                problems.append(f"{flop}: no constraint entry in {path}; the gated kit flop has a cell description "
+                                "and is absent")
+            elif f"plan:cell:{flop}" in planned(pending):
+                waiting.append(flop)
+            else:
+                problems.append(f"{flop}: no constraint entry in {path}, no cell description in {cells_folder} and no "
+                                f"plan:cell:{flop} row in {pending}")
+            continue
+        one = found[flop]
+        kit_points = [row for row in one.entries if row.on_kit_points]
+        if not kit_points:
+            problems.append(f"{flop}: no constraint entry on the kit's own index points")
+        for rows, which in ((one.entries, f"all {len(one.entries)} entries"),
+                            (kit_points, f"the {len(kit_points)} entries on the kit's own index points")):
+            if rows and median_pct(rows) > bound:
+                problems.append(f"{flop}: constraint median {median_pct(rows):.2f}% over {which}, above the "
+                                f"specification's {bound:g}%")
+        for (key, kind), size in sorted(one.kit_entries.items(), key=lambda item: table_order((item[0][0][2], item[0][1]))):
+            count = sum(row.on_kit_points for row in one.entries if row.arc == key and row.kind == kind)
+            if count < size:
+                problems.append(f"{flop} {key[2]} {kind}: {count} entries on the kit's own index points, fewer than the "
+                                f"{size} of the kit's table")
+    return problems, found, waiting
+
+
+def _shown(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def _spread_text(rows):
+    found = spread(rows)
+    if found is None:
+        return "no entry"
+    count, median, signed, above, below = found
+    return f"{median:.2f}% over {count} entries, ours - kit {signed:+.2f} ps at the median, {above:.0f}% above, {below:.0f}% below"
 
 
 def main(argv=None):
@@ -268,31 +529,46 @@ def main(argv=None):
     three.add_argument("--workers", type=int, default=None)
     reference = steps.add_parser("reference", help="each gated kit flop's constraint median from signoff's reference table")
     reference.add_argument("csv", help="build/signoff/NAME/models/reference.CORNER.csv")
-    reference.add_argument("--flops", nargs="+", required=True)
+    reference.add_argument("--flops", nargs="+", default=list(GATED_FLOPS), help="default: the gated kit flops")
+    reference.add_argument("--library", nargs="+", help="our libraries (default: the corner's in signoff/NAME.toml)")
+    reference.add_argument("--kit-library", help="default: the kit's Liberty of the corner in the file name")
+    reference.add_argument("--cells", default=str(CELLS))
+    reference.add_argument("--pending", default=str(PENDING))
     args = parser.parse_args(argv)
     if args.step == "reference":
         try:
-            problems, medians = reference_problems(args.csv, args.flops)
+            problems, found, waiting = reference_problems(args.csv, args.flops, libraries=args.library,
+                                                          kit_library=args.kit_library, cells_folder=Path(args.cells),
+                                                          pending=Path(args.pending))
         except Exception as error:
             print(f"kit median: cannot run: {type(error).__name__}: {error}")
             return 1
-        for cell, (median, count) in sorted(medians.items()):
-            print(f"kit median {cell}: constraints {median:.2f}% over {count} entries of signoff's reference table "
-                  f"(bound {KIT_MEDIAN_BOUND:g}%)")
+        for flop, one in found.items():
+            kit_points = [row for row in one.entries if row.on_kit_points]
+            print(f"kit median {flop}: constraints {_median(one.entries)}% over {len(one.entries)} entries of signoff's "
+                  f"reference table, {_median(kit_points)}% over the {len(kit_points)} on the kit's own index points "
+                  f"(bound {KIT_MEDIAN_BOUND:g}% on each; our library {_shown(one.library)})")
+            for (timing_type, kind), rows in by_table(one.entries).items():
+                print(f"  {timing_type} {kind}: all {_spread_text(rows)}; on the kit's points "
+                      f"{_spread_text([row for row in rows if row.on_kit_points])}")
+        for flop in waiting:
+            print(f"kit median {flop}: no cell description yet, planned in {_shown(args.pending)} (plan:cell:{flop})")
         for problem in problems:
             print(f"FAIL {problem}")
         return 1 if problems else 0
     try:
-        medians = run(args.cell, args.corner, args.workers)
+        found = run(args.cell, args.corner, args.workers)
     except Exception as error:
         print(f"kit median: cannot run: {type(error).__name__}: {error}")
         return 1
-    for label, (constraints, delays) in medians.items():
-        print(f"kit median {label}: constraints {constraints:.2f}%, delays and slews {delays:.2f}%")
-    constraints, delays = medians["estimated"]
-    if constraints > KIT_MEDIAN_BOUND or delays > 10.0:
-        print(f"FAIL kit median of {args.cell}, estimated netlist: constraints {constraints:.2f}% (bound 25%), "
-              f"delays and slews {delays:.2f}% (bound 10%)")
+    for label, (constraints, on_points, delays) in found.items():
+        print(f"kit median {label}: constraints {constraints:.2f}% ({on_points:.2f}% on the kit's own index points), "
+              f"delays and slews {delays:.2f}%")
+    constraints, on_points, delays = found["estimated"]
+    if max(constraints, on_points) > KIT_MEDIAN_BOUND or delays > 10.0:
+        print(f"FAIL kit median of {args.cell}, estimated netlist: constraints {constraints:.2f}% over all entries and "
+              f"{on_points:.2f}% on the kit's own index points (bound {KIT_MEDIAN_BOUND:g}% on each), delays and slews "
+              f"{delays:.2f}% (bound 10%)")
         return 1
     return 0
 

@@ -5,10 +5,10 @@ from functools import lru_cache
 from pathlib import Path
 
 from bihold.char.cell import ROOT
+from bihold.gated import GATED_FLOPS, KIT_PREFIX
 
 PENDING = ROOT / "signoff" / "pending"
 CELLS = ROOT / "cells"
-GATED_FLOPS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__edfxtp_1")
 SIGNOFF_CHECKS = ("lock", "design", "bench", "coverage", "mutants", "gatesim", "size", "equiv", "rtl", "structure",
                   "crossings", "frozen", "placement", "macros", "grid", "routing", "antenna", "power", "ir", "drc", "lvs",
                   "corners", "parasitics", "slack", "clocks", "electrical", "sdc", "constrained", "exceptions", "rebuilt",
@@ -17,7 +17,9 @@ SIGNOFF_CHECKS = ("lock", "design", "bench", "coverage", "mutants", "gatesim", "
 
 ROW = re.compile(r"(\S+)\s+(\S.*)")
 KEY = re.compile(r"[A-Za-z0-9_.*/:-]*:[A-Za-z0-9_.*/:-]*")  # at least one colon
-FLOP_NAME = re.compile(r"(?<![a-z0-9])(?:sky130_fd_sc_hd__)?(e?dfxtp_1)(?![a-z0-9])")
+SHORT_NAMES = {flop.removeprefix(KIT_PREFIX): flop for flop in GATED_FLOPS}
+FLOP_NAME = re.compile(rf"(?<![a-z0-9])(?:{re.escape(KIT_PREFIX)})?"
+                       rf"({'|'.join(re.escape(name) for name in sorted(SHORT_NAMES, key=len, reverse=True))})(?![a-z0-9])")
 
 FIGURE_WORDS = (  # word in a key part, gate, what the row names
     ("unseen", "unseen point", "an unseen-point figure"),
@@ -85,7 +87,7 @@ def _own_gates(key, cells_folder):
     # Gated flops
     if not own(key):
         return found
-    named_flops = {f"sky130_fd_sc_hd__{match}" for part in parts for match in FLOP_NAME.findall(part)}
+    named_flops = {SHORT_NAMES[match] for part in parts for match in FLOP_NAME.findall(part)}
     for flop in GATED_FLOPS:
         if flop not in named_flops:
             continue
