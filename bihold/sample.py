@@ -32,9 +32,9 @@ def left_out(corner, configuration=CONFIGURATION, pending=PENDING):
 
 
 def median_bounds(cell):
-    """(constraints, delays and slews) bounds in %: an estimated netlist holds capacitors, so its delays and
-    slews are judged as extracted."""
-    return KIT_MEDIAN_BOUND, EXTRACTED_MEDIAN_BOUND if cell.estimate else KIT_MEDIAN_BOUND
+    """(constraints over all entries, constraints on the kit's own index points, delays and slews) bounds in %:
+    an estimated netlist holds capacitors, so its delays and slews are judged as extracted."""
+    return KIT_MEDIAN_BOUND, KIT_MEDIAN_BOUND, EXTRACTED_MEDIAN_BOUND if cell.estimate else KIT_MEDIAN_BOUND
 
 
 def misses_median(medians, bounds):
@@ -48,12 +48,12 @@ def write_summary(summary, medians, written, excluded, failures, wall, corner, p
              f"{summary['transients']} transients in their searches, {summary['transients'] / summary['pairs']:.1f} transients a "
              f"pair, {len(jobs)} ngspice jobs, {summary['cpu']:.0f} CPU seconds and {summary['wall']:.0f} s of wall time. "
              f"The whole sample, gates included, took {wall:.0f} s of wall time.", "",
-             "| Cell | Kit median of constraints (%) | Kit median of delays and slews (%) | Written |", "|---|---|---|---|"]
+             "| Cell | Kit median of constraints (%) | On the kit's own points (%) | Kit median of delays and slews (%) | "
+             "Written |", "|---|---|---|---|---|"]
     for name in sorted(set(medians) | {cell.name for cell in written} | excluded):
-        constraint, delay = medians.get(name, (None, None))
-        shown = [f"{value:.2f}" if value is not None else "no kit table" for value in (constraint, delay)]
+        shown = [f"{value:.2f}" if value is not None else "no kit table" for value in medians.get(name, (None, None, None))]
         state = "yes" if name in {cell.name for cell in written} else "left out (signoff/pending)"
-        lines.append(f"| {name} | {shown[0]} | {shown[1]} | {state} |")
+        lines.append(f"| {name} | {shown[0]} | {shown[1]} | {shown[2]} | {state} |")
     lines += ["", "Refinement, points added a table and axis:", "", "| Cell | Table | Probes | Added data slews | Added clock slews |",
               "|---|---|---|---|---|"]
     for (cell, table), added in sorted(summary["refined"].items()):
@@ -139,10 +139,15 @@ def run(cell_names, corner_name, library_name, build, workers):
     for cell in cells:
         if cell.kit:
             found = kitmedian.measure(candidates, corner.kit_library, cell.name)
-            medians[cell.name] = (kitmedian.median_pct(found["constraints"]), kitmedian.median_pct(found["delays"]))
+            on_points = [row for row in found["constraints"] if row[5]]
+            if not on_points:
+                raise SampleError(f"{cell.name}: no constraint entry on the kit's own index points")
+            medians[cell.name] = (kitmedian.median_pct(found["constraints"]), kitmedian.median_pct(on_points),
+                                  kitmedian.median_pct(found["delays"]))
             bounds[cell.name] = median_bounds(cell)
-            print(f"kit median {cell.name}: constraints {medians[cell.name][0]:.2f}% (bound {bounds[cell.name][0]:g}%), "
-                  f"delays and slews {medians[cell.name][1]:.2f}% (bound {bounds[cell.name][1]:g}%, "
+            print(f"kit median {cell.name}: constraints {medians[cell.name][0]:.2f}% over all entries and "
+                  f"{medians[cell.name][1]:.2f}% on the kit's own points (bound {bounds[cell.name][0]:g}% each), "
+                  f"delays and slews {medians[cell.name][2]:.2f}% (bound {bounds[cell.name][2]:g}%, "
                   f"{'estimated netlist, judged as extracted' if cell.estimate else 'netlist as drawn'})", flush=True)
 
     excluded = left_out(corner.name)

@@ -446,16 +446,17 @@ def test_estimated_kit_flop_is_held_to_the_extracted_bound_on_delays():
     from bihold import sample
 
     cell = load_named("sky130_fd_sc_hd__dfxtp_1")
-    assert sample.median_bounds(cell) == (25.0, 10.0)
-    assert sample.median_bounds(dataclasses.replace(cell, estimate=False)) == (25.0, 25.0)
+    assert sample.median_bounds(cell) == (25.0, 25.0, 10.0)
+    assert sample.median_bounds(dataclasses.replace(cell, estimate=False)) == (25.0, 25.0, 25.0)
 
 
-@pytest.mark.parametrize("medians, missed", [((25.0, 10.0), False), ((25.01, 9.0), True), ((24.0, 10.01), True),
-                                             ((10.01, 9.99), False)])
+@pytest.mark.parametrize("medians, missed", [((25.0, 25.0, 10.0), False), ((25.01, 9.0, 9.0), True),
+                                             ((24.0, 25.01, 9.0), True), ((24.0, 24.0, 10.01), True),
+                                             ((10.01, 10.02, 9.99), False)])
 def test_kit_median_just_past_each_bound(medians, missed):
     from bihold import sample
 
-    assert sample.misses_median(medians, (25.0, 10.0)) is missed
+    assert sample.misses_median(medians, (25.0, 25.0, 10.0)) is missed
 
 
 # OUR FLOPS BEFORE AND AFTER
