@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-Findings R1 to R16 are those that came with the plan, found before any code was written, and R17 to R20 those of its
-third round, which came with the pre-layout estimate. Cases S1 to S4 were
+Findings R1 to R16 are those that came with the plan, found before any code was written, R17 to R20 those of its
+third round, which came with the pre-layout estimate, and R21 to R30 those of its fourth and fifth rounds, which
+came with training the estimate on flip-flops and with the storage-loop term. Cases S1 to S4 were
 found later by reading the plan and the specification, with no simulation. This table says what the project did
 about each and which test or run covers it. A part that is not built yet points at its row in
 ``signoff/pending``.
@@ -151,8 +152,8 @@ about each and which test or run covers it. A part that is not built yet points 
      - ``python -m bihold.qa.kitmedian reference`` computes each gated flop's median from signoff's reference table
        and fails above 25% or when the flop is absent; ``bihold.qa.pendinggates`` fails CI when a row of
        ``signoff/pending`` names an accuracy gate, the presence of a gated kit flop included.
-     - ``tests/test_kitmedian.py::test_each_flop_is_judged_alone_in_both_orders`` and
-       ``test_absent_gated_flop_fails``; ``tests/test_pendinggates.py``.
+     - ``tests/test_kitmedian.py::test_two_flops_are_judged_each_alone_in_both_orders`` and
+       ``test_described_gated_flop_absent_from_the_table_fails``; ``tests/test_pendinggates.py``.
    * - R20
      - The gated median moves with the points refinement adds (27.8% over 288 entries, 29.8% over 271).
      - medium
@@ -161,6 +162,89 @@ about each and which test or run covers it. A part that is not built yet points 
        index with no refinement it is 24.95% over the same entries, because the searches start from other guesses
        and end up to 0.035 ps apart. ``reports/kit_median.md`` gives the median on the kit's own points beside it.
      - ``tests/test_prelayout.py::test_kit_flop_runs_on_its_recorded_index``; ``reports/kit_median.md``.
+   * - R21
+     - A cell-size term would place dfxtp_1 (16 sites) among the latches, and our cells have no width.
+     - high
+     - No size term. Each net's reach (devices in the storage-loop rule's stages it touches) is computed from the
+       netlist alone by one rule for every cell, and a term that uses it is kept only if the held-out cores select
+       it. ``reports/prelayout.md`` gives the reach of every marked net on the training flops, the gated flops and
+       bh_dff_tg_1, and whether the held-out cores' range covers ours.
+     - ``reports/prelayout.md`` (marked nets and the coverage table); ``tests/test_loops.py`` (reach against a hand
+       count).
+   * - R22
+     - One recorded index per cell would leave an ss table with one kit entry.
+     - high
+     - The recorded index is kept per cell and corner (``[index.CORNER.TABLE]``) and must contain that corner's kit
+       points. The reference check fails when a table has fewer entries on the kit's points than the kit's own table.
+       Only tt is built; the ss corners stand in ``signoff/pending``.
+     - ``tests/test_cell.py::test_recorded_index_without_a_kit_point_fails``,
+       ``test_recorded_index_at_a_corner_with_other_kit_points``,
+       ``test_flow_runs_on_the_recorded_index_of_its_corner``;
+       ``tests/test_kitmedian.py::test_table_with_fewer_kit_entries_than_the_kits_fails``.
+   * - R23
+     - A signed relative median over the kit's value flips sign on tables of mostly negative values.
+     - medium
+     - Signed figures are differences in ps with the share of entries on each side; relative figures are taken over
+       the magnitude of the reference. The estimate's bench and the kit-median report both give them, hold first.
+     - ``tests/test_kitmedian.py::test_too_small_hold_reads_as_negative``;
+       ``tests/test_prelayout.py::test_compare_gives_signed_medians_and_shares``.
+   * - R24
+     - signoff checks a pulse-width table at one point, and no own gate covered min_pulse_width.
+     - medium
+     - Not built: no library holds min_pulse_width yet. The search, its refinement and the unseen-point and
+       push-out checks on it come together.
+     - ``plan:char:min_pulse_width``.
+   * - R25
+     - The training split was to be fixed before any figure was seen, but figures were already known.
+     - low
+     - The split is by family name (``bihold/gated.py``) and the cores by a structural rule in
+       ``bihold/char/prefit.py``, both written before the first fit. Seen before them: the scratch figures of the
+       second review (dfrtp_1, sdfxtp_1 and edfxtp_1 on the bench, the probe refits with seven allowed flops). The
+       term sets and the choice rule were written before the first fit ran; its first trial run printed each
+       variant's per-net error on the gated flops' nets before the rule was committed (8f17d73), and the rule was
+       not changed afterwards.
+     - The generator's rule and the commit history of ``bihold/char/prefit.py``.
+   * - R26
+     - Loops as whole strongly connected groups miss edfxtp_1, and gates directed one by one in netlist order leave
+       bh_dff_tg_1 with no loop.
+     - high
+     - ``bihold/char/loops.py``: a transmission gate with a side on no gate belongs to its logic stage, the others are
+       directed in rounds, and a loop is a pair of stages that lead to each other. Every sky130_fd_sc_hd flop gets
+       two loops and its clock nets marked, edfxtp_1 included; no latch, clock gate or combinational cell gets a
+       marked net. Two cases the rule gets wrong (an output read from the feedback node, clock devices next to the
+       rails) are listed misses.
+     - ``tests/test_loops.py`` (made-up latch, flops with clocked-inverter feedback, set and reset, and an enable
+       feedback joining master and slave, a clock gate and an XOR, each against a hand marking and with shuffled
+       lines; bh_dff_tg_1; every kit cell); ``plan:prelayout:loops_output_on_feedback`` and
+       ``plan:prelayout:kind_clock_at_rail``.
+   * - R27
+     - The loop mark was preferred on the gated flop's bench, and no validation flop was benched.
+     - high
+     - Every candidate runs three held-out cores' flops (dfrtp_1, dfstp_1, sdfrtp_1) through the constraint and
+       clock-to-Q benches, each estimated by the fit without its core, against its extracted layout. The rule takes
+       the least worst hold median among the variants within 1.2 times the lowest leave-one-core-out rms.
+     - The choice table in ``reports/prelayout.md``; ``tests/test_prelayout.py::test_choice_*``.
+   * - R28
+     - One mark for clock and set/reset nets balances the two kinds by least squares.
+     - medium
+     - Separate ``clock`` and ``setreset`` terms. A marked net is of the set/reset kind when one of its access
+       devices has a supply on its channel, a rule fixed before the first fit.
+     - Residuals of each kind on the held-out cores in ``reports/prelayout.md``; ``tests/test_loops.py`` (kinds
+       against the hand marking).
+   * - R29
+     - A 0/1 mark gives every flop the same clock wiring, so a scan mux's longer clock net is missed.
+     - medium
+     - ``reach`` on every net and ``clock_reach`` on marked ones were candidates. The scan flops' clock-net residual
+       is reported on its own as the measure of a scan flop of ours; bh_sdff_tg_1 is not built yet.
+     - ``reports/prelayout.md`` (scan flops' clock nets); ``plan:cell:bh_sdff_tg_1``.
+   * - R30
+     - Every validation flop had a training twin of the same core.
+     - medium
+     - Six cores by the rule "every input but the clock", selection leave one core out, and the benches on flops
+       estimated without their core.
+     - ``tests/test_prelayout.py::test_core_rule_on_a_name_of_each_core``,
+       ``test_family_exclusion_just_inside_and_outside``,
+       ``test_leave_one_core_out_fits_without_the_core_it_estimates``; the variant table.
    * - S1
      - SE and DE constraints measured in one data state can be optimistic for the other.
      - high
