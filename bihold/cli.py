@@ -124,7 +124,7 @@ def prelayout_flops_command(args):
     from bihold.char import prefit
     from bihold.char.corner import from_kit
 
-    rows = prefit.diagnose_flops(from_kit(args.corner), args.workers, Path(args.build))
+    rows = prefit.diagnose_flops(from_kit(args.corner), args.workers, Path(args.build), names=args.cells)
     print(f"prelayout flops: {len(rows)} runs; reports/prelayout_flops.md written")
     return 0
 
@@ -381,6 +381,7 @@ def main(argv=None):
     fit.set_defaults(handler=prelayout_fit_command)
     flops = steps.add_parser("flops", help="after the choice: every variant's estimate of the gated kit flops, a diagnosis")
     flops.add_argument("--corner", default=DEFAULT_CORNER)
+    flops.add_argument("--cells", nargs="+", help="some of the gated kit flops (default: all, each with a description)")
     flops.set_defaults(handler=prelayout_flops_command)
     write = steps.add_parser("write", help="write build/CORNER/CELL.spice for every cell and corner of the configurations")
     write.add_argument("configurations", nargs="*", default=None)

@@ -488,3 +488,15 @@ def test_before_and_after_refuses_other_time_units(tmp_path):
     report.write_text("# Pre-layout estimate\n")
     with pytest.raises(prefit.FitError, match="time units"):
         prefit.before_after(ROOT / "liberty" / "cisample_tt_025C_1v80.lib", other, ["bh_dff_tg_1"], "test", report)
+
+
+def test_diagnosis_of_a_gated_flop_without_a_description_fails_with_its_name(monkeypatch):
+    from bihold.char.corner import from_kit
+
+    real = Path.is_file
+    monkeypatch.setattr(Path, "is_file", lambda path: False if path.name == "sky130_fd_sc_hd__edfxtp_1.toml" else real(path))
+    monkeypatch.setattr(prefit, "extract", lambda *args: pytest.fail("the diagnosis went on to extract"))
+    with pytest.raises(prefit.FitError, match="sky130_fd_sc_hd__edfxtp_1"):
+        prefit.diagnose_flops(from_kit("tt_025C_1v80"))
+    with pytest.raises(prefit.FitError, match="not a gated kit flop"):
+        prefit.diagnose_flops(from_kit("tt_025C_1v80"), names=["dfrtp_1"])

@@ -882,7 +882,7 @@ def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pa
 
 
 # EVERY VARIANT ON THE GATED FLOPS, AFTER THE CHOICE
-def diagnose_flops(corner, workers=None, build=ROOT / "build", report=ROOT / "reports" / "prelayout_flops.md"):
+def diagnose_flops(corner, workers=None, build=ROOT / "build", report=ROOT / "reports" / "prelayout_flops.md", names=None):
     """Each variant's estimate of every gated kit flop that has a cell description, through the kit-median bench
     on the flop's recorded index. It reads the choice from the committed coefficients and writes nothing that the
     choice reads."""
@@ -892,21 +892,25 @@ def diagnose_flops(corner, workers=None, build=ROOT / "build", report=ROOT / "re
     from bihold.char.cell import load_named
     from bihold.qa import kitmedian
 
+    names = [name[len(PREFIX):] if name.startswith(PREFIX) else name for name in names] if names else GATED_FLOPS
+    unknown = sorted(set(names) - set(GATED_FLOPS))
+    if unknown:
+        raise FitError(f"{', '.join(unknown)}: not a gated kit flop ({', '.join(GATED_FLOPS)})")
+    undescribed = [full(name) for name in names if not (ROOT / "cells" / f"{full(name)}.toml").is_file()]
+    if undescribed:
+        raise FitError(f"gated kit flops with no cell description in cells/: {', '.join(undescribed)}; the diagnosis "
+                       "runs each gated flop on the index its description records")
     run = runname.name("make prelayout-flops")
     committed = prelayout.load()
     folder = Path(build).resolve() / "prelayout"
-    training_names = sorted({name for names in TRAINING_SETS.values() for name in names})
+    training_names = sorted({name for members in TRAINING_SETS.values() for name in members})
     paths = extract(training_names, folder / "extracted")
     training_pairs = pairs(training_names, paths)
     variants = fit_variants(training_pairs, cores(training_pairs))
     same = [variant for variant in variants if variant.estimate.canonical() == committed.canonical()]
     if len(same) != 1:
         raise FitError("cells/prelayout.toml is not one of the variants the fit gives now: run make prelayout")
-    undescribed = [full(name) for name in GATED_FLOPS if not (ROOT / "cells" / f"{full(name)}.toml").is_file()]
-    if undescribed:
-        raise FitError(f"gated kit flops with no cell description in cells/: {', '.join(undescribed)}; the diagnosis "
-                       "runs each gated flop on the index its description records")
-    cells = [load_named(full(name)) for name in GATED_FLOPS]
+    cells = [load_named(full(name)) for name in names]
     rows = []
     for cell in cells:
         missing = {table.name for table in cell.constraints} - set(cell.index.get(corner.name, {}))
