@@ -55,7 +55,8 @@ CORE_NAMES = {("D", "RESET_B"): "dfr", ("D", "SET_B"): "dfs", ("D", "RESET_B", "
 
 # Held-out flops through the benches, one a core, positive-edge with one output; pins held so D is captured.
 BENCH_FLOPS = {"dfr": "dfrtp_1", "dfs": "dfstp_1", "sdfr": "sdfrtp_1"}
-HELD = {"RESET_B": ("reset", 1), "SET_B": ("set", 1), "SCE": ("scan_enable", 0), "SCD": ("scan_in", 0)}
+HELD = {"RESET_B": ("reset", 1), "SET_B": ("set", 1), "SCE": ("scan_enable", 0), "SCD": ("scan_in", 0),
+        "DE": ("enable", 1)}
 
 # Diagnosis only: the gated kit flops' own extracted nets, read after the choice.
 GATED_FLOPS = [name[len(PREFIX):] for name in gated.GATED_FLOPS]
@@ -538,43 +539,67 @@ def compare(estimated, extracted):
     return {"tables": tables, **pooled}
 
 
-def run_bench(variants, found, core_by_cell, extracted_paths, corner, settings, folder, workers):
-    """Each bench flop through the benches, estimated by every variant fitted without the flop's core, and from
-    its extracted layout. Returns {variant: {flop: comparison}} and {flop: extracted values}."""
-    folder = Path(folder).resolve()
+def _bench_cells(name, pair, extracted_path, estimates, folder):
+    """[(label, cell)] of one flop: its extracted layout, and its plain netlist under each named estimate."""
+    storage = storage_of(pair.plain, pair.supplies, loops.analyse(pair.plain, pair.supplies))
+    extracted = spice.read(extracted_path, name)
+    out = [("extracted", flop_cell(name, extracted_path, extracted,
+                                   {extracted_name(node): sense for node, sense in storage.items()}))]
+    for label, estimate in estimates.items():
+        where = Path(folder) / label / name.replace(PREFIX, "")
+        where.mkdir(parents=True, exist_ok=True)
+        netlist = where / f"{name}.spice"
+        netlist.write_text(prelayout.estimated_text(pair.plain, estimate, source="(kit netlist)")[0])
+        out.append((label, flop_cell(name, netlist, pair.plain, storage)))
+    return out
+
+
+def _measure(cells, corner, settings, folder, workers):
+    """{(flop, label): bench values} of [(flop, label, cell)], every job in one pool."""
     jobs, plans = [], []
-    for core, short in BENCH_FLOPS.items():
-        name = full(short)
-        pair = found[name]
-        if core_by_cell.get(name) != core:
-            raise FitError(f"{name} is of core {core_by_cell.get(name)}, listed as the bench flop of {core}")
-        structure = loops.analyse(pair.plain, pair.supplies)
-        storage = storage_of(pair.plain, pair.supplies, structure)
-        for label in ["extracted"] + [variant.name for variant in variants]:
-            where = folder / label / short
-            where.mkdir(parents=True, exist_ok=True)
-            if label == "extracted":
-                netlist = extracted_paths[name]
-                extracted = spice.read(netlist, name)
-                cell = flop_cell(name, netlist, extracted, {extracted_name(node): sense for node, sense in storage.items()})
-            else:
-                variant = next(one for one in variants if one.name == label)
-                training = {cell: found[cell] for cell in map(full, TRAINING_SETS[variant.training])}
-                estimate = fit_pairs(without_core(training, core_by_cell, core), variant.terms, f"{label}_without_{core}")
-                netlist = where / f"{name}.spice"
-                netlist.write_text(prelayout.estimated_text(pair.plain, estimate, source="(kit netlist)")[0])
-                cell = flop_cell(name, netlist, pair.plain, storage)
-            more, plan = bench_jobs(cell, corner, settings, where / "runs")
-            jobs += more
-            plans.append((short, label, len(more), plan))
+    for short, label, cell in cells:
+        more, plan = bench_jobs(cell, corner, settings, Path(folder) / label / short / "runs")
+        jobs += more
+        plans.append((short, label, len(more), plan))
     finished = run_all(jobs, workers)
     measured, at = {}, 0
     for short, label, count, plan in plans:
         measured[(short, label)] = bench_values(finished[at:at + count], plan, corner)
         at += count
+    return measured
+
+
+def run_bench(variants, found, core_by_cell, extracted_paths, corner, settings, folder, workers):
+    """Each bench flop through the benches, estimated by every variant fitted without the flop's core, and from
+    its extracted layout. Returns {variant: {flop: comparison}} and {flop: extracted values}."""
+    folder = Path(folder).resolve()
+    cells = []
+    for core, short in BENCH_FLOPS.items():
+        name = full(short)
+        if core_by_cell.get(name) != core:
+            raise FitError(f"{name} is of core {core_by_cell.get(name)}, listed as the bench flop of {core}")
+        estimates = {}
+        for variant in variants:
+            training = {cell: found[cell] for cell in map(full, TRAINING_SETS[variant.training])}
+            estimates[variant.name] = fit_pairs(without_core(training, core_by_cell, core), variant.terms,
+                                                f"{variant.name}_without_{core}")
+        cells += [(short, label, cell) for label, cell in _bench_cells(name, found[name], extracted_paths[name], estimates, folder)]
+    measured = _measure(cells, corner, settings, folder, workers)
     results = {variant.name: {short: compare(measured[(short, variant.name)], measured[(short, "extracted")])
                               for short in BENCH_FLOPS.values()} for variant in variants}
     return results, {short: measured[(short, "extracted")] for short in BENCH_FLOPS.values()}
+
+
+def gated_bench(estimate, flop_pairs, extracted_paths, corner, settings, folder, workers):
+    """After the choice, a diagnosis: each gated flop through the same benches, from the chosen estimate and from
+    its extracted layout. {flop: comparison}."""
+    cells = []
+    for name, pair in sorted(flop_pairs.items()):
+        cells += [(name.replace(PREFIX, ""), label, cell)
+                  for label, cell in _bench_cells(name, pair, extracted_paths[name], {"chosen": estimate}, folder)]
+    measured = _measure(cells, corner, settings, Path(folder).resolve(), workers)
+    return {short: compare(measured[(short, "chosen")], measured[(short, "extracted")])
+            for short in sorted({short for short, _ in measured})}
 
 
 def worst(comparisons, prefix):
@@ -685,7 +710,10 @@ def fit(corner, workers=None, build=ROOT / "build", coefficients=prelayout.COEFF
 
     chosen_training = {full(name): training_pairs[full(name)] for name in TRAINING_SETS[chosen.training]}
     flop_pairs = pairs(GATED_FLOPS, paths)
-    text = report_text(run, variants, chosen, chosen_training, validation_pairs, flop_pairs, core_by_cell, extracted_values)
+    log("== after the choice, a diagnosis: the gated flops through the same benches")
+    gated_results = gated_bench(chosen.estimate, flop_pairs, paths, corner, settings, folder / "bench_gated", workers)
+    text = report_text(run, variants, chosen, chosen_training, validation_pairs, flop_pairs, core_by_cell,
+                       training_pairs, gated_results)
     Path(report).write_text(text)
     return chosen
 
@@ -714,9 +742,10 @@ def own_structures():
     return out
 
 
-def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pairs, core_by_cell, extracted_values):
+def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pairs, core_by_cell, every_pair,
+                gated_results):
     estimate = chosen.estimate
-    kit_flops = {name: pair for name, pair in training_pairs.items() if name in core_by_cell}
+    kit_flops = {name: pair for name, pair in every_pair.items() if name in core_by_cell}
     lines = ["# Pre-layout estimate", "", f"Made by {run}.", "",
              "A plain netlist has no source/drain geometry and no wiring. Before it is simulated, the bench writes an "
              "estimated netlist (build/CORNER/CELL.spice) that adds both: AD, AS, PD and PS on every transistor from the "
@@ -760,8 +789,7 @@ def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pa
         f"{pin} at {level}" for pin, (_, level) in HELD.items()) + " where the flop has the pin.", ""]
 
     lines += ["## Marked nets", "",
-              "Every flop of the sets, the gated kit flops and our own cells. No net of a latch, clock gate or "
-              "combinational cell of the sets is marked.", "",
+              "Every flop of both training sets, the gated kit flops and our own cells, with each net's reach.", "",
               "| Cell | Core | Loops | Marked nets (kind, reach) |", "|---|---|---|---|"]
     structures = {name: loops.analyse(pair.plain, pair.supplies) for name, pair in {**kit_flops, **flop_pairs}.items()}
     for name in sorted(kit_flops) + sorted(flop_pairs):
@@ -772,12 +800,10 @@ def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pa
     for name, (structure, _) in own.items():
         marked = ", ".join(f"{net} ({structure.kinds[net]}, {structure.reach[net]})" for net in structure.marked)
         lines.append(f"| {name} | own | {len(structure.loops)} | {marked} |")
-    wrongly = []
-    for name, pair in {**training_pairs, **validation_pairs}.items():
-        if name not in core_by_cell and loops.analyse(pair.plain, pair.supplies).marked:
-            wrongly.append(name)
-    if wrongly:
-        lines += ["", f"Marked nets in cells that are no flip-flop: {_names(wrongly)}."]
+    others = {name: pair for name, pair in {**every_pair, **validation_pairs}.items() if name not in core_by_cell}
+    wrongly = [name for name, pair in sorted(others.items()) if loops.analyse(pair.plain, pair.supplies).marked]
+    lines += ["", f"Marked nets in the {len(others)} latches, clock gates and combinational cells of the sets: "
+              + (_names(wrongly) if wrongly else "none") + "."]
     held_out_reach = {kind: sorted(structures[name].reach[net] for name in kit_flops for net in structures[name].marked
                                    if structures[name].kinds[net] == kind) for kind in ("clock", "setreset")}
     lines += ["", "Reach of the marked nets on the held-out cores against our cells:", "",
@@ -867,6 +893,13 @@ def report_text(run, variants, chosen, training_pairs, validation_pairs, flop_pa
                 lines.append(f"| {variant.name} | {flop} | {table} | {median:+.2f} | {above:.0%} | {below:.0%} | "
                              f"{relative:.1f} | {count} |")
 
+    lines += ["", "## Diagnosis: the gated kit flops through the same benches", "",
+              "After the choice, the gated kit flops (DE at 1 on edfxtp_1) run through the same benches from the chosen "
+              "estimate and from their extracted layout. Estimated minus extracted, as above.", "",
+              "| Flop | Table | Median (ps) | Above | Below | Median (%) | Entries |", "|---|---|---|---|---|---|---|"]
+    for flop, comparison in gated_results.items():
+        for table, (median, above, below, relative, count) in comparison["tables"].items():
+            lines.append(f"| {flop} | {table} | {median:+.2f} | {above:.0%} | {below:.0%} | {relative:.1f} | {count} |")
     lines += ["", "## Diagnosis: the gated kit flops' own extracted nets", "",
               "The chosen estimate against each net's extracted total on the gated kit flops. These nets were in no fit "
               "and in no choice.", ""]
