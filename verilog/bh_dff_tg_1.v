@@ -13,8 +13,8 @@ module bh_dff_tg_1 (
 
     // Delays at CLK slew 0.01 ns and load 0.0005 pF; limits at D and CLK slews 0.01 ns, the larger of rise and fall.
     specify
-        (posedge CLK => (Q +: D)) = (0.2765, 0.2759);
-        $setuphold(posedge CLK, D, 0.1485, -0.0365);
+        (posedge CLK => (Q +: D)) = (0.2811, 0.2972);
+        $setuphold(posedge CLK, D, 0.1344, -0.0358);
     endspecify
 
 endmodule

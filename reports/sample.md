@@ -1,13 +1,13 @@
 # CI sample
 
-Made by `bihold sample` at 6b90a02639+changes, 2026-12-20 08:04 UTC.
+Made by `bihold sample` at ea198ab952+changes, 2026-12-20 17:31 UTC.
 
-Characterisation at tt_025C_1v80: 674 constraint slew pairs (grid and added points), 8108 transients in their searches, 12.0 transients a pair, 22 ngspice jobs, 1590 CPU seconds and 416 s of wall time. The whole sample, gates included, took 530 s of wall time.
+Characterisation at tt_025C_1v80: 674 constraint slew pairs (grid and added points), 8234 transients in their searches, 12.2 transients a pair, 22 ngspice jobs, 908 CPU seconds and 259 s of wall time. The whole sample, gates included, took 344 s of wall time.
 
-| Cell | Kit median of constraints (%) | Kit median of delays and slews (%) | Written |
-|---|---|---|---|
-| bh_dff_tg_1 | no kit table | no kit table | yes |
-| sky130_fd_sc_hd__dfxtp_1 | 24.95 | 6.50 | yes |
+| Cell | Kit median of constraints (%) | On the kit's own points (%) | Kit median of delays and slews (%) | Written |
+|---|---|---|---|---|
+| bh_dff_tg_1 | no kit table | no kit table | no kit table | yes |
+| sky130_fd_sc_hd__dfxtp_1 | 14.46 | 16.46 | 3.95 | yes |
 
 Refinement, points added a table and axis:
 

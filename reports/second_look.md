@@ -1,16 +1,16 @@
 # Second look at one point
 
-Made by `python -m bihold.qa.secondlook liberty/cisample_tt_025C_1v80.lib --report reports/second_look.md` at aa2d7b0c86+changes, 2026-12-20 08:21 UTC.
+Made by `bihold sample` at ea198ab952+changes, 2026-12-20 17:31 UTC.
 
-Library liberty/cisample_tt_025C_1v80.lib at tt_025C_1v80, cell bh_dff_tg_1, pin D. For the setup and hold values, the inner grid point of the table nearest the middle of each axis range was read, and D was placed by a plain transient with fixed sources 1 ps on the safe side and 1 ps on the unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice deck with the project's simulator settings, measured from the written waveforms.
+Library build/lib/cisample_tt_025C_1v80_candidates.lib at tt_025C_1v80, cell bh_dff_tg_1, pin D. For the setup and hold values, the inner grid point of the table nearest the middle of each axis range was read, and D was placed by a plain transient with fixed sources 1 ps on the safe side and 1 ps on the unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice deck with the project's simulator settings, measured from the written waveforms.
 
 The pin capacitance is set against a hand value from the gate areas of the transistors whose gate is the pin, W L Cox plus W times the source and drain overlaps, with toxe, epsrox, cgso and cgdo read from the kit's model cards at run time, plus the capacitors on the pin in the simulated netlist (the pre-layout estimate's wire). The ratio bound of 0.7 to 1.4 is our own.
 
 | Figure | Where | Written | Second look | Limit | Verdict |
 |---|---|---|---|---|---|
-| setup | bh_dff_tg_1 D setup_rising rise_constraint at D 0.75 ns, CLK 0.75 ns | 0.11815 ns | nominal clock-to-Q 423.30 ps; push-out 9.42% at +1 ps, push-out 10.64% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
-| hold | bh_dff_tg_1 D hold_rising fall_constraint at D 0.75 ns, CLK 0.75 ns | -0.24438 ns | nominal clock-to-Q 423.30 ps; push-out 9.79% at +1 ps, push-out 10.22% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
-| capacitance | bh_dff_tg_1 D capacitance | 1.5509 fF | hand 1.7553 fF (wire 0.4610 fF), ratio 0.884 | ratio 0.7 to 1.4 (our own bound) | pass |
+| setup | bh_dff_tg_1 D setup_rising rise_constraint at D 0.75 ns, CLK 0.75 ns | 0.10828 ns | nominal clock-to-Q 442.11 ps; push-out 9.48% at +1 ps, push-out 10.52% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
+| hold | bh_dff_tg_1 D hold_rising fall_constraint at D 0.75 ns, CLK 0.75 ns | -0.21413 ns | nominal clock-to-Q 442.11 ps; push-out 9.77% at +1 ps, push-out 10.22% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
+| capacitance | bh_dff_tg_1 D capacitance | 1.5950 fF | hand 1.7996 fF (wire 0.5052 fF), ratio 0.886 | ratio 0.7 to 1.4 (our own bound) | pass |
 
 Gates on D in the hand value:
 
