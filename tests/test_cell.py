@@ -127,11 +127,10 @@ clock_slews = [0.01, 0.5, 0.9, 1.5]
     ("tt_025C_1v80", ((0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0, 1.5), (0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1.0, 1.5))),
     ("tt_100C_1v80", None),
 ])
-def test_flow_runs_on_the_recorded_index_of_its_corner(monkeypatch, tmp_path, corner_name, recorded):
+def test_flow_runs_on_the_recorded_index_of_its_corner(submitted_constraint_jobs, tmp_path, corner_name, recorded):
     import dataclasses
 
     from bihold.char import constraint, flow, study
-    from bihold.char.corner import from_kit
 
     # Run as drawn, so the test needs no estimated netlist of the corner; the index does not depend on it.
     one = dataclasses.replace(cell.load(_kit_flop(tmp_path, extra=FF_INDEX)), estimate=False)
@@ -142,18 +141,5 @@ def test_flow_runs_on_the_recorded_index_of_its_corner(monkeypatch, tmp_path, co
     expected = recorded or (tuple(kind["data_slews"]), tuple(kind["clock_slews"]))
     assert flow.starting_index(one, table, corner_name, indices) == expected
 
-    class Stop(Exception):
-        pass
-
-    submitted = []
-
-    def capture(jobs, workers=None):
-        submitted.extend(jobs)
-        raise Stop
-
-    monkeypatch.setattr(flow, "run_all", capture)
-    with pytest.raises(Stop):
-        flow.run_cells([one], from_kit(corner_name), "test", 1, tmp_path / "build")
-    (job,) = [job for job in submitted if job.meta.get("table") == table.table and
-              job.meta.get("timing_type") == table.timing_type and job.meta.get("pin") == table.pin]
-    assert job.meta["pairs"] == [list(pair) for pair in constraint.order_pairs(list(expected[0]), list(expected[1]))]
+    pairs = submitted_constraint_jobs(one, corner_name, tmp_path / "build")
+    assert pairs[table.name] == [list(pair) for pair in constraint.order_pairs(list(expected[0]), list(expected[1]))]

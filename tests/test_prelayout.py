@@ -344,36 +344,23 @@ def test_compare_gives_signed_medians_and_shares():
 
 
 # RECORDED INDEX OF A KIT FLOP
-def test_kit_flop_runs_on_its_recorded_index(monkeypatch, tmp_path):
+def test_kit_flop_runs_on_its_recorded_index(submitted_constraint_jobs, tmp_path):
     from bihold.char import constraint, flow, study
-    from bihold.char.corner import from_kit
 
     cell = load_named("sky130_fd_sc_hd__dfxtp_1")
-    assert set(cell.index["tt_025C_1v80"]) == {table.name for table in cell.constraints}
+    recorded = cell.index["tt_025C_1v80"]
+    assert set(recorded) == {table.name for table in cell.constraints}
     _, method = study.load_grid()
     indices = method["constraint"]["tables"]
     for table in cell.constraints:
-        assert flow.starting_index(cell, table, "tt_025C_1v80", indices) == cell.index["tt_025C_1v80"][table.name]
+        assert flow.starting_index(cell, table, "tt_025C_1v80", indices) == recorded[table.name]
     kind = indices["hold_rising_fall"]
-    assert cell.index["tt_025C_1v80"]["D_hold_rising_fall"] != (tuple(kind["data_slews"]), tuple(kind["clock_slews"]))
+    assert recorded["D_hold_rising_fall"] != (tuple(kind["data_slews"]), tuple(kind["clock_slews"]))
 
-    class Stop(Exception):
-        pass
-
-    submitted = []
-
-    def capture(jobs, workers=None):
-        submitted.extend(jobs)
-        raise Stop
-
-    monkeypatch.setattr(flow, "run_all", capture)
-    with pytest.raises(Stop):
-        flow.run_cells([cell], from_kit("tt_025C_1v80"), "test", 1, tmp_path)
+    pairs = submitted_constraint_jobs(cell, "tt_025C_1v80", tmp_path)
     for table in cell.constraints:
-        (job,) = [job for job in submitted if job.meta.get("table") == table.table and
-                  job.meta.get("timing_type") == table.timing_type and job.meta.get("pin") == table.pin]
-        data, clock = cell.index["tt_025C_1v80"][table.name]
-        assert job.meta["pairs"] == [list(pair) for pair in constraint.order_pairs(list(data), list(clock))]
+        data, clock = recorded[table.name]
+        assert pairs[table.name] == [list(pair) for pair in constraint.order_pairs(list(data), list(clock))]
 
 
 def test_index_of_a_table_the_cell_lacks_fails(tmp_path):

@@ -64,13 +64,24 @@ through OpenSTA. FIGURES
 A plain netlist, ours or the kit's, has no source/drain geometry and no wiring. Every bench therefore simulates its
 pre-layout estimate, build/CORNER/CELL.spice: AD, AS, PD and PS on each transistor from the class of each terminal
 (on a supply, a series node, or a contacted node shared by one, two or more diffusions of its polarity), and a
-capacitor to ground on every net from a linear model of the net's gate and diffusion terminals, whether it is a
-port, and how many channel-connected stages it reaches. Both are fitted on the kit's extracted layouts (`signoff
-extract`) of latches, clock gates and combinational cells, never a flip-flop, and the variant is chosen by its
-per-net error on validation cells and by two latch pairs run through the same benches, estimated against extracted
-(`make prelayout`, `reports/prelayout.md`, coefficients in `cells/prelayout.toml`). Each written library records the
-digest of every netlist it was characterised on, and `bihold prelayout check` fails when the current estimate
-differs.
+capacitor to ground on every net from a linear model of the net's terminals, its stages and its place among the
+cell's storage loops. Both are fitted on the kit's extracted layouts (`signoff extract`) of latches, clock gates,
+combinational cells and the kit's flip-flops with set, reset or both (`make prelayout`, `reports/prelayout.md`,
+coefficients in `cells/prelayout.toml`). No cell of a gated flop's core (the dfxtp, dfxbp, edfxtp, edfxbp, sdfxtp,
+sdfxbp, sedfxtp and sedfxbp families, `bihold/gated.py`) is in any set.
+
+Storage loops are found from the netlist alone (`bihold/char/loops.py`). A transmission gate with a side on no gate
+belongs to its logic stage, the others are stages of their own, directed in rounds from the nets already driven,
+and a storage loop is a pair of stages that lead to each other. A net that controls access devices of two or more
+loops is marked, as the clock kind, or as the set/reset kind when one of those devices has a supply on its
+channel. On sky130_fd_sc_hd the rule marks the two internal clock nets of every flip-flop (and the set and reset
+nets where there are any) and no net of a latch, clock gate or combinational cell.
+
+The flops are split into six cores (the set of inputs other than the clock), and a variant of the estimate is
+chosen by its per-net error on each core estimated without it, and by three held-out cores' flops (dfrtp_1,
+dfstp_1, sdfrtp_1) run through the constraint and clock-to-Q benches, estimated against extracted, hold first.
+Each written library records the digest of every netlist it was characterised on, and `bihold prelayout check`
+fails when the current estimate differs.
 
 A cell description (`cells/CELL.toml`) names the netlist, the pins and their roles, the storage nodes that set a
 prior state, and each constraint table with its expected outcome (Q switches, or Q keeps its value). Decks are
@@ -93,10 +104,10 @@ The own accuracy gates run on every sample build and fail CI when missed:
 | unseen constraint points, one third into each interval | min(3 ps, max(2 ps, 5%)) | reports/unseen.md |
 | push-out at the written values, four corners and one inner point of every table | 10% within 2 points | reports/pushout.md |
 | whole timed path, OpenSTA against ngspice of two flops back to back | 10% | reports/timed_path.bh_dff_tg_1.md |
-| kit median of each kit flop on its estimated netlist: constraints, and delays and slews | 25% and 10% | reports/kit_median.md |
+| kit median of each kit flop on its estimated netlist: constraints over all entries and over the entries on the kit's own index points, and delays and slews | 25%, 25% and 10% | reports/kit_median.md |
 
-CI also checks each gated kit flop's constraint median from signoff's reference table
-(`python -m bihold.qa.kitmedian reference`), the committed libraries' estimate digests (`bihold prelayout check`),
+CI also checks each gated kit flop's constraint median from signoff's reference table, over all entries and on the
+kit's own points (`python -m bihold.qa.kitmedian reference`), the committed libraries' estimate digests (`bihold prelayout check`),
 and that no row of `signoff/pending` names an accuracy gate (`python -m bihold.qa.pendinggates`).
 
 ## Measured
@@ -109,29 +120,31 @@ last own check, the digest check of the committed libraries, on a bug fixed in c
 own. One session a table costs about an eighth of the CPU time of one ngspice process a step on the same search
 (`reports/bench.md`).
 
-The kit flop sky130_fd_sc_hd__dfxtp_1 is in the written library, characterised on its estimated netlist. Against the
-kit's tables its constraint median is 24.95% over 342 entries (the specification's bound is 25%) and its delay and
-slew median 6.50% (bound 10%). Our bench gave these figures (`make kitmedian` at 6d68b48 from a fresh clone,
-`reports/kit_median.md`), and so did signoff's reference table in the CI run at 5397f4d. The bare plain netlist
-gives 27.31% and 24.55%, the kit's extracted layout 11.52% and 5.40%.
+The kit flop sky130_fd_sc_hd__dfxtp_1 is in the written library, characterised on its estimated netlist (estimate
+drive1_reach_marks, digest b88ea2e6f822). Against the kit's tables its constraint median is 14.46% over 342 entries
+and 16.46% over the 36 entries on the kit's own index points (the specification's bound is 25% on each), and its
+delay and slew median 3.95% (bound 10%). `make kitmedian` gave these figures at ea198ab952 with the coefficients
+later committed in fc6c60f (`reports/kit_median.md`), and so did the sample of `make lib` and our count from
+signoff's reference table in the same build. The bare plain netlist gives 27.31% (29.32% on the kit's points) and
+24.55%, the kit's extracted layout 11.52% (11.52%) and 5.40%.
 
-The constraint pass is narrow:
-
-- On the kit's own 3 by 3 points alone the median is 27.7% (a diagnosis).
-- The estimate puts the flop's two internal clock nets (a_27_47, a_193_47) 0.82 and 0.87 fF below their extracted
-  totals (`reports/prelayout.md`). The constraint errors are one-sided, setup 17 to 21% high and hold 32 to 35% too
-  negative at the median of each table, which is what an internal clock that switches early would give.
-- Of the six variants of the estimate, only the chosen one brings the flop within 25%; the others give 27.7% to
-  34.1% (`reports/prelayout_flops.md`, a diagnosis made after the choice). The latch-pair bench that chose it puts
-  the next variant under the rule, drive1_stages, only 0.04 points behind (`reports/prelayout.md`), while on the
-  flop the two are 5.4 points apart (24.95% and 30.34%).
+- At the median of each table, our hold is 12.5 ps (fall) and 10.9 ps (rise) below the kit's, against 4.1 and
+  5.4 ps from the extracted layout, and our setup 27.8 and 18.0 ps above it, against 24.4 and 17.8 ps. Before the
+  estimate was trained on flip-flops, hold was 45.3 and 17.5 ps below.
+- The estimate now puts dfxtp_1's two internal clock nets 0.20 fF above their extracted totals, where the earlier
+  estimate put them 0.82 and 0.87 fF below (`reports/prelayout.md`, a diagnosis: no gated flop enters the fit or
+  the choice).
+- On the flops of the held-out cores, 22 of 28 clock nets are within 0.3 fF of extracted, and the largest miss is
+  0.49 fF (sdfbbp_1). Three held-out flops through the benches have hold medians between 10.7 ps below and 8.4 ps
+  above their extracted layout's (`reports/prelayout.md`).
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | bihold/liberty | grammar, reader, writer, tree, table lookup, verbs, semantic diff, scale and clamp, round trip, peer benchmark |
-| bihold/char | corner, cells, SPICE reader, pre-layout estimate and its fit, decks, jobs, searches, studies, flow, cell writer |
+| bihold/char | corner, cells, SPICE reader, storage loops, pre-layout estimate and its fit, decks, jobs, searches, studies, flow, cell writer |
+| bihold/gated.py | the gated kit flops and the families built on their cores |
 | bihold/qa | own gates and checks: unseen points, push-out, timed path, kit median, second look, readers, pending list |
 | cells, verilog | our netlists, cell descriptions, the estimate's coefficients (`cells/prelayout.toml`) and behavioural models |
 | decks, sta | ngspice templates, OpenSTA and Yosys scripts |
