@@ -49,8 +49,9 @@ prelayout: $(BIN)/bihold
 	$(BIN)/bihold --workers $(WORKERS) prelayout fit
 
 # AFTER THE CHOICE: EVERY VARIANT ON THE GATED KIT FLOPS, A DIAGNOSIS (reports/prelayout_flops.md)
+# A gated flop with no cell description fails it; FLOPS names some of them.
 prelayout-flops: $(BIN)/bihold
-	$(BIN)/bihold --workers $(WORKERS) prelayout flops
+	$(BIN)/bihold --workers $(WORKERS) prelayout flops $(if $(FLOPS),--cells $(FLOPS))
 
 # LIBERTY ROUND TRIP OF EVERY sky130_fd_sc_hd AND sg13g2_stdcell CORNER, AND THE PEER READER
 roundtrip: $(BIN)/bihold

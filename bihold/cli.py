@@ -133,7 +133,8 @@ def prelayout_compare_command(args):
     from bihold import runname
     from bihold.char import prefit
 
-    path = prefit.before_after(args.before, args.after, args.cells, runname.name("bihold prelayout compare"))
+    path = prefit.before_after(args.before, args.after, args.cells, runname.name("bihold prelayout compare"),
+                               estimates=args.estimates)
     print(f"prelayout compare: {', '.join(args.cells)} written to {path}")
     return 0
 
@@ -391,6 +392,7 @@ def main(argv=None):
     compare.add_argument("before")
     compare.add_argument("after")
     compare.add_argument("--cells", nargs="+", default=["bh_dff_tg_1"])
+    compare.add_argument("--estimates", nargs=2, metavar=("BEFORE", "AFTER"), help="two coefficient files")
     compare.set_defaults(handler=prelayout_compare_command)
     check = steps.add_parser("check", help="fail when a library's recorded estimate differs from the current one")
     check.add_argument("libraries", nargs="+")

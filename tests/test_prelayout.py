@@ -457,10 +457,15 @@ def test_before_and_after_gives_the_change_in_ps(tmp_path):
     report = tmp_path / "prelayout.md"
     report.write_text("# Pre-layout estimate\n\nbody\n")
     prefit.before_after(before, after, ["bh_dff_tg_1"], "test run", report)
-    prefit.before_after(before, after, ["bh_dff_tg_1"], "test run", report)
+    prefit.before_after(before, after, ["bh_dff_tg_1"], "test run", report,
+                        estimates=(CASES / "coefficients.toml", prelayout.COEFFICIENTS))
     text = report.read_text()
+    wires = {line.split(" | ")[1]: line.split(" | ")[3:5] for line in text.splitlines()
+             if line.startswith("| bh_dff_tg_1 | ck")}
+    assert set(wires) == {"ckn", "ckp"}
+    assert all(float(old) != float(new.rstrip(" |")) for old, new in wires.values())
     assert text.count(prefit.BEFORE_AFTER) == 1 and text.startswith("# Pre-layout estimate\n\nbody\n")
-    rows = [line.split(" | ") for line in text.splitlines() if line.startswith("| bh_dff_tg_1 |")]
+    rows = [line.split(" | ") for line in text.splitlines() if line.startswith("| bh_dff_tg_1 | ") and " | ck" not in line]
     assert len(rows) == 18
     for row in rows:
         old, new, change = float(row[5]), float(row[6]), float(row[7].rstrip(" |"))

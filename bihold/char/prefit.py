@@ -998,9 +998,11 @@ def _timing_tables(library, cell_name):
     return out
 
 
-def before_after(before, after, cells, run, report=ROOT / "reports" / "prelayout.md"):
+def before_after(before, after, cells, run, report=ROOT / "reports" / "prelayout.md", estimates=None):
     """Writes, at the end of the report, each named cell's constraint and clock-to-Q values on the diagonal of the
-    new table's index (first, middle and last points), before and after, in ps."""
+    new table's index (first, middle and last points), before and after, in ps, and with estimates (the two
+    coefficient files) the wire capacitance of each marked net under both."""
+    from bihold.char.cell import load_named
     from bihold.liberty import read
 
     old, new = read(before), read(after)
@@ -1023,6 +1025,19 @@ def before_after(before, after, cells, run, report=ROOT / "reports" / "prelayout
                 shown = ", ".join(f"{point[name]:g}" for name in names)
                 lines.append(f"| {cell_name} | {key[0]} | {key[1]} | {key[2]} | {shown} | {earlier:.1f} | {value:.1f} | "
                              f"{value - earlier:+.1f} |")
+    if estimates:
+        earlier, later = (prelayout.load(path) for path in estimates)
+        lines += ["", f"Wire capacitance of the marked nets, {estimates[0]} ({earlier.variant}) against {estimates[1]} "
+                  f"({later.variant}):", "", "| Cell | Net | Kind | Before (fF) | After (fF) |", "|---|---|---|---|---|"]
+        for cell_name in cells:
+            cell = load_named(cell_name)
+            subcircuit = spice.read(cell.netlist, cell.name)
+            supplies = prelayout.supplies_of(subcircuit, cell.pins)
+            structure = loops.analyse(subcircuit, supplies, cell.pins)
+            old_wire, new_wire = (prelayout.wiring_of(subcircuit, supplies, one, cell.pins) for one in (earlier, later))
+            for net in structure.marked:
+                lines.append(f"| {cell_name} | {net} | {structure.kinds[net]} | {old_wire.get(net, 0.0):.3f} | "
+                             f"{new_wire.get(net, 0.0):.3f} |")
     path = Path(report)
     text = path.read_text()
     text = text.split("\n" + BEFORE_AFTER, 1)[0].rstrip("\n") + "\n\n" + "\n".join(lines) + "\n"

@@ -1,6 +1,6 @@
 # Pre-layout estimate
 
-Made by `make prelayout` at 407a0394f2+changes, 2026-12-20 17:25 UTC.
+Made by `make prelayout` at 06ace47d1c+changes, 2026-12-20 17:43 UTC.
 
 A plain netlist has no source/drain geometry and no wiring. Before it is simulated, the bench writes an estimated netlist (build/CORNER/CELL.spice) that adds both: AD, AS, PD and PS on every transistor from the class of each terminal, and a capacitor from every signal net to ground from a linear model of the net's terminals and of its place among the cell's storage loops. Both are fitted by least squares on the kit's extracted layouts (signoff extract) of the training cells below: latches, clock gates, combinational cells and the kit's flip-flops with set, reset or both. No cell of the gated flops' cores (the dfxtp, dfxbp, edfxtp, edfxbp, sdfxtp, sdfxbp, sedfxtp and sedfxbp families) is in any set.
 
@@ -45,31 +45,47 @@ Storage loops are found from the netlist alone (bihold/char/loops.py). A transmi
 | sdfr | sdfrbp_1, sdfrbp_2, sdfrtn_1, sdfrtp_1, sdfrtp_2, sdfrtp_4 |
 | sdfs | sdfsbp_1, sdfsbp_2, sdfstp_1, sdfstp_2, sdfstp_4 |
 
-Bench flops, one of each of three held-out cores: dfrtp_1 (dfr), dfstp_1 (dfs), sdfrtp_1 (sdfr), with RESET_B at 1, SET_B at 1, SCE at 0, SCD at 0 where the flop has the pin.
+Bench flops, one of each of three held-out cores: dfrtp_1 (dfr), dfstp_1 (dfs), sdfrtp_1 (sdfr), with RESET_B at 1, SET_B at 1, SCE at 0, SCD at 0, DE at 1 where the flop has the pin.
 
 ## Marked nets
 
-Every flop of the sets, the gated kit flops and our own cells. No net of a latch, clock gate or combinational cell of the sets is marked.
+Every flop of both training sets, the gated kit flops and our own cells, with each net's reach.
 
 | Cell | Core | Loops | Marked nets (kind, reach) |
 |---|---|---|---|
 | dfbbn_1 | dfbb | 2 | SET_B (setreset, 12), a_193_47# (clock, 18), a_27_47# (clock, 20), a_941_21# (setreset, 14) |
+| dfbbn_2 | dfbb | 2 | SET_B (setreset, 12), a_193_47# (clock, 18), a_27_47# (clock, 20), a_944_21# (setreset, 14) |
 | dfbbp_1 | dfbb | 2 | SET_B (setreset, 12), a_193_47# (clock, 18), a_27_47# (clock, 20), a_942_21# (setreset, 14) |
 | dfrbp_1 | dfr | 2 | RESET_B (setreset, 14), a_193_47# (clock, 18), a_27_47# (clock, 20) |
+| dfrbp_2 | dfr | 2 | RESET_B (setreset, 14), a_193_47# (clock, 18), a_27_47# (clock, 20) |
 | dfrtn_1 | dfr | 2 | RESET_B (setreset, 14), a_193_47# (clock, 18), a_27_47# (clock, 20) |
 | dfrtp_1 | dfr | 2 | RESET_B (setreset, 14), a_193_47# (clock, 18), a_27_47# (clock, 20) |
+| dfrtp_2 | dfr | 2 | RESET_B (setreset, 14), a_193_47# (clock, 18), a_27_47# (clock, 20) |
+| dfrtp_4 | dfr | 2 | RESET_B (setreset, 14), a_193_47# (clock, 18), a_27_47# (clock, 20) |
 | dfsbp_1 | dfs | 2 | SET_B (setreset, 14), a_193_47# (clock, 20), a_27_47# (clock, 22) |
+| dfsbp_2 | dfs | 2 | SET_B (setreset, 14), a_193_47# (clock, 20), a_27_47# (clock, 22) |
 | dfstp_1 | dfs | 2 | SET_B (setreset, 14), a_193_47# (clock, 20), a_27_47# (clock, 22) |
+| dfstp_2 | dfs | 2 | SET_B (setreset, 14), a_193_47# (clock, 20), a_27_47# (clock, 22) |
+| dfstp_4 | dfs | 2 | SET_B (setreset, 14), a_193_47# (clock, 20), a_27_47# (clock, 22) |
 | sdfbbn_1 | sdfbb | 2 | SET_B (setreset, 12), a_1396_21# (setreset, 14), a_193_47# (clock, 24), a_27_47# (clock, 26) |
+| sdfbbn_2 | sdfbb | 2 | SET_B (setreset, 12), a_1401_21# (setreset, 14), a_193_47# (clock, 24), a_27_47# (clock, 26) |
 | sdfbbp_1 | sdfbb | 2 | SET_B (setreset, 12), a_1400_21# (setreset, 14), a_193_47# (clock, 24), a_27_47# (clock, 26) |
 | sdfrbp_1 | sdfr | 2 | RESET_B (setreset, 20), a_193_47# (clock, 24), a_27_47# (clock, 26) |
+| sdfrbp_2 | sdfr | 2 | RESET_B (setreset, 20), a_193_47# (clock, 24), a_27_47# (clock, 26) |
 | sdfrtn_1 | sdfr | 2 | RESET_B (setreset, 20), a_193_47# (clock, 24), a_27_47# (clock, 26) |
 | sdfrtp_1 | sdfr | 2 | RESET_B (setreset, 20), a_193_47# (clock, 24), a_27_47# (clock, 26) |
+| sdfrtp_2 | sdfr | 2 | RESET_B (setreset, 20), a_193_47# (clock, 24), a_27_47# (clock, 26) |
+| sdfrtp_4 | sdfr | 2 | RESET_B (setreset, 20), a_193_47# (clock, 24), a_27_47# (clock, 26) |
 | sdfsbp_1 | sdfs | 2 | SET_B (setreset, 14), a_643_369# (clock, 28), a_809_369# (clock, 26) |
+| sdfsbp_2 | sdfs | 2 | SET_B (setreset, 14), a_652_47# (clock, 28), a_818_47# (clock, 26) |
 | sdfstp_1 | sdfs | 2 | SET_B (setreset, 14), a_643_369# (clock, 28), a_809_369# (clock, 26) |
+| sdfstp_2 | sdfs | 2 | SET_B (setreset, 14), a_643_369# (clock, 28), a_809_369# (clock, 26) |
+| sdfstp_4 | sdfs | 2 | SET_B (setreset, 14), a_643_369# (clock, 28), a_809_369# (clock, 26) |
 | dfxtp_1 | gated | 2 | a_193_47# (clock, 16), a_27_47# (clock, 18) |
 | edfxtp_1 | gated | 2 | a_193_47# (clock, 24), a_27_47# (clock, 26) |
 | bh_dff_tg_1 | own | 2 | ckn (clock, 18), ckp (clock, 16) |
+
+Marked nets in the 91 latches, clock gates and combinational cells of the sets: none.
 
 Reach of the marked nets on the held-out cores against our cells:
 
@@ -502,6 +518,29 @@ Each table's median signed difference (estimated minus extracted, ps), the share
 | all_reach_marks_reach | sdfrtp_1 | rise_transition | +0.17 | 100% | 0% | 0.0 | 9 |
 | all_reach_marks_reach | sdfrtp_1 | fall_transition | -0.10 | 0% | 100% | 0.1 | 9 |
 
+## Diagnosis: the gated kit flops through the same benches
+
+After the choice, the gated kit flops (DE at 1 on edfxtp_1) run through the same benches from the chosen estimate and from their extracted layout. Estimated minus extracted, as above.
+
+| Flop | Table | Median (ps) | Above | Below | Median (%) | Entries |
+|---|---|---|---|---|---|---|
+| dfxtp_1 | D_hold_rising_rise | -5.34 | 33% | 67% | 8.7 | 9 |
+| dfxtp_1 | D_hold_rising_fall | -8.83 | 11% | 89% | 6.3 | 9 |
+| dfxtp_1 | D_setup_rising_rise | -0.26 | 44% | 56% | 4.9 | 9 |
+| dfxtp_1 | D_setup_rising_fall | +5.59 | 89% | 11% | 2.6 | 9 |
+| dfxtp_1 | cell_rise | +4.83 | 78% | 22% | 0.3 | 9 |
+| dfxtp_1 | cell_fall | -17.21 | 0% | 100% | 3.4 | 9 |
+| dfxtp_1 | rise_transition | -0.73 | 0% | 100% | 0.7 | 9 |
+| dfxtp_1 | fall_transition | -0.45 | 0% | 100% | 0.6 | 9 |
+| edfxtp_1 | D_hold_rising_rise | +13.63 | 100% | 0% | 7.8 | 9 |
+| edfxtp_1 | D_hold_rising_fall | +22.12 | 100% | 0% | 6.3 | 9 |
+| edfxtp_1 | D_setup_rising_rise | -13.91 | 0% | 100% | 7.1 | 9 |
+| edfxtp_1 | D_setup_rising_fall | -39.30 | 0% | 100% | 8.4 | 9 |
+| edfxtp_1 | cell_rise | -36.28 | 0% | 100% | 8.2 | 9 |
+| edfxtp_1 | cell_fall | +7.00 | 67% | 33% | 1.2 | 9 |
+| edfxtp_1 | rise_transition | -0.72 | 0% | 100% | 1.5 | 9 |
+| edfxtp_1 | fall_transition | -1.12 | 0% | 100% | 2.1 | 9 |
+
 ## Diagnosis: the gated kit flops' own extracted nets
 
 The chosen estimate against each net's extracted total on the gated kit flops. These nets were in no fit and in no choice.
@@ -538,3 +577,34 @@ sky130_fd_sc_hd__edfxtp_1: 12 nets, rms 0.386 fF, mean -0.139 fF.
 | CLK |  | 0.428 | 0.492 | -0.063 |
 | Q |  | 0.336 | 0.371 | -0.035 |
 
+## Our flops before and after the estimate
+
+Made by `bihold prelayout compare` at e3a4256779+changes, 2026-12-20 18:03 UTC: build/cisample_tt_025C_1v80.at_067c151.lib against liberty/cisample_tt_025C_1v80.lib, looked up on the diagonal of the new table's index (first, middle and last points of each axis), in ps.
+
+| Cell | Pin | Arc | Table | Point | Before (ps) | After (ps) | Change (ps) |
+|---|---|---|---|---|---|---|---|
+| bh_dff_tg_1 | D | hold_rising | fall_constraint | 0.01, 0.01 | -55.1 | -42.7 | +12.4 |
+| bh_dff_tg_1 | D | hold_rising | fall_constraint | 0.5, 0.5 | -178.5 | -153.3 | +25.3 |
+| bh_dff_tg_1 | D | hold_rising | fall_constraint | 1.5, 1.5 | -426.8 | -384.5 | +42.3 |
+| bh_dff_tg_1 | D | hold_rising | rise_constraint | 0.01, 0.01 | -36.5 | -35.8 | +0.7 |
+| bh_dff_tg_1 | D | hold_rising | rise_constraint | 0.35, 0.35 | -71.0 | -62.6 | +8.4 |
+| bh_dff_tg_1 | D | hold_rising | rise_constraint | 1.5, 1.5 | -128.6 | -106.3 | +22.4 |
+| bh_dff_tg_1 | D | setup_rising | fall_constraint | 0.01, 0.01 | 148.5 | 134.4 | -14.1 |
+| bh_dff_tg_1 | D | setup_rising | fall_constraint | 0.5, 0.35 | 280.4 | 262.1 | -18.3 |
+| bh_dff_tg_1 | D | setup_rising | fall_constraint | 1.5, 1.5 | 522.8 | 486.4 | -36.3 |
+| bh_dff_tg_1 | D | setup_rising | rise_constraint | 0.01, 0.01 | 78.3 | 79.9 | +1.6 |
+| bh_dff_tg_1 | D | setup_rising | rise_constraint | 0.5, 0.35 | 113.5 | 108.8 | -4.7 |
+| bh_dff_tg_1 | D | setup_rising | rise_constraint | 1.5, 1.5 | 148.3 | 132.1 | -16.2 |
+| bh_dff_tg_1 | Q | rising_edge | cell_fall | 0.01, 0.0005 | 275.9 | 297.2 | +21.4 |
+| bh_dff_tg_1 | Q | rising_edge | cell_fall | 0.122474, 0.00900162 | 363.0 | 384.6 | +21.6 |
+| bh_dff_tg_1 | Q | rising_edge | cell_fall | 1.5, 0.162058 | 1011.2 | 1057.3 | +46.1 |
+| bh_dff_tg_1 | Q | rising_edge | cell_rise | 0.01, 0.0005 | 276.5 | 281.1 | +4.6 |
+| bh_dff_tg_1 | Q | rising_edge | cell_rise | 0.122474, 0.00900162 | 384.7 | 390.1 | +5.4 |
+| bh_dff_tg_1 | Q | rising_edge | cell_rise | 1.5, 0.162058 | 1667.3 | 1696.0 | +28.6 |
+
+Wire capacitance of the marked nets, build/prelayout.at_067c151.toml (all_stages) against cells/prelayout.toml (drive1_reach_marks):
+
+| Cell | Net | Kind | Before (fF) | After (fF) |
+|---|---|---|---|---|
+| bh_dff_tg_1 | ckn | clock | 2.132 | 3.155 |
+| bh_dff_tg_1 | ckp | clock | 1.559 | 2.627 |
