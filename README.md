@@ -112,20 +112,20 @@ and that no row of `signoff/pending` names an accuracy gate (`python -m bihold.q
 
 ## Measured
 
-The whole CI run (`.ci/run` on a clean clone, an empty HOME, two cores by `taskset -c 0,1`, while other runs used
-the machine's other six cores) took 23 min 45 s at commit 5397f4d on 2026-12-20: 2.4 min for the environment and
-tests, 17.5 min for the sample (characterisation 13.2 min, 674 constraint slew pairs at 12.0 transients a pair,
-`reports/sample.md`), and 3.8 min for signoff, of which the three planted faults took 220 s. That run ended at its
-last own check, the digest check of the committed libraries, on a bug fixed in commit 21d08a6; the times are its
-own. One session a table costs about an eighth of the CPU time of one ngspice process a step on the same search
-(`reports/bench.md`).
+The whole CI run (`.ci/run` on a clean clone, an empty HOME, two cores by `taskset -c 0,1`, while a diagnosis ran
+on three of the machine's other cores) took 15 min 26 s at commit 28f98f4 on 2026-12-20, and ended green: 2.3 min
+for the environment and tests, 0.8 min for the round trip, 9.7 min for the sample (characterisation 7.6 min, 674
+constraint slew pairs at 12.2 transients a pair, 886 CPU seconds), and 2.6 min for signoff, of which the three
+planted faults took 150 s. One session a table costs about an eighth of the CPU time of one ngspice process a step
+on the same search (`reports/bench.md`).
 
 The kit flop sky130_fd_sc_hd__dfxtp_1 is in the written library, characterised on its estimated netlist (estimate
 drive1_reach_marks, digest b88ea2e6f822). Against the kit's tables its constraint median is 14.46% over 342 entries
 and 16.46% over the 36 entries on the kit's own index points (the specification's bound is 25% on each), and its
 delay and slew median 3.95% (bound 10%). `make kitmedian` gave these figures at ea198ab952 with the coefficients
 later committed in fc6c60f (`reports/kit_median.md`), and so did the sample of `make lib` and our count from
-signoff's reference table in the same build. The bare plain netlist gives 27.31% (29.32% on the kit's points) and
+signoff's reference table in the same build. The CI run at 28f98f4 gave the same three figures, from its sample and
+from signoff's reference table. The bare plain netlist gives 27.31% (29.32% on the kit's points) and
 24.55%, the kit's extracted layout 11.52% (11.52%) and 5.40%.
 
 - At the median of each table, our hold is 12.5 ps (fall) and 10.9 ps (rise) below the kit's, against 4.1 and
