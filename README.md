@@ -134,6 +134,9 @@ from signoff's reference table. The bare plain netlist gives 27.31% (29.32% on t
 - The estimate now puts dfxtp_1's two internal clock nets 0.20 fF above their extracted totals, where the earlier
   estimate put them 0.82 and 0.87 fF below (`reports/prelayout.md`, a diagnosis: no gated flop enters the fit or
   the choice).
+- Every variant of the estimate with the loop terms gives dfxtp_1 12.80 to 16.50% over all entries and 13.75 to
+  18.50% on the kit's own points; without them, 16.58 to 20.89% and 19.41 to 25.29% (`make prelayout-flops
+  FLOPS=sky130_fd_sc_hd__dfxtp_1`, `reports/prelayout_flops.md`, a diagnosis made after the choice).
 - On the flops of the held-out cores, 22 of 28 clock nets are within 0.3 fF of extracted, and the largest miss is
   0.49 fF (sdfbbp_1). Three held-out flops through the benches have hold medians between 10.7 ps below and 8.4 ps
   above their extracted layout's (`reports/prelayout.md`).
