@@ -376,7 +376,8 @@ def core_of(subcircuit, supplies=None):
     structure = loops.analyse(subcircuit, supplies)
     clocks = sorted(net for net, kind in structure.kinds.items() if kind == "clock")
     if len(structure.loops) < 2 or not clocks:
-        raise FitError(f"{subcircuit.name}: {len(structure.loops)} storage loops and no clock-kind net, so no flip-flop")
+        raise FitError(f"{subcircuit.name}: {len(structure.loops)} storage loops and {len(clocks)} clock-kind nets, "
+                       "so no flip-flop")
     sources = set()
     for net in clocks:
         sources |= _clock_sources(structure, net, len(structure.stages))
