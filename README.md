@@ -83,8 +83,9 @@ dfstp_1, sdfrtp_1) run through the constraint and clock-to-Q benches, estimated 
 Each written library records the digest of every netlist it was characterised on, and `bihold prelayout check`
 fails when the current estimate differs.
 
-A cell description (`cells/CELL.toml`) names the netlist, the pins and their roles, the storage nodes that set a
-prior state, and each constraint table with its expected outcome (Q switches, or Q keeps its value). Decks are
+A cell description (`cells/CELL.toml`) names the netlist, the pins and their roles, the pins held at a level in
+every bench (`[held]`), the storage nodes that set a prior state, and each constraint table with its expected
+outcome (Q switches, or Q keeps its value). Decks are
 templates in `decks/` with `<<field>>` fields. One ngspice process runs one table: it loads the models once and
 runs the whole search for every slew pair in its control script, moving the edges with `alter`.
 
@@ -95,7 +96,7 @@ runs the whole search for every slew pair in its control script, moving the edge
 | Search | nominal clock-to-Q at a relaxed offset, a bracket warm-started from the neighbouring slew pair, a secant on the log of the push-out to 0.05 ps, then a bisection on the capture criterion to 1 ps |
 | Written value | the push-out criterion; both criteria are kept in `build/raw` |
 | Simulator | the settings chosen in `reports/step.md`, stored in `cells/grid.toml` |
-| Index | the kit's points plus points chosen from the curvature run in `reports/curvature.md`, refined by midpoint and cell-centre probes; a kit flop runs on the index recorded in its cell description, with no refinement |
+| Index | the kit's points plus points chosen from the curvature run in `reports/curvature.md`, refined by midpoint and cell-centre probes; a kit flop runs on the index recorded in its cell description for the corner (`[index.CORNER.TABLE]`, holding that corner's kit points), with no refinement |
 
 The own accuracy gates run on every sample build and fail CI when missed:
 
