@@ -139,11 +139,10 @@ def run(cell_names, corner_name, library_name, build, workers):
     for cell in cells:
         if cell.kit:
             found = kitmedian.measure(candidates, corner.kit_library, cell.name)
-            on_points = [row for row in found["constraints"] if row[5]]
-            if not on_points:
-                raise SampleError(f"{cell.name}: no constraint entry on the kit's own index points")
-            medians[cell.name] = (kitmedian.median_pct(found["constraints"]), kitmedian.median_pct(on_points),
-                                  kitmedian.median_pct(found["delays"]))
+            try:
+                medians[cell.name] = kitmedian.medians(found)
+            except kitmedian.MedianError as error:
+                raise SampleError(f"{cell.name}: {error}") from None
             bounds[cell.name] = median_bounds(cell)
             print(f"kit median {cell.name}: constraints {medians[cell.name][0]:.2f}% over all entries and "
                   f"{medians[cell.name][1]:.2f}% on the kit's own points (bound {bounds[cell.name][0]:g}% each), "

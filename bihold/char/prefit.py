@@ -445,7 +445,7 @@ def storage_of(subcircuit, supplies, structure, output="Q"):
         if len(signals) != 1:
             raise FitError(f"{subcircuit.name}: {net} is driven from {signals}, not from one internal net")
         net, sense = signals[0], "!IQ" if sense == "IQ" else "IQ"
-        for (first, second), nets in zip(structure.loops, structure.loop_nets):
+        for first, second in structure.loops:
             pair = (structure.stages[first], structure.stages[second])
             if net in pair[0].outputs | pair[1].outputs:
                 reader = pair[1] if net in pair[0].outputs else pair[0]
@@ -989,14 +989,11 @@ BEFORE_AFTER = "## Our flops before and after the estimate"
 def _timing_tables(library, cell_name):
     """{(pin, timing_type, table kind): table} of a cell's constraint and clock-to-Q tables."""
     from bihold.liberty import table
+    from bihold.qa.kitmedian import _arcs
 
-    out = {}
-    for pin in library.group("cell", cell_name).groups("pin"):
-        for timing in pin.groups("timing"):
-            for kind in ("rise_constraint", "fall_constraint", "cell_rise", "cell_fall"):
-                for group in timing.groups(kind):
-                    out[(pin.name, timing.get("timing_type"), kind)] = table(library, group)
-    return out
+    return {(pin, timing_type, kind): table(library, group)
+            for (pin, _, timing_type), timing in _arcs(library.group("cell", cell_name)).items()
+            for kind in ("rise_constraint", "fall_constraint", "cell_rise", "cell_fall") for group in timing.groups(kind)}
 
 
 def before_after(before, after, cells, run, report=ROOT / "reports" / "prelayout.md", estimates=None):
