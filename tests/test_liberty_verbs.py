@@ -55,14 +55,12 @@ def test_merge_follows_input_order_not_file_names(tmp_path):
     assert cell_names(merged) == ["bh_inv_1", "bh_buf_2", "bh_buf_1"]
 
 
-def test_split_refuses_duplicate_cell_and_empty_library():
+def test_split_refuses_duplicate_cell():
     text = INTERLEAVED.read_text().replace("cell (bh_buf_2)", "cell (bh_buf_1)")
     with pytest.raises(LibertyError) as info:
         split(parse(text, "dup.lib"))
     assert info.value.file == "dup.lib"
     assert info.value.line == text[: text.index("cell (bh_buf_1)", text.index("cell (bh_buf_1)") + 1)].count("\n") + 1
-    with pytest.raises(LibertyError, match="no cell"):
-        split(parse("library (x) {\n  time_unit : \"1ns\";\n}\n", "empty.lib"))
 
 
 def test_split_refuses_non_empty_folder(tmp_path):

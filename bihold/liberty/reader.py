@@ -231,25 +231,27 @@ _PARENTS = {
 def _misplaced(root: Group) -> tuple[str, int] | None:
     """(message, line) for the first group, in file order, under a parent it
     may not have; None when every group stands where it may."""
-    stack = [root]
+    # Depth first, each group checked as it is reached: the order in which
+    # the groups open in the file.
+    stack: list[tuple[Group, Group | None, Group | None]] = [(root, None, None)]
     while stack:
-        g = stack.pop()
-        previous = None
-        children = []
-        for s in g.statements:
-            if type(s) is not Group:
-                continue
-            allowed = _PARENTS.get(s.type)
-            if allowed is not None and g.type not in allowed:
+        g, parent, previous = stack.pop()
+        if parent is not None:
+            allowed = _PARENTS.get(g.type)
+            if allowed is not None and parent.type not in allowed:
                 if previous is not None and previous.end_line is not None \
-                        and previous.type in _ancestors(s.type):
-                    return (f"{s._where()} (line {s.line}) stands in {g._where()}: {previous._where()} "
+                        and previous.type in _ancestors(g.type):
+                    return (f"{g._where()} (line {g.line}) stands in {parent._where()}: {previous._where()} "
                             f"(line {previous.line}) is closed at line {previous.end_line}, "
                             f"probably by an extra '}}'", previous.end_line)
-                return (f"{s._where()} stands in {g._where()} (line {g.line}), where it may not: "
-                        f"a '}}' is probably missing before it", s.line)
-            previous = s
-            children.append(s)
+                return (f"{g._where()} stands in {parent._where()} (line {parent.line}), where it may not: "
+                        f"a '}}' is probably missing before it", g.line)
+        children = []
+        before = None
+        for s in g.statements:
+            if type(s) is Group:
+                children.append((s, g, before))
+                before = s
         stack.extend(reversed(children))
     return None
 

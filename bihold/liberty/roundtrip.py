@@ -2,9 +2,11 @@ from __future__ import annotations
 
 import multiprocessing
 import os
+import re
 import shutil
 import subprocess
 import time
+from collections import Counter
 from pathlib import Path
 
 from .reader import read
@@ -54,7 +56,7 @@ def sta_read(path: Path, log: Path) -> dict:
     """read_liberty in OpenSTA: its warnings and errors, and the cell count it
     reports after the read (no count means the script did not finish)."""
     script = log.with_suffix(".tcl")
-    script.write_text(f"read_liberty {{{path}}}\nputs \"bihold-cells [llength [get_lib_cells */*]]\"\n")
+    script.write_text(f"read_liberty {{{path}}}\nputs \"bihold-cells [llength [get_lib_cells -quiet */*]]\"\n")
     sta = shutil.which("sta")
     if sta is None:
         return {"status": None, "warnings": [], "errors": ["sta is not on PATH"], "cells": None}
@@ -75,6 +77,35 @@ def sta_read(path: Path, log: Path) -> dict:
     }
 
 
+_WARNING_RE = re.compile(r"Warning ([0-9]+): (.*)")
+
+
+def warning_key(line: str, path: str | os.PathLike) -> tuple[str, str]:
+    """(number, text) of an OpenSTA warning, its file and line left out."""
+    match = _WARNING_RE.fullmatch(line.strip())
+    if match is None:
+        return ("", line.strip())
+    text = match.group(2)
+    where = re.match(re.escape(str(path)) + r" line [0-9]+, ", text)
+    if where is not None:
+        text = text[where.end():]
+    return (match.group(1), text)
+
+
+def new_warnings(original: dict, original_path, written: dict, written_path) -> list[str]:
+    """The written file's warnings that the original does not give, as many
+    times over as they outnumber the original's."""
+    left = Counter(warning_key(line, original_path) for line in original["warnings"])
+    out = []
+    for line in written["warnings"]:
+        key = warning_key(line, written_path)
+        if left[key] > 0:
+            left[key] -= 1
+        else:
+            out.append(line)
+    return out
+
+
 # ONE FILE
 
 def one(path: str | os.PathLike, work: str | os.PathLike) -> dict:
@@ -88,7 +119,7 @@ def one(path: str | os.PathLike, work: str | os.PathLike) -> dict:
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     result = {"file": path.name, "size": path.stat().st_size, "cells": None, "times": {}, "sta": None,
-              "differences": None, "shown": [], "error": None}
+              "sta_original": None, "new_warnings": None, "differences": None, "shown": [], "error": None}
     times = result["times"]
     try:
         start = time.perf_counter()
@@ -110,7 +141,9 @@ def one(path: str | os.PathLike, work: str | os.PathLike) -> dict:
         times["write"] = time.perf_counter() - start
         del merged
 
+        result["sta_original"] = sta_read(path, folder / "sta.original.log")
         result["sta"] = sta_read(written, folder / "sta.log")
+        result["new_warnings"] = new_warnings(result["sta_original"], path, result["sta"], written)
 
         start = time.perf_counter()
         differences = diff(original, read(written))
@@ -125,10 +158,18 @@ def one(path: str | os.PathLike, work: str | os.PathLike) -> dict:
     return result
 
 
+def _read_ran(sta: dict | None) -> bool:
+    return sta is not None and sta["status"] == 0 and not sta["errors"]
+
+
 def passed(result: dict) -> bool:
+    """Every step ran, OpenSTA read the written file with no error and no
+    warning that it does not give on the original, counted every cell, and
+    the diff is empty."""
     sta = result["sta"]
-    return (result["error"] is None and sta is not None and sta["status"] == 0 and not sta["warnings"]
-            and not sta["errors"] and sta["cells"] == result["cells"] and result["differences"] == 0)
+    return (result["error"] is None and _read_ran(sta) and _read_ran(result["sta_original"])
+            and result["new_warnings"] == [] and sta["cells"] == result["cells"]
+            and result["differences"] == 0)
 
 
 def _one(arguments):
@@ -146,13 +187,19 @@ def run(files: list[Path], work: str | os.PathLike, workers: int) -> list[dict]:
 
 # REPORT
 
-def _sta_text(sta: dict | None) -> str:
+def _sta_text(sta: dict | None, original: dict | None = None, new: list[str] | None = None) -> str:
     if sta is None:
         return "not run"
     if sta["errors"] or sta["status"] != 0 or sta["cells"] is None:
         first = sta["errors"][0] if sta["errors"] else f"exit {sta['status']}, no cell count"
         return f"failed: {first}"
-    return f"{len(sta['warnings'])} warnings, {sta['cells']} cells"
+    if original is not None and not _read_ran(original):
+        first = original["errors"][0] if original["errors"] else f"exit {original['status']}"
+        return f"failed on the original: {first}"
+    text = f"{len(sta['warnings'])} warnings"
+    if original is not None and new is not None and sta["warnings"]:
+        text += f" ({len(new)} not given on the original)"
+    return f"{text}, {sta['cells']} cells"
 
 
 def table(results: list[dict]) -> str:
@@ -167,7 +214,8 @@ def table(results: list[dict]) -> str:
         outcome = "pass" if r["passed"] else ("FAIL: " + r["error"] if r["error"] else "FAIL")
         rows.append(f"| {r['file']} | {r['size'] / 1e6:.1f} | {r['cells'] if r['cells'] is not None else '-'} "
                     f"| {cell('parse')} | {cell('split')} | {cell('merge')} | {cell('write')} | {cell('diff')} "
-                    f"| {_sta_text(r['sta'])} | {differences} | {outcome} |")
+                    f"| {_sta_text(r['sta'], r.get('sta_original'), r.get('new_warnings'))} "
+                    f"| {differences} | {outcome} |")
     return "\n".join(rows) + "\n"
 
 
@@ -177,10 +225,28 @@ def details(results: list[dict]) -> str:
         if r["passed"]:
             continue
         out.append(f"- {r['file']}:")
-        for line in (r["sta"] or {}).get("warnings", [])[:SHOWN_DIFFERENCES]:
+        for line in (r.get("new_warnings") or (r["sta"] or {}).get("warnings", []))[:SHOWN_DIFFERENCES]:
             out.append(f"  - OpenSTA: {line}")
         for line in r["shown"]:
             out.append(f"  - diff: {line}")
+    return "\n".join(out) + ("\n" if out else "")
+
+
+def warning_lists(results: list[dict]) -> str:
+    """Both files' OpenSTA warnings, for every file where either has one."""
+    out = []
+    for r in results:
+        original = (r.get("sta_original") or {}).get("warnings", [])
+        written = (r["sta"] or {}).get("warnings", [])
+        if not original and not written:
+            continue
+        out.append(f"- {r['file']}: {len(original)} on the original, {len(written)} on the written file, "
+                   f"{len(r.get('new_warnings') or [])} not given on the original")
+        for name, lines in (("original", original), ("written", written)):
+            for line in lines[:SHOWN_DIFFERENCES]:
+                out.append(f"  - {name}: `{line}`")
+            if len(lines) > SHOWN_DIFFERENCES:
+                out.append(f"  - {name}: {len(lines) - SHOWN_DIFFERENCES} more")
     return "\n".join(out) + ("\n" if out else "")
 
 
@@ -192,13 +258,18 @@ def report(results: list[dict], run_name: str, workers: int, wall: float, peer: 
         f"Made by {run_name}, {workers} workers, one file a worker, {wall:.0f} s of wall time for the round trip.",
         "",
         "Each kit file is read, split into one complete library a cell with a manifest of cell order, merged back "
-        "from the cell files, and written. OpenSTA reads the written file (`read_liberty`, then a count of its "
-        "cells), and the semantic diff compares it with the file as read. A file passes when every step ran, "
-        "OpenSTA printed no warning or error and counted every cell, and the diff is empty. Times are wall "
-        "seconds in one worker; merge includes reading the cell files, diff includes reading the written file.",
+        "from the cell files, and written. OpenSTA reads the original and the written file (`read_liberty`, then "
+        "a count of its cells), and the semantic diff compares the written file with the file as read. A file "
+        "passes when every step ran, OpenSTA read both files with no error, gave no warning on the written file "
+        "that it does not give on the original (same number and text, the file and line left out), and counted "
+        "every cell, and the diff is empty. Times are wall seconds in one worker; merge includes reading the "
+        "cell files, diff includes reading the written file.",
         "",
         table(results),
     ]
+    lists = warning_lists(results)
+    if lists:
+        text += ["OpenSTA's warnings on the original and on the written file:", "", lists]
     if failed:
         text += [f"{len(failed)} of {len(results)} files failed.", "", details(results)]
     else:

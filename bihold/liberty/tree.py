@@ -24,16 +24,21 @@ __all__ = [
 NUMBER_PATTERN = r"[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?"
 _NUMBER_RE = re.compile(NUMBER_PATTERN)
 
+# An entry of an index or values string takes no leading '+': OpenSTA reads
+# "+0.02" there as no float and the row comes out one entry short.
+LIST_NUMBER_PATTERN = r"-?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?"
+_LIST_NUMBER_RE = re.compile(LIST_NUMBER_PATTERN)
+
 # Must match the WORD terminal of grammar.lark.
 _WORD_RE = re.compile(r"[A-Za-z0-9_.+\-!$]+(?:\[[0-9]+(?::[0-9]+)?\][A-Za-z0-9_.+\-!$]*)*")
 # Must match the STRING terminal of grammar.lark (without the quotes).
-_STRING_BODY_RE = re.compile(r'(?:[^"\\\n]|\\[\s\S])*')
+_STRING_BODY_RE = re.compile(r'(?:[^"\\\n]|\\\r\n|\\[\s\S])*')
 _CONTINUATION_RE = re.compile(r"\\[ \t]*\r?\n")
 
 # A whole number list in one regex, for the fast path of parse_number_list.
 # The same numbers as NUMBER_PATTERN, written with possessive quantifiers
 # (no backtracking: about twice as fast on the kits' 80 000 table rows).
-_NUMBER_POSSESSIVE = r"[+-]?(?:[0-9]++(?:\.[0-9]*+)?+|\.[0-9]++)(?:[eE][+-]?[0-9]++)?+"
+_NUMBER_POSSESSIVE = r"-?(?:[0-9]++(?:\.[0-9]*+)?+|\.[0-9]++)(?:[eE][+-]?[0-9]++)?+"
 _NUMBER_LIST_RE = re.compile(
     r"[ \t]*+(?:%s)[ \t]*+(?:,[ \t]*+(?:%s)[ \t]*+)*+" % (_NUMBER_POSSESSIVE, _NUMBER_POSSESSIVE)
 )
@@ -107,11 +112,14 @@ def parse_number_list(text: str, file: str | None = None, line: int | None = Non
     offset = 0
     for entry in text.split(","):
         stripped = _CONTINUATION_RE.sub(" ", entry).strip(" \t\r\n")
-        if not _NUMBER_RE.fullmatch(stripped):
+        if not _LIST_NUMBER_RE.fullmatch(stripped):
             lead = len(entry) - len(entry.lstrip(" \t\r\n\\"))
             at = None if line is None else line + text.count("\n", 0, offset + lead)
             if stripped == "":
                 raise LibertyError(f"empty entry in number list \"{text}\"", file, at)
+            if stripped.startswith("+") and _NUMBER_RE.fullmatch(stripped):
+                raise LibertyError(f"bad number {stripped!r} in \"{text}\" (a leading '+' is not read as a "
+                                   "number in an index or values string)", file, at)
             raise LibertyError(f"bad number {stripped!r} in \"{text}\"", file, at)
         out.append(float(stripped))
         offset += len(entry) + 1

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import os
 import re
+import stat
 import tempfile
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from .writer import dumps
 __all__ = ["split", "write_split", "read_split", "merge", "subset", "edit", "resolve", "write_atomic"]
 
 MANIFEST = "manifest"
+HEADER_FILE = "header.lib"
 _FILE_NAME_RE = re.compile(r"[A-Za-z0-9_.+\-]+")
 
 
@@ -20,7 +22,8 @@ _FILE_NAME_RE = re.compile(r"[A-Za-z0-9_.+\-]+")
 
 def split(lib: Group) -> list[tuple[str, Group]]:
     """One complete library per cell: the full header, with the cell at the
-    place it held among the header's statements."""
+    place it held among the header's statements.  A library with no cell
+    gives none."""
     header = [s for s in lib.statements if not (type(s) is Group and s.type == "cell")]
     seen: dict[str, Group] = {}
     out = []
@@ -38,36 +41,49 @@ def split(lib: Group) -> list[tuple[str, Group]]:
         part = Group._raw(lib.type, lib.args, header[:before] + [s] + header[before:], lib.line)
         part.file = lib.file
         out.append((name, part))
-    if not out:
-        raise LibertyError("library has no cell to split", lib.file, lib.line)
     return out
 
 
 def write_split(lib: Group, directory: str | os.PathLike, source: str | None = None) -> Path:
     """Write split(lib) as DIRECTORY/CELL.lib and the manifest of cell order.
+    A library with no cell is written whole as DIRECTORY/header.lib, so that
+    merge gives it back.
 
     DIRECTORY must be new or empty, so that no stale cell file stands beside
     the manifest.  The files are written into a temporary folder first and
     moved in at the end."""
     parts = split(lib)
+    files = [(f"{name}.lib", part) for name, part in parts] or [(HEADER_FILE, lib)]
     for name, part in parts:
         if not _FILE_NAME_RE.fullmatch(name) or name in (".", ".."):
             raise LibertyError(f"cell name {name!r} cannot be a file name", part.file, _cell_of(part).line)
     directory = Path(directory)
-    if directory.exists() and (not directory.is_dir() or any(directory.iterdir())):
+    if directory.exists() and not directory.is_dir():
+        raise LibertyError(f"split folder {directory} exists and is a file")
+    if directory.exists() and any(directory.iterdir()):
         raise LibertyError(f"split folder {directory} exists and is not empty")
-    directory.parent.mkdir(parents=True, exist_ok=True)
-    staging = Path(tempfile.mkdtemp(prefix=".split-", dir=directory.parent))
+    mode = _mode(directory, 0o777)
+    try:
+        directory.parent.mkdir(parents=True, exist_ok=True)
+        staging = Path(tempfile.mkdtemp(prefix=".split-", dir=directory.parent))
+    except OSError as e:
+        raise LibertyError(f"cannot write split folder {directory}: {e.strerror or e}") from None
     try:
         lines = [f"# cell order of library {lib.name}, written by bihold liberty split"
                  + (f" from {source}" if source else ""), ""]
-        for name, part in parts:
-            (staging / f"{name}.lib").write_text(dumps(part), encoding="utf-8", errors="surrogateescape")
-            lines.append(f"{name}.lib")
+        if not parts:
+            lines.append("# the library has no cell: its header alone")
+        for file_name, part in files:
+            (staging / file_name).write_text(dumps(part), encoding="utf-8", errors="surrogateescape")
+            lines.append(file_name)
         (staging / MANIFEST).write_text("\n".join(lines) + "\n", encoding="utf-8")
+        # mkdtemp makes the folder 0700.
+        staging.chmod(mode)
         if directory.exists():
             directory.rmdir()
         staging.rename(directory)
+    except OSError as e:
+        raise LibertyError(f"cannot write split folder {directory}: {e.strerror or e}") from None
     finally:
         if staging.exists():
             for item in staging.iterdir():
@@ -360,17 +376,39 @@ def write_atomic(lib: Group, path: str | os.PathLike, comment: str | None = None
     """Write the library to a temporary file beside ``path`` and move it in,
     so that a failure leaves any earlier file as it was."""
     path = Path(path)
+    if path.is_dir():
+        raise LibertyError(f"output {path} is a folder; give a file name")
     text = dumps(lib, comment=comment)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    mode = _mode(path, 0o666)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    except OSError as e:
+        raise LibertyError(f"cannot write {path}: {e.strerror or e}") from None
     try:
         with os.fdopen(handle, "w", encoding="utf-8", errors="surrogateescape", newline="") as f:
             f.write(text)
+        # mkstemp makes the file 0600.
+        os.chmod(temporary, mode)
         os.replace(temporary, path)
-    except BaseException:
+    except OSError as e:
+        raise LibertyError(f"cannot write {path}: {e.strerror or e}") from None
+    finally:
         if os.path.exists(temporary):
             os.unlink(temporary)
-        raise
+
+
+def _mode(path: Path, full: int) -> int:
+    """Permission bits for a new ``path``: those of the file or folder it
+    replaces, else ``full`` less the umask, as open() and mkdir() give."""
+    try:
+        return stat.S_IMODE(path.stat().st_mode)
+    except OSError:
+        pass
+    # os.umask can only be read by setting it, so it is set back at once.
+    mask = os.umask(0o022)
+    os.umask(mask)
+    return full & ~mask
 
 
 def read_inputs(paths: list[str | os.PathLike]) -> list[Group]:

@@ -30,6 +30,13 @@ file = "missing_brace.lib"
 line = 204
 words = "a '}' is probably missing before it"
 
+[missing_brace_in_pin]
+file = "missing_brace_in_pin.lib"
+# Pin A of bh_inv_1 lost its '}', so pin Y (line 121) is read inside it; the
+# cell bh_dff_1 (line 204) is read inside bh_inv_1 too, but later in the file.
+line = 121
+words = "a '}' is probably missing before it"
+
 [bad_number_letter_o]
 file = "bad_number_letter_o.lib"
 line = 161
@@ -39,6 +46,11 @@ words = "bad number '0.05O8'"
 file = "bad_number_underscore.lib"
 line = 291
 words = "bad number '0.05_08'"
+
+[bad_number_plus]
+file = "bad_number_plus.lib"
+line = 291
+words = "bad number '+0.0818000000'"
 
 [bad_number_nan]
 file = "bad_number_nan.lib"
