@@ -216,9 +216,12 @@ def liberty_scale_command(args):
         raise LibertyError("scale needs either --time-unit/--capacitive-load-unit or --factor with --tables")
     if (args.factor is None) != (args.tables is None):
         raise LibertyError("--factor and --tables go together")
+    if args.dimensionless and not units:
+        raise LibertyError("--dimensionless goes with --time-unit or --capacitive-load-unit")
     library = read(args.library_file)
     if units:
-        library = scale_units(library, time_unit=args.time_unit, capacitive_load_unit=args.capacitive_load_unit)
+        library = scale_units(library, time_unit=args.time_unit, capacitive_load_unit=args.capacitive_load_unit,
+                              dimensionless=args.dimensionless or ())
     else:
         library = scale_tables(library, args.factor, args.tables)
     write_atomic(library, args.out)
@@ -299,6 +302,8 @@ def _liberty_parser(verbs):
     scale.add_argument("--capacitive-load-unit", help="for example 1ff")
     scale.add_argument("--factor")
     scale.add_argument("--tables", nargs="+", help="table kinds for --factor, for example cell_rise cell_fall")
+    scale.add_argument("--dimensionless", nargs="+", metavar="NAME",
+                       help="numeric attributes the dimension table lacks that are counts or ratios, left as they are")
     scale.add_argument("-o", "--out", required=True)
     scale.set_defaults(handler=liberty_scale_command)
 

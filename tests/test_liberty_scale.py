@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from bihold.cli import main
 from bihold.liberty import Attribute, LibertyError, Value, dumps, is_number, read, write
 from bihold.liberty.scale import clamp, scale_tables, scale_units
 
@@ -244,6 +245,8 @@ def test_bad_library_fails_with_file_and_line(case, line, words):
     assert error.value.file == str(SCALE / case)
     assert error.value.line == line
     assert words in error.value.message
+    if case.startswith("unknown_attribute") or case.startswith("unknown_quoted"):
+        assert f"(declare it with --dimensionless {words} if it is a count or ratio)" in error.value.message
 
 
 @pytest.mark.parametrize("unit", ["1 fortnight", "1xs", "2ns", "1", "ns", "", "1s"])
@@ -267,6 +270,180 @@ def test_inexact_unit_ratio_fails(lib):
 def test_no_unit_given_fails(lib):
     with pytest.raises(LibertyError):
         scale_units(lib)
+
+
+# DEFINE (NAME, GROUP, string)
+
+def scaled(case, *units, **options):
+    return scale_units(read(SCALE / case), *units, **options)
+
+
+def fails_at(case, line, words, units=("1ps", "1ff"), **options):
+    with pytest.raises(LibertyError) as error:
+        scaled(case, *units, **options)
+    assert (error.value.file, error.value.line) == (str(SCALE / case), line)
+    for word in words:
+        assert word in error.value.message
+    return error.value
+
+
+def test_define_string_is_left_as_it_is():
+    out = scaled("define_string.lib", "1ps", "1ff")
+    assert texts(out.attribute("clk_width")) == ["1.00E-05"]
+    pwrdet = out.group("cell", "bh_pwrdet_1")
+    assert pwrdet.group("pin", "A").attribute("ref_state").values == [Value("1", Value.STRING)]
+    # Declared string, so a bare 0 is text as well
+    assert pwrdet.group("pin", "X").attribute("ref_state").values == [Value("0", Value.NUMBER)]
+    # 0.0482 pf = 48.2 ff, 0.0412 ns = 41.2 ps
+    assert texts(pwrdet.group("pin", "A").attribute("capacitance")) == ["48.2"]
+    assert rows(pwrdet.group("pin", "X").group("timing").group("cell_rise")) == ["41.2, 93.3"]
+
+
+def test_define_string_is_what_leaves_clk_width():
+    library = read(SCALE / "define_string.lib")
+    library.statements.remove(library.attributes("define")[0])
+    with pytest.raises(LibertyError) as error:
+        scale_units(library, "1ps")
+    assert error.value.line == 7 and "clk_width in library" in error.value.message
+
+
+@pytest.mark.parametrize("values", [["clk_width", "library"], ["clk_width", "library", "String"],
+                                    ["clk_width", "cell", "string"]])
+def test_garbled_or_misplaced_define_leaves_attribute_unknown(values):
+    library = read(SCALE / "define_string.lib")
+    define = library.attributes("define")[0]
+    define.values = [Value(v, Value.WORD) for v in values]
+    with pytest.raises(LibertyError, match="clk_width in library has no known dimension"):
+        scale_units(library, "1ps")
+
+
+def test_define_string_holds_only_in_its_group():
+    fails_at("define_string_other_group.lib", 7, ["ref_state in cell", "--dimensionless ref_state"])
+
+
+def test_define_float_does_not_make_dimensionless():
+    fails_at("define_float.lib", 6, ["clk_width in library", "--dimensionless clk_width"])
+
+
+def test_define_string_of_converted_attribute_fails():
+    fails_at("define_string_dimensioned.lib", 3, ["max_transition", "dimension time"])
+
+
+# COUNTS AND RATIOS
+
+def test_count_attributes_unchanged_and_times_converted():
+    out = scaled("count_attributes.lib", "1ps", "1ff")
+    ram = out.group("cell", "bh_ram_64x8")
+    memory = ram.group("memory")
+    assert (texts(memory.attribute("address_width")), texts(memory.attribute("word_width"))) == (["6"], ["8"])
+    # 1.57 ns = 1570 ps, 0.0251 pf = 25.1 ff
+    assert texts(ram.group("pin", "CLK").attribute("min_period")) == ["1570"]
+    assert texts(ram.group("pin", "CLK").attribute("capacitance")) == ["25.1"]
+    pad = out.group("cell", "bh_padout_4ma")
+    assert (texts(pad.attribute("pad_drivers")), texts(pad.attribute("bond_pads"))) == (["1"], ["1"])
+    assert texts(pad.group("pin", "PAD").attribute("drive_current")) == ["4"]
+    # 30.0 pf = 30000 ff, 1.0412 ns = 1041.2 ps
+    assert texts(pad.group("pin", "PAD").attribute("max_capacitance")) == ["30000"]
+    assert rows(pad.group("pin", "PAD").group("timing").group("cell_rise")) == ["1041.2, 1293.3"]
+
+
+def test_quoted_ratios_unchanged_and_quoted_time_converted():
+    original = read(SCALE / "quoted_ratio.lib")
+    out = scale_units(original, "1ps", "1ff")
+    for name in ("snps_predriver_ratio", "zstate_leak_threshold_pct",
+                 "three_state_pullup_res", "three_state_pulldn_res"):
+        assert out.attribute(name) == original.attribute(name), name
+    # "1.5" ns = "1500" ps, still quoted
+    assert out.attribute("default_max_transition").values == [Value("1500", Value.STRING)]
+
+
+@pytest.mark.parametrize("case, failure", [
+    ("define_string.lib", None),
+    ("define_string_other_group.lib", 7),
+    ("define_string_dimensioned.lib", 3),
+    ("define_float.lib", 6),
+    ("count_attributes.lib", None),
+    ("quoted_ratio.lib", None),
+    ("dimensionless_option.lib", 10),
+])
+@pytest.mark.parametrize("units", [("1ps", None), (None, "1ff")])
+def test_case_passes_or_fails_in_either_unit(case, failure, units):
+    if failure is None:
+        scaled(case, *units)
+    else:
+        fails_at(case, failure, [], units)
+
+
+# --dimensionless
+
+def test_dimensionless_names_each_attribute():
+    fails_at("dimensionless_option.lib", 10, ["bh_finger_count in cell", "--dimensionless bh_finger_count"])
+    fails_at("dimensionless_option.lib", 17, ["bh_skew_ratio in pin", "--dimensionless bh_skew_ratio"],
+             dimensionless="bh_finger_count")
+    out = scaled("dimensionless_option.lib", "1ps", "1ff", dimensionless=["bh_finger_count", "bh_skew_ratio", "area"])
+    buffer = out.group("cell", "bh_buf_4")
+    assert texts(buffer.attribute("bh_finger_count")) == ["4"]
+    assert buffer.group("pin", "X").attribute("bh_skew_ratio").values == [Value("0.85", Value.STRING)]
+    # 0.0023 pf = 2.3 ff, 1.5 ns = 1500 ps, 0.0933 ns = 93.3 ps
+    assert texts(buffer.group("pin", "A").attribute("capacitance")) == ["2.3"]
+    assert texts(buffer.group("pin", "X").attribute("max_transition")) == ["1500"]
+    assert rows(buffer.group("pin", "X").group("timing").group("cell_rise")) == ["41.2, 93.3"]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("capacitance", "has dimension capacitance"),
+    ("max_transition", "has dimension time"),
+    ("cell_rise", "has dimension time"),
+    ("input_net_transition", "has dimension time"),
+    ("rise_power", "has dimension energy"),
+    ("vih", "has dimension voltage"),
+    ("drive_current", "has dimension current"),
+    ("values", "reads values itself"),
+    ("index_1", "reads index_1 itself"),
+    ("variable_2", "reads variable_2 itself"),
+    ("time_unit", "reads time_unit itself"),
+    ("", "not an attribute name"),
+    ("1x", "not an attribute name"),
+    ("bh finger", "not an attribute name"),
+    (None, "not an attribute name"),
+])
+def test_wrong_dimensionless_fails(name, words):
+    with pytest.raises(LibertyError, match=words):
+        scaled("dimensionless_option.lib", "1ps", dimensionless=["bh_finger_count", name])
+
+
+# COMMAND
+
+def test_command_dimensionless(tmp_path, capsys):
+    case = str(SCALE / "dimensionless_option.lib")
+    out = tmp_path / "scaled.lib"
+    assert main(["liberty", "scale", case, "--time-unit", "1ps", "--dimensionless", "bh_finger_count",
+                 "bh_skew_ratio", "-o", str(out)]) == 0
+    assert rows(read(out).group("cell", "bh_buf_4").group("pin", "X").group("timing").group("cell_rise")) == \
+        ["41.2, 93.3"]
+
+
+@pytest.mark.parametrize("options, words", [
+    (["--time-unit", "1ps"], f"{SCALE / 'dimensionless_option.lib'}:10: numeric attribute bh_finger_count in cell "
+                             "has no known dimension (declare it with --dimensionless bh_finger_count"),
+    (["--time-unit", "1ps", "--dimensionless", "bh_finger_count", "capacitance"],
+     "--dimensionless capacitance: capacitance has dimension capacitance"),
+    (["--factor", "1.1", "--tables", "cell_rise", "--dimensionless", "bh_finger_count"],
+     "--dimensionless goes with --time-unit or --capacitive-load-unit"),
+])
+def test_command_dimensionless_errors(tmp_path, capsys, options, words):
+    out = tmp_path / "scaled.lib"
+    assert main(["liberty", "scale", str(SCALE / "dimensionless_option.lib"), *options, "-o", str(out)]) == 2
+    assert words in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_command_count_and_define_cases(tmp_path):
+    for case in ("count_attributes.lib", "quoted_ratio.lib", "define_string.lib"):
+        out = tmp_path / case
+        assert main(["liberty", "scale", str(SCALE / case), "--capacitive-load-unit", "1ff", "-o", str(out)]) == 0
+    assert texts(read(tmp_path / "count_attributes.lib").group("cell", "bh_padout_4ma").group("pin", "PAD")
+                 .attribute("max_capacitance")) == ["30000"]
 
 
 # FACTOR ON TABLE KINDS

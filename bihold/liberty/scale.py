@@ -31,7 +31,7 @@ _NUMBER_RE = re.compile(NUMBER_PATTERN)
 _TOKEN_RE = re.compile(r"[^,\s\\]+")
 _INDEX_RE = re.compile(r"index_([0-9]+)")
 _VARIABLE_RE = re.compile(r"variable_([0-9]+)")
-_LIBRARY_NAME_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+_NAME_RE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 # Any digit lost raises Inexact or Rounded instead of rounding.
 _EXACT = Context(prec=1000, Emax=999999, Emin=-999999,
@@ -139,6 +139,8 @@ ATTRIBUTE_DIMENSIONS = {
     "vol": VOLTAGE,
     "vomax": VOLTAGE,
     "vomin": VOLTAGE,
+    # current
+    "drive_current": CURRENT,
     # area
     "area": UNCHANGED,
     "default_wire_load_area": UNCHANGED,
@@ -159,6 +161,8 @@ ATTRIBUTE_DIMENSIONS = {
     "slew_upper_threshold_pct_fall": UNCHANGED,
     "slew_derate_from_library": UNCHANGED,
     "violation_delay_degrade_pct": UNCHANGED,
+    "zstate_leak_threshold_pct": UNCHANGED,
+    "snps_predriver_ratio": UNCHANGED,
     # fanout
     "fanout_load": UNCHANGED,
     "default_fanout_load": UNCHANGED,
@@ -172,18 +176,23 @@ ATTRIBUTE_DIMENSIONS = {
     # resistance
     "resistance": UNCHANGED,
     "default_wire_load_resistance": UNCHANGED,
+    "three_state_pullup_res": UNCHANGED,
+    "three_state_pulldn_res": UNCHANGED,
     # wire load length
     "slope": UNCHANGED,
     "fanout_length": UNCHANGED,
-    # bus widths
+    # bus widths and bit positions
     "bit_width": UNCHANGED,
     "bit_from": UNCHANGED,
     "bit_to": UNCHANGED,
+    # memory and pad counts
+    "address_width": UNCHANGED,
+    "word_width": UNCHANGED,
+    "bond_pads": UNCHANGED,
+    "pad_drivers": UNCHANGED,
     # text
     "revision": UNCHANGED,
     "function": UNCHANGED,
-    # sky130 declares clk_width a string with define(); it is kept as text.
-    "clk_width": UNCHANGED,
 }
 
 # Names that mean something else in one parent group.
@@ -408,6 +417,49 @@ def _copy(root: Group) -> Group:
 
 # DIMENSION LOOKUP
 
+def _known_dimension(name: str) -> str | None:
+    """The dimension the tables give ``name`` anywhere, other than unchanged."""
+    dimensions = {ATTRIBUTE_DIMENSIONS.get(name), TABLE_DIMENSIONS.get(name), VARIABLE_DIMENSIONS.get(name)}
+    dimensions.update(d for (_, attribute), d in PARENT_ATTRIBUTE_DIMENSIONS.items() if attribute == name)
+    if any(name in tables for tables in ENERGY_TABLES.values()):
+        dimensions.add(ENERGY)
+    dimensions -= {None, UNCHANGED}
+    return ", ".join(sorted(dimensions)) or None
+
+
+def _dimensionless_names(names: Any) -> frozenset[str]:
+    names = [names] if isinstance(names, str) else list(names or ())
+    for name in names:
+        if not isinstance(name, str) or not _NAME_RE.fullmatch(name):
+            raise LibertyError(f"--dimensionless {name!r} is not an attribute name")
+        if name in ("values", "time_unit", "capacitive_load_unit", "define") \
+                or _INDEX_RE.fullmatch(name) or _VARIABLE_RE.fullmatch(name):
+            raise LibertyError(f"--dimensionless {name}: scale reads {name} itself")
+        dimension = _known_dimension(name)
+        if dimension is not None:
+            raise LibertyError(f"--dimensionless {name}: {name} has dimension {dimension} "
+                               "and would no longer be converted")
+    return frozenset(names)
+
+
+def _string_defines(lib: Group) -> frozenset[tuple[str, str]]:
+    """(group type, attribute name) of each define (NAME, GROUP, string) in the library group."""
+    out = set()
+    for define in lib.attributes("define"):
+        if len(define.values) != 3:
+            continue
+        name, group_type, kind = (v.text.strip() for v in define.values)
+        if kind != "string":
+            continue
+        # A string define of a converted attribute would stop its conversion without a word.
+        dimension = PARENT_ATTRIBUTE_DIMENSIONS.get((group_type, name), ATTRIBUTE_DIMENSIONS.get(name))
+        if dimension not in (None, UNCHANGED):
+            raise LibertyError(f"define ({name}, {group_type}, string): {name} has dimension {dimension}",
+                               define.file, define.line)
+        out.add((group_type, name))
+    return frozenset(out)
+
+
 def _is_numeric(v: Value) -> bool:
     """A bare number, or a quoted number or number list."""
     if v.kind == Value.NUMBER:
@@ -418,15 +470,17 @@ def _is_numeric(v: Value) -> bool:
     return bool(tokens) and all(_NUMBER_RE.fullmatch(t) for t in tokens)
 
 
-def _attribute_dimension(parent: Group, attribute: Attribute) -> str:
-    dimension = PARENT_ATTRIBUTE_DIMENSIONS.get((parent.type, attribute.name))
+def _attribute_dimension(parent: Group, attribute: Attribute, dimensionless: frozenset[str]) -> str:
+    name = attribute.name
+    dimension = PARENT_ATTRIBUTE_DIMENSIONS.get((parent.type, name))
     if dimension is None:
-        dimension = ATTRIBUTE_DIMENSIONS.get(attribute.name)
-    if dimension is None and _K_FACTOR_RE.fullmatch(attribute.name):
+        dimension = ATTRIBUTE_DIMENSIONS.get(name)
+    if dimension is None and (_K_FACTOR_RE.fullmatch(name) or name in dimensionless):
         dimension = UNCHANGED
     if dimension is None:
         raise LibertyError(
-            f"numeric attribute {attribute.name} in {parent.type} has no known dimension",
+            f"numeric attribute {name} in {parent.type} has no known dimension "
+            f"(declare it with --dimensionless {name} if it is a count or ratio)",
             attribute.file, attribute.line)
     return dimension
 
@@ -490,16 +544,21 @@ def _index_dimension(attribute: Attribute, dimensions: dict[int, str], group: Gr
 
 @_without_collector
 def scale_units(lib: Group, time_unit: str | None = None,
-                capacitive_load_unit: Any = None) -> Group:
+                capacitive_load_unit: Any = None, dimensionless: Iterable[str] = ()) -> Group:
     """A copy of ``lib`` in new time and capacitance units, exact in decimal.
 
     Every number is converted by its dimension, which is looked up by name;
     a numeric attribute, table type or template variable of unknown
-    dimension is a LibertyError.  Internal power energies follow the
-    capacitance unit.  The voltage unit is not changed.
+    dimension is a LibertyError.  Attributes named in ``dimensionless``
+    (counts and ratios the tables lack) and attributes the library declares
+    string with define (NAME, GROUP, string) are left as they are.  Internal
+    power energies follow the capacitance unit.  The voltage unit is not
+    changed.
     """
     if time_unit is None and capacitive_load_unit is None:
         raise LibertyError("scale_units: give a time_unit, a capacitive_load_unit or both")
+    dimensionless = _dimensionless_names(dimensionless)
+    strings = _string_defines(lib)
     factors = {TIME: Decimal(1), CAPACITANCE: Decimal(1)}
 
     # New units against the library's own
@@ -537,8 +596,10 @@ def scale_units(lib: Group, time_unit: str | None = None,
                 dimension = _index_dimension(s, dimensions, group)
             elif name.startswith("variable_") and _VARIABLE_RE.fullmatch(name):
                 continue
+            elif (group.type, name) in strings:
+                continue
             elif any(_is_numeric(v) for v in s.values):
-                dimension = _attribute_dimension(group, s)
+                dimension = _attribute_dimension(group, s, dimensionless)
             else:
                 continue
             multiplier = multipliers.get(dimension)
@@ -645,7 +706,7 @@ def clamp(lib: Group, name: str,
     are changed, and only in ``cells`` when given.  Other entries keep their
     text.  -0.0 is not negative and is kept.
     """
-    if not isinstance(name, str) or not _LIBRARY_NAME_RE.fullmatch(name):
+    if not isinstance(name, str) or not _NAME_RE.fullmatch(name):
         raise LibertyError(f"bad library name {name!r}: letters, digits and underscores, "
                            "not starting with a digit")
     timing_types = _names(timing_types, "timing type")
