@@ -57,6 +57,11 @@ prelayout-flops: $(BIN)/bihold
 roundtrip: $(BIN)/bihold
 	$(BIN)/bihold --workers $(WORKERS) liberty roundtrip --all --peer --report reports/roundtrip.md
 
+# UNIT SCALING OF EVERY LIBERTY FILE OF THE KITS AND FLOW PLATFORMS, TWO WORKERS (NOT RUN IN CI)
+.PHONY: scalekits
+scalekits: $(BIN)/bihold
+	$(BIN)/python -m bihold.liberty.scalekits --report reports/scale_kits.md
+
 # ONE SESSION AGAINST ONE PROCESS A STEP
 bench: $(BIN)/bihold
 	$(BIN)/python -m bihold.char.bench
