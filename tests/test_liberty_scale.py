@@ -684,6 +684,7 @@ def test_survey_report_counts_and_lists_failures(tmp_path, monkeypatch):
     assert f"| {sg13g2} | 1 | 0 | 1 |" in text
     assert f"| {places['hdll'].parent} | 1 | 1 | 0 |" in text
     assert "| all | 5 | 4 | 1 |" in text
+    assert "Of the 1 files that failed, 0 could not be read and 1 were read and failed in scale_units." in text
     assert f"| {sg13g2} | unknown_attribute.lib | 9 | time and capacitance | numeric attribute " \
            "bh_drive_strength in pin has no known dimension" in text
     assert "sky130ram/configs" in text

@@ -165,7 +165,10 @@ def report(found: dict[Path, list[Path]], empty: list[Path], results: dict[str, 
     if total == passed:
         text += [f"All {total} files scaled.", ""]
     else:
-        text += ["## Failures", "", "\n".join(failures), ""]
+        unread = sum(1 for r in results.values() if r["read"] is not None)
+        text += [f"Of the {total - passed} files that failed, {unread} could not be read and "
+                 f"{total - passed - unread} were read and failed in scale_units.", "",
+                 "## Failures", "", "\n".join(failures), ""]
     return "\n".join(text)
 
 
