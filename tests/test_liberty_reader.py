@@ -151,9 +151,13 @@ def test_syntax_error_missing_semicolon():
     # A backslash continuation joins the lines: still an error.
     text = BASE.replace("area : 1.5;", "area : 1.5 \\")
     expect_error(text, line_of(BASE, "area"), "missing ';'")
-    # Complex attributes always need it.
-    text = BASE.replace('index_2 ("0.1, 0.2");', 'index_2 ("0.1, 0.2")')
-    expect_error(text, line_of(BASE, "index_2") + 1, "syntax error")
+    # A complex attribute may leave it out at a line end too, as OpenSTA
+    # allows, but not inside a line or before a continuation.
+    parse(BASE.replace('index_2 ("0.1, 0.2");', 'index_2 ("0.1, 0.2")'))
+    text = BASE.replace('index_2 ("0.1, 0.2");', 'index_2 ("0.1, 0.2") next : 2;')
+    expect_error(text, line_of(BASE, "index_2"), "missing ';' after index_2 (...)")
+    text = BASE.replace('index_2 ("0.1, 0.2");', 'index_2 ("0.1, 0.2") \\')
+    expect_error(text, line_of(BASE, "index_2"), "missing ';'")
 
 
 def test_syntax_error_bad_character():

@@ -13,6 +13,7 @@ CASES = Path(__file__).parent / "cases" / "liberty"
 REPAIRS = CASES / "repairs"
 CRLF = REPAIRS / "crlf_continuation.lib"
 NO_CELL = REPAIRS / "no_cell.lib"
+NO_SEMICOLON = REPAIRS / "values_without_semicolon.lib"
 INTERLEAVED = CASES / "verbs" / "interleaved.lib"
 
 
@@ -176,3 +177,25 @@ def test_a_cell_less_library_merges_with_one_that_has_cells():
     header_only.statements = [s for s in header_only.statements if getattr(s, "type", None) != "cell"]
     merged = merge([header_only, with_cells])
     assert merged == with_cells
+
+
+# COMPLEX ATTRIBUTES WITHOUT ';' AT THE END OF A LINE
+
+def test_a_complex_attribute_may_leave_out_its_semicolon_at_a_line_end(tmp_path, capsys):
+    lib = read(NO_SEMICOLON)
+    clock = lib.groups("cell")[0].groups("pin")[0]
+    rise = clock.groups("internal_power")[0].groups("rise_power")[0]
+    assert [v.text for v in rise.attribute("values").values] == ["1.345, 1.401"]
+    assert lib.attribute("capacitive_load_unit").is_complex
+    out = tmp_path / "out.lib"
+    status, error = run(["subset", NO_SEMICOLON, "--cells", "bh_mem_1", "-o", out], capsys)
+    assert status == 0, error
+    assert 'values ("1.345, 1.401");' in out.read_text()
+    assert diff(lib, read(out)) == []
+
+
+def test_a_complex_attribute_without_semicolon_inside_a_line_is_refused():
+    with pytest.raises(LibertyError, match=r"missing ';' after index_1 \(\.\.\.\)") as info:
+        parse('library (x) {\n  lu_table_template (t) {\n    variable_1 : input_net_transition;\n'
+              '    index_1 ("0.01, 0.02") variable_2 : total_output_net_capacitance;\n  }\n}\n', "mid.lib")
+    assert info.value.line == 4

@@ -12,6 +12,7 @@ BAD = CASES / "bad" / "short_row.lib"
 FANOUT_WARNING = CASES / "repairs" / "fanout_warning.lib"
 CRLF = CASES / "repairs" / "crlf_continuation.lib"
 NO_CELL = CASES / "repairs" / "no_cell.lib"
+NO_SEMICOLON = CASES / "repairs" / "values_without_semicolon.lib"
 
 # OpenSTA warns (wireload not found) on a selection that names a wire load
 # the library does not define; our reader has no such rule.
@@ -107,7 +108,7 @@ def test_new_warnings_compare_number_and_text_with_the_file_and_line_left_out():
     assert roundtrip.warning_key("Warning 9: no file here.", "a.lib") == ("9", "no file here.")
 
 
-@pytest.mark.parametrize("case", [CRLF, NO_CELL])
+@pytest.mark.parametrize("case", [CRLF, NO_CELL, NO_SEMICOLON])
 def test_one_passes_on_the_repaired_cases(tmp_path, case):
     result = roundtrip.one(case, tmp_path / "work")
     assert result["passed"], result

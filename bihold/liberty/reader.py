@@ -41,8 +41,8 @@ class _Build(Transformer):
 
     def __init__(self):
         super().__init__()
-        # Simple attributes written without ';': (attribute, value token),
-        # checked after the parse (see _check_unterminated).
+        # Attributes written without ';': (attribute, last token), checked
+        # after the parse (see _check_unterminated).
         self.unterminated = []
         # Line of every '}', appended by the scanner.
         self.closing_lines = []
@@ -68,7 +68,10 @@ class _Build(Transformer):
     def complex(self, children):
         tok = children[0]
         args = children[1]
-        return Attribute._raw(str(tok), args if args is not None else [], True, tok.line)
+        attr = Attribute._raw(str(tok), args if args is not None else [], True, tok.line)
+        if children[3] is None:
+            self.unterminated.append((attr, children[2]))
+        return attr
 
     def args(self, children):
         return [_value(t) for t in children]
@@ -346,7 +349,7 @@ def _syntax_error(e: UnexpectedInput, text: str, filename: str) -> LibertyError:
     return LibertyError(f"syntax error: {e}", filename, getattr(e, "line", None))  # pragma: no cover
 
 
-# What may follow a simple attribute's value when its ';' is left out:
+# What may follow an attribute's last token when its ';' is left out:
 # blanks and one-line comments, then a newline (a backslash continuation does
 # not end the line) or a comment running onto the next line.
 _LINE_END_RE = re.compile(r"(?:[ \t\f]+|/\*[^\n]*?\*/)*(?:\r?\n|/\*)")
@@ -356,8 +359,9 @@ def _check_unterminated(items, text: str, filename: str) -> None:
     for attr, tok in items:
         if not _LINE_END_RE.match(text, tok.end_pos):
             line = tok.end_line if tok.end_line is not None else tok.line
+            written = f"{attr.name} (...)" if attr.is_complex else f"{attr.name} : {tok}"
             raise LibertyError(
-                f"syntax error: missing ';' after {attr.name} : {tok} (only a line end may stand for it)",
+                f"syntax error: missing ';' after {written} (only a line end may stand for it)",
                 filename, line)
 
 
