@@ -663,6 +663,28 @@ def test_scale_file_results(tmp_path):
     garbled.write_text('library (bh_garbled) {\n    time_unit : "1ns";\n    cell (bh_buf_1) {\n')
     result = scalekits.scale_file(garbled)
     assert result["read"]["line"] is not None and not scalekits.scaled(result)
+    assert scalekits.opensta_refuses(result)
+    assert scalekits._opensta_text(result["sta"]).startswith("refuses it: Error")
+    assert unknown["sta"] is None
+
+
+def test_a_file_opensta_reads_and_we_refuse_is_told_apart():
+    # OpenSTA warns on the leading plus and reads the library; our reader refuses it.
+    result = scalekits.scale_file(CASES / "bad" / "bad_number_plus.lib")
+    assert result["read"]["line"] == 291
+    assert not scalekits.opensta_refuses(result)
+    assert scalekits._opensta_text(result["sta"]).startswith("reads it: 2 cells, ")
+    assert not scalekits.opensta_refuses({"sta": None})
+
+
+def test_a_missing_opensta_is_not_counted_as_refusing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    result = scalekits.scale_file(CASES / "bad" / "bad_number_plus.lib")
+    assert not scalekits.opensta_refuses(result) and scalekits.opensta_not_run(result)
+    assert scalekits._opensta_text(result["sta"]) == "could not run: sta is not on PATH"
+    folder = CASES / "bad"
+    text = scalekits.report({folder: [folder / "bad_number_plus.lib"]}, [], {result["path"]: result}, "run", 1.0)
+    assert "refuses 0 of the 1 as well and could not run on 1." in text
 
 
 def test_library_in_ps_and_ff_goes_to_ns_and_pf():
@@ -684,7 +706,9 @@ def test_survey_report_counts_and_lists_failures(tmp_path, monkeypatch):
     assert f"| {sg13g2} | 1 | 0 | 1 |" in text
     assert f"| {places['hdll'].parent} | 1 | 1 | 0 |" in text
     assert "| all | 5 | 4 | 1 |" in text
-    assert "Of the 1 files that failed, 0 could not be read and 1 were read and failed in scale_units." in text
+    assert "Of the 1 files that failed, 0 could not be read and 1 were read and failed in scale_units. " \
+           "OpenSTA's read_liberty, run on each file that could not be read, refuses 0 of the 0 as well." in text
     assert f"| {sg13g2} | unknown_attribute.lib | 9 | time and capacitance | numeric attribute " \
            "bh_drive_strength in pin has no known dimension" in text
+    assert "if it is a count or ratio) | - |" in text
     assert "sky130ram/configs" in text

@@ -5,11 +5,13 @@ import gzip
 import multiprocessing
 import os
 import sys
+import tempfile
 import time
 from decimal import Decimal
 from pathlib import Path
 
 from .reader import parse
+from .roundtrip import sta_read
 from .scale import _library_capacitance_unit, _library_time_unit, scale_units
 from .tree import LibertyError
 
@@ -91,13 +93,43 @@ def _new_units(library) -> tuple[str, str]:
     return time_unit, capacitive_load_unit
 
 
+def _opensta(path: Path) -> dict:
+    """OpenSTA's read_liberty of a file our reader refuses: whether the file
+    or our reader is at fault."""
+    with tempfile.TemporaryDirectory() as work:
+        return sta_read(path, Path(work) / "sta.log")
+
+
+def _opensta_text(sta: dict | None) -> str:
+    if sta is None:
+        return "not run"
+    if sta["status"] is None:
+        return f"could not run: {sta['errors'][0]}"
+    if sta["errors"] or sta["status"] != 0 or sta["cells"] is None:
+        first = sta["errors"][0] if sta["errors"] else f"exit {sta['status']}, no cell count"
+        return f"refuses it: {first}"
+    return f"reads it: {sta['cells']} cells, {len(sta['warnings'])} warnings"
+
+
+def opensta_refuses(result: dict) -> bool:
+    sta = result["sta"]
+    return sta is not None and sta["status"] is not None \
+        and bool(sta["errors"] or sta["status"] != 0 or sta["cells"] is None)
+
+
+def opensta_not_run(result: dict) -> bool:
+    sta = result["sta"]
+    return result["read"] is not None and (sta is None or sta["status"] is None)
+
+
 def scale_file(path: Path) -> dict:
     """Read one file once, then scale its time unit and, separately, its capacitance unit."""
-    result = {"path": str(path), "read": None, "time": None, "capacitance": None}
+    result = {"path": str(path), "read": None, "time": None, "capacitance": None, "sta": None}
     try:
         library = parse(_text(path), filename=str(path))
     except Exception as error:  # recorded as the file's failure
         result["read"] = _failure(error)
+        result["sta"] = _opensta(path)
         return result
 
     time_unit, capacitive_load_unit = _new_units(library)
@@ -127,7 +159,8 @@ def _failure_rows(result: dict, folder: Path) -> list[str]:
     for stage, failure in stages:
         line = "-" if failure["line"] is None else str(failure["line"])
         message = failure["message"].replace("|", "\\|")
-        rows.append(f"| {folder} | {name} | {line} | {stage} | {message} |")
+        opensta = _opensta_text(result["sta"]).replace("|", "\\|") if stage == "read" else "-"
+        rows.append(f"| {folder} | {name} | {line} | {stage} | {message} | {opensta} |")
     return rows
 
 
@@ -136,7 +169,7 @@ def report(found: dict[Path, list[Path]], empty: list[Path], results: dict[str, 
     total = sum(len(files) for files in found.values())
     passed = sum(1 for r in results.values() if scaled(r))
     counts = ["| Folder | Files | Scaled | Failed |", "|---|---|---|---|"]
-    failures = ["| Folder | File | Line | Step | Message |", "|---|---|---|---|---|"]
+    failures = ["| Folder | File | Line | Step | Message | OpenSTA read_liberty |", "|---|---|---|---|---|---|"]
     for folder, files in found.items():
         good = sum(1 for p in files if scaled(results[str(p)]))
         counts.append(f"| {folder} | {len(files)} | {good} | {len(files) - good} |")
@@ -166,8 +199,12 @@ def report(found: dict[Path, list[Path]], empty: list[Path], results: dict[str, 
         text += [f"All {total} files scaled.", ""]
     else:
         unread = sum(1 for r in results.values() if r["read"] is not None)
+        refused = sum(1 for r in results.values() if r["read"] is not None and opensta_refuses(r))
+        not_run = sum(1 for r in results.values() if opensta_not_run(r))
         text += [f"Of the {total - passed} files that failed, {unread} could not be read and "
-                 f"{total - passed - unread} were read and failed in scale_units.", "",
+                 f"{total - passed - unread} were read and failed in scale_units. OpenSTA's read_liberty, "
+                 f"run on each file that could not be read, refuses {refused} of the {unread} as well"
+                 + (f" and could not run on {not_run}" if not_run else "") + ".", "",
                  "## Failures", "", "\n".join(failures), ""]
     return "\n".join(text)
 
