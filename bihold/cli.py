@@ -207,7 +207,7 @@ def liberty_subset_command(args):
 
 def liberty_scale_command(args):
     from bihold.liberty import read
-    from bihold.liberty.scale import scale_tables, scale_units
+    from bihold.liberty.scale import dimensionless_names, scale_tables, scale_units
     from bihold.liberty.tree import LibertyError
     from bihold.liberty.verbs import write_atomic
 
@@ -218,6 +218,7 @@ def liberty_scale_command(args):
         raise LibertyError("--factor and --tables go together")
     if args.dimensionless and not units:
         raise LibertyError("--dimensionless goes with --time-unit or --capacitive-load-unit")
+    dimensionless_names(args.dimensionless or ())
     library = read(args.library_file)
     if units:
         library = scale_units(library, time_unit=args.time_unit, capacitive_load_unit=args.capacitive_load_unit,

@@ -712,3 +712,12 @@ def test_survey_report_counts_and_lists_failures(tmp_path, monkeypatch):
            "bh_drive_strength in pin has no known dimension" in text
     assert "if it is a count or ratio) | - |" in text
     assert "sky130ram/configs" in text
+
+
+def test_a_wrong_dimensionless_name_is_refused_before_the_library_is_read(tmp_path, capsys):
+    missing = tmp_path / "missing.lib"
+    assert main(["liberty", "scale", str(missing), "--time-unit", "1ps", "--dimensionless", "max_transition",
+                 "-o", str(tmp_path / "out.lib")]) == 2
+    error = capsys.readouterr().err
+    assert "--dimensionless max_transition: max_transition has dimension time" in error
+    assert "missing.lib" not in error

@@ -21,6 +21,7 @@ from .tree import NUMBER_PATTERN, Attribute, Group, LibertyError, Value
 
 __all__ = [
     "scale_units",
+    "dimensionless_names",
     "scale_tables",
     "clamp",
     "CONSTRAINT_TIMING_TYPES",
@@ -427,7 +428,8 @@ def _known_dimension(name: str) -> str | None:
     return ", ".join(sorted(dimensions)) or None
 
 
-def _dimensionless_names(names: Any) -> frozenset[str]:
+def dimensionless_names(names: Any) -> frozenset[str]:
+    """The names given to --dimensionless, each checked."""
     names = [names] if isinstance(names, str) else list(names or ())
     for name in names:
         if not isinstance(name, str) or not _NAME_RE.fullmatch(name):
@@ -557,7 +559,7 @@ def scale_units(lib: Group, time_unit: str | None = None,
     """
     if time_unit is None and capacitive_load_unit is None:
         raise LibertyError("scale_units: give a time_unit, a capacitive_load_unit or both")
-    dimensionless = _dimensionless_names(dimensionless)
+    dimensionless = dimensionless_names(dimensionless)
     strings = _string_defines(lib)
     factors = {TIME: Decimal(1), CAPACITANCE: Decimal(1)}
 

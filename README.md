@@ -11,6 +11,7 @@ On a fresh machine with the kits in `$PDK_ROOT` and ngspice, OpenSTA (`sta`), Yo
     make sample     # characterise the CI sample, run the own gates, write the library and sign it off
     make test       # the tests
     make roundtrip  # Liberty round trip of every sky130_fd_sc_hd and sg13g2_stdcell corner
+    make scalekits  # unit scaling of every Liberty file of the kits and flow platforms
 
 Each creates the Python environment (`.venv`) on first use. `.ci/run` is what CI runs: it installs what it needs,
 runs `make test`, the Liberty round trip of three kit files, the sample and `signoff run` on every configuration,
@@ -33,17 +34,21 @@ signoff simulates the same estimated netlists as our benches (`netlist = "build/
 
 The reader is a lark LALR grammar (`bihold/liberty/grammar.lark`) fed by a scanner that matches the grammar's
 terminals with one regex. Every statement keeps its line, and every value its source text, so an unedited number is
-written exactly as read. At read time every index and values string must hold strict Liberty numbers (no
-underscore, no nan) with as many entries a row as its index, and the common groups must stand under the parents
-Liberty allows, which places an extra or a missing `}` at its line. Any failure is a `LibertyError` with the file and
-line, and a `bihold liberty` verb that fails returns status 2 and writes nothing.
+written exactly as read. At read time every index and values string must hold strict Liberty numbers (no underscore,
+no nan, no leading `+`, which OpenSTA does not read as a number there) with as many entries a row as its index, and
+the common groups must stand under the parents Liberty allows. The first group in file order that stands where it
+may not places an extra or a missing `}` at its line. As in OpenSTA, an attribute may leave out its `;` at the end
+of a line, and a backslash at the end of a line continues a quoted string, with LF or CRLF line ends. Any failure is
+a `LibertyError` with the file and line, and a `bihold liberty` verb that fails returns status 2 and writes nothing.
+Written files and split folders take the permissions of the file or empty folder they replace, or those the umask
+gives a new one.
 
 | Verb (`bihold liberty ...`) | Behaviour |
 |---|---|
-| `split LIB -o DIR` | one complete library a cell, each cell at its place among the header's statements, and `DIR/manifest` with the cell order |
+| `split LIB -o DIR` | one complete library a cell, each cell at its place among the header's statements, and `DIR/manifest` with the cell order; a library with no cell is written whole as `DIR/header.lib` |
 | `merge DIR` or `merge FILE... -o OUT` | cells of several libraries under one header; a header that differs is an error naming the first differing statement |
 | `subset LIB --cells ...` | keep the named cells |
-| `scale LIB --time-unit 1ps` or `--capacitive-load-unit 1ff` | exact decimal change of unit by each number's dimension (internal power energies follow the capacitance unit); an attribute, table or template variable of unknown dimension is an error |
+| `scale LIB --time-unit 1ps` or `--capacitive-load-unit 1ff` | exact decimal change of unit by each number's dimension (internal power energies follow the capacitance unit); an attribute the library declares string with `define (NAME, GROUP, string)` is left as text; an attribute, table or template variable of unknown dimension is an error, and `--dimensionless NAME...` declares counts and ratios that the dimension table lacks |
 | `scale LIB --factor F --tables KIND...` | multiply the values of the named table kinds |
 | `edit LIB --path P --set NAME=VALUE` or `--delete NAME` | one attribute at a path such as `cell (X)/pin (Q)/timing [related_pin=CLK] [2]` |
 | `clamp LIB --name NEW` | negative entries of the hold tables (or the named constraint tables) written as 0.0 under a new library name |
@@ -55,9 +60,21 @@ vector groups by reference_time and every index but the time axis. Members that 
 order, and a difference in their count is reported. Numbers and table entries compare as floats.
 
 `make roundtrip` reads each of the 24 kit files, splits it, merges the cell files back, writes the result, has
-OpenSTA read it and compares it with the input (`reports/roundtrip.md`). It also times liberty-parser, the peer
+OpenSTA read the original and the result, and compares the result with the input (`reports/roundtrip.md`). A file
+fails on any OpenSTA error, on a warning that OpenSTA does not give on the original (same number and text, the file
+and line left out), on a cell count that differs, or on any difference. It also times liberty-parser, the peer
 reader, on the sky130 tt file in the same process, and runs liberty-parser's own round trip of sg13g2 typ_1p20V_25C
-through OpenSTA. FIGURES
+through OpenSTA.
+
+In the run at d27520553e (8 workers, 92 s) all 24 files passed, with no OpenSTA warning on any original or written
+file. Our parse of sky130_fd_sc_hd__tt_025C_1v80.lib took 4.31 s against liberty-parser's 13.07 s (median of 3, so
+liberty-parser was 3.03 times slower), and the write 0.48 s against 0.69 s. liberty-parser's own round trip of
+sg13g2 typ_1p20V_25C drew 11 OpenSTA warnings and gave 11 differences, ours none.
+
+`make scalekits` scales every Liberty file of the kits and flow platforms once in time and once in capacitance
+(`reports/scale_kits.md`, not run in CI). In the run at e52f5f9926, 873 of the 913 files scaled with no name
+declared `--dimensionless`. The other 40 are sky130_fd_io pwrdetv2 and sio_macro files that cannot be read (stray
+comment lines at line 18), and OpenSTA's read_liberty refuses all 40 as well.
 
 ## Method
 
