@@ -137,6 +137,12 @@ constraint slew pairs at 12.2 transients a pair, 886 CPU seconds), and 2.6 min f
 planted faults took 150 s. One session a table costs about an eighth of the CPU time of one ngspice process a step
 on the same search (`reports/bench.md`).
 
+The same CI run at commit d0c4e24 on 2026-12-20, with nothing else running, took 30 min 41 s and ended
+green: 4.5 min for the environment and tests, 1.4 min for the round trip (which now has OpenSTA read each original
+too), 19.9 min for the sample and 4.8 min for signoff. Its characterisation did the same work (674 constraint slew
+pairs, 8234 transients) in 1715 CPU seconds against 886 at 28f98f4, so the machine of that run was about 1.9 times
+slower on the same ngspice work.
+
 The kit flop sky130_fd_sc_hd__dfxtp_1 is in the written library, characterised on its estimated netlist (estimate
 drive1_reach_marks, digest b88ea2e6f822). Against the kit's tables its constraint median is 14.46% over 342 entries
 and 16.46% over the 36 entries on the kit's own index points (the specification's bound is 25% on each), and its
