@@ -155,3 +155,11 @@ def test_main_fails_and_reports_a_failed_file(tmp_path, capsys):
     args.files = [str(tmp_path / "absent.lib")]
     with pytest.raises(LibertyError, match="no such file"):
         roundtrip.main(args)
+
+
+def test_sta_failure_names_the_first_error_or_the_exit():
+    read = {"status": 0, "warnings": ["Warning 1171: x"], "errors": [], "cells": 3}
+    assert roundtrip.sta_failure(read) is None
+    assert roundtrip.sta_failure({**read, "errors": ["Error: a", "Error: b"]}) == "Error: a"
+    assert roundtrip.sta_failure({**read, "status": 1}) == "exit 1, no cell count"
+    assert roundtrip.sta_failure({**read, "cells": None}) == "exit 0, no cell count"

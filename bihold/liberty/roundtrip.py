@@ -162,6 +162,14 @@ def _read_ran(sta: dict | None) -> bool:
     return sta is not None and sta["status"] == 0 and not sta["errors"]
 
 
+def sta_failure(sta: dict) -> str | None:
+    """Why OpenSTA's read failed (its first error, or the exit status when
+    it printed none or no cell count), or None when it read the file."""
+    if sta["errors"] or sta["status"] != 0 or sta["cells"] is None:
+        return sta["errors"][0] if sta["errors"] else f"exit {sta['status']}, no cell count"
+    return None
+
+
 def passed(result: dict) -> bool:
     """Every step ran, OpenSTA read the written file with no error and no
     warning that it does not give on the original, counted every cell, and
@@ -190,9 +198,9 @@ def run(files: list[Path], work: str | os.PathLike, workers: int) -> list[dict]:
 def _sta_text(sta: dict | None, original: dict | None = None, new: list[str] | None = None) -> str:
     if sta is None:
         return "not run"
-    if sta["errors"] or sta["status"] != 0 or sta["cells"] is None:
-        first = sta["errors"][0] if sta["errors"] else f"exit {sta['status']}, no cell count"
-        return f"failed: {first}"
+    failure = sta_failure(sta)
+    if failure is not None:
+        return f"failed: {failure}"
     if original is not None and not _read_ran(original):
         first = original["errors"][0] if original["errors"] else f"exit {original['status']}"
         return f"failed on the original: {first}"

@@ -11,7 +11,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from .reader import parse
-from .roundtrip import sta_read
+from .roundtrip import sta_failure, sta_read
 from .scale import _library_capacitance_unit, _library_time_unit, scale_units
 from .tree import LibertyError
 
@@ -105,16 +105,15 @@ def _opensta_text(sta: dict | None) -> str:
         return "not run"
     if sta["status"] is None:
         return f"could not run: {sta['errors'][0]}"
-    if sta["errors"] or sta["status"] != 0 or sta["cells"] is None:
-        first = sta["errors"][0] if sta["errors"] else f"exit {sta['status']}, no cell count"
-        return f"refuses it: {first}"
+    failure = sta_failure(sta)
+    if failure is not None:
+        return f"refuses it: {failure}"
     return f"reads it: {sta['cells']} cells, {len(sta['warnings'])} warnings"
 
 
 def opensta_refuses(result: dict) -> bool:
     sta = result["sta"]
-    return sta is not None and sta["status"] is not None \
-        and bool(sta["errors"] or sta["status"] != 0 or sta["cells"] is None)
+    return sta is not None and sta["status"] is not None and sta_failure(sta) is not None
 
 
 def opensta_not_run(result: dict) -> bool:

@@ -21,12 +21,13 @@ __all__ = [
 # A Liberty number: optional sign, digits with an optional fraction (or a
 # fraction alone), optional exponent.  No underscores, no nan/inf, no hex.
 # [0-9] rather than \d: \d would accept other scripts' digits.
-NUMBER_PATTERN = r"[+-]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?"
+_MAGNITUDE = r"(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?"
+NUMBER_PATTERN = r"[+-]?" + _MAGNITUDE
 _NUMBER_RE = re.compile(NUMBER_PATTERN)
 
 # An entry of an index or values string takes no leading '+': OpenSTA reads
 # "+0.02" there as no float and the row comes out one entry short.
-LIST_NUMBER_PATTERN = r"-?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][+-]?[0-9]+)?"
+LIST_NUMBER_PATTERN = r"-?" + _MAGNITUDE
 _LIST_NUMBER_RE = re.compile(LIST_NUMBER_PATTERN)
 
 # Must match the WORD terminal of grammar.lark.
@@ -36,7 +37,7 @@ _STRING_BODY_RE = re.compile(r'(?:[^"\\\n]|\\\r\n|\\[\s\S])*')
 _CONTINUATION_RE = re.compile(r"\\[ \t]*\r?\n")
 
 # A whole number list in one regex, for the fast path of parse_number_list.
-# The same numbers as NUMBER_PATTERN, written with possessive quantifiers
+# The same numbers as LIST_NUMBER_PATTERN, written with possessive quantifiers
 # (no backtracking: about twice as fast on the kits' 80 000 table rows).
 _NUMBER_POSSESSIVE = r"-?(?:[0-9]++(?:\.[0-9]*+)?+|\.[0-9]++)(?:[eE][+-]?[0-9]++)?+"
 _NUMBER_LIST_RE = re.compile(
