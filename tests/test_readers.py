@@ -197,6 +197,105 @@ def test_garbled_stat_fails(tmp_path):
         readers.stat_counts(path)
 
 
+# YOSYS SCAN MAPPING
+
+SCAN_CASES = Path(__file__).parent / "cases" / "yosys"
+SCAN_LIB = SCAN_CASES / "bh_test_sdff.lib"
+SAMPLE_LIB = Path(__file__).parents[1] / "liberty" / "cisample_tt_025C_1v80.lib"
+
+
+def scan_variant(directory, old, new):
+    path = directory / "bh_test_sdff_variant.lib"
+    text = SCAN_LIB.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_scan_library_reads_in_sta():
+    assert readers.check_sta([SCAN_LIB]) == []
+
+
+def test_scan_library_maps_every_stage_onto_bh_sdff_tg_1():
+    assert readers.check_yosys_scan(SCAN_LIB) == ([], {"bh_sdff_tg_1": 4})
+
+
+def test_library_without_scan_cell_fails_yosys_scan():
+    problems, cells = readers.check_yosys_scan(SAMPLE_LIB)
+    assert any("bh_sdff_tg_1" in problem and "is not part of the design" in problem for problem in problems)
+    assert "yosys exited with status 1" in problems
+    assert cells == {}
+
+
+def test_scan_cell_with_other_pin_names_fails(tmp_path):
+    library = scan_variant(tmp_path, "pin (SE)", "pin (SCE)")
+    problems, cells = readers.check_yosys_scan(library)
+    assert any("bh_sdff_tg_1" in problem and "does not have a port named 'SE'" in problem for problem in problems)
+
+
+def test_scan_cell_with_swapped_select_fails(tmp_path):
+    library = scan_variant(tmp_path, '"(D&!SE)|(SI&SE)"', '"(D&SE)|(SI&!SE)"')
+    problems, cells = readers.check_yosys_scan(library)
+    assert any(problem.startswith("yosys: ERROR: Found 8 unproven $equiv cells") for problem in problems)
+    assert any("stopped before the end line" in problem for problem in problems)
+
+
+def test_stage_without_scan_path_fails(tmp_path):
+    design = tmp_path / "scan_chain3.v"
+    design.write_text(
+        "module scan_chain3 (input wire clk, input wire se, input wire si, input wire [3:0] d, output reg [3:0] q);\n"
+        "    always @(posedge clk) q <= {se ? q[2:0] : d[3:1], d[0]};\n"
+        "endmodule\n"
+    )
+    problems, cells = readers.check_yosys_scan(SCAN_LIB, design=design)
+    assert problems == [
+        "flip-flops left unmapped: $_DFF_P_",
+        f"3 of 4 flip-flops are mapped onto bh_sdff_tg_1 of {SCAN_LIB}",
+    ]
+    assert cells["bh_sdff_tg_1"] == 3
+
+
+def test_truncated_scan_library_fails(tmp_path):
+    library = tmp_path / "bh_test_sdff_truncated.lib"
+    library.write_text(SCAN_LIB.read_text()[:9000])
+    problems, cells = readers.check_yosys_scan(library)
+    assert any(problem.startswith("yosys: ERROR: Syntax error in liberty file") for problem in problems)
+    assert "unparsed yosys stat: mapped.json was not written" in problems
+    assert cells == {}
+
+
+def test_missing_file_fails_yosys_scan():
+    missing = SCAN_CASES / "bh_test_sdff_missing.lib"
+    assert readers.check_yosys_scan(missing) == ([f"missing file {missing}"], {})
+
+
+def test_yosys_not_on_path_fails_scan(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    problems, cells = readers.check_yosys_scan(SCAN_LIB)
+    assert problems == ["yosys is not on PATH"]
+
+
+def test_silent_yosys_fails_scan(monkeypatch, tmp_path):
+    fake_tool(tmp_path, "yosys", "exit 0", monkeypatch)
+    problems, cells = readers.check_yosys_scan(SCAN_LIB)
+    assert "yosys stopped before the end line of map_scan_chain.tcl" in problems
+    assert "unparsed yosys stat: generic.json was not written" in problems
+    assert cells == {}
+
+
+def test_scan_flop_counts():
+    generic = {"$_DFF_P_": 4, "$_MUX_": 4}
+    assert readers.scan_flop_problems(generic, {"bh_sdff_tg_1": 4}, "our.lib") == []
+    assert readers.scan_flop_problems(generic, {"bh_sdff_tg_1": 3, "$_DFF_P_": 1, "$_MUX_": 1}, "our.lib") == [
+        "flip-flops left unmapped: $_DFF_P_",
+        "3 of 4 flip-flops are mapped onto bh_sdff_tg_1 of our.lib",
+    ]
+    assert readers.scan_flop_problems(generic, {"bh_dff_tg_1": 4, "$_MUX_": 4}, "our.lib") == [
+        "0 of 4 flip-flops are mapped onto bh_sdff_tg_1 of our.lib",
+    ]
+    assert readers.scan_flop_problems({"$_XNOR_": 1}, {}, "our.lib") == ["the design has no flip-flop to map"]
+
+
 # COMMAND LINE
 
 def test_main_prints_summary_when_clean(capsys):

@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parents[2]
 READ_LIBERTY = ROOT / "sta" / "read_liberty.tcl"
 MAP_SHIFT4 = ROOT / "sta" / "map_shift4.tcl"
 SHIFT4 = ROOT / "tests" / "cases" / "readers" / "shift4.v"
+MAP_SCAN_CHAIN = ROOT / "sta" / "map_scan_chain.tcl"
+SCAN_CHAIN4 = ROOT / "tests" / "cases" / "yosys" / "scan_chain4.v"
+SCAN_CELL = "bh_sdff_tg_1"
 KIT_TT = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 # A hang guard only. OpenSTA reads every sky130_fd_sc_hd corner in about 20 s.
@@ -21,6 +24,7 @@ TIME_OUT_S = 600
 STA_READ = "bihold read_liberty: read "
 STA_END = "bihold read_liberty: end"
 YOSYS_END = "bihold map_shift4: end"
+YOSYS_SCAN_END = "bihold map_scan_chain: end"
 
 FLAGGED = re.compile(r"warning|error", re.IGNORECASE)
 YOSYS_ERROR = re.compile(r"^ERROR:")
@@ -230,6 +234,74 @@ def check_yosys(our_lib, kit_lib=None, design=SHIFT4):
         if failures:
             return failures, {}
         return yosys_problems(status, lines, stat_dir, our_lib)
+
+
+def scan_flop_problems(generic, mapped, library):
+    """Problems with the scan mapping, from the cell counts before and after extract."""
+    problems = []
+    flops = None
+    if generic is not None:
+        flops = sum(count for cell, count in generic.items() if GENERIC_FLOP.match(cell))
+        if flops == 0:
+            problems.append("the design has no flip-flop to map")
+    if mapped is not None:
+        left = sorted(cell for cell in mapped if GENERIC_FLOP.match(cell))
+        if left:
+            problems.append(f"flip-flops left unmapped: {', '.join(left)}")
+        used = mapped.get(SCAN_CELL, 0)
+        if flops and used != flops:
+            problems.append(f"{used} of {flops} flip-flops are mapped onto {SCAN_CELL} of {library}")
+    return problems
+
+
+def scan_problems(status, lines, stat_dir, library):
+    """(problems, cell counts after mapping) from a run of sta/map_scan_chain.tcl."""
+    problems = [f"yosys: {line.strip()}" for line in lines if YOSYS_ERROR.match(line)]
+    if status != 0:
+        problems.append(f"yosys exited with status {status}")
+    if YOSYS_SCAN_END not in (line.strip() for line in lines):
+        problems.append(f"yosys stopped before the end line of {MAP_SCAN_CHAIN.name}")
+
+    counts = {}
+    for name in ("generic.json", "mapped.json"):
+        try:
+            counts[name] = stat_counts(Path(stat_dir) / name)
+        except ValueError as error:
+            problems.append(f"unparsed yosys stat: {error}")
+            counts[name] = None
+
+    problems += scan_flop_problems(counts["generic.json"], counts["mapped.json"], library)
+    return problems, counts["mapped.json"] or {}
+
+
+def check_yosys_scan(library_path, design=SCAN_CHAIN4):
+    problems = []
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        problems.append("yosys is not on PATH")
+    if not MAP_SCAN_CHAIN.is_file():
+        problems.append(f"missing file {MAP_SCAN_CHAIN}")
+    library, design = (os.path.abspath(path) for path in (library_path, design))
+    for path in (library, design):
+        problem = unusable_path(path)
+        if problem:
+            problems.append(problem)
+    if problems:
+        return problems, {}
+
+    # Set TMPDIR to /tmp, because the abc run inside synth hangs when TERM is unset or dumb and TMPDIR is long.
+    with tempfile.TemporaryDirectory(prefix="bihold-", dir="/tmp") as stat_dir:
+        environment = dict(
+            os.environ,
+            TMPDIR="/tmp",
+            BIHOLD_DESIGN=design,
+            BIHOLD_OUR_LIB=library,
+            BIHOLD_STAT_DIR=stat_dir,
+        )
+        status, lines, failures = run([yosys, "-c", str(MAP_SCAN_CHAIN)], environment)
+        if failures:
+            return failures, {}
+        return scan_problems(status, lines, stat_dir, library)
 
 
 # COMMAND LINE
