@@ -1,5 +1,5 @@
 <<title>>
-* Input pin capacitance as charge over swing: each input, each edge, other inputs held low.
+* Input pin capacitance as charge over swing: each input, each edge, the other inputs low or at their held levels.
 
 .lib "<<models>>" <<section>>
 .include "<<netlist>>"

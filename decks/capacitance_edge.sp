@@ -35,5 +35,5 @@ if abs(vend - <<to>>) > 1e-3 * vdd
   echo "ABORT pin=<<pin>> edge=<<edge>> the pin ends at $&vend"
   quit 1
 end
-alter @v<<pin>>[pwl] = [ 0 0 $&tend_s 0 ]
+alter @v<<pin>>[pwl] = [ 0 <<rest>> $&tend_s <<rest>> ]
 echo "CAP pin=<<pin>> edge=<<edge>> farads=$&farads"

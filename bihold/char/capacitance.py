@@ -13,7 +13,9 @@ SETTLE_PS = 1000.0
 
 def job(cell, corner, folder, settings=Settings(), title=None):
     pins = cell.inputs
-    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pwl({deck.pwl_text([(0, 0), (1e-9, 0)], pin)})" for pin in pins)
+    rest = {pin: cell.held.get(pin, 0) * corner.vdd for pin in pins}
+    sources = "\n".join(f"v{pin.lower()} {pin.lower()} 0 pwl({deck.pwl_text([(0, rest[pin]), (1e-9, rest[pin])], pin)})"
+                         for pin in pins)
     fields = {
         "title": title or f"* {cell.name} pin capacitance {corner.name}",
         "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
@@ -24,7 +26,8 @@ def job(cell, corner, folder, settings=Settings(), title=None):
         "lead": deck.ps(settings.lead_ps), "settle": deck.ps(SETTLE_PS), "tstep": deck.ps(settings.step_ps),
         "tmax": deck.ps(settings.max_step_ps), "measurements": "\n".join(
             deck.render(deck.template("capacitance_edge.sp"),
-                        {"pin": pin.lower(), "edge": edge, "from": f"{start * corner.vdd:.6g}", "to": f"{(1 - start) * corner.vdd:.6g}"})
+                        {"pin": pin.lower(), "edge": edge, "from": f"{start * corner.vdd:.6g}", "to": f"{(1 - start) * corner.vdd:.6g}",
+                         "rest": f"{rest[pin]:.6g}"})
             for pin in pins for edge, start in (("rise", 0), ("fall", 1))),
     }
     text = deck.render(deck.template("capacitance.sp"), fields)

@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from bihold.char import logic
 from bihold.liberty import LibertyError, parse, table
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -31,11 +32,17 @@ def expand(text, where):
 
 @dataclass(frozen=True)
 class Constraint:
+    """One search of a written constraint table: the constrained pin and edge, the side pins it holds, and the
+    level Q holds before the clock edge. A table searched in several sensitising states has one Constraint a
+    state, each with its state label, and the largest value of its states is written."""
     pin: str
     timing_type: str
     edge: str
     outcome: str
     side: dict = field(default_factory=dict)
+    state: str = ""
+    q_before: int = None
+    q_after: int = None
 
     @property
     def kind(self):
@@ -46,8 +53,13 @@ class Constraint:
         return f"{self.edge}_constraint"
 
     @property
-    def name(self):
+    def table_name(self):
+        """The written table this search belongs to, which also keys its recorded index."""
         return f"{self.pin}_{self.timing_type}_{self.edge}"
+
+    @property
+    def name(self):
+        return f"{self.table_name}_{self.state}" if self.state else self.table_name
 
     @property
     def data_levels(self):
@@ -56,13 +68,16 @@ class Constraint:
 
     @property
     def captured(self):
-        """The level the flop must store at the clock edge: the new one for setup, the old one for hold."""
+        """The level of the constrained pin that counts at the clock edge: the new one for setup, the old one for hold."""
         start, end = self.data_levels
         return end if self.kind == "setup" else start
 
     @property
     def q_levels(self):
-        """(Q before the edge, Q after it). A keep table starts with Q already at the stored level."""
+        """(Q before the edge, Q after it). Without a state worked out from next_state, the constrained pin is
+        the data pin: Q takes its captured level, and a keep table starts with Q already there."""
+        if self.q_before is not None:
+            return self.q_before, self.q_after
         after = self.captured
         before = after if self.outcome == "keep" else 1 - after
         return before, after
@@ -86,7 +101,8 @@ class Cell:
     source: Path = None
     estimate: bool = True
     index: dict = field(default_factory=dict)   # corner -> table name -> (data slews, clock slews), no refinement
-    held: dict = field(default_factory=dict)    # pin -> 0 or 1, held in every bench
+    held: dict = field(default_factory=dict)    # pin -> 0 or 1, held in every bench that does not drive it
+    clock_to_q_data: str = None                 # the pin the clock-to-Q bench drives to Q's new level
 
     def simulated_netlist(self, corner_name, build=ROOT / "build"):
         """The netlist every bench simulates: the pre-layout estimate of a plain netlist, or the netlist as drawn."""
@@ -142,6 +158,19 @@ class Cell:
                 return one
         raise CellError(f"{self.name}: no constraint table {name}")
 
+    @property
+    def tables(self):
+        """{written table name: [its searches, one a sensitising state]}, in description order."""
+        found = {}
+        for one in self.constraints:
+            found.setdefault(one.table_name, []).append(one)
+        return found
+
+    @property
+    def data_pin(self):
+        """The pin that the clock-to-Q bench drives."""
+        return self.clock_to_q_data or self.ff["next_state"]
+
 
 def _require(data, key, where, kind=None):
     if key not in data:
@@ -189,7 +218,7 @@ def kit_index_points(cell, corner_name, table_names):
     except (CornerError, LibertyError) as error:
         raise CellError(f"{cell.name} at {corner_name}: {error}") from None
     found = {}
-    for one in [cell.constraint(name) for name in table_names]:
+    for one in [cell.tables[name][0] if name in cell.tables else cell.constraint(name) for name in table_names]:
         timings = [timing for timing in kit_pins[one.pin].groups("timing") if timing.get("related_pin") == cell.clock
                    and timing.get("timing_type") == one.timing_type] if one.pin in kit_pins else []
         groups = [group for timing in timings for group in timing.groups(one.table)]
@@ -200,7 +229,7 @@ def kit_index_points(cell, corner_name, table_names):
             axes = table(library, groups[0]).axes
         except LibertyError as error:
             raise CellError(f"{cell.name} at {corner_name}: {error}") from None
-        found[one.name] = {variable: tuple(float(point) for point in points) for variable, points in axes.items()}
+        found[one.table_name] = {variable: tuple(float(point) for point in points) for variable, points in axes.items()}
     return found
 
 
@@ -227,6 +256,60 @@ def _check_recorded_index(cell, where):
                     if not any(math.isclose(point, value, rel_tol=1e-9) for value in recorded):
                         raise CellError(f"{spot}: {key} lacks the kit's point {point:g} ({variable} of the kit's "
                                         f"table at {corner_name})")
+
+
+# SENSITISING STATES
+def _state_text(levels):
+    return " ".join(f"{pin}={level}" for pin, level in levels.items()) or "no side pins"
+
+
+def _sensitising(tree, text, pin, captured, levels, q_before, spot, shown):
+    """Q's level after the clock edge with pin at its captured level, once next_state is seen to follow pin in
+    this state: with pin at 0 and at 1 it must give different levels."""
+    stored_levels = [q_before] if q_before is not None else [0, 1]
+    unset = logic.names(tree) - set(levels) - {pin, "IQ"}
+    if unset:
+        raise CellError(f"{spot}: {shown} ({_state_text(levels)}) leave {', '.join(sorted(unset))} of next_state "
+                        f"{text!r} unset")
+    outcomes = {(stored, level): logic.evaluate(tree, {**levels, "IQ": stored, pin: level})
+                for stored in stored_levels for level in (0, 1)}
+    if len({outcomes[(stored, captured)] for stored in stored_levels}) != 1:
+        raise CellError(f"{spot}: next_state {text!r} depends on the stored level in {shown} ({_state_text(levels)}); "
+                        "give Q's level before the edge")
+    if all(outcomes[(stored, 0)] == outcomes[(stored, 1)] for stored in stored_levels):
+        stored_text = "" if q_before is None else f" Q={q_before}"
+        raise CellError(f"{spot}: {shown} ({_state_text(levels)}{stored_text}) does not sensitise {pin}: next_state "
+                        f"{text!r} gives the same level with {pin} at 0 and at 1")
+    return outcomes[(stored_levels[0], captured)]
+
+
+def _search(table, state, side, held, pins, ff, tree, spot, labelled):
+    """The search of a table in one state: its side pins, and Q before and after the edge, checked against
+    next_state and the table's declared outcome."""
+    output = next(pin for pin, role in pins.items() if role == "output")
+    q_before = None
+    levels = {}
+    for name, level in state.items():
+        if level not in (0, 1):
+            raise CellError(f"{spot}: state level {name}={level!r} must be 0 or 1")
+        if name == output:
+            q_before = level
+        elif name not in pins or pins[name] in ("power", "ground", "nwell", "pwell", "output", "clock") or name == table.pin:
+            raise CellError(f"{spot}: state pin {name} must be {output} or an input other than {table.pin}")
+        else:
+            levels[name] = level
+    label = "_".join(f"{name}{level}" for name, level in state.items())
+    where = f"state {label}" if labelled else "the side pins"
+    driven = {pin: level for pin, level in {**held, **side, **levels}.items() if pin != table.pin}
+    q_after = _sensitising(tree, ff["next_state"], table.pin, table.captured, driven, q_before, spot, where)
+    if q_before is None:
+        q_before = 1 - q_after if table.outcome == "switch" else q_after
+    outcome = "switch" if q_before != q_after else "keep"
+    if outcome != table.outcome:
+        raise CellError(f"{spot}: in {where} Q goes from {q_before} to {q_after}, so the outcome is {outcome}, "
+                        f"not {table.outcome}")
+    return Constraint(pin=table.pin, timing_type=table.timing_type, edge=table.edge, outcome=table.outcome,
+                      side={**side, **levels}, state=label if labelled else "", q_before=q_before, q_after=q_after)
 
 
 def load(path):
@@ -258,33 +341,53 @@ def load(path):
         raise CellError(f"{where}: pushout {pushout} is no fraction")
     guess = float(_require(search, "clock_to_q_guess_ps", f"{where} [search]"))
 
-    constraints = []
-    for at, entry in enumerate(data.get("constraint", [])):
-        spot = f"{where} constraint {at + 1}"
-        one = Constraint(pin=_require(entry, "pin", spot, str), timing_type=_require(entry, "timing_type", spot, str),
-                         edge=_require(entry, "edge", spot, str), outcome=_require(entry, "outcome", spot, str),
-                         side=dict(entry.get("side", {})))
-        if one.pin not in pins:
-            raise CellError(f"{spot}: unknown pin {one.pin}")
-        if one.timing_type not in TIMING_TYPES:
-            raise CellError(f"{spot}: unknown timing_type {one.timing_type}")
-        if one.edge not in EDGES:
-            raise CellError(f"{spot}: unknown edge {one.edge}")
-        if one.outcome not in OUTCOMES:
-            raise CellError(f"{spot}: unknown outcome {one.outcome}")
-        for pin, level in one.side.items():
-            if pin not in pins or level not in (0, 1):
-                raise CellError(f"{spot}: side pin {pin} must be a pin held at 0 or 1")
-        if one.name in {other.name for other in constraints}:
-            raise CellError(f"{spot}: {one.name} is listed twice")
-        constraints.append(one)
-
     held = dict(data.get("held", {}))
     for pin, level in held.items():
         if pin not in pins or pins[pin] in ("power", "ground", "nwell", "pwell", "output", "clock") or level not in (0, 1):
             raise CellError(f"{where}: [held] {pin} must be an input pin held at 0 or 1")
-        if pin == ff["next_state"]:
-            raise CellError(f"{where}: [held] {pin} is the data pin that the benches drive")
+    try:
+        next_state = logic.parse(ff["next_state"])
+    except logic.LogicError as error:
+        raise CellError(f"{where} [ff]: next_state: {error}") from None
+    unknown = logic.names(next_state) - set(pins) - {"IQ"}
+    if unknown:
+        raise CellError(f"{where} [ff]: next_state names {sorted(unknown)}, which are no pins")
+
+    bench = _require(data, "clock_to_q", where, dict)
+    data_pin = _require(bench, "data", f"{where} [clock_to_q]", str)
+    if data_pin not in pins or pins[data_pin] != "data":
+        raise CellError(f"{where} [clock_to_q]: data pin {data_pin} must be a pin of role data")
+    if data_pin in held:
+        raise CellError(f"{where}: [held] {data_pin} is the data pin that the clock-to-Q bench drives")
+    _sensitising(next_state, ff["next_state"], data_pin, 1, dict(held), None, f"{where} [clock_to_q]", "the held pins")
+
+    constraints = []
+    for at, entry in enumerate(data.get("constraint", [])):
+        spot = f"{where} constraint {at + 1}"
+        pin, timing_type = _require(entry, "pin", spot, str), _require(entry, "timing_type", spot, str)
+        edge, outcome = _require(entry, "edge", spot, str), _require(entry, "outcome", spot, str)
+        side = dict(entry.get("side", {}))
+        if pin not in pins:
+            raise CellError(f"{spot}: unknown pin {pin}")
+        if timing_type not in TIMING_TYPES:
+            raise CellError(f"{spot}: unknown timing_type {timing_type}")
+        if edge not in EDGES:
+            raise CellError(f"{spot}: unknown edge {edge}")
+        if outcome not in OUTCOMES:
+            raise CellError(f"{spot}: unknown outcome {outcome}")
+        for side_pin, level in side.items():
+            if side_pin not in pins or pins[side_pin] in ("power", "ground", "nwell", "pwell", "output", "clock") \
+                    or side_pin == pin or level not in (0, 1):
+                raise CellError(f"{spot}: side pin {side_pin} must be another input held at 0 or 1")
+        states = entry.get("states", [{}])
+        if not isinstance(states, list) or not states or not all(isinstance(state, dict) for state in states):
+            raise CellError(f"{spot}: states must be a list of tables of levels")
+        for state in states:
+            one = _search(Constraint(pin=pin, timing_type=timing_type, edge=edge, outcome=outcome), state, side, held,
+                          pins, ff, next_state, spot, len(states) > 1)
+            if one.name in {other.name for other in constraints}:
+                raise CellError(f"{spot}: {one.name} is listed twice")
+            constraints.append(one)
 
     index = {}
     for corner_name, tables in data.get("index", {}).items():
@@ -293,7 +396,7 @@ def load(path):
         index[corner_name] = {}
         for table_name, entry in tables.items():
             spot = f"{where} [index.{corner_name}.{table_name}]"
-            if table_name not in {one.name for one in constraints}:
+            if table_name not in {one.table_name for one in constraints}:
                 raise CellError(f"{spot}: no such constraint table")
             axes = []
             for key in INDEX_AXES:
@@ -310,7 +413,7 @@ def load(path):
                 lef=expand(data["lef"], where) if "lef" in data else None,
                 verilog=expand(data["verilog"], where) if "verilog" in data else None, source=path,
                 estimate=_require(data, "estimate", where, bool) if "estimate" in data else True, index=index,
-                held=held)
+                held=held, clock_to_q_data=data_pin)
     _check_recorded_index(cell, where)
     return cell
 

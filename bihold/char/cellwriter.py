@@ -111,15 +111,16 @@ def cell_group(cell, corner, records, templates, library):
             statements.insert(1, Attribute.simple("clock", "true", True))
         pin_group = Group("pin", [pin], statements)
         for timing_type in ("setup_rising", "hold_rising"):
-            tables = [one for one in cell.constraints if one.pin == pin and one.timing_type == timing_type]
+            tables = [searches[0] for searches in cell.tables.values()
+                      if searches[0].pin == pin and searches[0].timing_type == timing_type]
             if not tables:
                 continue
             timing = Group("timing", [], [Attribute.simple("related_pin", cell.clock, True),
                                           Attribute.simple("timing_type", timing_type)])
             for one in sorted(tables, key=lambda table: table.edge != "rise"):
-                found = records["constraint"].get(one.name)
+                found = records["constraint"].get(one.table_name)
                 if not found:
-                    raise WriterError(f"{name}: no raw results for {one.name}")
+                    raise WriterError(f"{name}: no raw results for {one.table_name}")
                 xs, ys, values = grid(found, "data_slew", "clock_slew", lambda record: record["value_ps"] * 1e-12 / corner.time_unit)
                 template = _template(library, "constraint", values.shape, CONSTRAINT_VARIABLES, templates)
                 timing.add(_table(one.table, template, xs, ys, values))
@@ -148,11 +149,36 @@ def cell_group(cell, corner, records, templates, library):
     return group
 
 
+def largest(state_records):
+    """One record a slew pair with the largest value over the states, which is the one a table searched in
+    several sensitising states must hold. Each record names the state that set it and keeps every state's value.
+    The states must cover the same pairs; two equal values go to the state listed first."""
+    by_pair = {}
+    for state, records in state_records.items():
+        seen = set()
+        for record in records:
+            pair = (record["data_slew"], record["clock_slew"])
+            if pair in seen:
+                raise WriterError(f"{record.get('cell')}: state {state or 'single'} has pair {pair} twice")
+            seen.add(pair)
+            by_pair.setdefault(pair, {})[state] = record
+    chosen = []
+    for pair, states in by_pair.items():
+        if set(states) != set(state_records):
+            missing = sorted(set(state_records) - set(states))
+            raise WriterError(f"pair {pair} lacks states {missing}")
+        best = max(state_records, key=lambda state: states[state]["value_ps"])
+        chosen.append({**states[best], "state": best, "state_values_ps": {state: states[state]["value_ps"] for state in state_records}})
+    return chosen
+
+
 def records_of(cell, corner, root=raw.RAW):
-    """{"constraint": {table: records}, "delay": {edge: records}, "capacitance": {pin: {edge: value}}} from raw files."""
+    """{"constraint": {table: records}, "delay": {edge: records}, "capacitance": {pin: {edge: value}}} from raw files;
+    a table searched in several states holds the largest value of its states at each pair."""
     found = {"constraint": {}, "delay": {}, "capacitance": {}}
-    for one in cell.constraints:
-        found["constraint"][one.name] = raw.read(raw.path(corner.name, cell.name, f"constraint.{one.name}", root))
+    for table_name, searches in cell.tables.items():
+        found["constraint"][table_name] = largest(
+            {one.state: raw.read(raw.path(corner.name, cell.name, f"constraint.{one.name}", root)) for one in searches})
     for edge in ("rise", "fall"):
         found["delay"][edge] = raw.read(raw.path(corner.name, cell.name, f"delay.{edge}", root))
     for record in raw.read(raw.path(corner.name, cell.name, "capacitance", root)):

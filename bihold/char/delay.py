@@ -21,7 +21,7 @@ def job(cell, corner, edge, points, folder, settings=Settings(), title=None):
     clock_ramps = [corner.ramp(slew, "rise") * 1e12 for slew, _ in points]
     loads = [load * corner.capacitance_unit for _, load in points]
     low, high = corner.threshold("slew_lower", edge), corner.threshold("slew_upper", edge)
-    side = {pin: q_new for pin in [cell.ff["next_state"]]}
+    side = {cell.data_pin: q_new}
     fields = {
         "title": title or f"* {cell.name} clock-to-Q {edge} {corner.name}",
         "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,

@@ -49,8 +49,8 @@ def starting_index(cell, table, corner_name, indices, grid_file=study.GRID_FILE)
     """(data slews, clock slews) a table starts on: the index recorded in the cell description for the corner,
     which is kept as it is, or the method's index for the table kind, which refinement may extend."""
     recorded = cell.index.get(corner_name, {})
-    if table.name in recorded:
-        return recorded[table.name]
+    if table.table_name in recorded:
+        return recorded[table.table_name]
     kind = f"{table.timing_type}_{table.edge}"
     if kind not in indices:
         raise study.StudyError(f"{grid_file}: no index for {kind}")
@@ -78,7 +78,7 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
     for cell in cells:
         for table in cell.constraints:
             data_index, clock_index = starting_index(cell, table, corner.name, indices, grid_file)
-            if table.name in cell.index.get(corner.name, {}):
+            if table.table_name in cell.index.get(corner.name, {}):
                 summary["fixed"].append((cell.name, table.name))
             starting[(cell.name, table.name)] = (data_index, clock_index)
             pairs = constraint.order_pairs(list(data_index), list(clock_index))
@@ -109,48 +109,61 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
                        for pin, edges in sorted(found.items()) for edge, value in sorted(edges.items())],
                       raw.path(corner.name, cell.name, "capacitance", root))
 
-    # REFINEMENT: MIDPOINT PROBES, THEN THE ROWS AND COLUMNS OF ADDED POINTS
+    # REFINEMENT: MIDPOINT PROBES IN EVERY STATE, THEN THE ROWS AND COLUMNS OF ADDED POINTS
+    # A table searched in several states is written as the largest of them, so its probes are judged on that.
     jobs, plan = [], []
     for cell in cells:
-        for table in cell.constraints:
-            if table.name in cell.index.get(corner.name, {}):
+        for table_name, searches in cell.tables.items():
+            if table_name in cell.index.get(corner.name, {}):
                 continue
-            data_index, clock_index = starting[(cell.name, table.name)]
-            xs, ys, values = _grid(tables[(cell.name, table.name)])
+            data_index, clock_index = starting[(cell.name, searches[0].name)]
             pairs = probe_pairs(data_index, clock_index)
-            guesses = [float(interpolate(xs, ys, values, x, y)) for x, y in pairs]
-            jobs.append(constraint.job(cell, corner, table, pairs, runs / cell.name / f"{table.name}_probes", settings, guesses=guesses))
-            plan.append((cell, table, pairs, guesses))
+            for one in searches:
+                xs, ys, values = _grid(tables[(cell.name, one.name)])
+                guesses = [float(interpolate(xs, ys, values, x, y)) for x, y in pairs]
+                jobs.append(constraint.job(cell, corner, one, pairs, runs / cell.name / f"{one.name}_probes", settings,
+                                           guesses=guesses))
+                plan.append((cell, table_name, one, pairs))
     finished = keep(run_all(jobs, workers))
+    probed = {}
+    for (cell, table_name, one, pairs), done in zip(plan, finished):
+        results = constraint.parse(done)
+        raw.write(results, raw.path(corner.name, cell.name, f"probes.{one.name}", root))
+        probed.setdefault((cell, table_name), []).append((one, pairs, results))
     jobs, added_plan = [], []
-    for (cell, table, pairs, guesses), one in zip(plan, finished):
-        results = constraint.parse(one)
-        raw.write(results, raw.path(corner.name, cell.name, f"probes.{table.name}", root))
-        data_index, clock_index = starting[(cell.name, table.name)]
+    for (cell, table_name), measured in probed.items():
+        searches = cell.tables[table_name]
+        data_index, clock_index = starting[(cell.name, searches[0].name)]
+        pairs = measured[0][1]
+        xs, ys, values = largest_grid([tables[(cell.name, one.name)] for one in searches])
+        guesses = [float(interpolate(xs, ys, values, x, y)) for x, y in pairs]
+        direct = [max(results[at]["value_ps"] for _, _, results in measured) for at in range(len(pairs))]
         misses = {"data": {}, "clock": {}}
-        for (x, y), guess, result in zip(pairs, guesses, results):
-            miss = abs(result["value_ps"] - guess) - share_ps(result["value_ps"], step_error)
+        for (x, y), guess, value in zip(pairs, guesses, direct):
+            miss = abs(value - guess) - share_ps(value, step_error)
             if miss > 0:
                 for axis, point, index in (("data", x, data_index), ("clock", y, clock_index)):
                     if point not in index:
                         misses[axis][point] = max(misses[axis].get(point, 0), miss)
-        worst = max((abs(r["value_ps"] - g) - share_ps(r["value_ps"], step_error) for r, g in zip(results, guesses)), default=0)
-        summary["probes"][(cell.name, table.name)] = (len(pairs), worst)
+        worst = max((abs(value - guess) - share_ps(value, step_error) for value, guess in zip(direct, guesses)), default=0)
+        summary["probes"][(cell.name, table_name)] = (len(pairs), worst)
         added = {axis: sorted(sorted(found, key=found.get, reverse=True)[:ADDED_POINTS]) for axis, found in misses.items()}
-        summary["refined"][(cell.name, table.name)] = added
+        summary["refined"][(cell.name, table_name)] = added
         new_data = tuple(sorted(set(data_index) | set(added["data"])))
         new_clock = tuple(sorted(set(clock_index) | set(added["clock"])))
         missing = [(x, y) for x in new_data for y in new_clock if x not in data_index or y not in clock_index]
         if missing:
-            xs, ys, values = _grid(tables[(cell.name, table.name)])
-            guesses = [float(interpolate(xs, ys, values, x, y)) for x, y in missing]
-            jobs.append(constraint.job(cell, corner, table, missing, runs / cell.name / f"{table.name}_added", settings, guesses=guesses))
-            added_plan.append((cell, table))
+            for one in searches:
+                xs, ys, values = _grid(tables[(cell.name, one.name)])
+                guesses = [float(interpolate(xs, ys, values, x, y)) for x, y in missing]
+                jobs.append(constraint.job(cell, corner, one, missing, runs / cell.name / f"{one.name}_added", settings,
+                                           guesses=guesses))
+                added_plan.append((cell, one))
     if jobs:
-        for (cell, table), one in zip(added_plan, keep(run_all(jobs, workers))):
-            tables[(cell.name, table.name)] += constraint.parse(one)
-    for (cell_name, table_name), results in tables.items():
-        raw.write(results, raw.path(corner.name, cell_name, f"constraint.{table_name}", root))
+        for (cell, one), done in zip(added_plan, keep(run_all(jobs, workers))):
+            tables[(cell.name, one.name)] += constraint.parse(done)
+    for (cell_name, search_name), results in tables.items():
+        raw.write(results, raw.path(corner.name, cell_name, f"constraint.{search_name}", root))
 
     summary["cpu"] = sum(cpu for _, cpu, _ in summary["jobs"])
     summary["wall"] = time.monotonic() - started
@@ -161,3 +174,14 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
 
 def _grid(results):
     return grid(results, "data_slew", "clock_slew", lambda record: record["value_ps"])
+
+
+def largest_grid(state_results):
+    """(data slews, clock slews, values) of the largest value at each pair over the states' results, which must
+    share one grid."""
+    grids_found = [_grid(results) for results in state_results]
+    xs, ys, _ = grids_found[0]
+    for other_xs, other_ys, _ in grids_found[1:]:
+        if other_xs != xs or other_ys != ys:
+            raise ValueError("the states of a table were searched on different grids")
+    return xs, ys, np.max([values for _, _, values in grids_found], axis=0)

@@ -473,7 +473,7 @@ def flop_cell(name, netlist, subcircuit, storage):
     return Cell(name=name, netlist=Path(netlist), ports=list(subcircuit.ports), pins=pins,
                 ff={"clocked_on": "CLK", "next_state": "D", "output": "Q", "function": "IQ"}, storage=storage,
                 pushout=0.10, clock_to_q_guess_ps=250, constraints=tables, area=1.0, kit=True, estimate=False,
-                held={port: HELD[port][1] for port in subcircuit.ports if port in HELD})
+                held={port: HELD[port][1] for port in subcircuit.ports if port in HELD}, clock_to_q_data="D")
 
 
 def bench_jobs(cell, corner, settings, folder):
@@ -947,7 +947,7 @@ def diagnose_flops(corner, workers=None, build=ROOT / "build", report=ROOT / "re
     cells = [load_named(full(name)) for name in names]
     rows = []
     for cell in cells:
-        missing = {table.name for table in cell.constraints} - set(cell.index.get(corner.name, {}))
+        missing = set(cell.tables) - set(cell.index.get(corner.name, {}))
         if missing:
             raise FitError(f"{cell.name}: no recorded index for {sorted(missing)}")
         for variant in variants:

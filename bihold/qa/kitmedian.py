@@ -263,7 +263,7 @@ def run(cell_name, corner_name, workers, build=ROOT / "build", report_path=ROOT 
     if not cell.kit or not cell.estimate:
         raise MedianError(f"{cell_name} is no kit cell with a pre-layout estimate")
     recorded = cell.index.get(corner.name, {})
-    if {table.name for table in cell.constraints} - set(recorded):
+    if set(cell.tables) - set(recorded):
         raise MedianError(f"{cell_name}: every constraint table needs its index at {corner.name} recorded in the cell "
                           "description")
     estimate = prelayout.load()

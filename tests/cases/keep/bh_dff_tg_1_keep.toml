@@ -22,6 +22,9 @@ next_state = "D"
 output = "Q"
 function = "IQ"
 
+[clock_to_q]
+data = "D"
+
 # The slave latch, set by .ic before each transient (master follows D while CLK is low).
 [storage]
 slv = "IQ"
