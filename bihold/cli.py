@@ -86,6 +86,17 @@ def sample_command(args):
     return 1 if out["failures"] else 0
 
 
+def lib_command(args):
+    from bihold import sample
+
+    libraries = {f"{name}_{args.corner}": list(cells) for name, cells in sample.LIBRARIES.items()
+                 if not args.libraries or name in args.libraries}
+    reports = {name: Path(args.build) / "reports" / name for name in libraries}
+    out = sample.run_libraries(libraries, args.corner, args.build, args.workers, "make lib", reports,
+                               characterise=not args.from_raw)
+    return 1 if out["failures"] else 0
+
+
 def retable_command(args):
     """Measures one named table again on the given slews, replaces its raw results and rewrites the library."""
     import time
@@ -370,6 +381,12 @@ def main(argv=None):
     sample.add_argument("--cells", nargs="+", default=SAMPLE_CELLS)
     sample.add_argument("--library", default=SAMPLE_LIBRARY)
     sample.set_defaults(handler=sample_command)
+
+    lib = verbs.add_parser("lib", help="characterise, gate and write the committed libraries (make lib)")
+    lib.add_argument("--corner", default=DEFAULT_CORNER)
+    lib.add_argument("--libraries", nargs="+", help="some of the configurations (default: bihold and kitflops)")
+    lib.add_argument("--from-raw", action="store_true", help="gate and write from the raw results already in the build folder")
+    lib.set_defaults(handler=lib_command)
 
     retable = verbs.add_parser("retable", help="measure one table again on few slews and rewrite the library")
     retable.add_argument("--corner", default=DEFAULT_CORNER)

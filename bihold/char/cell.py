@@ -273,13 +273,13 @@ def _sensitising(tree, text, pin, captured, levels, q_before, spot, shown):
                         f"{text!r} unset")
     outcomes = {(stored, level): logic.evaluate(tree, {**levels, "IQ": stored, pin: level})
                 for stored in stored_levels for level in (0, 1)}
-    if len({outcomes[(stored, captured)] for stored in stored_levels}) != 1:
-        raise CellError(f"{spot}: next_state {text!r} depends on the stored level in {shown} ({_state_text(levels)}); "
-                        "give Q's level before the edge")
     if all(outcomes[(stored, 0)] == outcomes[(stored, 1)] for stored in stored_levels):
         stored_text = "" if q_before is None else f" Q={q_before}"
         raise CellError(f"{spot}: {shown} ({_state_text(levels)}{stored_text}) does not sensitise {pin}: next_state "
                         f"{text!r} gives the same level with {pin} at 0 and at 1")
+    if len({outcomes[(stored, captured)] for stored in stored_levels}) != 1:
+        raise CellError(f"{spot}: next_state {text!r} depends on the stored level in {shown} ({_state_text(levels)}); "
+                        "give Q's level before the edge")
     return outcomes[(stored_levels[0], captured)]
 
 
@@ -304,6 +304,7 @@ def _search(table, state, side, held, pins, ff, tree, spot, labelled):
     q_after = _sensitising(tree, ff["next_state"], table.pin, table.captured, driven, q_before, spot, where)
     if q_before is None:
         q_before = 1 - q_after if table.outcome == "switch" else q_after
+        _sensitising(tree, ff["next_state"], table.pin, table.captured, driven, q_before, spot, where)
     outcome = "switch" if q_before != q_after else "keep"
     if outcome != table.outcome:
         raise CellError(f"{spot}: in {where} Q goes from {q_before} to {q_after}, so the outcome is {outcome}, "

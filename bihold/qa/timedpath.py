@@ -174,13 +174,20 @@ def slew_problems(slews, index):
 
 
 def data_pin(cell):
-    others = [pin for pin in cell.inputs if cell.pins[pin] not in ("clock", "data")]
-    if others:
-        raise GateError(f"{cell.name}: inputs {', '.join(others)} have no place on the timed path")
+    """The pin the path enters, the one the clock-to-Q bench drives. Every other input but the clock must be
+    held by the description, and is tied to its level in both tools."""
     try:
-        return cell.role("data")
+        pin = cell.data_pin
     except CellError as error:
         raise GateError(str(error)) from None
+    others = [other for other in cell.inputs if other not in (cell.clock, pin) and other not in cell.held]
+    if others:
+        raise GateError(f"{cell.name}: inputs {', '.join(others)} have no place on the timed path and no held level")
+    return pin
+
+
+def tied(cell):
+    return "".join(f", .{pin}(1'b{level})" for pin, level in sorted(cell.held.items()))
 
 
 # OPENSTA
@@ -194,8 +201,8 @@ def netlist_text(cell):
         f"  output {OUT_NET};",
         f"  wire {PATH_NET};",
         "",
-        f"  {cell.name} r1 (.{cell.clock}({CLOCK_NET}), .{data}({DATA_NET}), .{cell.output}({PATH_NET}));",
-        f"  {cell.name} r2 (.{cell.clock}({CLOCK_NET}), .{data}({PATH_NET}), .{cell.output}({OUT_NET}));",
+        f"  {cell.name} r1 (.{cell.clock}({CLOCK_NET}), .{data}({DATA_NET}){tied(cell)}, .{cell.output}({PATH_NET}));",
+        f"  {cell.name} r2 (.{cell.clock}({CLOCK_NET}), .{data}({PATH_NET}){tied(cell)}, .{cell.output}({OUT_NET}));",
         "endmodule",
         ""])
 
@@ -334,7 +341,7 @@ def job(cell, corner, edge, slews, folder, settings):
     q_new = 1 if edge == "rise" else 0
     q_old = 1 - q_new
     vdd = corner.vdd
-    data_pin(cell)                  # refuses a cell with inputs besides clock and data
+    data_pin(cell)                  # refuses a cell with an unheld input besides clock and data
     fields = {
         "title": f"* {cell.name} timed path, Q {edge}, {corner.name}",
         "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
