@@ -192,7 +192,8 @@ def gate_and_write(library_name, cells, corner, build, workers, command, reports
     print(f"push-out: {len(rows) - sum(row.verdict != 'pass' for row in rows)} of {len(rows)} points within the window", flush=True)
 
     stage(f"{library_name}: second look")
-    looks = secondlook.check(candidates, corner, workers, build / "gates" / library_name / "second_look")
+    looks = secondlook.check(candidates, corner, workers, build / "gates" / library_name / "second_look",
+                             cells=[name for name in cell_names if name in secondlook.LOOKS])
     secondlook.write_report(looks, runname.name(command), candidates, corner.name, path=reports / "second_look.md")
     for look in looks:
         if look.verdict != "pass":

@@ -317,3 +317,133 @@ def test_one_table_job_in_ngspice(tmp_path):
     # D 300 ps ahead of the clock is far on the safe side: a good nominal, and no push-out to speak of.
     assert row.note == "" and 100 < row.nominal_ps < 400
     assert abs(row.measure) < 0.01 and row.verdict == "fail"
+
+
+# SEVERAL SENSITISING STATES
+
+GATES = Path(__file__).parent / "cases" / "committed" / "gates.lib"
+
+
+def keep_q(stored, share):
+    """Q held at its stored level with one bump of share of the swing towards the other level."""
+    level = stored * VDD
+    peak = level + share * VDD if stored == 0 else level - share * VDD
+    return [(0, level), (300e-12, level), (320e-12, peak), (340e-12, level), (1e-9, level)]
+
+
+def switch_q(levels, middle):
+    """Q from its old level to its new one, through its middle at middle (s)."""
+    old, new = (level * VDD for level in levels)
+    return [(0, old), (middle - 10e-12, old), (middle + 10e-12, new), (1e-9, new)]
+
+
+def state_rows(tmp_path, search, point, relaxed_q, value_q):
+    """(planned, rows) of one state's search from two waveform files: relaxed, and at the written value."""
+    cell = load_named(search_cell(search))
+    folder = tmp_path / search.name
+    folder.mkdir()
+    runs = []
+    for at, (kind, offset, output) in enumerate((("relaxed", -60e-12, relaxed_q), ("value", -50e-12, value_q))):
+        time, clock, data, q = made_up(output, clock_mid=100e-12, data_mid=100e-12 + offset, data_rise=search.edge == "rise")
+        write_wave(folder / f"run{at}.txt", time, clock, data, q, header=f"time v(clk) v({search.pin.lower()}) v(q)")
+        runs.append(pushout.Run(point, kind, -offset * 1e12, offset, f"run{at}.txt", 1e-9, [], []))
+    log = "RUN k=0 file=run0.txt\nRUN k=1 file=run1.txt\nDONE runs=2\n"
+    planned = pushout.Planned(cell, search, [point])
+    return planned, pushout.measure(planned, runs, SimpleNamespace(job=SimpleNamespace(folder=folder), log=log, code=0),
+                                    SimpleNamespace(vdd=VDD))
+
+
+def search_cell(search):
+    return "bh_sdff_tg_1" if search.pin == "SE" else "sky130_fd_sc_hd__edfxtp_1"
+
+
+def merged(tmp_path, table_name, shapes):
+    """The merged rows of a table whose states' waveforms are shapes ({state: (relaxed Q, Q at the value)})."""
+    searches = load_named(search_cell(SimpleNamespace(pin=table_name.split("_")[0]))).tables[table_name]
+    point = pushout.Point("grid", (1, 1), 0.1, 0.2, 0.05)
+    planned, measured = [], []
+    for search in searches:
+        one, rows = state_rows(tmp_path, search, point, *shapes[search.state])
+        planned.append(one)
+        measured.append(rows)
+    return pushout.merge(planned, measured)
+
+
+@pytest.mark.parametrize("figures, state, passes", [
+    ({"A": 0.10, "B": 0.05}, "A", True), ({"A": 0.05, "B": 0.10}, "B", True),
+    ({"A": 0.119, "B": 0.118}, "A", True), ({"A": 0.118, "B": 0.119}, "B", True),
+    ({"A": 0.121, "B": 0.05}, "A", False), ({"A": 0.05, "B": 0.121}, "B", False),
+    ({"A": 0.079, "B": 0.05}, "A", False), ({"A": 0.05, "B": 0.079}, "B", False),
+    ({"A": 0.10, "B": None}, None, False), ({"A": None, "B": 0.10}, None, False)])
+def test_the_state_with_the_largest_figure_sets_the_entry(figures, state, passes):
+    assert pushout.states_verdict(figures, 0.10) == (state, passes)
+
+
+def test_states_verdict_needs_a_state():
+    with pytest.raises(pushout.PushoutError):
+        pushout.states_verdict({}, 0.10)
+
+
+@pytest.mark.parametrize("first, second, state, verdict", [
+    (0.119, 0.05, "D1_Q0", "pass"), (0.05, 0.119, "D0_Q1", "pass"),
+    (0.121, 0.05, "D1_Q0", "fail"), (0.05, 0.121, "D0_Q1", "fail")])
+def test_keep_table_in_two_states_judges_the_largest_excursion(tmp_path, first, second, state, verdict):
+    shapes = {"D1_Q0": (keep_q(0, 0.01), keep_q(0, first)), "D0_Q1": (keep_q(1, 0.01), keep_q(1, second))}
+    [row] = merged(tmp_path, "DE_setup_rising_fall", shapes)
+    assert row.table == "DE setup_rising fall_constraint" and row.point == "grid (1,1)"
+    assert (row.state, row.verdict) == (state, verdict)
+    assert row.measure == pytest.approx(max(first, second), abs=1e-6)
+    assert row.states == {"D1_Q0": pytest.approx(first, abs=1e-6), "D0_Q1": pytest.approx(second, abs=1e-6)}
+
+
+@pytest.mark.parametrize("middles, state", [((330e-12, 320e-12), "D0_SI1"), ((320e-12, 330e-12), "D1_SI0")])
+def test_switch_table_in_two_states_takes_the_largest_push_out(tmp_path, middles, state):
+    # Nominal clock-to-Q 200 ps in both states; at the value 230 ps (15%) or 220 ps (10%).
+    levels = {"D0_SI1": (0, 1), "D1_SI0": (1, 0)}
+    shapes = {name: (switch_q(levels[name], 300e-12), switch_q(levels[name], middle)) for name, middle in zip(levels, middles)}
+    [row] = merged(tmp_path, "SE_setup_rising_rise", shapes)
+    assert row.state == state and row.measure == pytest.approx(0.15) and row.verdict == "fail"
+    assert row.nominal_ps == pytest.approx(200) and row.at_value_ps == pytest.approx(230)
+    assert sorted(row.states.values()) == [pytest.approx(0.10), pytest.approx(0.15)]
+
+
+def test_a_state_that_fails_at_the_value_fails_the_entry(tmp_path):
+    shapes = {"D1_Q0": (keep_q(0, 0.01), keep_q(0, 0.10)), "D0_Q1": (keep_q(1, 0.01), keep_q(1, 0.6))}
+    [row] = merged(tmp_path, "DE_setup_rising_fall", shapes)
+    assert row.verdict == "fail" and row.state == "" and row.states["D0_Q1"] is None
+    assert "D0_Q1: run at the value: Q crosses its middle" in row.note
+
+
+def test_a_missing_state_result_fails(tmp_path):
+    searches = load_named("sky130_fd_sc_hd__edfxtp_1").tables["DE_setup_rising_fall"]
+    point = pushout.Point("grid", (1, 1), 0.1, 0.2, 0.05)
+    planned, rows = state_rows(tmp_path, searches[0], point, keep_q(0, 0.01), keep_q(0, 0.10))
+    [row] = pushout.merge([planned], [rows])
+    assert row.verdict == "fail" and "results of states ['D1_Q0']" in row.note
+
+
+def test_states_of_a_table_are_planned_as_one_written_table():
+    library = liberty.read(GATES)
+    planned, failed = pushout.plan(library, ["sky130_fd_sc_hd__edfxtp_1"])
+    assert failed == [] and len(planned) == 12
+    enable = [one for one in planned if one.constraint.table_name == "DE_hold_rising_rise"]
+    assert [one.constraint.state for one in enable] == ["D1_Q0", "D0_Q1"] and enable[0].points is enable[1].points
+
+
+def test_listed_points_must_lie_on_the_grid():
+    library = liberty.read(GATES)
+    planned, failed = pushout.plan(library, ["sky130_fd_sc_hd__edfxtp_1"],
+                                   points={("sky130_fd_sc_hd__edfxtp_1", "DE_hold_rising_rise"): [(0.1, 0.5)],
+                                           ("sky130_fd_sc_hd__edfxtp_1", "D_hold_rising_rise"): [(0.1, 0.4)]})
+    enable = [one for one in planned if one.constraint.table_name == "DE_hold_rising_rise"]
+    assert [(point.label, point.index, point.value) for point in enable[0].points] == [("grid", (1, 2), pytest.approx(-0.061))]
+    assert [(row.table, row.verdict) for row in failed] == [("D hold_rising rise_constraint", "fail")]
+    assert "no grid point" in failed[0].note
+
+
+def test_report_names_the_state_that_sets_each_entry(tmp_path):
+    shapes = {"D1_Q0": (keep_q(0, 0.01), keep_q(0, 0.05)), "D0_Q1": (keep_q(1, 0.01), keep_q(1, 0.10))}
+    (tmp_path / "runs").mkdir()
+    rows = merged(tmp_path / "runs", "DE_setup_rising_fall", shapes)
+    text = pushout.write_report(rows, "a test", GATES, "tt_025C_1v80", path=tmp_path / "pushout.md").read_text()
+    assert "| 10.00 | D0_Q1 | D1_Q0 5.00, D0_Q1 10.00 | pass |" in text

@@ -261,3 +261,141 @@ def test_fixed_offset_deck_has_plain_sources(tmp_path):
     assert offset == pytest.approx(12.345678e-12)
     # CLK from 10 ps to 40 ps, so D's middle at 25 + 12.345678 ps and its ramp from 27.345678 ps.
     assert "vdat d 0 pwl(0 1.8 2.7345678e-11 1.8 4.7345678e-11 0 " in job.deck
+
+
+# SEVERAL SENSITISING STATES
+
+GATES = Path(__file__).parent / "cases" / "committed" / "gates.lib"
+
+
+@pytest.mark.parametrize("figures, state, passes", [
+    ({"A": (0.099, 0.101), "B": (0.05, 0.06)}, "A", True), ({"A": (0.05, 0.06), "B": (0.099, 0.101)}, "B", True),
+    ({"A": (0.099, None), "B": (0.05, 0.06)}, "A", True), ({"A": (0.05, 0.06), "B": (0.099, None)}, "B", True),
+    ({"A": (0.099, 0.099), "B": (0.05, 0.11)}, "A", False), ({"A": (0.05, 0.11), "B": (0.099, 0.099)}, "B", False),
+    ({"A": (0.101, 0.2), "B": (0.05, 0.06)}, "A", False), ({"A": (0.05, 0.06), "B": (0.101, 0.2)}, "B", False)])
+def test_the_state_that_set_the_value_must_fail_1_ps_tighter(figures, state, passes):
+    assert secondlook.states_verdict(figures, 0.10) == (state, passes)
+
+
+def test_states_verdict_needs_a_state():
+    with pytest.raises(secondlook.LookError):
+        secondlook.states_verdict({}, 0.10)
+
+
+def state_runs(tmp_path, search, shapes):
+    """Three finished fixed-offset runs of one state: relaxed, safe and unsafe Q shapes, CLK's middle at 100 ps."""
+    runs, finished = [], []
+    for kind, offset in (("relaxed", -60e-12), ("safe", -51e-12), ("unsafe", -49e-12)):
+        folder = tmp_path / f"{search.name}_{kind}"
+        folder.mkdir()
+        time, clock, data, output = made_up(shapes[kind], clock_mid=100e-12, data_mid=100e-12 + offset,
+                                            data_rise=search.edge == "rise")
+        write_wave(folder / "wave.txt", time, clock, data, output, header=f"time v(clk) v({search.pin.lower()}) v(q)")
+        runs.append((kind, SimpleNamespace(folder=folder), 1e-9, offset))
+        finished.append(SimpleNamespace(log=GOOD_LOG, code=0))
+    return runs, finished
+
+
+def switching(levels, middles):
+    """Q shapes from its old level to its new one through its middle at each run's time (s)."""
+    old, new = (level * VDD for level in levels)
+    return {kind: [(0, old), (middle - 10e-12, old), (middle + 10e-12, new), (1e-9, new)] for kind, middle in middles.items()}
+
+
+@pytest.mark.parametrize("order", [("D0_SI1", "D1_SI0"), ("D1_SI0", "D0_SI1")])
+def test_scan_enable_look_names_the_state_that_set_the_value(tmp_path, order):
+    # Nominal clock-to-Q 200 ps. The state that set the value pushes out 9% at +1 ps and 11% at -1 ps; the other
+    # 4% and 5%.
+    cell = load_named("bh_sdff_tg_1")
+    searches = {one.state: one for one in cell.tables["SE_setup_rising_rise"]}
+    middles = {order[0]: {"relaxed": 300e-12, "safe": 318e-12, "unsafe": 322e-12},
+               order[1]: {"relaxed": 300e-12, "safe": 308e-12, "unsafe": 310e-12}}
+    planned, finished = [], []
+    for state, search in searches.items():
+        runs, done = state_runs(tmp_path, search, switching(search.q_levels, middles[state]))
+        planned.append((search, runs))
+        finished += done
+    look = secondlook.Look("setup", "here", "0.05 ns", "", "")
+    secondlook.states_result(look, cell, planned, finished, VDD)
+    assert look.state == order[0] and look.verdict == "pass"
+    assert f"set by {order[0]}; " in look.second and f"{order[0]}: nominal clock-to-Q 200.00 ps; push-out 9.00%" in look.second
+
+
+@pytest.mark.parametrize("safe, verdict", [(0.09, "pass"), (0.11, "miss")])
+def test_enable_keep_look_judges_the_excursion(tmp_path, safe, verdict):
+    cell = load_named("sky130_fd_sc_hd__edfxtp_1")
+    planned, finished = [], []
+    for search, shares in zip(cell.tables["DE_setup_rising_fall"], ((0.01, safe, 0.3), (0.01, 0.03, 0.04))):
+        stored = search.q_levels[0]
+        shapes = {kind: keep_q(stored, share) for kind, share in zip(("relaxed", "safe", "unsafe"), shares)}
+        runs, done = state_runs(tmp_path, search, shapes)
+        planned.append((search, runs))
+        finished += done
+    look = secondlook.Look("setup", "here", "0.05 ns", "", "")
+    secondlook.states_result(look, cell, planned, finished, VDD)
+    assert (look.state, look.verdict) == ("D1_Q0", verdict)
+    assert f"D1_Q0: excursion {100 * safe:.2f}% at +1 ps, excursion 30.00% at -1 ps" in look.second
+
+
+def keep_q(stored, share):
+    level = stored * VDD
+    peak = level + share * VDD if stored == 0 else level - share * VDD
+    return [(0, level), (300e-12, level), (320e-12, peak), (340e-12, level), (1e-9, level)]
+
+
+def test_a_missing_state_result_fails_the_look(tmp_path):
+    cell = load_named("sky130_fd_sc_hd__edfxtp_1")
+    planned, finished = [], []
+    for search in cell.tables["DE_setup_rising_fall"]:
+        shapes = {kind: keep_q(search.q_levels[0], 0.02) for kind in ("relaxed", "safe", "unsafe")}
+        runs, done = state_runs(tmp_path, search, shapes)
+        planned.append((search, runs))
+        finished += done
+    with pytest.raises(secondlook.LookError, match="D0_Q1"):
+        secondlook.states_result(secondlook.Look("setup", "here", "-", "", ""), cell, planned, finished[:-1], VDD)
+
+
+def test_a_garbled_waveform_of_one_state_fails_the_look(tmp_path):
+    cell = load_named("sky130_fd_sc_hd__edfxtp_1")
+    planned, finished = [], []
+    for search in cell.tables["DE_setup_rising_fall"]:
+        shapes = {kind: keep_q(search.q_levels[0], 0.02) for kind in ("relaxed", "safe", "unsafe")}
+        runs, done = state_runs(tmp_path, search, shapes)
+        planned.append((search, runs))
+        finished += done
+    wave = planned[1][1][1][1].folder / "wave.txt"
+    wave.write_text(wave.read_text().replace("e", "x", 40))
+    with pytest.raises(pushout.WaveformError, match="garbled"):
+        secondlook.states_result(secondlook.Look("setup", "here", "-", "", ""), cell, planned, finished, VDD)
+
+
+def test_every_state_runs_at_the_written_value(tmp_path):
+    from bihold.char import study
+    from bihold.char.corner import from_kit
+
+    settings, _ = study.load_grid()
+    library = liberty.read(GATES)
+    cell = load_named("sky130_fd_sc_hd__edfxtp_1")
+    look, planned = secondlook.offset_plan(library, library.group("cell", cell.name), cell, "hold_rising", "rise",
+                                           from_kit("tt_025C_1v80"), settings, tmp_path, pin="DE")
+    assert [search.state for search, _ in planned] == ["D1_Q0", "D0_Q1"]
+    assert look.where == "sky130_fd_sc_hd__edfxtp_1 DE hold_rising rise_constraint at D 0.5 ns, CLK 0.5 ns"
+    assert look.written == "-0.04500 ns" and "every state's excursion at most 10%" in look.limit
+    offsets = [[offset for _, _, _, offset in runs] for _, runs in planned]
+    assert offsets[0][1:] == offsets[1][1:] == [pytest.approx(-44e-12), pytest.approx(-46e-12)]
+
+
+def test_a_named_cell_absent_from_the_library_fails_plainly():
+    with pytest.raises(secondlook.LookError, match="no cell group bh_dff_tg_1"):
+        secondlook.check(GATES, "tt_025C_1v80", cells=["sky130_fd_sc_hd__edfxtp_1", "bh_dff_tg_1"])
+    with pytest.raises(secondlook.LookError, match="no second look is set for sky130_fd_sc_hd__dfxtp_1"):
+        secondlook.check(GATES, "tt_025C_1v80", cells=["sky130_fd_sc_hd__dfxtp_1"])
+    with pytest.raises(secondlook.LookError, match="no cell to look at"):
+        secondlook.check(GATES, "tt_025C_1v80", cells=[])
+
+
+def test_report_names_the_state(tmp_path):
+    looks = [secondlook.Look("setup", "bh_sdff_tg_1 SE setup_rising rise_constraint at D 0.1 ns, CLK 0.2 ns", "0.05 ns",
+                             "set by D1_SI0; ...", "limit", "pass", state="D1_SI0")]
+    text = secondlook.write_report(looks, "a test", GATES, "tt_025C_1v80", path=tmp_path / "look.md").read_text()
+    assert "| 0.05 ns | D1_SI0 | set by D1_SI0; ... |" in text

@@ -183,17 +183,35 @@ def inner_index(axis):
     return min(range(1, len(axis) - 1), key=lambda k: (abs(axis[k] - middle), k))
 
 
-def grid_points(table):
-    """The four grid corners and one inner point, each with its value read by table lookup."""
+def _axes(table):
     if set(table.axes) != {DATA_AXIS, CLOCK_AXIS}:
         raise PushoutError(f"table variables {sorted(table.axes)}, expected {DATA_AXIS} and {CLOCK_AXIS}")
-    data, clock = table.axes[DATA_AXIS], table.axes[CLOCK_AXIS]
+    return table.axes[DATA_AXIS], table.axes[CLOCK_AXIS]
+
+
+def grid_points(table):
+    """The four grid corners and one inner point, each with its value read by table lookup."""
+    data, clock = _axes(table)
     picks = [("corner", (i, j)) for i in (0, len(data) - 1) for j in (0, len(clock) - 1)]
     picks.append(("inner", (inner_index(data), inner_index(clock))))
     points = []
     for label, (i, j) in picks:
         value = table.at(**{DATA_AXIS: float(data[i]), CLOCK_AXIS: float(clock[j])})
         points.append(Point(label, (i, j), float(data[i]), float(clock[j]), value))
+    return points
+
+
+def listed_points(table, pairs):
+    """The grid points at the listed (data slew, clock slew) pairs; a pair off the grid is an error."""
+    data, clock = _axes(table)
+    points = []
+    for x, y in pairs:
+        i = [k for k, value in enumerate(data) if math.isclose(value, x, rel_tol=1e-9, abs_tol=1e-12)]
+        j = [k for k, value in enumerate(clock) if math.isclose(value, y, rel_tol=1e-9, abs_tol=1e-12)]
+        if len(i) != 1 or len(j) != 1:
+            raise PushoutError(f"D {x:g} ns, CLK {y:g} ns is no grid point of the written table")
+        value = table.at(**{DATA_AXIS: float(data[i[0]]), CLOCK_AXIS: float(clock[j[0]])})
+        points.append(Point("grid", (i[0], j[0]), float(data[i[0]]), float(clock[j[0]]), value))
     return points
 
 
@@ -219,6 +237,8 @@ class Row:
     measure: float = None
     verdict: str = "fail"
     note: str = ""
+    state: str = ""         # the state that sets the entry, of a table searched in several states
+    states: dict = None     # push-out or excursion of each state, None where it failed
 
 
 def table_label(constraint):
@@ -248,9 +268,11 @@ def constraint_group(cell_group, cell, constraint):
     return tables[0]
 
 
-def plan(library, cell_names, loader=load_named):
-    """(tables to simulate, failed rows) for the cells: a missing cell, description or table is a failed row, and
-    so is a written setup or hold table that the description does not list."""
+def plan(library, cell_names, loader=load_named, points=None):
+    """(searches to simulate, failed rows) for the cells: one search a state of each written table, every state at
+    the same points (the table's grid points, or the pairs points lists for it as {(cell, table): pairs}). A
+    missing cell, description or table is a failed row, and so is a written setup or hold table that the
+    description does not list."""
     planned, failed = [], []
     for name in cell_names:
         found = [group for group in library.groups("cell") if group.name == name]
@@ -263,13 +285,19 @@ def plan(library, cell_names, loader=load_named):
             failed.append(Row(name, "-", note=str(error)))
             continue
         listed = set()
-        for one in cell.constraints:
+        for table_name, searches in cell.tables.items():
+            one = searches[0]
             listed.add((one.pin, one.timing_type, one.table))
             try:
                 table = liberty.table(library, constraint_group(found[0], cell, one))
-                planned.append(Planned(cell, one, grid_points(table)))
+                if points is not None and (cell.name, table_name) in points:
+                    chosen = listed_points(table, points[(cell.name, table_name)])
+                else:
+                    chosen = grid_points(table)
             except (PushoutError, liberty.LibertyError) as error:
                 failed.append(Row(name, table_label(one), note=str(error)))
+                continue
+            planned += [Planned(cell, search, chosen) for search in searches]
         for pin in found[0].groups("pin"):
             for timing in pin.groups("timing"):
                 kind = str(timing.get("timing_type", ""))
@@ -481,19 +509,72 @@ def measure(planned, runs, finished, corner):
     return list(rows.values())
 
 
-def check(library_path, cell_names, corner, workers=DEFAULT_WORKERS, build=BUILD):
-    """One row a point of every setup and hold table of the cells in a written library."""
+# SEVERAL SENSITISING STATES
+
+def states_verdict(figures, target, tolerance=TOLERANCE):
+    """(state that sets the entry, passes) from each state's push-out or excursion at the written value ({state:
+    share, or None where the state failed}). The state with the largest figure is the one the written value
+    belongs to, and it must be within the window; every other state must stay at or under the window's upper
+    edge. A state that failed fails the entry."""
+    if not figures:
+        raise PushoutError("no state to judge")
+    if any(value is None for value in figures.values()):
+        return None, False
+    state = max(figures, key=figures.get)
+    passes = within(figures[state], target, tolerance) and all(value <= target + tolerance for value in figures.values())
+    return state, passes
+
+
+def merge(planned, measured):
+    """Rows of each written table from the rows of its states' searches (planned and measured in the same order):
+    a table searched in one state keeps its rows, one searched in several gets one row a point naming the state
+    that sets the entry, with every state's figure."""
+    tables = {}
+    for one, rows in zip(planned, measured):
+        tables.setdefault((one.cell.name, one.constraint.table_name), []).append((one, rows))
+    merged = []
+    for (cell_name, table_name), states in tables.items():
+        cell = states[0][0].cell
+        expected = [one.state for one in cell.tables[table_name]]
+        if len(expected) == 1:
+            merged += states[0][1]
+            continue
+        found = [one.constraint.state for one, _ in states]
+        if found != expected or len({len(rows) for _, rows in states}) != 1:
+            merged.append(Row(cell_name, table_label(states[0][0].constraint),
+                              note=f"results of states {found} with {[len(rows) for _, rows in states]} points, "
+                                   f"the description lists {expected}"))
+            continue
+        for at, row in enumerate(states[0][1]):
+            by_state = {one.constraint.state: rows[at] for one, rows in states}
+            if any((other.point, other.data_slew, other.clock_slew) != (row.point, row.data_slew, row.clock_slew)
+                   for other in by_state.values()):
+                raise PushoutError(f"{cell_name} {table_name}: the states were measured at different points")
+            figures = {state: other.measure for state, other in by_state.items()}
+            state, passes = states_verdict(figures, cell.pushout)
+            chosen = by_state[state] if state else row
+            notes = [f"{name}: {other.note}" for name, other in by_state.items() if other.note]
+            merged.append(Row(cell_name, row.table, row.point, row.data_slew, row.clock_slew, row.value,
+                              chosen.nominal_ps if state else None, chosen.at_value_ps if state else None,
+                              figures[state] if state else None, "pass" if passes else "fail", "; ".join(notes),
+                              state or "", figures))
+    return merged
+
+
+def check(library_path, cell_names, corner, workers=DEFAULT_WORKERS, build=BUILD, points=None):
+    """One row a point of every setup and hold table of the cells in a written library, at the table's grid points
+    or at the pairs points lists for it ({(cell, table): [(data slew, clock slew)]})."""
     corner = from_kit(corner) if isinstance(corner, str) else corner
     settings, _ = study.load_grid()
     library = liberty.read(library_path)
     check_corner(library, corner)
-    planned, rows = plan(library, cell_names)
+    planned, rows = plan(library, cell_names, points=points)
     jobs = [table_job(one, corner, settings, Path(build) / corner.name / one.cell.name / one.constraint.name)
             for one in planned]
     if jobs:
         finished = run_all([job for job, _ in jobs], workers)
-        for one, (_, runs), done in zip(planned, jobs, finished):
-            rows += measure(one, runs, done, corner)
+        measured = [measure(one, runs, done, corner) for one, (_, runs), done in zip(planned, jobs, finished)]
+        rows += merge(planned, measured)
     order = {name: at for at, name in enumerate(cell_names)}
     return sorted(rows, key=lambda row: order.get(row.cell, len(order)))
 
@@ -517,6 +598,13 @@ def _number(value, format):
     return "-" if value is None else format.format(value)
 
 
+def states_text(row):
+    """Each state's push-out or excursion in %, for a row of a table searched in several states."""
+    if not row.states:
+        return "-"
+    return ", ".join(f"{state} {_number(None if value is None else 100 * value, '{:.2f}')}" for state, value in row.states.items())
+
+
 def write_report(rows, run, library_path, corner_name, problem=None, path=REPORT):
     passed = sum(row.verdict == "pass" for row in rows)
     lines = ["# Push-out at the written constraint values", "",
@@ -531,18 +619,23 @@ def write_report(rows, run, library_path, corner_name, problem=None, path=REPORT
              f"A switching table passes when its push-out is within {100 * TOLERANCE:g} points of the cell's push-out "
              f"fraction. A keep-value table passes when the largest Q excursion, as a share of the swing, is within the "
              "same window. A glitch, a Q that does not settle, or D placed more than "
-             f"{PLACEMENT_PS:g} ps off the value fails the point.", ""]
+             f"{PLACEMENT_PS:g} ps off the value fails the point.", "",
+             "A table searched in several sensitising states was simulated in each state at the written value, which "
+             "is the largest of the states' values. The state with the largest push-out or excursion sets the entry "
+             "and must be within the window, every other state must stay at or under the window's upper edge, and a "
+             "state that fails to capture or settle fails the point. The columns give the state that sets the entry "
+             "and each state's figure; the clock-to-Q columns are those of the state that sets it.", ""]
     if problem:
         lines += [f"The check could not run: {problem}", ""]
     lines += [f"{passed} of {len(rows)} points pass.", "",
               "| Cell | Table | Point | D slew (ns) | CLK slew (ns) | Value (ns) | Nominal clock-to-Q (ps) | "
-              "Clock-to-Q at value (ps) | Push-out or excursion (%) | Verdict |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "Clock-to-Q at value (ps) | Push-out or excursion (%) | Set by | Each state (%) | Verdict |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row.cell} | {row.table} | {row.point} | {_number(row.data_slew, '{:g}')} | "
                      f"{_number(row.clock_slew, '{:g}')} | {_number(row.value, '{:.5f}')} | {_number(row.nominal_ps, '{:.2f}')} | "
                      f"{_number(row.at_value_ps, '{:.2f}')} | {_number(None if row.measure is None else 100 * row.measure, '{:.2f}')} | "
-                     f"{row.verdict} |")
+                     f"{row.state or '-'} | {states_text(row)} | {row.verdict} |")
     notes = [row for row in rows if row.note]
     if notes:
         lines += ["", "Notes:", ""]
@@ -574,8 +667,9 @@ def main(argv=None):
     write_report(rows, run, args.library, args.corner, path=args.report)
     for row in rows:
         measure = "-" if row.measure is None else f"{100 * row.measure:.2f}%"
+        states = f"set by {row.state or 'no state'} ({states_text(row)}) " if row.states else ""
         print(f"{row.verdict:4} {row.cell} {row.table} {row.point} value {_number(row.value, '{:.5f}')} ns "
-              f"tcq {_number(row.nominal_ps, '{:.2f}')} -> {_number(row.at_value_ps, '{:.2f}')} ps {measure} {row.note}")
+              f"tcq {_number(row.nominal_ps, '{:.2f}')} -> {_number(row.at_value_ps, '{:.2f}')} ps {measure} {states}{row.note}")
     failed = [row for row in rows if row.verdict != "pass"]
     print(f"pushout: {len(rows) - len(failed)} of {len(rows)} points pass; report {args.report}")
     return 1 if failed or not rows else 0

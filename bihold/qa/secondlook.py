@@ -19,6 +19,11 @@ REPORT = ROOT / "reports" / "second_look.md"
 CELL = "bh_dff_tg_1"
 PIN = "D"
 TABLES = (("setup_rising", "rise"), ("hold_rising", "fall"))
+EVERY_TABLE = (("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"), ("hold_rising", "fall"))
+LOOKS = {CELL: (PIN, TABLES),                                       # cell: (constrained pin, its tables)
+         "bh_sdff_tg_1": ("SE", EVERY_TABLE),
+         "sky130_fd_sc_hd__edfxtp_1": ("DE", EVERY_TABLE)}
+CAPACITANCE = {CELL: PIN}
 OFFSET_PS = 1.0
 EPSILON_0 = 8.8541878128e-12
 
@@ -44,6 +49,7 @@ class Look:
     verdict: str = "miss"
     note: str = ""
     gates: list = None
+    state: str = ""      # the state that set the written value, of a table searched in several states
 
 
 # FIXED OFFSETS
@@ -54,6 +60,19 @@ def offset_verdict(safe, unsafe, limit):
     safe_ok = safe is not None and safe <= limit
     unsafe_ok = unsafe is None or unsafe > limit
     return safe_ok and unsafe_ok
+
+
+def states_verdict(figures, limit):
+    """(state that set the value, passes) from {state: (safe, unsafe)} of a table searched in several states. The
+    state with the largest figure on the safe side set the value: it must pass offset_verdict, and every other
+    state must capture within the limit on the safe side."""
+    if not figures:
+        raise LookError("no state to judge")
+    if any(safe is None for safe, _ in figures.values()):
+        return None, False
+    state = max(figures, key=lambda name: figures[name][0])
+    passes = offset_verdict(*figures[state], limit) and all(safe <= limit for safe, _ in figures.values())
+    return state, passes
 
 
 def wave_file(log, code):
@@ -84,31 +103,43 @@ def offset_job(cell, constraint, corner, settings, value_ps, data_ramp_ps, clock
     return Job(name=f"{cell.name}.{constraint.name}.{Path(folder).name}", folder=Path(folder), deck=text), stop, offset
 
 
-def offset_plan(library, cell_group, cell, timing_type, edge, corner, settings, build):
-    """(look, [(kind, job, stop, offset)]) for the inner grid point of one table."""
-    constraint = next((one for one in cell.constraints if one.pin == PIN and one.timing_type == timing_type and one.edge == edge), None)
-    if constraint is None:
-        raise LookError(f"{cell.name} lists no {PIN} {timing_type} {edge} table")
+def offset_plan(library, cell_group, cell, timing_type, edge, corner, settings, build, pin=PIN):
+    """(look, [(search, [(kind, job, stop, offset)])]) for the inner grid point of one written table, one search a
+    sensitising state, each at the written value."""
+    searches = [one for one in cell.constraints if one.pin == pin and one.timing_type == timing_type and one.edge == edge]
+    if not searches:
+        raise LookError(f"{cell.name} lists no {pin} {timing_type} {edge} table")
+    constraint = searches[0]
     table = liberty.table(library, pushout.constraint_group(cell_group, cell, constraint))
     point = next(one for one in pushout.grid_points(table) if one.label == "inner")
     data_ramp = corner.ramp(point.data_slew, constraint.edge) * 1e12
     clock_ramp = corner.ramp(point.clock_slew, "rise") * 1e12
     written = point.value * corner.time_unit * 1e12
+    name = "push-out" if constraint.outcome == "switch" else "excursion"
+    limit = f"{name} at most {100 * cell.pushout:g}% at +{OFFSET_PS:g} ps, over it or no capture at -{OFFSET_PS:g} ps"
+    if len(searches) > 1:
+        limit = (f"every state's {name} at most {100 * cell.pushout:g}% at +{OFFSET_PS:g} ps; the state that set the value "
+                 f"over it or no capture at -{OFFSET_PS:g} ps")
     look = Look(constraint.kind, f"{cell.name} {pushout.table_label(constraint)} at D {point.data_slew:g} ns, CLK {point.clock_slew:g} ns",
-                f"{point.value:.5f} ns", "", f"push-out at most {100 * cell.pushout:g}% at +{OFFSET_PS:g} ps, "
-                f"over it or no capture at -{OFFSET_PS:g} ps")
-    runs = []
-    for kind, value_ps in (("relaxed", pushout.relaxed_ps(data_ramp, clock_ramp, cell.clock_to_q_guess_ps)),
-                           ("safe", written + OFFSET_PS), ("unsafe", written - OFFSET_PS)):
-        folder = Path(build) / corner.name / cell.name / f"{constraint.name}_{kind}"
-        job, stop, offset = offset_job(cell, constraint, corner, settings, value_ps, data_ramp, clock_ramp, folder)
-        runs.append((kind, job, stop, offset))
-    return look, constraint, runs
+                f"{point.value:.5f} ns", "", limit)
+    planned = []
+    for search in searches:
+        runs = []
+        for kind, value_ps in (("relaxed", pushout.relaxed_ps(data_ramp, clock_ramp, cell.clock_to_q_guess_ps)),
+                               ("safe", written + OFFSET_PS), ("unsafe", written - OFFSET_PS)):
+            folder = Path(build) / corner.name / cell.name / f"{search.name}_{kind}"
+            job, stop, offset = offset_job(cell, search, corner, settings, value_ps, data_ramp, clock_ramp, folder)
+            runs.append((kind, job, stop, offset))
+        planned.append((search, runs))
+    return look, planned
 
 
-def offset_result(look, cell, constraint, runs, finished, vdd):
-    """Fills in the look from its three finished transients."""
-    figures = {}
+def offset_figures(cell, constraint, runs, finished, vdd):
+    """(safe, unsafe, nominal clock-to-Q in s or None, note) of one search from its three finished transients: the
+    push-out (switch) or excursion (keep) shares on each side, None on the unsafe side for a failed capture."""
+    if len(finished) != len(runs) or sorted(kind for kind, _, _, _ in runs) != ["relaxed", "safe", "unsafe"]:
+        raise LookError(f"{constraint.name}: {len(finished)} finished runs of {[kind for kind, _, _, _ in runs]}")
+    figures, note = {}, ""
     for (kind, job, stop, offset), done in zip(runs, finished):
         file = wave_file(done.log, done.code)
         wave = pushout.read_waveform(Path(job.folder) / file, pushout.nodes(cell, constraint), stop)
@@ -119,19 +150,59 @@ def offset_result(look, cell, constraint, runs, finished, vdd):
             if kind != "unsafe":
                 raise LookError(f"{kind} run: {error}") from None
             figures[kind] = None
-            look.note = f"unsafe run: {error}"
+            note = f"unsafe run: {error}"
 
     def share(value):
         if value is None:
             return None
         return pushout.push_out(value, figures["relaxed"]) if constraint.outcome == "switch" else value
 
-    safe, unsafe = share(figures["safe"]), share(figures["unsafe"])
+    nominal = figures["relaxed"] if constraint.outcome == "switch" else None
+    return share(figures["safe"]), share(figures["unsafe"]), nominal, note
+
+
+def sides_text(constraint, safe, unsafe, nominal):
     name = "push-out" if constraint.outcome == "switch" else "excursion"
-    nominal = f"nominal clock-to-Q {figures['relaxed'] * 1e12:.2f} ps; " if constraint.outcome == "switch" else ""
-    look.second = (f"{nominal}{name} {100 * safe:.2f}% at +{OFFSET_PS:g} ps, "
-                   + ("no capture" if unsafe is None else f"{name} {100 * unsafe:.2f}%") + f" at -{OFFSET_PS:g} ps")
+    start = f"nominal clock-to-Q {nominal * 1e12:.2f} ps; " if nominal is not None else ""
+    return (f"{start}{name} {100 * safe:.2f}% at +{OFFSET_PS:g} ps, "
+            + ("no capture" if unsafe is None else f"{name} {100 * unsafe:.2f}%") + f" at -{OFFSET_PS:g} ps")
+
+
+def offset_result(look, cell, constraint, runs, finished, vdd):
+    """Fills in the look from the three finished transients of a table searched in one state."""
+    safe, unsafe, nominal, note = offset_figures(cell, constraint, runs, finished, vdd)
+    if note:
+        look.note = note
+    look.second = sides_text(constraint, safe, unsafe, nominal)
     look.verdict = "pass" if offset_verdict(safe, unsafe, cell.pushout) else "miss"
+
+
+def states_result(look, cell, planned, finished, vdd):
+    """Fills in the look of a written table from each state's three finished transients (planned as offset_plan
+    gives it, finished in the same order). A table searched in one state reads as offset_result has it."""
+    if len(planned) == 1:
+        search, runs = planned[0]
+        offset_result(look, cell, search, runs, finished, vdd)
+        return
+    figures, texts, notes = {}, [], []
+    at = 0
+    for search, runs in planned:
+        try:
+            safe, unsafe, nominal, note = offset_figures(cell, search, runs, finished[at:at + len(runs)], vdd)
+        except LookError as error:
+            raise LookError(f"state {search.state}: {error}") from None
+        at += len(runs)
+        figures[search.state] = (safe, unsafe)
+        texts.append(f"{search.state}: {sides_text(search, safe, unsafe, nominal)}")
+        if note:
+            notes.append(f"{search.state}: {note}")
+    if at != len(finished):
+        raise LookError(f"{len(finished)} finished runs for {at} planned")
+    state, passes = states_verdict(figures, cell.pushout)
+    look.state = state or ""
+    look.second = f"set by {state}; " + "; ".join(texts)
+    look.note = "; ".join(notes)
+    look.verdict = "pass" if passes else "miss"
 
 
 # SPICE TEXT
@@ -446,66 +517,86 @@ def capacitance_look(library, cell_group, cell, corner, pin=PIN):
 
 # THE LOOKS
 
-def check(library_path, corner, workers=pushout.DEFAULT_WORKERS, build=BUILD):
-    """One look at a setup value, a hold value and a pin capacitance of bh_dff_tg_1. A look that cannot be taken
-    is a miss with its reason."""
+def check(library_path, corner, workers=pushout.DEFAULT_WORKERS, build=BUILD, cells=(CELL,)):
+    """Looks at the setup and hold values that LOOKS names for each of the cells, every sensitising state against
+    the written value, and at the pin capacitance that CAPACITANCE names. Every cell must be in the library. A
+    look that cannot be taken is a miss with its reason."""
     corner = from_kit(corner) if isinstance(corner, str) else corner
+    if not cells:
+        raise LookError("no cell to look at")
+    unknown = [name for name in cells if name not in LOOKS]
+    if unknown:
+        raise LookError(f"no second look is set for {', '.join(unknown)}; it knows {', '.join(LOOKS)}")
     settings, _ = study.load_grid()
     library = liberty.read(library_path)
     pushout.check_corner(library, corner)
-    cells = [group for group in library.groups("cell") if group.name == CELL]
-    if len(cells) != 1:
-        raise LookError(pushout.not_one(len(cells), f"cell group {CELL} in {library_path}"))
-    cell_group, cell = cells[0], load_named(CELL)
+    chosen = []
+    for name in cells:
+        groups = [group for group in library.groups("cell") if group.name == name]
+        if len(groups) != 1:
+            raise LookError(pushout.not_one(len(groups), f"cell group {name} in {library_path}"))
+        chosen.append((groups[0], load_named(name)))
 
     looks, planned = [], []
-    for timing_type, edge in TABLES:
-        try:
-            look, constraint, runs = offset_plan(library, cell_group, cell, timing_type, edge, corner, settings, build)
-            planned.append((look, constraint, runs))
-        except (LookError, pushout.PushoutError, liberty.LibertyError) as error:
-            looks.append(Look(timing_type.split("_")[0], f"{cell.name} {PIN} {timing_type} {edge}_constraint", "-", "-", "-",
-                              note=str(error)))
-    finished = run_all([job for _, _, runs in planned for _, job, _, _ in runs], workers)
+    for cell_group, cell in chosen:
+        pin, tables = LOOKS[cell.name]
+        for timing_type, edge in tables:
+            try:
+                look, states = offset_plan(library, cell_group, cell, timing_type, edge, corner, settings, build, pin)
+                planned.append((look, cell, states))
+            except (LookError, pushout.PushoutError, liberty.LibertyError) as error:
+                looks.append(Look(timing_type.split("_")[0], f"{cell.name} {pin} {timing_type} {edge}_constraint", "-", "-", "-",
+                                  note=str(error)))
+    finished = run_all([job for _, _, states in planned for _, runs in states for _, job, _, _ in runs], workers)
     at = 0
-    for look, constraint, runs in planned:
+    for look, cell, states in planned:
+        count = sum(len(runs) for _, runs in states)
         try:
-            offset_result(look, cell, constraint, runs, finished[at:at + len(runs)], corner.vdd)
+            states_result(look, cell, states, finished[at:at + count], corner.vdd)
         except (LookError, JobError, pushout.MeasureError) as error:
             look.verdict, look.note = "miss", str(error)
-        at += len(runs)
+        at += count
         looks.append(look)
-    try:
-        looks.append(capacitance_look(library, cell_group, cell, corner))
-    except (LookError, liberty.LibertyError) as error:
-        looks.append(Look("capacitance", f"{cell.name} {PIN} capacitance", "-", "-", "-", note=str(error)))
+    for cell_group, cell in chosen:
+        if cell.name not in CAPACITANCE:
+            continue
+        pin = CAPACITANCE[cell.name]
+        try:
+            looks.append(capacitance_look(library, cell_group, cell, corner, pin))
+        except (LookError, liberty.LibertyError) as error:
+            looks.append(Look("capacitance", f"{cell.name} {pin} capacitance", "-", "-", "-", note=str(error)))
     return looks
 
 
 def write_report(looks, run, library_path, corner_name, problem=None, path=REPORT):
     lines = ["# Second look at one point", "",
              f"Made by {run}.", "",
-             f"Library {pushout.shown(library_path)} at {corner_name}, cell {CELL}, pin {PIN}. For the setup and hold values, the inner grid "
-             "point of the table nearest the middle of each axis range was read, and D was placed by a plain transient "
-             f"with fixed sources {OFFSET_PS:g} ps on the safe side and {OFFSET_PS:g} ps on the unsafe side of the written "
-             "value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice deck with the project's "
-             "simulator settings, measured from the written waveforms.", "",
+             f"Library {pushout.shown(library_path)} at {corner_name}. For each setup and hold table in the list below, the "
+             "inner grid point of the table nearest the middle of each axis range was read, and the constrained pin was "
+             f"placed by a plain transient with fixed sources {OFFSET_PS:g} ps on the safe side and {OFFSET_PS:g} ps on the "
+             "unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice "
+             "deck with the project's simulator settings, measured from the written waveforms.", "",
+             "A table searched in several sensitising states is written with the largest of the states' values, so every "
+             "state was run at that value. Each state must capture within the limit on the safe side. The state with the "
+             "largest push-out or excursion there set the value, and it must exceed the limit or fail to capture on the "
+             "unsafe side. The Set by column names that state.", "",
              "The pin capacitance is set against a hand value from the gate areas of the transistors whose gate is the "
              "pin, W L Cox plus W times the source and drain overlaps, with toxe, epsrox, cgso and cgdo read from the "
              "kit's model cards at run time, plus the capacitors on the pin in the simulated netlist (the pre-layout "
              f"estimate's wire). The ratio bound of {BOUND[0]:g} to {BOUND[1]:g} is our own.", ""]
     if problem:
         lines += [f"The check could not run: {problem}", ""]
-    lines += ["| Figure | Where | Written | Second look | Limit | Verdict |", "|---|---|---|---|---|---|"]
+    lines += ["| Figure | Where | Written | Set by | Second look | Limit | Verdict |", "|---|---|---|---|---|---|---|"]
     for look in looks:
-        lines.append(f"| {look.figure} | {look.where} | {look.written} | {look.second} | {look.limit} | {look.verdict} |")
+        lines.append(f"| {look.figure} | {look.where} | {look.written} | {look.state or '-'} | {look.second} | {look.limit} | "
+                     f"{look.verdict} |")
     notes = [look for look in looks if look.note]
     if notes:
         lines += ["", "Notes:", ""]
         lines += [f"- {look.figure}: {look.note}" for look in notes]
     for look in looks:
         if look.gates:
-            lines += ["", f"Gates on {PIN} in the hand value:", "",
+            lines += ["", f"Gates on {look.where.removesuffix(' capacitance')} in the hand value:", "",
                       "| Transistor | Model | W (um) | L (um) | Model card | toxe (nm) | epsrox | cgso (F/m) | cgdo (F/m) | C (fF) |",
                       "|---|---|---|---|---|---|---|---|---|---|"]
             for gate in look.gates:
@@ -523,6 +614,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m bihold.qa.secondlook")
     parser.add_argument("library")
+    parser.add_argument("--cells", nargs="+", default=[CELL], help=f"cells to look at, of {', '.join(LOOKS)}")
     parser.add_argument("--corner", default=pushout.DEFAULT_CORNER)
     parser.add_argument("--workers", type=int, default=pushout.DEFAULT_WORKERS)
     parser.add_argument("--build", default=str(BUILD))
@@ -530,7 +622,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     run = runname.name(shlex.join(["python", "-m", "bihold.qa.secondlook"] + argv))
     try:
-        looks = check(args.library, args.corner, args.workers, args.build)
+        looks = check(args.library, args.corner, args.workers, args.build, args.cells)
     except Exception as error:  # a check that cannot run fails with its reason
         problem = f"{type(error).__name__}: {error}"
         write_report([], run, args.library, args.corner, problem, args.report)

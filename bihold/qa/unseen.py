@@ -1,11 +1,12 @@
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from bihold import runname
 from bihold.char import constraint, grids, study
 from bihold.char.cell import ROOT, load_named
-from bihold.char.runner import run_all
+from bihold.char.runner import JobError, run_all
 from bihold.liberty import read, table
 
 VARIABLES = ("constrained_pin_transition", "related_pin_transition")
@@ -31,14 +32,24 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row["error_ps"]) - row["bound_ps"], default=None)
 
 
+def largest(values):
+    """(state, value) of the largest of {state: value}; on a tie the state listed first, as the writer takes it."""
+    if not values:
+        raise GateError("no state to take the largest of")
+    state = max(values, key=values.get)
+    return state, values[state]
+
+
 def tables_of(library, cell):
-    """{constraint name: Table} for every constraint the cell description lists; a missing table is an error."""
+    """{written table name: Table} for every table the cell description lists, read once for all its states;
+    a missing table is an error."""
     try:
         group = library.group("cell", cell.name)
     except Exception as error:
         raise GateError(f"{cell.name}: not in the library ({error})") from None
     found = {}
-    for one in cell.constraints:
+    for table_name, searches in cell.tables.items():
+        one = searches[0]
         pins = [pin for pin in group.groups("pin") if pin.name == one.pin]
         if len(pins) != 1:
             raise GateError(f"{cell.name}: pin {one.pin} appears {len(pins)} times")
@@ -48,39 +59,100 @@ def tables_of(library, cell):
         tables = timings[0].groups(one.table)
         if len(tables) != 1:
             raise GateError(f"{cell.name} {one.pin} {one.timing_type}: {len(tables)} {one.table} tables")
-        found[one.name] = table(library, tables[0])
-        missing = [name for name in VARIABLES if name not in found[one.name].axes]
+        found[table_name] = table(library, tables[0])
+        missing = [name for name in VARIABLES if name not in found[table_name].axes]
         if missing:
-            raise GateError(f"{cell.name} {one.name}: the table has no axis {missing[0]}")
+            raise GateError(f"{cell.name} {table_name}: the table has no axis {missing[0]}")
     return found
 
 
-def check(library_path, cell_names, corner, folder, workers=None):
+# DIRECT SEARCHES
+
+@dataclass
+class Planned:
+    cell: object
+    table: str
+    points: list       # (data slew, clock slew) in library units
+    written: list      # ps, by table lookup
+
+
+def plan(library, cell_names, corner, settings, folder, points=None, loader=load_named):
+    """[(planned table, {state: job})]: the direct search of every state of every written table at the table's
+    unseen points, or at the points listed for it in points ({(cell, table): [(data slew, clock slew)]}). Every
+    state's search starts from the written lookup."""
+    scale = corner.time_unit * 1e12
+    planned = []
+    for name in cell_names:
+        cell = loader(name)
+        for table_name, found in tables_of(library, cell).items():
+            if points is not None and (cell.name, table_name) in points:
+                pairs = [tuple(float(value) for value in pair) for pair in points[(cell.name, table_name)]]
+            else:
+                pairs = grids.unseen_points(list(found.axes[VARIABLES[0]]), list(found.axes[VARIABLES[1]]))
+            written = [found.at(constrained_pin_transition=x, related_pin_transition=y) * scale for x, y in pairs]
+            jobs = {one.state: constraint.job(cell, corner, one, pairs, Path(folder) / cell.name / one.name, settings,
+                                              guesses=written)
+                    for one in cell.tables[table_name]}
+            planned.append((Planned(cell, table_name, pairs, written), jobs))
+    return planned
+
+
+def judge_states(cell_name, table_name, points, written, direct):
+    """One row a point: written minus the largest direct value of the states ({state: [ps a point]}), which is
+    what the writer puts in the table."""
+    rows = []
+    for at, ((x, y), value) in enumerate(zip(points, written)):
+        values = {state: found[at] for state, found in direct.items()}
+        state, reference = largest(values)
+        error, bound, passes = judge(reference, value)
+        rows.append({"cell": cell_name, "table": table_name, "data_slew": x, "clock_slew": y, "direct_ps": reference,
+                     "written_ps": value, "error_ps": error, "bound_ps": bound, "passes": passes, "state": state,
+                     "states": values})
+    return rows
+
+
+def rows_of(planned, finished):
+    """Rows of one planned table from its finished jobs ({state: Finished}). A state without a result, a failed
+    search, or a result at other points fails the table."""
+    cell, table_name = planned.cell, planned.table
+    states = [one.state for one in cell.tables[table_name]]
+    if sorted(finished) != sorted(states):
+        raise GateError(f"{cell.name} {table_name}: results of states {sorted(finished)}, the description lists {states}")
+    direct = {}
+    for state in states:
+        shown = f" in state {state}" if state else ""
+        try:
+            results = constraint.parse(finished[state])
+        except JobError as error:
+            raise GateError(f"{cell.name} {table_name}{shown}: the direct search failed: {error}") from None
+        found = [(result["data_slew"], result["clock_slew"]) for result in results]
+        if found != [tuple(pair) for pair in planned.points]:
+            raise GateError(f"{cell.name} {table_name}{shown}: results at {found}, asked for {planned.points}")
+        direct[state] = [result["value_ps"] for result in results]
+    return judge_states(cell.name, table_name, planned.points, planned.written, direct)
+
+
+def check(library_path, cell_names, corner, folder, workers=None, points=None):
     library_path = Path(library_path)
     if not library_path.is_file():
         raise GateError(f"no library {library_path}")
     library = read(library_path)
     settings, _ = study.load_grid()
-    scale = corner.time_unit * 1e12
-    jobs, plan = [], []
-    for name in cell_names:
-        cell = load_named(name)
-        for one_name, found in tables_of(library, cell).items():
-            one = cell.constraint(one_name)
-            points = grids.unseen_points(list(found.axes[VARIABLES[0]]), list(found.axes[VARIABLES[1]]))
-            written = [found.at(constrained_pin_transition=x, related_pin_transition=y) * scale for x, y in points]
-            jobs.append(constraint.job(cell, corner, one, points, Path(folder) / cell.name / one.name, settings, guesses=written))
-            plan.append((cell.name, one.name, points, written))
+    planned = plan(library, cell_names, corner, settings, folder, points)
+    jobs = [job for _, by_state in planned for job in by_state.values()]
+    finished = iter(run_all(jobs, workers))
     rows = []
-    for (cell_name, one_name, points, written), finished in zip(plan, run_all(jobs, workers)):
-        results = constraint.parse(finished)
-        for (x, y), value, result in zip(points, written, results):
-            error, bound, passes = judge(result["value_ps"], value)
-            rows.append({"cell": cell_name, "table": one_name, "data_slew": x, "clock_slew": y, "direct_ps": result["value_ps"],
-                         "written_ps": value, "error_ps": error, "bound_ps": bound, "passes": passes})
+    for one, by_state in planned:
+        rows += rows_of(one, {state: next(finished) for state in by_state})
     if not rows:
         raise GateError("no point was checked")
     return rows
+
+
+# REPORT
+
+def states_text(row):
+    return ", ".join(f"{state} {value:.2f}" for state, value in row["states"].items())
 
 
 def report(rows, run, path=ROOT / "reports" / "unseen.md"):
@@ -88,17 +160,39 @@ def report(rows, run, path=ROOT / "reports" / "unseen.md"):
              "Each point lies one third into an interval of the written index (the diagonal and anti-diagonal of those "
              "thirds, so every interval of both axes is visited). The direct value is a fresh push-out search there; the "
              "written value is the table lookup. The bound is the specification's: min(3 ps, max(2 ps, 5% of the direct value)).",
-             "", "| Cell | Table | Points | Worst error (ps) | At D, CLK slew (ns) | Bound there (ps) | Verdict |",
-             "|---|---|---|---|---|---|---|"]
-    for key in sorted({(row["cell"], row["table"]) for row in rows}):
+             "", "A table searched in several sensitising states is searched in each of them at every point, and the "
+             "largest direct value is the reference, because the writer takes the largest. The state that gave it at the "
+             "worst point is named in the table, and every point of such a table is listed below it.",
+             "", "| Cell | Table | Points | Worst error (ps) | At D, CLK slew (ns) | Bound there (ps) | Set by | Verdict |",
+             "|---|---|---|---|---|---|---|---|"]
+    keys = sorted({(row["cell"], row["table"]) for row in rows})
+    for key in keys:
         group = [row for row in rows if (row["cell"], row["table"]) == key]
         bad = worst(group)
         verdict = "pass" if all(row["passes"] for row in group) else "MISS"
         lines.append(f"| {key[0]} | {key[1]} | {len(group)} | {bad['error_ps']:+.2f} | {bad['data_slew']:g}, {bad['clock_slew']:g} | "
-                     f"{bad['bound_ps']:.2f} | {verdict} |")
+                     f"{bad['bound_ps']:.2f} | {bad['state'] or '-'} | {verdict} |")
+    several = [row for row in rows if len(row["states"]) > 1]
+    if several:
+        lines += ["", "## Tables searched in several states", "",
+                  "| Cell | Table | D, CLK slew (ns) | Written (ps) | Direct in each state (ps) | Set by | Error (ps) | Bound (ps) |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for row in sorted(several, key=lambda row: (row["cell"], row["table"], row["data_slew"], row["clock_slew"])):
+            lines.append(f"| {row['cell']} | {row['table']} | {row['data_slew']:g}, {row['clock_slew']:g} | "
+                         f"{row['written_ps']:.2f} | {states_text(row)} | {row['state']} | {row['error_ps']:+.2f} | "
+                         f"{row['bound_ps']:.2f} |")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def miss_line(row):
+    line = (f"unseen-point miss: {row['cell']} {row['table']} at D {row['data_slew']:g} ns, CLK {row['clock_slew']:g} ns: "
+            f"written {row['written_ps']:.2f} ps, direct {row['direct_ps']:.2f} ps, error {row['error_ps']:+.2f} ps, "
+            f"bound {row['bound_ps']:.2f} ps")
+    if len(row["states"]) > 1:
+        line += f", set by {row['state']} ({states_text(row)} ps)"
+    return line
 
 
 def main(argv=None):
@@ -122,8 +216,7 @@ def main(argv=None):
         report(rows, runname.name(f"python -m bihold.qa.unseen {' '.join(args.cells)}"))
     misses = [row for row in rows if not row["passes"]]
     for row in misses:
-        print(f"unseen-point miss: {row['cell']} {row['table']} at D {row['data_slew']:g} ns, CLK {row['clock_slew']:g} ns: "
-              f"written {row['written_ps']:.2f} ps, direct {row['direct_ps']:.2f} ps, error {row['error_ps']:+.2f} ps, bound {row['bound_ps']:.2f} ps")
+        print(miss_line(row))
     print(f"unseen-point gate: {len(rows) - len(misses)} of {len(rows)} points within their bound")
     return 1 if misses else 0
 
