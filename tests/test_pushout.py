@@ -435,8 +435,8 @@ def test_listed_points_must_lie_on_the_grid():
     planned, failed = pushout.plan(library, ["sky130_fd_sc_hd__edfxtp_1"],
                                    points={("sky130_fd_sc_hd__edfxtp_1", "DE_hold_rising_rise"): [(0.1, 0.5)],
                                            ("sky130_fd_sc_hd__edfxtp_1", "D_hold_rising_rise"): [(0.1, 0.4)]})
-    enable = [one for one in planned if one.constraint.table_name == "DE_hold_rising_rise"]
-    assert [(point.label, point.index, point.value) for point in enable[0].points] == [("grid", (1, 2), pytest.approx(-0.061))]
+    assert [one.constraint.name for one in planned] == ["DE_hold_rising_rise_D1_Q0", "DE_hold_rising_rise_D0_Q1"]
+    assert [(point.label, point.index, point.value) for point in planned[0].points] == [("grid", (1, 2), pytest.approx(-0.061))]
     assert [(row.table, row.verdict) for row in failed] == [("D hold_rising rise_constraint", "fail")]
     assert "no grid point" in failed[0].note
 

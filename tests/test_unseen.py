@@ -146,8 +146,21 @@ def test_every_state_is_searched_at_the_listed_points_from_the_written_value(tmp
     found = unseen.tables_of(read(GATES), load_named("sky130_fd_sc_hd__edfxtp_1"))["DE_setup_rising_fall"]
     assert table.written == pytest.approx([1000 * found.at(constrained_pin_transition=x, related_pin_transition=y) for x, y in POINTS])
     assert all(job.meta["pairs"] == [list(pair) for pair in POINTS] for job in jobs.values())
-    other = [table for table, _ in planned if table.table == "DE_hold_rising_rise"][0]
-    assert len(other.points) == 5
+    assert [table.table for table, _ in planned] == ["DE_setup_rising_fall"]
+    every = unseen.plan(read(GATES), ["sky130_fd_sc_hd__edfxtp_1"], from_kit("tt_025C_1v80"), settings, tmp_path)
+    assert len(every) == 8 and all(len(table.points) == 5 and len(jobs) == len(table.cell.tables[table.table])
+                                   for table, jobs in every)
+
+
+def test_a_listed_table_the_description_lacks_fails(tmp_path):
+    from bihold.char import study
+    from bihold.char.corner import from_kit
+    from bihold.liberty import read
+
+    settings, _ = study.load_grid()
+    with pytest.raises(unseen.GateError, match="lists no table DE_setup_rising_up"):
+        unseen.plan(read(GATES), ["sky130_fd_sc_hd__edfxtp_1"], from_kit("tt_025C_1v80"), settings, tmp_path,
+                    points={("sky130_fd_sc_hd__edfxtp_1", "DE_setup_rising_up"): POINTS})
 
 
 def test_report_names_the_state_that_set_each_entry(tmp_path):

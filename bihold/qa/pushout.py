@@ -270,9 +270,9 @@ def constraint_group(cell_group, cell, constraint):
 
 def plan(library, cell_names, loader=load_named, points=None):
     """(searches to simulate, failed rows) for the cells: one search a state of each written table, every state at
-    the same points (the table's grid points, or the pairs points lists for it as {(cell, table): pairs}). A
-    missing cell, description or table is a failed row, and so is a written setup or hold table that the
-    description does not list."""
+    the same points, the table's grid points. When points ({(cell, table): [(data slew, clock slew)]}) is given,
+    exactly the tables it lists are planned, at their listed grid points. A missing cell, description or table is
+    a failed row, and so is a written setup or hold table that the description does not list."""
     planned, failed = [], []
     for name in cell_names:
         found = [group for group in library.groups("cell") if group.name == name]
@@ -288,9 +288,11 @@ def plan(library, cell_names, loader=load_named, points=None):
         for table_name, searches in cell.tables.items():
             one = searches[0]
             listed.add((one.pin, one.timing_type, one.table))
+            if points is not None and (cell.name, table_name) not in points:
+                continue
             try:
                 table = liberty.table(library, constraint_group(found[0], cell, one))
-                if points is not None and (cell.name, table_name) in points:
+                if points is not None:
                     chosen = listed_points(table, points[(cell.name, table_name)])
                 else:
                     chosen = grid_points(table)

@@ -40,15 +40,20 @@ def largest(values):
     return state, values[state]
 
 
-def tables_of(library, cell):
-    """{written table name: Table} for every table the cell description lists, read once for all its states;
-    a missing table is an error."""
+def tables_of(library, cell, names=None):
+    """{written table name: Table} for every table the cell description lists, or for the named ones, read once
+    for all its states; a missing table is an error."""
     try:
         group = library.group("cell", cell.name)
     except Exception as error:
         raise GateError(f"{cell.name}: not in the library ({error})") from None
     found = {}
+    unknown = sorted(set(names or ()) - set(cell.tables))
+    if unknown:
+        raise GateError(f"{cell.name}: the description lists no table {', '.join(unknown)}")
     for table_name, searches in cell.tables.items():
+        if names is not None and table_name not in names:
+            continue
         one = searches[0]
         pins = [pin for pin in group.groups("pin") if pin.name == one.pin]
         if len(pins) != 1:
@@ -78,14 +83,15 @@ class Planned:
 
 def plan(library, cell_names, corner, settings, folder, points=None, loader=load_named):
     """[(planned table, {state: job})]: the direct search of every state of every written table at the table's
-    unseen points, or at the points listed for it in points ({(cell, table): [(data slew, clock slew)]}). Every
-    state's search starts from the written lookup."""
+    unseen points, or, when points ({(cell, table): [(data slew, clock slew)]}) is given, of exactly the tables it
+    lists at their listed points. Every state's search starts from the written lookup."""
     scale = corner.time_unit * 1e12
     planned = []
     for name in cell_names:
         cell = loader(name)
-        for table_name, found in tables_of(library, cell).items():
-            if points is not None and (cell.name, table_name) in points:
+        names = None if points is None else [table_name for cell_name, table_name in points if cell_name == cell.name]
+        for table_name, found in tables_of(library, cell, names).items():
+            if points is not None:
                 pairs = [tuple(float(value) for value in pair) for pair in points[(cell.name, table_name)]]
             else:
                 pairs = grids.unseen_points(list(found.axes[VARIABLES[0]]), list(found.axes[VARIABLES[1]]))
