@@ -368,12 +368,18 @@ def judge(planned, finished, failures):
     return lines
 
 
-def check(points_file=POINTS, workers=DEFAULT_WORKERS, root=ROOT, build=BUILD, out=sys.stdout):
-    """Exit status of the committed-library gate; prints fail lines, one line a table and a summary."""
+def check(points_file=POINTS, workers=DEFAULT_WORKERS, root=ROOT, build=BUILD, out=sys.stdout, only=None):
+    """Exit status of the committed-library gate; prints fail lines, one line a table and a summary. only, a
+    (cell, table) pair, searches that table alone after every listed library has been read and matched."""
     started = time.monotonic()
     try:
         listed = read_points(points_file)
         libraries, failures = plan(listed, root)
+        if only is not None:
+            for library in libraries:
+                library.good = {key: one for key, one in library.good.items() if key == tuple(only)}
+            if not any(library.good for library in libraries):
+                raise CommittedError(f"no listed table {only[0]} {only[1]} with good points")
         settings, _ = study.load_grid()
         planned = [jobs_of(library, settings, build) for library in libraries if library.good]
     except (CommittedError, unseen.GateError, pushout.PushoutError, study.StudyError, CellError, CornerError, JobError,
@@ -454,6 +460,7 @@ def main(argv=None):
     checking.add_argument("--workers", type=int, default=DEFAULT_WORKERS)
     checking.add_argument("--points", default=str(POINTS))
     checking.add_argument("--build", default=str(BUILD))
+    checking.add_argument("--only", nargs=2, metavar=("CELL", "TABLE"), help="search one listed table alone")
     listing = verbs.add_parser("points", help="print the point file of the libraries")
     listing.add_argument("libraries", nargs="+")
     planting = verbs.add_parser("plant", help="print the planted-fault patch of one table's grid-point entry")
@@ -466,7 +473,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.verb == "check":
         print(f"== {shlex.join(['python', '-m', 'bihold.qa.committed'] + argv)}", file=sys.stderr)
-        return check(args.points, args.workers, ROOT, args.build)
+        return check(args.points, args.workers, ROOT, args.build, only=args.only)
     try:
         if args.verb == "points":
             sys.stdout.write(points_text(args.libraries))

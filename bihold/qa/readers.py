@@ -315,11 +315,17 @@ def main(argv=None):
     yosys.add_argument("our_lib", metavar="OURLIB")
     yosys.add_argument("--kit", help="kit Liberty for abc (default: the sky130_fd_sc_hd tt corner)")
     yosys.add_argument("--design", default=str(SHIFT4), help="Verilog design (default: %(default)s)")
+    scan = tools.add_parser("scan", help="map the scan chain onto our scan flop with Yosys")
+    scan.add_argument("our_lib", metavar="OURLIB")
     arguments = parser.parse_args(argv)
 
     if arguments.tool == "sta":
         problems = check_sta(arguments.libs)
         summary = f"sta read {len(arguments.libs)} Liberty file(s) with no warning or error"
+    elif arguments.tool == "scan":
+        problems, cells = check_yosys_scan(arguments.our_lib)
+        listing = ", ".join(f"{cell} {count}" for cell, count in sorted(cells.items()))
+        summary = f"yosys mapped {SCAN_CHAIN4.name} onto {SCAN_CELL} with no error: {listing}"
     else:
         problems, cells = check_yosys(arguments.our_lib, arguments.kit, arguments.design)
         listing = ", ".join(f"{cell} {count}" for cell, count in sorted(cells.items()))
