@@ -22,6 +22,8 @@ SLEW_KEYS = ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise", "
              "slew_upper_threshold_pct_fall", "slew_derate_from_library")
 BINS = (0, 5, 10, 15, 20, 25, 30, 40, 50, 75, 100)
 KIT_MEDIAN_BOUND = 25.0
+DELAY_BOUND = 10.0                 # delays and slews of a netlist that holds capacitors
+GATE = "estimated"
 TIME_UNITS_PS = {"ps": 1.0, "ns": 1e3, "us": 1e6}
 ORDER = ("hold", "setup")          # hold tables first in every listing
 
@@ -121,17 +123,18 @@ def spread(rows):
 
 
 def table_order(key):
-    """Hold tables first, then setup, then the delay and slew tables; key is (timing_type, table kind)."""
-    timing_type, kind = key
+    """Hold tables first, then setup, then the delay and slew tables; key is (pin, timing_type, table kind)."""
+    pin, timing_type, kind = key
     rank = next((at for at, word in enumerate(ORDER) if timing_type.startswith(word)), len(ORDER))
-    return rank, timing_type, kind
+    return rank, pin, timing_type, kind
 
 
 def by_table(rows):
-    """{(timing_type, table kind): rows}, in table_order."""
+    """{(pin, timing_type, table kind): rows}, in table_order. The pin keeps a data pin's tables apart from an
+    enable pin's of the same timing type."""
     found = {}
     for row in rows:
-        found.setdefault((row.arc[2], row.kind), []).append(row)
+        found.setdefault((row.arc[0], row.arc[2], row.kind), []).append(row)
     return {key: found[key] for key in sorted(found, key=table_order)}
 
 
@@ -142,7 +145,7 @@ def histogram(rows):
     return [(low, high, sum(low <= value < high for value in values)) for low, high in zip(edges, edges[1:])]
 
 
-def plot(rows_by_label, path):
+def plot(rows_by_label, path, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -150,9 +153,11 @@ def plot(rows_by_label, path):
     figure, axis = plt.subplots(figsize=(7, 4))
     for label, rows in rows_by_label.items():
         axis.hist([min(100 * row[-1], 100) for row in rows], bins=list(range(0, 105, 5)), histtype="step", label=label)
-    axis.axvline(25, linestyle="--", color="grey")
+    axis.axvline(KIT_MEDIAN_BOUND, linestyle="--", color="grey")
     axis.set_xlabel("error against the kit's table (%), errors above 100% in the last bin")
     axis.set_ylabel("entries")
+    if title:
+        axis.set_title(title)
     axis.legend()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
@@ -171,52 +176,75 @@ def _spread_cells(rows):
     return f"{count} | {median:.1f} | {signed:+.2f} | {above:.0f} | {below:.0f}"
 
 
-def report(results, run, index_note="", path=ROOT / "reports" / "kit_median.md"):
-    """results: {label: {"constraints": [Entry], "delays": [Entry], "bounds": (pct, pct) or None, "library": path,
-    "role": text}}. The first label with bounds is the gate."""
-    lines = ["# Kit flop against the kit's tables", "", f"Made by {run}.", "",
-             "The kit's flop runs through our benches three ways: from its bare plain netlist, from the pre-layout estimate "
-             "of that netlist (build/CORNER/CELL.spice, which every bench and signoff simulate), and from the kit's "
-             "extracted layout (signoff extract). Each entry of our table that lies inside the kit's index range is compared "
-             "with the kit's table, looked up by variable name at our slews and load. The error is |ours - kit| / |kit|, "
-             "and the signed difference is ours minus the kit's in ps, so a hold that is too small (optimistic) reads as "
-             "negative.", "",
-             "The estimated netlist is the gate. It holds capacitors, so signoff judges its delays and slews as extracted "
-             "(the specification's 10% on the median). Its constraint median must be within the specification's 25% twice, "
-             "over all entries and over the entries on the kit's own index points, which are the shipped values. Between "
-             "its points the kit's table is interpolated, which misses the kit's own curve, and entries added by refinement "
-             "move the median over all entries. The other two netlists are diagnoses.", "",
-             "| Netlist | Role | Constraint entries | Constraint median (%) | On the kit's points (%) | Delay and slew entries | "
-             "Delay and slew median (%) | On the kit's points (%) | Bounds (%) |", "|---|---|---|---|---|---|---|---|---|"]
-    for label, found in results.items():
-        kit_points = {kind: [row for row in found[kind] if row.on_kit_points] for kind in ("constraints", "delays")}
-        bounds = found.get("bounds")
+@dataclasses.dataclass
+class FlopRun:
+    netlists: dict = dataclasses.field(default_factory=dict)   # {label: measure() rows with bounds, library, role}
+    note: str = ""
+    png: Path = None
+    failed: dict = dataclasses.field(default_factory=dict)     # {label: why that netlist's run did not finish}
+    error: str = ""                                              # why the flop's run did not finish
+
+
+def _flop_section(flop, found):
+    lines = ["", f"## {flop}", ""]
+    if found.error:
+        return lines + [f"The run did not finish, so this flop has no figures and the check fails: {found.error}"]
+    lines += ["| Netlist | Role | Constraint entries | Constraint median (%) | On the kit's points (%) | Delay and slew entries "
+              "| Delay and slew median (%) | On the kit's points (%) | Bounds (%) |", "|---|---|---|---|---|---|---|---|---|"]
+    for label, netlist in found.netlists.items():
+        kit_points = {kind: [row for row in netlist[kind] if row.on_kit_points] for kind in ("constraints", "delays")}
+        bounds = netlist.get("bounds")
         shown = f"{bounds[0]:g} and {bounds[1]:g}" if bounds else "none (diagnosis)"
-        lines.append(f"| {label} | {found['role']} | {len(found['constraints'])} | {_median(found['constraints'])} | "
-                     f"{_median(kit_points['constraints'])} | {len(found['delays'])} | {_median(found['delays'])} | "
+        lines.append(f"| {label} | {netlist['role']} | {len(netlist['constraints'])} | {_median(netlist['constraints'])} | "
+                     f"{_median(kit_points['constraints'])} | {len(netlist['delays'])} | {_median(netlist['delays'])} | "
                      f"{_median(kit_points['delays'])} | {shown} |")
-    if index_note:
-        lines += ["", index_note]
+    for label, error in found.failed.items():
+        lines += ["", f"The {label} netlist's run did not finish, so it has no figures and the check fails: {error}"]
+    if found.note:
+        lines += ["", found.note]
 
     # BY TABLE
-    lines += ["", "## By table", "",
-              "Each table twice, over all its entries and over those on the kit's own index points. Above and below give the "
-              "share of entries where ours is larger or smaller than the kit's."]
-    for label, found in results.items():
-        lines += ["", f"### {label[0].upper()}{label[1:]} netlist", "",
-                  "| Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) | Below (%) |",
-                  "|---|---|---|---|---|---|---|---|"]
-        for (timing_type, kind), rows in by_table(found["constraints"] + found["delays"]).items():
-            lines.append(f"| {timing_type} | {kind} | all | {_spread_cells(rows)} |")
-            lines.append(f"| {timing_type} | {kind} | kit's points | {_spread_cells([row for row in rows if row.on_kit_points])} |")
+    lines += ["", "### By table"]
+    for label, netlist in found.netlists.items():
+        lines += ["", f"#### {label[0].upper()}{label[1:]} netlist", "",
+                  "| Pin | Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) "
+                  "| Below (%) |", "|---|---|---|---|---|---|---|---|---|"]
+        for (pin, timing_type, kind), rows in by_table(netlist["constraints"] + netlist["delays"]).items():
+            lines.append(f"| {pin} | {timing_type} | {kind} | all | {_spread_cells(rows)} |")
+            lines.append(f"| {pin} | {timing_type} | {kind} | kit's points | "
+                         f"{_spread_cells([row for row in rows if row.on_kit_points])} |")
 
-    gate = next((label for label, found in results.items() if found.get("bounds")), None)
+    # HISTOGRAM
+    gate = next((label for label, netlist in found.netlists.items() if netlist.get("bounds")), None)
     if gate:
-        lines += ["", f"## Histogram of the gate's constraint errors ({gate})", "",
-                  "Entries by error against the kit's table; build/kit_median.png shows the same errors for every netlist.", "",
-                  "| Error (%) | Entries |", "|---|---|"]
-        for low, high, count in histogram(results[gate]["constraints"]):
+        figure = f"; {found.png} shows the same errors for every netlist" if found.png else ""
+        lines += ["", f"### Histogram of the gate's constraint errors ({gate})", "",
+                  f"Entries by error against the kit's table{figure}.", "", "| Error (%) | Entries |", "|---|---|"]
+        for low, high, count in histogram(found.netlists[gate]["constraints"]):
             lines.append(f"| {low:g} to {high:g} | {count} |" if high != float("inf") else f"| {low:g} and above | {count} |")
+    return lines
+
+
+def report(flops, run, path=ROOT / "reports" / "kit_median.md"):
+    """flops: {flop: FlopRun}, one section each. In a FlopRun's netlists the first label with bounds is the gate."""
+    lines = ["# Gated kit flops against the kit's tables", "", f"Made by {run}.", "",
+             "Each gated kit flop runs through our benches three ways: from its bare plain netlist, from the pre-layout "
+             "estimate of that netlist (build/CORNER/CELL.spice, which every bench and signoff simulate), and from the "
+             "kit's extracted layout (signoff extract). Each entry of our table that lies inside the kit's index range is "
+             "compared with the kit's table, looked up by variable name at our slews and load. The error is "
+             "|ours - kit| / |kit|, and the signed difference is ours minus the kit's in ps, so a hold that is too small "
+             "(optimistic) reads as negative.", "",
+             "The estimated netlist is the gate, and each flop is judged on its own. The netlist holds capacitors, so "
+             "signoff judges its delays and slews as extracted (the specification's 10% on the median). Its constraint "
+             "median must be within the specification's 25% twice, over all entries and over the entries on the kit's "
+             "own index points, which are the shipped values. Between its points the kit's table is interpolated, which "
+             "misses the kit's own curve, and entries added by refinement move the median over all entries. The other "
+             "two netlists are diagnoses.", "",
+             "Each table is listed by pin, so a data pin's tables stand apart from an enable pin's, and twice, over all "
+             "its entries and over those on the kit's own index points. Above and below give the share of entries where "
+             "ours is larger or smaller than the kit's."]
+    for flop, found in flops.items():
+        lines += _flop_section(flop, found)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return path
@@ -238,60 +266,149 @@ def medians(found):
 def diagnosis_cells(cell, extracted_netlist, estimated_netlist=None):
     """{label: cell}: the bare plain netlist and the extracted layout beside the estimated netlist (the gate), which
     is read from estimated_netlist when given, else from the default build folder. All three keep the cell
-    description's recorded index, so their tables share their points."""
+    description's recorded index, so their tables share their points. With no extracted netlist the extracted
+    layout is left out."""
     from bihold.char.prefit import extracted_name
 
     estimated = cell if estimated_netlist is None else dataclasses.replace(cell, netlist=Path(estimated_netlist), estimate=False)
-    return {"estimated": estimated,
-            "bare plain": dataclasses.replace(cell, estimate=False),
-            "extracted": dataclasses.replace(cell, netlist=Path(extracted_netlist), estimate=False,
-                                             storage={extracted_name(node): sense for node, sense in cell.storage.items()})}
+    found = {GATE: estimated, "bare plain": dataclasses.replace(cell, estimate=False)}
+    if extracted_netlist is not None:
+        found["extracted"] = dataclasses.replace(cell, netlist=Path(extracted_netlist), estimate=False,
+                                                 storage={extracted_name(node): sense for node, sense in cell.storage.items()})
+    return found
 
 
-ROLES = {"estimated": "gate", "bare plain": "diagnosis", "extracted": "diagnosis"}
+ROLES = {GATE: "gate", "bare plain": "diagnosis", "extracted": "diagnosis"}
 
 
-def run(cell_name, corner_name, workers, build=ROOT / "build", report_path=ROOT / "reports" / "kit_median.md",
-        png=ROOT / "build" / "kit_median.png"):
-    """Characterises a kit flop three ways and writes the report; returns {label: medians()}."""
-    from bihold.char import cellwriter, flow, prefit, prelayout
+def gated_cell(name, corner_name, folder=ROOT / "cells"):
+    """A flop's cell description, which must be a kit cell with a pre-layout estimate and an index recorded at the
+    corner for every constraint table."""
     from bihold.char.cell import load_named
-    from bihold.char.corner import from_kit
 
-    corner = from_kit(corner_name)
-    cell = load_named(cell_name)
+    cell = load_named(name, folder)
     if not cell.kit or not cell.estimate:
-        raise MedianError(f"{cell_name} is no kit cell with a pre-layout estimate")
-    recorded = cell.index.get(corner.name, {})
-    if set(cell.tables) - set(recorded):
-        raise MedianError(f"{cell_name}: every constraint table needs its index at {corner.name} recorded in the cell "
-                          "description")
-    estimate = prelayout.load()
+        raise MedianError(f"{name} is no kit cell with a pre-layout estimate")
+    missing = [table for table in cell.tables if table not in cell.index.get(corner_name, {})]
+    if missing:
+        raise MedianError(f"{name}: its cell description records no index at {corner_name} for {', '.join(missing)}")
+    return cell
+
+
+def index_note(cell, corner_name):
+    recorded = cell.index[corner_name]
+
+    def shown(axis):
+        return ", ".join(f"{value:g}" for value in axis)
+
+    tables = "; ".join(f"{name} {searches[0].pin} {shown(recorded[name][0])} by {cell.clock} {shown(recorded[name][1])}"
+                       for name, searches in cell.tables.items())
+    note = (f"The constraint tables run on the index recorded in the cell description for {corner_name}, with no "
+            f"refinement: {tables}.")
+    states = [f"{name} in {' and '.join(one.state for one in searches)}" for name, searches in cell.tables.items()
+              if len(searches) > 1]
+    if states:
+        note += (" A table searched in several sensitising states holds the largest value of its states at each entry, "
+                 f"as in the written library: {'; '.join(states)}.")
+    return note
+
+
+def _error_text(error):
+    return f"{type(error).__name__}: {error}"
+
+
+def three_ways(cell, corner, estimate, workers, build, command):
+    """(netlists, failed) of one flop: measure() of each netlist that ran, with bounds, library and role, and
+    {label: error} of each that did not. A netlist that fails leaves the others running."""
+    from bihold.char import cellwriter, flow, prefit, prelayout
+
     estimated, _ = prelayout.write_cell(cell, corner.name, estimate, build)
-    extracted = prefit.extract([cell_name], Path(build) / "extracted")[cell_name]
-    command = runname.name("make kitmedian")
-    results = {}
+    netlists, failed = {}, {}
+    try:
+        extracted = prefit.extract([cell.name], Path(build) / "extracted")[cell.name]
+    except Exception as error:
+        extracted, failed["extracted"] = None, _error_text(error)
     for label, one in diagnosis_cells(cell, extracted, estimated).items():
-        folder = Path(build) / "kitmedian" / label.replace(" ", "_")
-        flow.run_cells([one], corner, f"kitdiag_{label.replace(' ', '_')}", workers, folder)
-        library = folder / "lib" / f"kitdiag_{label.replace(' ', '_')}_{corner.name}.lib"
+        word = label.replace(" ", "_")
+        folder = Path(build) / "kitmedian" / cell.name / word
+        library = folder / "lib" / f"kitdiag_{word}_{corner.name}.lib"
 
         # The estimated netlist is recorded by its digest in the build folder it was written to.
-        recorded_cell = cell if label == "estimated" else one
-        comment = (f"Generated by bihold from raw ngspice results ({command}); {cell_name} from its {label} netlist at "
+        recorded_cell = cell if label == GATE else one
+        comment = (f"Generated by bihold from raw ngspice results ({command}); {cell.name} from its {label} netlist at "
                    f"{corner.name}; {prelayout.record([recorded_cell], corner.name, build)}. Do not edit.")
-        cellwriter.write_library(f"kitdiag_{label.replace(' ', '_')}_{corner.name}", corner, [one], library, comment, folder / "raw")
-        found = measure(library, corner.kit_library, cell_name)
-        bounds = (KIT_MEDIAN_BOUND, 10.0) if label == "estimated" else None
-        results[label] = found | {"bounds": bounds, "library": library.relative_to(ROOT) if library.is_relative_to(ROOT) else library,
-                                  "role": ROLES[label]}
-    note = (f"The constraint tables run on the index recorded in the kit flop's cell description for {corner.name}, with "
-            "no refinement: "
-            + "; ".join(f"{name} D {', '.join(f'{x:g}' for x in index[0])} by CLK {', '.join(f'{y:g}' for y in index[1])}"
-                        for name, index in sorted(recorded.items())) + ".")
-    report(results, command, note, report_path)
-    plot({label: found["constraints"] for label, found in results.items()}, png)
-    return {label: medians(found) for label, found in results.items()}
+        try:
+            flow.run_cells([one], corner, f"kitdiag_{word}", workers, folder)
+            cellwriter.write_library(f"kitdiag_{word}_{corner.name}", corner, [one], library, comment, folder / "raw")
+            found = measure(library, corner.kit_library, cell.name)
+        except Exception as error:
+            failed[label] = _error_text(error)
+            continue
+        bounds = (KIT_MEDIAN_BOUND, DELAY_BOUND) if label == GATE else None
+        netlists[label] = found | {"bounds": bounds, "library": _shown(library), "role": ROLES[label]}
+    return netlists, failed
+
+
+def run(cell_names, corner_name, workers, build=ROOT / "build", report_path=ROOT / "reports" / "kit_median.md",
+        png_folder=ROOT / "build", command=None, cells_folder=ROOT / "cells"):
+    """Characterises each named kit flop three ways, writes the report and one png a flop; returns {flop: FlopRun}.
+    Every description is checked before the first simulation. A flop or netlist whose run fails keeps its error, and
+    the others still run."""
+    from bihold.char import prelayout
+    from bihold.char.corner import from_kit
+
+    if not cell_names or len(set(cell_names)) != len(cell_names):
+        raise MedianError(f"flops {list(cell_names)}: name one or more, each once")
+    corner = from_kit(corner_name)
+    cells = [gated_cell(name, corner.name, cells_folder) for name in cell_names]
+    estimate = prelayout.load()
+    command = command or runname.name("make kitmedian")
+    found = {}
+    for cell in cells:
+        try:
+            netlists, failed = three_ways(cell, corner, estimate, workers, build, command)
+        except Exception as error:
+            found[cell.name] = FlopRun(error=_error_text(error))
+            continue
+        png = Path(png_folder) / f"kit_median_{cell.name}.png"
+        if netlists:
+            plot({label: netlist["constraints"] for label, netlist in netlists.items()}, png, cell.name)
+        found[cell.name] = FlopRun(netlists, index_note(cell, corner.name), _shown(png) if netlists else None, failed)
+    report(found, command, report_path)
+    return found
+
+
+def run_problems(found, flops):
+    """FAIL texts of a three-way run: a named flop with no result, a flop or netlist whose run did not finish (a
+    diagnosis included, because the report then lacks its figures), and a gate netlist whose constraint median misses
+    its bound over all entries or on the kit's own index points, or whose delay and slew median misses its bound."""
+    problems = []
+    for flop in flops:
+        one = found.get(flop)
+        if one is None:
+            problems.append(f"kit median of {flop}: no result from the run")
+            continue
+        if one.error:
+            problems.append(f"kit median of {flop}: the run did not finish ({one.error})")
+            continue
+        problems += [f"kit median of {flop}: the {label} netlist's run did not finish ({error})"
+                     for label, error in one.failed.items()]
+        gate = one.netlists.get(GATE)
+        if gate is None:
+            if GATE not in one.failed:
+                problems.append(f"kit median of {flop}: no {GATE} netlist in the run")
+            continue
+        on_points = [row for row in gate["constraints"] if row.on_kit_points]
+        for rows, figure, bound in (
+                (gate["constraints"], f"constraints over all {len(gate['constraints'])} entries", KIT_MEDIAN_BOUND),
+                (on_points, f"constraints over the {len(on_points)} entries on the kit's own index points", KIT_MEDIAN_BOUND),
+                (gate["delays"], f"delays and slews over all {len(gate['delays'])} entries", DELAY_BOUND)):
+            if not rows:
+                problems.append(f"kit median of {flop}, {GATE} netlist: no entry for {figure}")
+            elif median_pct(rows) > bound:
+                problems.append(f"kit median of {flop}, {GATE} netlist: {figure} {median_pct(rows):.2f}%, above the "
+                                f"specification's {bound:g}%")
+    return problems
 
 
 # SIGNOFF'S REFERENCE TABLE
@@ -499,11 +616,12 @@ def reference_problems(path, flops=GATED_FLOPS, bound=KIT_MEDIAN_BOUND, librarie
             if rows and median_pct(rows) > bound:
                 problems.append(f"{flop}: constraint median {median_pct(rows):.2f}% over {which}, above the "
                                 f"specification's {bound:g}%")
-        for (key, kind), size in sorted(one.kit_entries.items(), key=lambda item: table_order((item[0][0][2], item[0][1]))):
+        for (key, kind), size in sorted(one.kit_entries.items(), key=lambda item: table_order((item[0][0][0], item[0][0][2],
+                                                                                               item[0][1]))):
             count = sum(row.on_kit_points for row in one.entries if row.arc == key and row.kind == kind)
             if count < size:
-                problems.append(f"{flop} {key[2]} {kind}: {count} entries on the kit's own index points, fewer than the "
-                                f"{size} of the kit's table")
+                problems.append(f"{flop} {key[0]} {key[2]} {kind}: {count} entries on the kit's own index points, fewer "
+                                f"than the {size} of the kit's table")
     return problems, found, waiting
 
 
@@ -523,8 +641,8 @@ def _spread_text(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bihold.qa.kitmedian")
     steps = parser.add_subparsers(dest="step", required=True)
-    three = steps.add_parser("run", help="characterise a kit flop three ways and write reports/kit_median.md")
-    three.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
+    three = steps.add_parser("run", help="characterise each gated kit flop three ways and write reports/kit_median.md")
+    three.add_argument("--cells", nargs="+", default=list(GATED_FLOPS), help="default: the gated kit flops")
     three.add_argument("--corner", default="tt_025C_1v80")
     three.add_argument("--workers", type=int, default=None)
     reference = steps.add_parser("reference", help="each gated kit flop's constraint median from signoff's reference table")
@@ -548,29 +666,31 @@ def main(argv=None):
             print(f"kit median {flop}: constraints {_median(one.entries)}% over {len(one.entries)} entries of signoff's "
                   f"reference table, {_median(kit_points)}% over the {len(kit_points)} on the kit's own index points "
                   f"(bound {KIT_MEDIAN_BOUND:g}% on each; our library {_shown(one.library)})")
-            for (timing_type, kind), rows in by_table(one.entries).items():
-                print(f"  {timing_type} {kind}: all {_spread_text(rows)}; on the kit's points "
+            for (pin, timing_type, kind), rows in by_table(one.entries).items():
+                print(f"  {pin} {timing_type} {kind}: all {_spread_text(rows)}; on the kit's points "
                       f"{_spread_text([row for row in rows if row.on_kit_points])}")
         for flop in waiting:
             print(f"kit median {flop}: no cell description yet, planned in {_shown(args.pending)} (plan:cell:{flop})")
         for problem in problems:
             print(f"FAIL {problem}")
         return 1 if problems else 0
+    command = "make kitmedian"
+    if tuple(args.cells) != GATED_FLOPS or args.corner != "tt_025C_1v80":
+        command = f"python -m bihold.qa.kitmedian run --cells {' '.join(args.cells)} --corner {args.corner}"
     try:
-        found = run(args.cell, args.corner, args.workers)
+        found = run(args.cells, args.corner, args.workers, command=runname.name(command))
     except Exception as error:
         print(f"kit median: cannot run: {type(error).__name__}: {error}")
         return 1
-    for label, (constraints, on_points, delays) in found.items():
-        print(f"kit median {label}: constraints {constraints:.2f}% ({on_points:.2f}% on the kit's own index points), "
-              f"delays and slews {delays:.2f}%")
-    constraints, on_points, delays = found["estimated"]
-    if max(constraints, on_points) > KIT_MEDIAN_BOUND or delays > 10.0:
-        print(f"FAIL kit median of {args.cell}, estimated netlist: constraints {constraints:.2f}% over all entries and "
-              f"{on_points:.2f}% on the kit's own index points (bound {KIT_MEDIAN_BOUND:g}% on each), delays and slews "
-              f"{delays:.2f}% (bound 10%)")
-        return 1
-    return 0
+    for flop, one in found.items():
+        for label, netlist in one.netlists.items():
+            on_points = [row for row in netlist["constraints"] if row.on_kit_points]
+            print(f"kit median {flop} {label}: constraints {_median(netlist['constraints'])}% ({_median(on_points)}% on "
+                  f"the kit's own index points), delays and slews {_median(netlist['delays'])}%")
+    problems = run_problems(found, args.cells)
+    for problem in problems:
+        print(f"FAIL {problem}")
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":
