@@ -74,9 +74,11 @@ def chain(pairs, settings):
 
 
 def bounds(constraint, data_ramp, clock_ramp, guess):
-    """(relaxed, tight) offsets in ps: far enough that the flop surely works, and surely fails."""
+    """(relaxed, tight) offsets in ps: far enough that the flop surely works, and surely fails. A hold search fails
+    only when the new level arrives a setup time ahead of the clock, and an enable pin's setup can exceed one
+    clock-to-Q time (edfxtp_1's DE, about 300 ps on its extracted layout), so the tight end of hold allows two."""
     relaxed = data_ramp / 2 + clock_ramp / 2 + 2 * guess
-    tight = -(clock_ramp / 2 + guess) if constraint.kind == "setup" else -(data_ramp / 2 + clock_ramp / 2 + guess)
+    tight = -(clock_ramp / 2 + guess) if constraint.kind == "setup" else -(data_ramp / 2 + clock_ramp / 2 + 2 * guess)
     return relaxed, tight
 
 
