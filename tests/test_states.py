@@ -216,3 +216,44 @@ def test_scan_flop_verilog_follows_next_state():
     assert "input  wire SE," in text and "input  wire SI," in text
     assert len(re.findall(r"\$setuphold\(posedge CLK, (D|SI|SE),", text)) == 3
     assert "limits at D, SI and SE and CLK slews" in text
+
+
+# REFINEMENT OF A TABLE SEARCHED IN SEVERAL STATES
+class Done:
+    def __init__(self, job):
+        self.job, self.cpu, self.wall, self.log, self.code = job, 1.0, 1.0, "", 0
+
+
+def surface(state, x, y):
+    """Two states whose larger value changes sides across the grid, with curvature in D slew."""
+    return 100.0 + 40.0 * x + 10.0 * y if state.endswith("Q0") else 60.0 + 120.0 * x * x + 10.0 * y
+
+
+def test_refinement_probes_every_state_and_writes_each_on_one_grid(corner, tmp_path, monkeypatch):
+    from bihold.char import raw
+
+    cell = load(EDFXTP)
+    cell.constraints = [one for one in cell.constraints if one.table_name == "DE_setup_rising_rise"]
+    cell.index = {}
+    monkeypatch.setattr(type(cell), "simulated_netlist", lambda self, name: tmp_path / "cell.spice")
+    monkeypatch.setattr(flow, "run_all", lambda jobs, workers=None: [Done(job) for job in jobs])
+
+    def parse(done):
+        return [{"data_slew": x, "clock_slew": y, "value_ps": surface(done.job.name.split(".")[1], x, y), "transients": 10}
+                for x, y in done.job.meta["pairs"]]
+
+    monkeypatch.setattr(flow.constraint, "parse", parse)
+    monkeypatch.setattr(flow.delay, "parse", lambda done, corner: [{"clock_slew": x, "load": y} for x, y in done.job.meta["points"]])
+    monkeypatch.setattr(flow.capacitance, "parse", lambda done, corner: {"CLK": {"rise": 1.0, "fall": 1.0}})
+    summary = flow.run_cells([cell], corner, "test", 1, tmp_path)
+
+    assert set(summary["probes"]) == {(cell.name, "DE_setup_rising_rise")}
+    grids_found = []
+    for state in ("D1_Q0", "D0_Q1"):
+        records = raw.read(raw.path(corner.name, cell.name, f"constraint.DE_setup_rising_rise_{state}", tmp_path / "raw"))
+        grids_found.append((sorted({r["data_slew"] for r in records}), sorted({r["clock_slew"] for r in records})))
+        probes = raw.read(raw.path(corner.name, cell.name, f"probes.DE_setup_rising_rise_{state}", tmp_path / "raw"))
+        assert len(probes) == summary["probes"][(cell.name, "DE_setup_rising_rise")][0]
+    assert grids_found[0] == grids_found[1]
+    added = summary["refined"][(cell.name, "DE_setup_rising_rise")]
+    assert all(x in grids_found[0][0] for x in added["data"]) and added["data"], added

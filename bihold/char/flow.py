@@ -97,6 +97,7 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
     for (kind, cell, what), one in zip(plan, finished):
         if kind == "constraint":
             tables[(cell.name, what.name)] = constraint.parse(one)
+            raw.write(tables[(cell.name, what.name)], raw.path(corner.name, cell.name, f"constraint.{what.name}", root))
         elif kind == "delay":
             results = delay.parse(one, corner)
             on = set(grids.DELAY_SLEWS), set(grids.DELAY_LOADS)
@@ -129,15 +130,16 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
     for (cell, table_name, one, pairs), done in zip(plan, finished):
         results = constraint.parse(done)
         raw.write(results, raw.path(corner.name, cell.name, f"probes.{one.name}", root))
-        probed.setdefault((cell, table_name), []).append((one, pairs, results))
+        probed.setdefault((cell.name, table_name), []).append((cell, one, pairs, results))
     jobs, added_plan = [], []
-    for (cell, table_name), measured in probed.items():
+    for (_, table_name), measured in probed.items():
+        cell = measured[0][0]
         searches = cell.tables[table_name]
         data_index, clock_index = starting[(cell.name, searches[0].name)]
-        pairs = measured[0][1]
+        pairs = measured[0][2]
         xs, ys, values = largest_grid([tables[(cell.name, one.name)] for one in searches])
         guesses = [float(interpolate(xs, ys, values, x, y)) for x, y in pairs]
-        direct = [max(results[at]["value_ps"] for _, _, results in measured) for at in range(len(pairs))]
+        direct = [max(results[at]["value_ps"] for _, _, _, results in measured) for at in range(len(pairs))]
         misses = {"data": {}, "clock": {}}
         for (x, y), guess, value in zip(pairs, guesses, direct):
             miss = abs(value - guess) - share_ps(value, step_error)
