@@ -6,8 +6,10 @@ BIN := $(VENV)/bin
 WORKERS ?= $(shell nproc)
 CELLS := bh_dff_tg_1 sky130_fd_sc_hd__dfxtp_1
 CORNER := tt_025C_1v80
+LIBS := bihold kitflops
+BUILD ?= build
 
-.PHONY: sample test lib kitmedian prelayout prelayout-flops study bench signoff roundtrip clean
+.PHONY: sample test lib lib-commit cisample kitmedian prelayout prelayout-flops study bench signoff roundtrip clean
 
 $(BIN)/bihold: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -28,8 +30,22 @@ signoff: $(BIN)/bihold
 	$(BIN)/bihold prelayout write
 	signoff run signoff/cisample.toml
 
-# THE COMMITTED LIBRARY AND ITS VERILOG
+# THE COMMITTED LIBRARIES OF OUR FLOPS AND THE KIT FLOPS, THEIR VERILOG, REPORTS AND GATE POINTS
 lib: $(BIN)/bihold
+	$(BIN)/bihold --workers $(WORKERS) --build $(BUILD) lib
+	$(MAKE) lib-commit
+
+# After a run of bihold lib (or bihold lib --from-raw): copy what it wrote into the tree and sign it off.
+lib-commit: $(BIN)/bihold
+	cp $(foreach lib,$(LIBS),$(BUILD)/lib/$(lib)_$(CORNER).lib) liberty/
+	$(BIN)/bihold verilog liberty/bihold_$(CORNER).lib --cells bh_sdff_tg_1
+	$(foreach lib,$(LIBS),mkdir -p reports/$(lib)_$(CORNER) && cp $(BUILD)/reports/$(lib)_$(CORNER)/*.md reports/$(lib)_$(CORNER)/ &&) true
+	$(BIN)/python -m bihold.qa.committed points $(foreach lib,$(LIBS),liberty/$(lib)_$(CORNER).lib) > cells/committed_gate.toml
+	$(BIN)/bihold prelayout write
+	$(foreach lib,$(LIBS),signoff run signoff/$(lib).toml &&) true
+
+# THE CI SAMPLE LIBRARY AND ITS VERILOG, REBUILT AND COMMITTED
+cisample: $(BIN)/bihold
 	$(BIN)/bihold --workers $(WORKERS) sample
 	cp build/lib/cisample_$(CORNER).lib liberty/cisample_$(CORNER).lib
 	$(BIN)/bihold verilog liberty/cisample_$(CORNER).lib --cells bh_dff_tg_1

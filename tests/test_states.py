@@ -257,3 +257,23 @@ def test_refinement_probes_every_state_and_writes_each_on_one_grid(corner, tmp_p
     assert grids_found[0] == grids_found[1]
     added = summary["refined"][(cell.name, "DE_setup_rising_rise")]
     assert all(x in grids_found[0][0] for x in added["data"]) and added["data"], added
+
+
+def test_states_report_names_the_state_that_set_each_entry(corner, tmp_path):
+    from bihold import sample
+    from bihold.char import raw
+
+    cell = load(EDFXTP)
+    cell.constraints = [one for one in cell.constraints if one.table_name in ("D_setup_rising_rise", "DE_setup_rising_rise")]
+    for one in cell.constraints:
+        records = [{"cell": cell.name, "data_slew": x, "clock_slew": y, "value_ps": surface(one.state or "D1_Q0", x, y)}
+                   for x in (0.01, 0.5, 1.5) for y in (0.01, 1.5)]
+        raw.write(records, raw.path(corner.name, cell.name, f"constraint.{one.name}", tmp_path))
+    for edge in ("rise", "fall"):
+        raw.write([{"clock_slew": 0.01, "load": 0.0005}], raw.path(corner.name, cell.name, f"delay.{edge}", tmp_path))
+    raw.write([{"pin": "D", "edge": "rise", "value": 0.002}], raw.path(corner.name, cell.name, "capacitance", tmp_path))
+    text = sample.states_text([cell], corner, tmp_path, "test")
+    assert "## sky130_fd_sc_hd__edfxtp_1 DE_setup_rising_rise" in text and "D_setup_rising_rise\n" not in text
+    assert "Entries set by each state: D1_Q0 4, D0_Q1 2." in text
+    assert "| 1.5 | D0_Q1 330.1 (160.1) | D0_Q1 345.0 (175.0) |" in text
+    assert "| 0.01 | D1_Q0 100.5 (60.1) | D1_Q0 115.4 (75.0) |" in text
