@@ -46,11 +46,15 @@ about each and which test or run covers it. A part that is not built yet points 
    * - R5
      - edfxtp_1's DE tables leave Q unchanged, so a push-out search has nothing to push out; SE had no tables.
      - high
-     - Each table names its outcome (``switch`` or ``keep``); a keep table fails at a Q excursion past 10% of the
-       swing or a lost level. SE and DE cells are not built yet.
+     - Each table names its outcome (``switch`` or ``keep``), and the loader works out Q before and after the edge
+       from next_state in each state and fails when the named outcome disagrees; a keep table fails at a Q
+       excursion past 10% of the swing or a lost level. edfxtp_1's DE setup fall and DE hold rise are keep tables
+       in liberty/kitflops_tt_025C_1v80.lib, and bh_sdff_tg_1's SI and SE tables are in
+       liberty/bihold_tt_025C_1v80.lib.
      - ``tests/test_search.py::test_keep_value_table_searches_on_the_excursion`` on
-       ``tests/cases/keep/bh_dff_tg_1_keep.toml``; ``plan:cell:sky130_fd_sc_hd__edfxtp_1`` and
-       ``plan:cell:bh_sdff_tg_1``.
+       ``tests/cases/keep/bh_dff_tg_1_keep.toml``; ``tests/test_states.py::test_edfxtp_states_and_outcomes`` and
+       ``test_outcome_that_next_state_contradicts_fails``; ``tests/test_pushout.py::test_excursion_window_edges``
+       (just inside and just past the window) and ``test_keep_table_in_two_states_judges_the_largest_excursion``.
    * - R6
      - The semantic diff's keys collide on the kits' repeated groups. In the sky130 tt file 67 keys of timing groups
        are shared by two groups that differ only in timing_sense, on 31 pins (counted on the file with the diff's
@@ -248,15 +252,27 @@ about each and which test or run covers it. A part that is not built yet points 
    * - S1
      - SE and DE constraints measured in one data state can be optimistic for the other.
      - high
-     - The rule is written into the pending rows of the SE and DE cells: every sensitising side state is searched
-       and the largest value written, and the own checks run in every state. No such cell is built yet.
-     - ``plan:cell:bh_sdff_tg_1``, ``plan:cell:sky130_fd_sc_hd__edfxtp_1``.
+     - A cell description lists the sensitising states of each SE and DE table (``states``), and the loader fails
+       by name on a state that does not sensitise the pin (D equal to SI for SE, D equal to Q for DE). Every state
+       is searched on one grid, refinement judges the largest value, the writer writes the largest at each slew
+       pair, and the unseen-point, push-out and second-look checks run in every state against that value.
+       ``reports/*/states.md`` names the state that set each entry.
+     - ``tests/test_states.py`` (non-sensitising states, the largest in both orders, refinement of a two-state
+       table); ``tests/test_unseen.py::test_the_largest_state_is_the_reference_in_both_orders``,
+       ``tests/test_pushout.py::test_the_state_with_the_largest_figure_sets_the_entry``,
+       ``tests/test_secondlook.py::test_the_state_that_set_the_value_must_fail_1_ps_tighter``; make lib's gate
+       reports in ``reports/bihold_tt_025C_1v80`` and ``reports/kitflops_tt_025C_1v80``.
    * - S2
      - CI runs the own gates only on the two sample cells, so other committed tables are not gated.
      - high
-     - Holds for the plan. Today the only committed library is the sample, which CI rebuilds and gates whole; the
-       rule for the other libraries is a pending row.
-     - ``plan:gates:committed``.
+     - ``python -m bihold.qa.committed check`` runs in every CI build on every committed library but the sample
+       (which CI rebuilds and gates whole): in every state of every constraint table it searches afresh two points
+       of a fixed list (``cells/committed_gate.toml``, one third into the second and into the last interval of
+       both axes, written by ``python -m bihold.qa.committed points`` in the commit that changes a library) with
+       the unseen-point bound, and checks the push-out at the written value at the inner grid point. A stale point,
+       a table the list leaves out or a missing library fails.
+     - ``tests/test_committed.py``; the planted fault ``committed_entry_5ps`` in ``signoff/bihold.toml`` (one
+       entry at a gated point moved 5 ps); the CI log.
    * - S3
      - The plan allowed a missed gate's bound to be doubled with a measured reason.
      - high

@@ -12,9 +12,15 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 CONFIGURATION = ROOT / "signoff" / "cisample.toml"
 
 
-def test_three_faults_are_planted():
-    names = {entry["patch"] for entry in tomllib.loads(CONFIGURATION.read_text())["fault"]}
-    assert names == {str(path.relative_to(ROOT)) for path in PATCHES} and len(names) == 3
+def test_every_patch_is_a_planted_fault():
+    """The sample's three faults of the plan, and the committed-library gate's 5 ps entry in the configuration
+    of the library it patches."""
+    configurations = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+    entries = {path.stem: tomllib.loads(path.read_text()).get("fault", []) for path in configurations}
+    names = [entry["patch"] for found in entries.values() for entry in found]
+    assert sorted(names) == sorted(str(path.relative_to(ROOT)) for path in PATCHES)
+    assert len(entries["cisample"]) == 3
+    assert [entry["name"] for entry in entries["bihold"]] == ["committed_entry_5ps"]
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.name)
