@@ -337,17 +337,27 @@ def switch_q(levels, middle):
     return [(0, old), (middle - 10e-12, old), (middle + 10e-12, new), (1e-9, new)]
 
 
-def state_rows(tmp_path, search, point, relaxed_q, value_q):
-    """(planned, rows) of one state's search from two waveform files: relaxed, and at the written value."""
+def lost_q(stored):
+    """Q that flips from its stored level to the other one and stays there."""
+    level, other = stored * VDD, (1 - stored) * VDD
+    return [(0, level), (300e-12, level), (320e-12, other), (1e-9, other)]
+
+
+def state_rows(tmp_path, search, point, relaxed_q, value_q, tighter_q=None):
+    """(planned, rows) of one state's search from its waveform files: relaxed, at the written value, and for a
+    keep-value search 1 ps tighter."""
     cell = load_named(search_cell(search))
     folder = tmp_path / search.name
     folder.mkdir()
     runs = []
-    for at, (kind, offset, output) in enumerate((("relaxed", -60e-12, relaxed_q), ("value", -50e-12, value_q))):
+    shapes = [("relaxed", -60e-12, relaxed_q), ("value", -50e-12, value_q)]
+    if search.outcome == "keep":
+        shapes.append(("tighter", -49e-12, tighter_q))
+    for at, (kind, offset, output) in enumerate(shapes):
         time, clock, data, q = made_up(output, clock_mid=100e-12, data_mid=100e-12 + offset, data_rise=search.edge == "rise")
         write_wave(folder / f"run{at}.txt", time, clock, data, q, header=f"time v(clk) v({search.pin.lower()}) v(q)")
         runs.append(pushout.Run(point, kind, -offset * 1e12, offset, f"run{at}.txt", 1e-9, [], []))
-    log = "RUN k=0 file=run0.txt\nRUN k=1 file=run1.txt\nDONE runs=2\n"
+    log = "".join(f"RUN k={at} file=run{at}.txt\n" for at in range(len(runs))) + f"DONE runs={len(runs)}\n"
     planned = pushout.Planned(cell, search, [point])
     return planned, pushout.measure(planned, runs, SimpleNamespace(job=SimpleNamespace(folder=folder), log=log, code=0),
                                     SimpleNamespace(vdd=VDD))
@@ -385,15 +395,27 @@ def test_states_verdict_needs_a_state():
 
 
 @pytest.mark.parametrize("first, second, state, verdict", [
-    (0.119, 0.05, "D1_Q0", "pass"), (0.05, 0.119, "D0_Q1", "pass"),
-    (0.121, 0.05, "D1_Q0", "fail"), (0.05, 0.121, "D0_Q1", "fail")])
-def test_keep_table_in_two_states_judges_the_largest_excursion(tmp_path, first, second, state, verdict):
-    shapes = {"D1_Q0": (keep_q(0, 0.01), keep_q(0, first)), "D0_Q1": (keep_q(1, 0.01), keep_q(1, second))}
+    ((0.002, None), (0.003, 0.004), "D1_Q0", "pass"), ((0.003, 0.004), (0.002, None), "D0_Q1", "pass"),
+    ((0.002, 0.081), (0.003, 0.004), "D1_Q0", "pass"), ((0.003, 0.004), (0.002, 0.081), "D0_Q1", "pass"),
+    ((0.002, 0.079), (0.003, 0.004), "D1_Q0", "fail"), ((0.003, 0.004), (0.002, 0.079), "D0_Q1", "fail"),
+    ((0.121, None), (0.003, 0.004), "D1_Q0", "fail"), ((0.003, 0.004), (0.121, None), "D0_Q1", "fail"),
+    ((0.002, None), (0.121, 0.2), "D1_Q0", "fail"), ((0.121, 0.2), (0.002, None), "D0_Q1", "fail")])
+def test_keep_table_in_two_states_is_set_by_the_state_that_loses_its_level(tmp_path, first, second, state, verdict):
+    # Each state: (excursion at the value, excursion 1 ps tighter, None where Q flips there).
+    def shapes_of(stored, value, tighter):
+        return keep_q(stored, 0.01), keep_q(stored, value), lost_q(stored) if tighter is None else keep_q(stored, tighter)
+
+    shapes = {"D1_Q0": shapes_of(0, *first), "D0_Q1": shapes_of(1, *second)}
     [row] = merged(tmp_path, "DE_setup_rising_fall", shapes)
     assert row.table == "DE setup_rising fall_constraint" and row.point == "grid (1,1)"
     assert (row.state, row.verdict) == (state, verdict)
-    assert row.measure == pytest.approx(max(first, second), abs=1e-6)
-    assert row.states == {"D1_Q0": pytest.approx(first, abs=1e-6), "D0_Q1": pytest.approx(second, abs=1e-6)}
+    assert row.states == {"D1_Q0": pytest.approx(first[0], abs=1e-6), "D0_Q1": pytest.approx(second[0], abs=1e-6)}
+
+
+@pytest.mark.parametrize("value, tighter, passes", [(0.119, 0.5, True), (0.121, 0.5, False), (0.002, 0.081, True),
+                                                    (0.002, 0.079, False)])
+def test_keep_value_point_edges(value, tighter, passes):
+    assert pushout.keep_verdict(value, tighter, 0.10) is passes
 
 
 @pytest.mark.parametrize("middles, state", [((330e-12, 320e-12), "D0_SI1"), ((320e-12, 330e-12), "D1_SI0")])
@@ -408,7 +430,7 @@ def test_switch_table_in_two_states_takes_the_largest_push_out(tmp_path, middles
 
 
 def test_a_state_that_fails_at_the_value_fails_the_entry(tmp_path):
-    shapes = {"D1_Q0": (keep_q(0, 0.01), keep_q(0, 0.10)), "D0_Q1": (keep_q(1, 0.01), keep_q(1, 0.6))}
+    shapes = {"D1_Q0": (keep_q(0, 0.01), keep_q(0, 0.002), lost_q(0)), "D0_Q1": (keep_q(1, 0.01), keep_q(1, 0.6), lost_q(1))}
     [row] = merged(tmp_path, "DE_setup_rising_fall", shapes)
     assert row.verdict == "fail" and row.state == "" and row.states["D0_Q1"] is None
     assert "D0_Q1: run at the value: Q crosses its middle" in row.note
@@ -417,7 +439,7 @@ def test_a_state_that_fails_at_the_value_fails_the_entry(tmp_path):
 def test_a_missing_state_result_fails(tmp_path):
     searches = load_named("sky130_fd_sc_hd__edfxtp_1").tables["DE_setup_rising_fall"]
     point = pushout.Point("grid", (1, 1), 0.1, 0.2, 0.05)
-    planned, rows = state_rows(tmp_path, searches[0], point, keep_q(0, 0.01), keep_q(0, 0.10))
+    planned, rows = state_rows(tmp_path, searches[0], point, keep_q(0, 0.01), keep_q(0, 0.002), lost_q(0))
     [row] = pushout.merge([planned], [rows])
     assert row.verdict == "fail" and "results of states ['D1_Q0']" in row.note
 
@@ -442,8 +464,8 @@ def test_listed_points_must_lie_on_the_grid():
 
 
 def test_report_names_the_state_that_sets_each_entry(tmp_path):
-    shapes = {"D1_Q0": (keep_q(0, 0.01), keep_q(0, 0.05)), "D0_Q1": (keep_q(1, 0.01), keep_q(1, 0.10))}
+    shapes = {"D1_Q0": (keep_q(0, 0.01), keep_q(0, 0.05), keep_q(0, 0.06)), "D0_Q1": (keep_q(1, 0.01), keep_q(1, 0.002), lost_q(1))}
     (tmp_path / "runs").mkdir()
     rows = merged(tmp_path / "runs", "DE_setup_rising_fall", shapes)
     text = pushout.write_report(rows, "a test", GATES, "tt_025C_1v80", path=tmp_path / "pushout.md").read_text()
-    assert "| 10.00 | D0_Q1 | D1_Q0 5.00, D0_Q1 10.00 | pass |" in text
+    assert "| 0.20 | D0_Q1 | D1_Q0 5.00, D0_Q1 0.20 | pass |" in text

@@ -271,7 +271,9 @@ GATES = Path(__file__).parent / "cases" / "committed" / "gates.lib"
 @pytest.mark.parametrize("figures, state, passes", [
     ({"A": (0.099, 0.101), "B": (0.05, 0.06)}, "A", True), ({"A": (0.05, 0.06), "B": (0.099, 0.101)}, "B", True),
     ({"A": (0.099, None), "B": (0.05, 0.06)}, "A", True), ({"A": (0.05, 0.06), "B": (0.099, None)}, "B", True),
-    ({"A": (0.099, 0.099), "B": (0.05, 0.11)}, "A", False), ({"A": (0.05, 0.11), "B": (0.099, 0.099)}, "B", False),
+    ({"A": (0.099, 0.099), "B": (0.05, 0.11)}, "B", True), ({"A": (0.05, 0.11), "B": (0.099, 0.099)}, "A", True),
+    ({"A": (0.0012, None), "B": (0.0015, 0.0015)}, "A", True), ({"A": (0.0015, 0.0015), "B": (0.0012, None)}, "B", True),
+    ({"A": (0.05, 0.06), "B": (0.04, 0.05)}, "A", False), ({"A": (0.04, 0.05), "B": (0.05, 0.06)}, "B", False),
     ({"A": (0.101, 0.2), "B": (0.05, 0.06)}, "A", False), ({"A": (0.05, 0.06), "B": (0.101, 0.2)}, "B", False)])
 def test_the_state_that_set_the_value_must_fail_1_ps_tighter(figures, state, passes):
     assert secondlook.states_verdict(figures, 0.10) == (state, passes)

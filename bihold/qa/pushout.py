@@ -25,6 +25,11 @@ DEFAULT_WORKERS = 3
 TOLERANCE = 0.02            # window half-width around cell.pushout, our own figure
 PLACEMENT_PS = 0.01         # largest error of D's measured offset from the one asked for
 SETTLED = 0.1               # Q within this share of the swing of its level at the start and end
+# A flop that must keep its value flips rather than glitches, so its Q excursion jumps from a fraction of a
+# percent to the whole swing within the search's 0.05 ps, and no offset shows the 10% window. A keep-value
+# point is therefore judged at the written value and TIGHTER_PS less safe: within the window's upper edge at the
+# value, and at or past its lower edge there, so the written value lies within TIGHTER_PS of where Q is lost.
+TIGHTER_PS = 1.0
 
 # STIMULUS
 RELAXED_RAMPS = 2           # ramp lengths of each edge in the relaxed offset
@@ -134,6 +139,12 @@ def clock_to_q(time, clock, output, vdd, q_levels, settled=SETTLED):
     return when - edge
 
 
+def distance(output, vdd, stored):
+    """Largest distance of Q from its stored level as a share of the swing, whatever Q does (a lost level is 1)."""
+    keep = stored * vdd
+    return max(float(np.max(output)) - keep, keep - float(np.min(output))) / vdd
+
+
 def excursion(time, output, vdd, stored, settled=SETTLED):
     """Largest distance of Q from its stored level, as a share of the swing. Q must never cross its middle and
     must end at the stored level."""
@@ -239,6 +250,7 @@ class Row:
     note: str = ""
     state: str = ""         # the state that sets the entry, of a table searched in several states
     states: dict = None     # push-out or excursion of each state, None where it failed
+    tighter: float = None   # keep-value tables: Q's largest distance from its level TIGHTER_PS less safe
 
 
 def table_label(constraint):
@@ -334,7 +346,7 @@ def check_corner(library, corner):
 @dataclass
 class Run:
     point: Point
-    kind: str          # "relaxed" or "value"
+    kind: str          # "relaxed", "value", or "tighter" (keep-value tables)
     value_ps: float    # offset in the safe direction
     offset: float      # D middle less CLK middle (s)
     file: str
@@ -380,7 +392,10 @@ def runs_of(planned, corner, settings):
         data_ramp = corner.ramp(point.data_slew, one.edge) * 1e12
         clock_ramp = corner.ramp(point.clock_slew, "rise") * 1e12
         written = point.value * corner.time_unit * 1e12
-        for kind, value_ps in (("relaxed", relaxed_ps(data_ramp, clock_ramp, guess)), ("value", written)):
+        kinds = [("relaxed", relaxed_ps(data_ramp, clock_ramp, guess)), ("value", written)]
+        if one.outcome == "keep":
+            kinds.append(("tighter", written - TIGHTER_PS))
+        for kind, value_ps in kinds:
             clock, data, stop = sources(one, corner.vdd, value_ps, data_ramp, clock_ramp, settings.lead_ps, guess)
             offset = (-value_ps if one.kind == "setup" else value_ps) * 1e-12
             runs.append(Run(point, kind, value_ps, offset, f"run{len(runs)}.txt", stop, clock, data))
@@ -486,7 +501,10 @@ def measure(planned, runs, finished, corner):
         try:
             wave = read_waveform(Path(finished.job.folder) / file, nodes(cell, one), run.stop)
             placed(wave, cell, one, corner.vdd, run.offset)
-            results[(id(run.point), run.kind)] = figure(wave, cell, one, corner.vdd)
+            if run.kind == "tighter":
+                results[(id(run.point), run.kind)] = distance(wave.volts[nodes(cell, one)[2]], corner.vdd, one.q_levels[0])
+            else:
+                results[(id(run.point), run.kind)] = figure(wave, cell, one, corner.vdd)
         except MeasureError as error:
             results[(id(run.point), run.kind)] = error
 
@@ -504,11 +522,23 @@ def measure(planned, runs, finished, corner):
         if one.outcome == "switch":
             row.at_value_ps = at_value * 1e12
             row.measure = push_out(at_value, nominal)
-        else:
-            row.measure = at_value
-            row.note = f"relaxed excursion {100 * nominal:.2f}%"
-        row.verdict = "pass" if within(row.measure, cell.pushout) else "fail"
+            row.verdict = "pass" if within(row.measure, cell.pushout) else "fail"
+            continue
+        row.measure = at_value
+        tighter = results[(id(point), "tighter")]
+        if isinstance(tighter, MeasureError):
+            row.note = f"run {TIGHTER_PS:g} ps tighter: {tighter}"
+            continue
+        row.tighter = tighter
+        row.note = f"relaxed excursion {100 * nominal:.2f}%, {100 * tighter:.2f}% at {TIGHTER_PS:g} ps tighter"
+        row.verdict = "pass" if keep_verdict(at_value, tighter, cell.pushout) else "fail"
     return list(rows.values())
+
+
+def keep_verdict(at_value, tighter, target, tolerance=TOLERANCE):
+    """A keep-value point: Q's excursion at the written value within the window's upper edge, and its distance
+    from the stored level TIGHTER_PS less safe at or past the lower edge."""
+    return at_value <= target + tolerance and tighter >= target - tolerance
 
 
 # SEVERAL SENSITISING STATES
@@ -524,6 +554,20 @@ def states_verdict(figures, target, tolerance=TOLERANCE):
         return None, False
     state = max(figures, key=figures.get)
     passes = within(figures[state], target, tolerance) and all(value <= target + tolerance for value in figures.values())
+    return state, passes
+
+
+def keep_states_verdict(figures, target, tolerance=TOLERANCE):
+    """(state that sets the entry, passes) of a keep-value table from {state: (excursion at the value, distance
+    TIGHTER_PS less safe)}, None where a run failed. The state that loses its level soonest, the largest distance
+    at the tighter run, sets the entry and must pass keep_verdict; every state must stay within the window's upper
+    edge at the value."""
+    if not figures:
+        raise PushoutError("no state to judge")
+    if any(value is None or tighter is None for value, tighter in figures.values()):
+        return None, False
+    state = max(figures, key=lambda name: figures[name][1])
+    passes = keep_verdict(*figures[state], target, tolerance) and all(value <= target + tolerance for value, _ in figures.values())
     return state, passes
 
 
@@ -553,7 +597,11 @@ def merge(planned, measured):
                    for other in by_state.values()):
                 raise PushoutError(f"{cell_name} {table_name}: the states were measured at different points")
             figures = {state: other.measure for state, other in by_state.items()}
-            state, passes = states_verdict(figures, cell.pushout)
+            if states[0][0].constraint.outcome == "keep":
+                state, passes = keep_states_verdict({name: (other.measure, other.tighter) for name, other in by_state.items()},
+                                                    cell.pushout)
+            else:
+                state, passes = states_verdict(figures, cell.pushout)
             chosen = by_state[state] if state else row
             notes = [f"{name}: {other.note}" for name, other in by_state.items() if other.note]
             merged.append(Row(cell_name, row.table, row.point, row.data_slew, row.clock_slew, row.value,
@@ -619,14 +667,19 @@ def write_report(rows, run, library_path, corner_name, problem=None, path=REPORT
              "settings, and clock-to-Q was measured from the written waveforms by linear interpolation of the 50% "
              "crossings.", "",
              f"A switching table passes when its push-out is within {100 * TOLERANCE:g} points of the cell's push-out "
-             f"fraction. A keep-value table passes when the largest Q excursion, as a share of the swing, is within the "
-             "same window. A glitch, a Q that does not settle, or D placed more than "
-             f"{PLACEMENT_PS:g} ps off the value fails the point.", "",
+             f"fraction. A flop that must keep its value flips rather than glitches, so its Q excursion jumps from a "
+             "fraction of a percent to the whole swing within the search's resolution and no offset shows the window. "
+             f"A keep-value point therefore ran a third time, {TIGHTER_PS:g} ps less safe than the written value, and "
+             "passes when the excursion at the value is at most the window's upper edge and Q's largest distance from "
+             f"its level {TIGHTER_PS:g} ps tighter is at least its lower edge. A glitch, a Q that does not settle, or D "
+             f"placed more than {PLACEMENT_PS:g} ps off the value fails the point.", "",
              "A table searched in several sensitising states was simulated in each state at the written value, which "
-             "is the largest of the states' values. The state with the largest push-out or excursion sets the entry "
-             "and must be within the window, every other state must stay at or under the window's upper edge, and a "
-             "state that fails to capture or settle fails the point. The columns give the state that sets the entry "
-             "and each state's figure; the clock-to-Q columns are those of the state that sets it.", ""]
+             "is the largest of the states' values. In a switching table the state with the largest push-out sets the "
+             "entry and must be within the window; in a keep-value table the state with the largest distance at the "
+             "tighter run sets it and must pass as above. Every other state must stay at or under the window's upper "
+             "edge at the value, and a state that fails to capture or settle fails the point. The columns give the "
+             "state that sets the entry and each state's figure at the value; the clock-to-Q columns are those of the "
+             "state that sets it.", ""]
     if problem:
         lines += [f"The check could not run: {problem}", ""]
     lines += [f"{passed} of {len(rows)} points pass.", "",

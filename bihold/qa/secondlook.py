@@ -63,15 +63,18 @@ def offset_verdict(safe, unsafe, limit):
 
 
 def states_verdict(figures, limit):
-    """(state that set the value, passes) from {state: (safe, unsafe)} of a table searched in several states. The
-    state with the largest figure on the safe side set the value: it must pass offset_verdict, and every other
-    state must capture within the limit on the safe side."""
+    """(state that set the value, passes) from {state: (safe, unsafe)} of a table searched in several states.
+    Every state must capture within the limit on the safe side, and the state that set the value must exceed it
+    or fail on the unsafe side (offset_verdict). That state is the one that does, the largest safe figure among
+    several; a keep-value flop flips rather than glitches, so its safe-side excursion does not tell the states
+    apart. With no such state, the largest safe figure is named and the look fails."""
     if not figures:
         raise LookError("no state to judge")
     if any(safe is None for safe, _ in figures.values()):
         return None, False
-    state = max(figures, key=lambda name: figures[name][0])
-    passes = offset_verdict(*figures[state], limit) and all(safe <= limit for safe, _ in figures.values())
+    tight = [name for name in figures if offset_verdict(*figures[name], limit)]
+    state = max(tight or figures, key=lambda name: figures[name][0])
+    passes = bool(tight) and all(safe <= limit for safe, _ in figures.values())
     return state, passes
 
 
