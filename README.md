@@ -10,12 +10,14 @@ On a fresh machine with the kits in `$PDK_ROOT` and ngspice, OpenSTA (`sta`), Yo
 
     make sample     # characterise the CI sample, run the own gates, write the library and sign it off
     make test       # the tests
+    make lib        # characterise, gate and commit liberty/bihold_* and liberty/kitflops_*, and sign them off
+    make kitmedian  # each gated kit flop from its bare plain, estimated and extracted netlists (reports/kit_median.md)
     make roundtrip  # Liberty round trip of every sky130_fd_sc_hd and sg13g2_stdcell corner
     make scalekits  # unit scaling of every Liberty file of the kits and flow platforms
 
 Each creates the Python environment (`.venv`) on first use. `.ci/run` is what CI runs: it installs what it needs,
-runs `make test`, the Liberty round trip of three kit files, the sample and `signoff run` on every configuration,
-and prints `signoff/pending`.
+runs `make test`, the Liberty round trip of three kit files, the sample, `signoff run` on every configuration and
+the committed-library gate, and prints `signoff/pending`. `make cisample` rebuilds and commits the sample library.
 
 ## Sign-off
 
@@ -26,6 +28,8 @@ run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that e
 | Configuration | Cells | Library |
 |---|---|---|
 | signoff/cisample.toml | bh_dff_tg_1, sky130_fd_sc_hd__dfxtp_1 | build/lib/cisample_tt_025C_1v80.lib, built fresh in CI and compared with the committed liberty/cisample_tt_025C_1v80.lib |
+| signoff/bihold.toml | bh_dff_tg_1, bh_sdff_tg_1 | liberty/bihold_tt_025C_1v80.lib, committed by `make lib` |
+| signoff/kitflops.toml | sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__edfxtp_1 | liberty/kitflops_tt_025C_1v80.lib, committed by `make lib`, with the specification's kit-median goal |
 
 signoff simulates the same estimated netlists as our benches (`netlist = "build/{corner}/{cell}.spice"`), which
 `bihold prelayout write` makes from the committed coefficients before every signoff run.
@@ -100,9 +104,13 @@ dfstp_1, sdfrtp_1) run through the constraint and clock-to-Q benches, estimated 
 Each written library records the digest of every netlist it was characterised on, and `bihold prelayout check`
 fails when the current estimate differs.
 
-A cell description (`cells/CELL.toml`) names the netlist, the pins and their roles, the pins held at a level in
-every bench (`[held]`), the storage nodes that set a prior state, and each constraint table with its expected
-outcome (Q switches, or Q keeps its value). Decks are
+A cell description (`cells/CELL.toml`) names the netlist, the pins and their roles, the Liberty `next_state`, the
+data pin that the clock-to-Q bench drives (`[clock_to_q]`), the pins held at a level in every bench that does not
+drive them (`[held]`), the storage nodes that set a prior state, and each constraint table with its expected
+outcome (Q switches, or Q keeps its value). A pin whose effect depends on the other inputs (SE, DE) is searched in
+each of its sensitising states (`states`, for example D=0 SI=1 and D=1 SI=0), and the larger value is written at
+each slew pair. The loader works out Q before and after the edge from `next_state` in each state, and fails by
+name on a state that does not sensitise the pin or an outcome that `next_state` contradicts. Decks are
 templates in `decks/` with `<<field>>` fields. One ngspice process runs one table: it loads the models once and
 runs the whole search for every slew pair in its control script, moving the edges with `alter`.
 
@@ -115,7 +123,8 @@ runs the whole search for every slew pair in its control script, moving the edge
 | Simulator | the settings chosen in `reports/step.md`, stored in `cells/grid.toml` |
 | Index | the kit's points plus points chosen from the curvature run in `reports/curvature.md`, refined by midpoint and cell-centre probes; a kit flop runs on the index recorded in its cell description for the corner (`[index.CORNER.TABLE]`, holding that corner's kit points), with no refinement |
 
-The own accuracy gates run on every sample build and fail CI when missed:
+The own accuracy gates run on every library that `bihold sample` or `make lib` builds, in every state of every
+table, and fail the build when missed:
 
 | Gate | Bound (the specification's) | Report |
 |---|---|---|
@@ -124,9 +133,18 @@ The own accuracy gates run on every sample build and fail CI when missed:
 | whole timed path, OpenSTA against ngspice of two flops back to back | 10% | reports/timed_path.bh_dff_tg_1.md |
 | kit median of each kit flop on its estimated netlist: constraints over all entries and over the entries on the kit's own index points, and delays and slews | 25%, 25% and 10% | reports/kit_median.md |
 
-CI also checks each gated kit flop's constraint median from signoff's reference table, over all entries and on the
-kit's own points (`python -m bihold.qa.kitmedian reference`), the committed libraries' estimate digests (`bihold prelayout check`),
-and that no row of `signoff/pending` names an accuracy gate (`python -m bihold.qa.pendinggates`).
+CI does not rebuild the libraries that `make lib` commits, so every CI run gates them afresh
+(`python -m bihold.qa.committed check`): in every state of every constraint table it searches the two points that
+`cells/committed_gate.toml` lists, one third into the second and into the last interval of both axes, against the
+unseen-point bound, and simulates the push-out at the written value at the inner grid point. The list is written by
+`python -m bihold.qa.committed points` in the commit that changes a library, and a stale point fails. The planted
+fault `committed_entry_5ps` moves one gated entry by 5 ps and must fail it.
+
+CI also checks each gated kit flop's constraint median from signoff's reference table of its configuration, over
+all entries and on the kit's own points (`python -m bihold.qa.kitmedian reference`), the committed libraries'
+estimate digests (`bihold prelayout check`), that Yosys maps a four-stage scan chain onto bh_sdff_tg_1
+(`python -m bihold.qa.readers scan`, with `extract`, because dfflibmap does not map a scan mux), and that no row of
+`signoff/pending` names an accuracy gate (`python -m bihold.qa.pendinggates`).
 
 ## Measured
 
@@ -176,5 +194,5 @@ from signoff's reference table. The bare plain netlist gives 27.31% (29.32% on t
 | cells, verilog | our netlists, cell descriptions, the estimate's coefficients (`cells/prelayout.toml`) and behavioural models |
 | decks, sta | ngspice templates, OpenSTA and Yosys scripts |
 | signoff | configurations, locked limits, the pending list |
-| liberty, reports | committed Liberty and short reports, each naming the run that made it |
+| liberty, reports | committed Liberty and short reports, each naming the run that made it (reports/LIBRARY/ for make lib's libraries) |
 | tests | pytest; cases/ (our inputs), faults/ (planted test bugs) |
