@@ -159,11 +159,10 @@ def stat_counts(path):
     return counts
 
 
-def flop_problems(generic, mapped, ours, our_lib):
-    """Problems with the flip-flop mapping, from the cell counts before and after dfflibmap."""
+def mapping_problems(generic, mapped, ours, where):
+    """Problems with the flip-flop mapping, from the cell counts before and after it: every generic flop of the
+    design must end on one of the cells ours names (where says which, for the message)."""
     problems = []
-    if not ours:
-        problems.append(f"dfflibmap found no cell in {our_lib} for the flip-flops of the design")
     flops = None
     if generic is not None:
         flops = sum(count for cell, count in generic.items() if GENERIC_FLOP.match(cell))
@@ -175,18 +174,25 @@ def flop_problems(generic, mapped, ours, our_lib):
             problems.append(f"flip-flops left unmapped: {', '.join(left)}")
         used = sum(mapped.get(cell, 0) for cell in ours)
         if flops and used != flops:
-            problems.append(f"{used} of {flops} flip-flops are mapped onto cells of {our_lib}")
+            problems.append(f"{used} of {flops} flip-flops are mapped onto {where}")
     return problems
 
 
-def yosys_problems(status, lines, stat_dir, our_lib):
-    """(problems, cell counts after mapping) from a run of sta/map_shift4.tcl."""
+def flop_problems(generic, mapped, ours, our_lib):
+    """Problems with the flip-flop mapping, from the cell counts before and after dfflibmap."""
+    problems = []
+    if not ours:
+        problems.append(f"dfflibmap found no cell in {our_lib} for the flip-flops of the design")
+    return problems + mapping_problems(generic, mapped, ours, f"cells of {our_lib}")
+
+
+def run_problems(status, lines, stat_dir, end_line, script):
+    """(problems, {stat file: cell counts or None}) of a Yosys run that writes generic.json and mapped.json."""
     problems = [f"yosys: {line.strip()}" for line in lines if YOSYS_ERROR.match(line)]
     if status != 0:
         problems.append(f"yosys exited with status {status}")
-    if YOSYS_END not in (line.strip() for line in lines):
-        problems.append(f"yosys stopped before the end line of {MAP_SHIFT4.name}")
-
+    if end_line not in (line.strip() for line in lines):
+        problems.append(f"yosys stopped before the end line of {script.name}")
     counts = {}
     for name in ("generic.json", "mapped.json"):
         try:
@@ -194,9 +200,13 @@ def yosys_problems(status, lines, stat_dir, our_lib):
         except ValueError as error:
             problems.append(f"unparsed yosys stat: {error}")
             counts[name] = None
+    return problems, counts
 
-    ours = dfflibmap_cells(lines)
-    problems += flop_problems(counts["generic.json"], counts["mapped.json"], ours, our_lib)
+
+def yosys_problems(status, lines, stat_dir, our_lib):
+    """(problems, cell counts after mapping) from a run of sta/map_shift4.tcl."""
+    problems, counts = run_problems(status, lines, stat_dir, YOSYS_END, MAP_SHIFT4)
+    problems += flop_problems(counts["generic.json"], counts["mapped.json"], dfflibmap_cells(lines), our_lib)
     return problems, counts["mapped.json"] or {}
 
 
@@ -238,38 +248,12 @@ def check_yosys(our_lib, kit_lib=None, design=SHIFT4):
 
 def scan_flop_problems(generic, mapped, library):
     """Problems with the scan mapping, from the cell counts before and after extract."""
-    problems = []
-    flops = None
-    if generic is not None:
-        flops = sum(count for cell, count in generic.items() if GENERIC_FLOP.match(cell))
-        if flops == 0:
-            problems.append("the design has no flip-flop to map")
-    if mapped is not None:
-        left = sorted(cell for cell in mapped if GENERIC_FLOP.match(cell))
-        if left:
-            problems.append(f"flip-flops left unmapped: {', '.join(left)}")
-        used = mapped.get(SCAN_CELL, 0)
-        if flops and used != flops:
-            problems.append(f"{used} of {flops} flip-flops are mapped onto {SCAN_CELL} of {library}")
-    return problems
+    return mapping_problems(generic, mapped, (SCAN_CELL,), f"{SCAN_CELL} of {library}")
 
 
 def scan_problems(status, lines, stat_dir, library):
     """(problems, cell counts after mapping) from a run of sta/map_scan_chain.tcl."""
-    problems = [f"yosys: {line.strip()}" for line in lines if YOSYS_ERROR.match(line)]
-    if status != 0:
-        problems.append(f"yosys exited with status {status}")
-    if YOSYS_SCAN_END not in (line.strip() for line in lines):
-        problems.append(f"yosys stopped before the end line of {MAP_SCAN_CHAIN.name}")
-
-    counts = {}
-    for name in ("generic.json", "mapped.json"):
-        try:
-            counts[name] = stat_counts(Path(stat_dir) / name)
-        except ValueError as error:
-            problems.append(f"unparsed yosys stat: {error}")
-            counts[name] = None
-
+    problems, counts = run_problems(status, lines, stat_dir, YOSYS_SCAN_END, MAP_SCAN_CHAIN)
     problems += scan_flop_problems(counts["generic.json"], counts["mapped.json"], library)
     return problems, counts["mapped.json"] or {}
 
