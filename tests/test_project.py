@@ -35,11 +35,12 @@ def test_signoff_simulates_with_the_characterisation_settings():
     assert tomllib.loads(CONFIGURATION.read_text())["spice"]["options"] == settings.options
 
 
-def test_committed_verilog_comes_from_the_committed_library():
+@pytest.mark.parametrize("cell_name, library_name", [("bh_dff_tg_1", "cisample"), ("bh_sdff_tg_1", "bihold")])
+def test_committed_verilog_comes_from_the_committed_library(cell_name, library_name):
     from bihold.char import verilog
-    library = ROOT / "liberty" / "cisample_tt_025C_1v80.lib"
-    cell = load_named("bh_dff_tg_1")
-    assert (ROOT / "verilog" / "bh_dff_tg_1.v").read_text() == verilog.text(library, cell)
+    library = ROOT / "liberty" / f"{library_name}_tt_025C_1v80.lib"
+    cell = load_named(cell_name)
+    assert (ROOT / "verilog" / f"{cell_name}.v").read_text() == verilog.text(library, cell)
 
 
 def test_left_out_cells_come_from_the_pending_rows(tmp_path):

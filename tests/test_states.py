@@ -215,7 +215,7 @@ def test_scan_flop_verilog_follows_next_state():
     assert "Q <= (D & ~SE) | (SI & SE);" in text
     assert "input  wire SE," in text and "input  wire SI," in text
     assert len(re.findall(r"\$setuphold\(posedge CLK, (D|SI|SE),", text)) == 3
-    assert "limits at D, SI and SE and CLK slews" in text
+    assert "limits at D, SI, SE and CLK slews" in text
 
 
 # REFINEMENT OF A TABLE SEARCHED IN SEVERAL STATES

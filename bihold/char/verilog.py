@@ -72,8 +72,4 @@ def text(library_path, description):
     return TEXT.format(kind=kind, cell=description.name, library=shown.as_posix(), clock=description.clock,
                        ports=ports, data=description.data_pin, output=description.output, next_state=next_state,
                        rise=values["cell_rise"], fall=values["cell_fall"], checks="\n".join(checks),
-                       constrained=_listed(list(dict.fromkeys(one.pin for one in description.constraints))))
-
-
-def _listed(names):
-    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+                       constrained=", ".join(dict.fromkeys(one.pin for one in description.constraints)))
