@@ -580,9 +580,10 @@ def write_report(looks, run, library_path, corner_name, problem=None, path=REPOR
              "unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice "
              "deck with the project's simulator settings, measured from the written waveforms.", "",
              "A table searched in several sensitising states is written with the largest of the states' values, so every "
-             "state was run at that value. Each state must capture within the limit on the safe side. The state with the "
-             "largest push-out or excursion there set the value, and it must exceed the limit or fail to capture on the "
-             "unsafe side. The Set by column names that state.", "",
+             "state was run at that value. Each state must capture within the limit on the safe side, and the state that "
+             "set the value must exceed the limit or fail to capture on the unsafe side. That state is the one that does "
+             "(the largest safe-side figure among several), because a flop that must keep its value flips rather than "
+             "glitches and its safe-side excursion does not tell the states apart. The Set by column names that state.", "",
              "The pin capacitance is set against a hand value from the gate areas of the transistors whose gate is the "
              "pin, W L Cox plus W times the source and drain overlaps, with toxe, epsrox, cgso and cgdo read from the "
              "kit's model cards at run time, plus the capacitors on the pin in the simulated netlist (the pre-layout "
