@@ -239,8 +239,11 @@ about each and which test or run covers it. A part that is not built yet points 
      - A 0/1 mark gives every flop the same clock wiring, so a scan mux's longer clock net is missed.
      - medium
      - ``reach`` on every net and ``clock_reach`` on marked ones were candidates. The scan flops' clock-net residual
-       is reported on its own as the measure of a scan flop of ours; bh_sdff_tg_1 is not built yet.
-     - ``reports/prelayout.md`` (scan flops' clock nets); ``plan:cell:bh_sdff_tg_1``.
+       is reported on its own as the measure of a scan flop of ours. bh_sdff_tg_1's mux lengthens its clock nets'
+       reach from bh_dff_tg_1's 18 and 16 devices to 24 and 22, inside the training flops' 18 to 28, so the reach
+       term adds 0.077 fF to each.
+     - ``reports/prelayout.md`` (scan flops' clock nets); ``tests/test_sdff_netlist.py`` (both loops and the
+       marked clock nets of bh_sdff_tg_1, lines shuffled); ``plan:prelayout:reach_coverage``.
    * - R30
      - Every validation flop had a training twin of the same core.
      - medium
