@@ -442,7 +442,8 @@ def plant(library_path, cell, table, points_file, shift_ps, output, root=ROOT):
     Path(output).write_text("".join(lines))
     header = textwrap.wrap(
         f"Deliberate test bug for the committed-library gate (python -m bihold.qa.committed check), made by "
-        f"committed.plant. Apply it to a copy of {name}, never to the file in liberty/. It moves the {cell} {table} "
+        f"committed.plant. It is applied in a copy of the project (signoff's [[fault]] committed_entry_5ps does so), "
+        f"never to the tree itself. It moves the {cell} {table} "
         f"entry at the push-out grid point ({point['data_index']},{point['clock_index']}) (D {point['data_slew']:g} ns, "
         f"CLK {point['clock_slew']:g} ns) by {shift_ps:+g} ps, from {old:g} to {new:.6g} ns. The gate must fail on "
         "that copy.", width=110)

@@ -1,0 +1,94 @@
+# Push-out at the written constraint values
+
+Made by `make lib` at 03d7913a66, 2026-12-21 02:24 UTC.
+
+Library build/make_lib/lib/bihold_tt_025C_1v80_candidates.lib at tt_025C_1v80. Every setup and hold table was read at its four grid corners and at the inner grid point nearest the middle of each axis range. At each point one transient placed D's 50% crossing exactly at the written value from CLK's 50% crossing, and a relaxed one placed it 2 ramp lengths of each edge and 3 clock-to-Q guesses away on the safe side for the nominal clock-to-Q. Each table ran in one ngspice session with the project's simulator settings, and clock-to-Q was measured from the written waveforms by linear interpolation of the 50% crossings.
+
+A switching table passes when its push-out is within 2 points of the cell's push-out fraction. A flop that must keep its value flips rather than glitches, so its Q excursion jumps from a fraction of a percent to the whole swing within the search's resolution and no offset shows the window. A keep-value point therefore ran a third time, 1 ps less safe than the written value, and passes when the excursion at the value is at most the window's upper edge and Q's largest distance from its level 1 ps tighter is at least its lower edge. A glitch, a Q that does not settle, or D placed more than 0.01 ps off the value fails the point.
+
+A table searched in several sensitising states was simulated in each state at the written value, which is the largest of the states' values. In a switching table the state with the largest push-out sets the entry and must be within the window; in a keep-value table the state with the largest distance at the tighter run sets it and must pass as above. Every other state must stay at or under the window's upper edge at the value, and a state that fails to capture or settle fails the point. The columns give the state that sets the entry and each state's figure at the value; the clock-to-Q columns are those of the state that sets it.
+
+80 of 80 points pass.
+
+| Cell | Table | Point | D slew (ns) | CLK slew (ns) | Value (ns) | Nominal clock-to-Q (ps) | Clock-to-Q at value (ps) | Push-out or excursion (%) | Set by | Each state (%) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| bh_dff_tg_1 | D setup_rising rise_constraint | corner (0,0) | 0.01 | 0.01 | 0.07993 | 281.14 | 309.24 | 9.99 | - | - | pass |
+| bh_dff_tg_1 | D setup_rising rise_constraint | corner (0,9) | 0.01 | 1.5 | -0.01786 | 499.33 | 549.25 | 10.00 | - | - | pass |
+| bh_dff_tg_1 | D setup_rising rise_constraint | corner (7,0) | 1.5 | 0.01 | 0.26461 | 281.15 | 309.25 | 10.00 | - | - | pass |
+| bh_dff_tg_1 | D setup_rising rise_constraint | corner (7,9) | 1.5 | 1.5 | 0.13211 | 499.32 | 549.26 | 10.00 | - | - | pass |
+| bh_dff_tg_1 | D setup_rising rise_constraint | inner (5,7) | 0.75 | 0.75 | 0.10828 | 442.11 | 486.29 | 9.99 | - | - | pass |
+| bh_dff_tg_1 | D setup_rising fall_constraint | corner (0,0) | 0.01 | 0.01 | 0.13442 | 297.25 | 326.92 | 9.98 | - | - | pass |
+| bh_dff_tg_1 | D setup_rising fall_constraint | corner (0,10) | 0.01 | 1.5 | -0.05125 | 512.55 | 563.75 | 9.99 | - | - | pass |
+| bh_dff_tg_1 | D setup_rising fall_constraint | corner (8,0) | 1.5 | 0.01 | 0.68437 | 297.28 | 326.98 | 9.99 | - | - | pass |
+| bh_dff_tg_1 | D setup_rising fall_constraint | corner (8,10) | 1.5 | 1.5 | 0.48641 | 512.56 | 563.79 | 9.99 | - | - | pass |
+| bh_dff_tg_1 | D setup_rising fall_constraint | inner (5,7) | 0.75 | 0.75 | 0.30454 | 457.71 | 503.43 | 9.99 | - | - | pass |
+| bh_dff_tg_1 | D hold_rising rise_constraint | corner (0,0) | 0.01 | 0.01 | -0.03584 | 297.25 | 326.81 | 9.94 | - | - | pass |
+| bh_dff_tg_1 | D hold_rising rise_constraint | corner (0,8) | 0.01 | 1.5 | 0.03122 | 512.57 | 563.72 | 9.98 | - | - | pass |
+| bh_dff_tg_1 | D hold_rising rise_constraint | corner (8,0) | 1.5 | 0.01 | -0.18492 | 297.25 | 326.96 | 9.99 | - | - | pass |
+| bh_dff_tg_1 | D hold_rising rise_constraint | corner (8,8) | 1.5 | 1.5 | -0.10628 | 512.57 | 563.09 | 9.86 | - | - | pass |
+| bh_dff_tg_1 | D hold_rising rise_constraint | inner (6,6) | 0.75 | 0.75 | -0.08191 | 457.73 | 503.34 | 9.97 | - | - | pass |
+| bh_dff_tg_1 | D hold_rising fall_constraint | corner (0,0) | 0.01 | 0.01 | -0.04269 | 281.14 | 309.23 | 9.99 | - | - | pass |
+| bh_dff_tg_1 | D hold_rising fall_constraint | corner (0,7) | 0.01 | 1.5 | 0.11886 | 499.32 | 549.23 | 10.00 | - | - | pass |
+| bh_dff_tg_1 | D hold_rising fall_constraint | corner (8,0) | 1.5 | 0.01 | -0.50728 | 281.14 | 309.25 | 10.00 | - | - | pass |
+| bh_dff_tg_1 | D hold_rising fall_constraint | corner (8,7) | 1.5 | 1.5 | -0.38453 | 499.32 | 549.25 | 10.00 | - | - | pass |
+| bh_dff_tg_1 | D hold_rising fall_constraint | inner (5,5) | 0.75 | 0.75 | -0.21413 | 442.11 | 486.31 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D setup_rising rise_constraint | corner (0,0) | 0.01 | 0.01 | 0.15666 | 281.53 | 309.67 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D setup_rising rise_constraint | corner (0,8) | 0.01 | 1.5 | 0.05504 | 501.45 | 551.57 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | D setup_rising rise_constraint | corner (7,0) | 1.5 | 0.01 | 0.39459 | 281.52 | 309.68 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D setup_rising rise_constraint | corner (7,8) | 1.5 | 1.5 | 0.27712 | 501.45 | 551.57 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D setup_rising rise_constraint | inner (5,6) | 0.75 | 0.75 | 0.21324 | 443.46 | 487.76 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | D setup_rising fall_constraint | corner (0,0) | 0.01 | 0.01 | 0.30893 | 299.07 | 328.44 | 9.82 | - | - | pass |
+| bh_sdff_tg_1 | D setup_rising fall_constraint | corner (0,10) | 0.01 | 1.5 | 0.12522 | 516.14 | 567.75 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D setup_rising fall_constraint | corner (8,0) | 1.5 | 0.01 | 0.90923 | 299.17 | 329.08 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D setup_rising fall_constraint | corner (8,10) | 1.5 | 1.5 | 0.72567 | 516.14 | 567.69 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | D setup_rising fall_constraint | inner (5,8) | 0.75 | 0.75 | 0.49760 | 460.56 | 506.61 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D hold_rising rise_constraint | corner (0,0) | 0.01 | 0.01 | -0.09646 | 299.18 | 329.08 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | D hold_rising rise_constraint | corner (0,8) | 0.01 | 1.5 | -0.03817 | 516.15 | 567.69 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | D hold_rising rise_constraint | corner (8,0) | 1.5 | 0.01 | -0.30666 | 299.18 | 329.04 | 9.98 | - | - | pass |
+| bh_sdff_tg_1 | D hold_rising rise_constraint | corner (8,8) | 1.5 | 1.5 | -0.25511 | 516.15 | 567.70 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | D hold_rising rise_constraint | inner (6,6) | 0.75 | 0.75 | -0.18894 | 460.57 | 506.61 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D hold_rising fall_constraint | corner (0,0) | 0.01 | 0.01 | -0.11800 | 281.51 | 309.66 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D hold_rising fall_constraint | corner (0,8) | 0.01 | 1.5 | -0.02863 | 501.44 | 551.56 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D hold_rising fall_constraint | corner (9,0) | 1.5 | 0.01 | -0.62613 | 281.51 | 309.66 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D hold_rising fall_constraint | corner (9,8) | 1.5 | 1.5 | -0.61005 | 501.44 | 551.57 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | D hold_rising fall_constraint | inner (6,6) | 0.75 | 0.75 | -0.38016 | 443.46 | 487.79 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | SI setup_rising rise_constraint | corner (0,0) | 0.01 | 0.01 | 0.15277 | 281.53 | 309.66 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | SI setup_rising rise_constraint | corner (0,8) | 0.01 | 1.5 | 0.05134 | 501.44 | 551.58 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | SI setup_rising rise_constraint | corner (7,0) | 1.5 | 0.01 | 0.39424 | 281.52 | 309.64 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | SI setup_rising rise_constraint | corner (7,8) | 1.5 | 1.5 | 0.27669 | 501.44 | 551.56 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | SI setup_rising rise_constraint | inner (5,6) | 0.75 | 0.75 | 0.21257 | 443.46 | 487.76 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | SI setup_rising fall_constraint | corner (0,0) | 0.01 | 0.01 | 0.31204 | 299.06 | 328.47 | 9.83 | - | - | pass |
+| bh_sdff_tg_1 | SI setup_rising fall_constraint | corner (0,10) | 0.01 | 1.5 | 0.12768 | 516.15 | 567.74 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | SI setup_rising fall_constraint | corner (8,0) | 1.5 | 0.01 | 0.91055 | 299.19 | 329.10 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | SI setup_rising fall_constraint | corner (8,10) | 1.5 | 1.5 | 0.72665 | 516.14 | 567.73 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | SI setup_rising fall_constraint | inner (5,8) | 0.75 | 0.75 | 0.49942 | 460.55 | 506.60 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | SI hold_rising rise_constraint | corner (0,0) | 0.01 | 0.01 | -0.09281 | 299.19 | 329.02 | 9.97 | - | - | pass |
+| bh_sdff_tg_1 | SI hold_rising rise_constraint | corner (0,8) | 0.01 | 1.5 | -0.03453 | 516.15 | 567.49 | 9.95 | - | - | pass |
+| bh_sdff_tg_1 | SI hold_rising rise_constraint | corner (8,0) | 1.5 | 0.01 | -0.30616 | 299.19 | 328.97 | 9.95 | - | - | pass |
+| bh_sdff_tg_1 | SI hold_rising rise_constraint | corner (8,8) | 1.5 | 1.5 | -0.25471 | 516.15 | 567.66 | 9.98 | - | - | pass |
+| bh_sdff_tg_1 | SI hold_rising rise_constraint | inner (6,6) | 0.75 | 0.75 | -0.18832 | 460.57 | 506.57 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | SI hold_rising fall_constraint | corner (0,0) | 0.01 | 0.01 | -0.12062 | 281.51 | 309.66 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | SI hold_rising fall_constraint | corner (0,8) | 0.01 | 1.5 | -0.03078 | 501.44 | 551.54 | 9.99 | - | - | pass |
+| bh_sdff_tg_1 | SI hold_rising fall_constraint | corner (9,0) | 1.5 | 0.01 | -0.62696 | 281.51 | 309.66 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | SI hold_rising fall_constraint | corner (9,8) | 1.5 | 1.5 | -0.61099 | 501.44 | 551.58 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | SI hold_rising fall_constraint | inner (6,6) | 0.75 | 0.75 | -0.38156 | 443.46 | 487.80 | 10.00 | - | - | pass |
+| bh_sdff_tg_1 | SE setup_rising rise_constraint | corner (0,0) | 0.01 | 0.01 | 0.25934 | 299.09 | 328.60 | 9.87 | D1_SI0 | D0_SI1 0.11, D1_SI0 9.87 | pass |
+| bh_sdff_tg_1 | SE setup_rising rise_constraint | corner (0,9) | 0.01 | 1.5 | 0.07460 | 516.14 | 567.73 | 10.00 | D1_SI0 | D0_SI1 -1.30, D1_SI0 10.00 | pass |
+| bh_sdff_tg_1 | SE setup_rising rise_constraint | corner (9,0) | 1.5 | 0.01 | 0.40780 | 299.19 | 329.05 | 9.98 | D1_SI0 | D0_SI1 4.00, D1_SI0 9.98 | pass |
+| bh_sdff_tg_1 | SE setup_rising rise_constraint | corner (9,9) | 1.5 | 1.5 | 0.24256 | 501.45 | 551.59 | 10.00 | D0_SI1 | D0_SI1 10.00, D1_SI0 3.25 | pass |
+| bh_sdff_tg_1 | SE setup_rising rise_constraint | inner (6,6) | 0.75 | 0.75 | 0.25560 | 460.55 | 506.60 | 10.00 | D1_SI0 | D0_SI1 -0.85, D1_SI0 10.00 | pass |
+| bh_sdff_tg_1 | SE setup_rising fall_constraint | corner (0,0) | 0.01 | 0.01 | 0.29266 | 299.06 | 328.50 | 9.85 | D0_SI1 | D0_SI1 9.85, D1_SI0 0.46 | pass |
+| bh_sdff_tg_1 | SE setup_rising fall_constraint | corner (0,10) | 0.01 | 1.5 | 0.10907 | 516.15 | 567.75 | 10.00 | D0_SI1 | D0_SI1 10.00, D1_SI0 4.75 | pass |
+| bh_sdff_tg_1 | SE setup_rising fall_constraint | corner (8,0) | 1.5 | 0.01 | 0.83288 | 299.18 | 329.07 | 9.99 | D0_SI1 | D0_SI1 9.99, D1_SI0 -0.01 | pass |
+| bh_sdff_tg_1 | SE setup_rising fall_constraint | corner (8,10) | 1.5 | 1.5 | 0.64923 | 516.15 | 567.68 | 9.98 | D0_SI1 | D0_SI1 9.98, D1_SI0 -2.61 | pass |
+| bh_sdff_tg_1 | SE setup_rising fall_constraint | inner (5,7) | 0.75 | 0.75 | 0.44721 | 460.55 | 506.48 | 9.97 | D0_SI1 | D0_SI1 9.97, D1_SI0 -1.47 | pass |
+| bh_sdff_tg_1 | SE hold_rising rise_constraint | corner (0,0) | 0.01 | 0.01 | -0.06851 | 281.51 | 309.66 | 10.00 | D1_SI0 | D0_SI1 2.36, D1_SI0 10.00 | pass |
+| bh_sdff_tg_1 | SE hold_rising rise_constraint | corner (0,8) | 0.01 | 1.5 | 0.02155 | 501.44 | 551.59 | 10.00 | D1_SI0 | D0_SI1 -1.43, D1_SI0 10.00 | pass |
+| bh_sdff_tg_1 | SE hold_rising rise_constraint | corner (10,0) | 1.5 | 0.01 | -0.22737 | 281.51 | 309.67 | 10.00 | D1_SI0 | D0_SI1 0.41, D1_SI0 10.00 | pass |
+| bh_sdff_tg_1 | SE hold_rising rise_constraint | corner (10,8) | 1.5 | 1.5 | -0.11388 | 501.44 | 551.58 | 10.00 | D1_SI0 | D0_SI1 -1.42, D1_SI0 10.00 | pass |
+| bh_sdff_tg_1 | SE hold_rising rise_constraint | inner (8,6) | 0.75 | 0.75 | -0.13847 | 443.46 | 487.80 | 10.00 | D1_SI0 | D0_SI1 -0.39, D1_SI0 10.00 | pass |
+| bh_sdff_tg_1 | SE hold_rising fall_constraint | corner (0,0) | 0.01 | 0.01 | -0.11262 | 281.51 | 309.66 | 10.00 | D0_SI1 | D0_SI1 10.00, D1_SI0 -0.13 | pass |
+| bh_sdff_tg_1 | SE hold_rising fall_constraint | corner (0,9) | 0.01 | 1.5 | -0.01237 | 501.44 | 551.56 | 9.99 | D0_SI1 | D0_SI1 9.99, D1_SI0 -1.51 | pass |
+| bh_sdff_tg_1 | SE hold_rising fall_constraint | corner (9,0) | 1.5 | 0.01 | -0.56373 | 281.51 | 309.66 | 10.00 | D0_SI1 | D0_SI1 10.00, D1_SI0 -0.07 | pass |
+| bh_sdff_tg_1 | SE hold_rising fall_constraint | corner (9,9) | 1.5 | 1.5 | -0.52786 | 501.44 | 551.59 | 10.00 | D0_SI1 | D0_SI1 10.00, D1_SI0 4.18 | pass |
+| bh_sdff_tg_1 | SE hold_rising fall_constraint | inner (6,6) | 0.75 | 0.75 | -0.32912 | 443.46 | 487.80 | 10.00 | D0_SI1 | D0_SI1 10.00, D1_SI0 -0.62 | pass |

@@ -1,0 +1,20 @@
+# Timed-path accuracy
+
+Made by `make lib` at 03d7913a66, 2026-12-21 02:25 UTC.
+
+Two bh_dff_tg_1 flops are placed back to back, r1/Q driving r2/D, both clocked from the port clk and r1/D driven from the port d. OpenSTA reads the library and reports the arrival at r2/D with an ideal clock whose edge is at 0, the clock slew set on the port and on the clock, and r2's D pin capacitance from the library as the only load. ngspice runs the same two netlists under a straight clock ramp of the same slew, with r1 storing the opposite level so that Q switches, and measures from the clock's input threshold to r2/D's output threshold. OpenSTA must be within 10% of ngspice for each clock slew and Q edge.
+
+Library build/make_lib/lib/bihold_tt_025C_1v80_candidates.lib, corner tt_025C_1v80.
+
+| Clock slew (ns) | Q edge | Load (pF) | OpenSTA (ns) | ngspice (ns) | Error (%) | Verdict |
+|---|---|---|---|---|---|---|
+| 0.01 | rise | 0.001595 | 0.29102 | 0.28960 | +0.49 | pass |
+| 0.01 | fall | 0.001595 | 0.30538 | 0.30426 | +0.37 | pass |
+| 0.0165253 | rise | 0.001595 | 0.29342 | 0.29199 | +0.49 | pass |
+| 0.0165253 | fall | 0.001595 | 0.30777 | 0.30663 | +0.37 | pass |
+| 1.07537 | rise | 0.001595 | 0.47472 | 0.48085 | -1.27 | pass |
+| 1.07537 | fall | 0.001595 | 0.48752 | 0.49403 | -1.32 | pass |
+| 1.5 | rise | 0.001595 | 0.50920 | 0.50778 | +0.28 | pass |
+| 1.5 | fall | 0.001595 | 0.52067 | 0.51954 | +0.22 | pass |
+
+The worst case is -1.32% at clock slew 1.07537 ns, Q fall, so the gate passes.
