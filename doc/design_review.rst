@@ -157,7 +157,8 @@ about each and which test or run covers it. A part that is not built yet points 
        and fails above 25% or when the flop is absent; ``bihold.qa.pendinggates`` fails CI when a row of
        ``signoff/pending`` names an accuracy gate, the presence of a gated kit flop included.
      - ``tests/test_kitmedian.py::test_two_flops_are_judged_each_alone_in_both_orders`` and
-       ``test_described_gated_flop_absent_from_the_table_fails``; ``tests/test_pendinggates.py``.
+       ``test_described_gated_flop_absent_from_the_table_fails``; ``tests/test_pendinggates.py``. CI runs the check
+       on the sample's table for dfxtp_1 and on signoff/kitflops.toml's table for both gated flops.
    * - R20
      - The gated median moves with the points refinement adds (27.8% over 288 entries, 29.8% over 271).
      - medium
@@ -165,7 +166,11 @@ about each and which test or run covers it. A part that is not built yet points 
        from the sample run whose refinement chose it, where the median was 24.90% over 342 entries; on the recorded
        index with no refinement it is 24.95% over the same entries, because the searches start from other guesses
        and end up to 0.035 ps apart. ``reports/kit_median.md`` gives the median on the kit's own points beside it.
-     - ``tests/test_prelayout.py::test_kit_flop_runs_on_its_recorded_index``; ``reports/kit_median.md``.
+       edfxtp_1's index was taken from the make lib run at 7c00c70, whose refinement chose it in every state
+       (median 8.27% over all entries, 8.46% on the kit's points). Points added where its DE states cross, after
+       unseen-point misses, moved the first figure to 8.28% and then 8.86%, and left the second at 8.46%.
+     - ``tests/test_prelayout.py::test_kit_flop_runs_on_its_recorded_index``; ``reports/kit_median.md``; the
+       comments above edfxtp_1's ``[index.tt_025C_1v80.*]`` tables.
    * - R21
      - A cell-size term would place dfxtp_1 (16 sites) among the latches, and our cells have no width.
      - high

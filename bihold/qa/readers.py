@@ -216,14 +216,22 @@ def check_yosys(our_lib, kit_lib=None, design=SHIFT4):
         if kit_lib is None:
             return ["PDK_ROOT is not set, so the kit library cannot be found"], {}
 
+    our_lib = os.path.abspath(our_lib)
+    inputs = {"BIHOLD_OUR_LIB": our_lib, "BIHOLD_KIT_LIB": kit_lib, "BIHOLD_DESIGN": design}
+    return run_yosys(MAP_SHIFT4, inputs, lambda status, lines, stat_dir: yosys_problems(status, lines, stat_dir, our_lib))
+
+
+def run_yosys(script, inputs, judge):
+    """(problems, cell counts after mapping) of a Yosys script on input files ({environment name: path}), judged
+    by judge(status, lines, stat folder). A missing tool, script or input is a problem, never a pass."""
     problems = []
     yosys = shutil.which("yosys")
     if yosys is None:
         problems.append("yosys is not on PATH")
-    if not MAP_SHIFT4.is_file():
-        problems.append(f"missing file {MAP_SHIFT4}")
-    our_lib, kit_lib, design = (os.path.abspath(path) for path in (our_lib, kit_lib, design))
-    for path in (our_lib, kit_lib, design):
+    if not script.is_file():
+        problems.append(f"missing file {script}")
+    inputs = {name: os.path.abspath(path) for name, path in inputs.items()}
+    for path in inputs.values():
         problem = unusable_path(path)
         if problem:
             problems.append(problem)
@@ -232,18 +240,11 @@ def check_yosys(our_lib, kit_lib=None, design=SHIFT4):
 
     # Set TMPDIR to /tmp, because yosys-abc hangs when TERM is unset or dumb and TMPDIR is long.
     with tempfile.TemporaryDirectory(prefix="bihold-", dir="/tmp") as stat_dir:
-        environment = dict(
-            os.environ,
-            TMPDIR="/tmp",
-            BIHOLD_DESIGN=design,
-            BIHOLD_OUR_LIB=our_lib,
-            BIHOLD_KIT_LIB=kit_lib,
-            BIHOLD_STAT_DIR=stat_dir,
-        )
-        status, lines, failures = run([yosys, "-c", str(MAP_SHIFT4)], environment)
+        environment = dict(os.environ, TMPDIR="/tmp", BIHOLD_STAT_DIR=stat_dir, **inputs)
+        status, lines, failures = run([yosys, "-c", str(script)], environment)
         if failures:
             return failures, {}
-        return yosys_problems(status, lines, stat_dir, our_lib)
+        return judge(status, lines, stat_dir)
 
 
 def scan_flop_problems(generic, mapped, library):
@@ -259,33 +260,9 @@ def scan_problems(status, lines, stat_dir, library):
 
 
 def check_yosys_scan(library_path, design=SCAN_CHAIN4):
-    problems = []
-    yosys = shutil.which("yosys")
-    if yosys is None:
-        problems.append("yosys is not on PATH")
-    if not MAP_SCAN_CHAIN.is_file():
-        problems.append(f"missing file {MAP_SCAN_CHAIN}")
-    library, design = (os.path.abspath(path) for path in (library_path, design))
-    for path in (library, design):
-        problem = unusable_path(path)
-        if problem:
-            problems.append(problem)
-    if problems:
-        return problems, {}
-
-    # Set TMPDIR to /tmp, because the abc run inside synth hangs when TERM is unset or dumb and TMPDIR is long.
-    with tempfile.TemporaryDirectory(prefix="bihold-", dir="/tmp") as stat_dir:
-        environment = dict(
-            os.environ,
-            TMPDIR="/tmp",
-            BIHOLD_DESIGN=design,
-            BIHOLD_OUR_LIB=library,
-            BIHOLD_STAT_DIR=stat_dir,
-        )
-        status, lines, failures = run([yosys, "-c", str(MAP_SCAN_CHAIN)], environment)
-        if failures:
-            return failures, {}
-        return scan_problems(status, lines, stat_dir, library)
+    library = os.path.abspath(library_path)
+    return run_yosys(MAP_SCAN_CHAIN, {"BIHOLD_OUR_LIB": library, "BIHOLD_DESIGN": design},
+                     lambda status, lines, stat_dir: scan_problems(status, lines, stat_dir, library))
 
 
 # COMMAND LINE
