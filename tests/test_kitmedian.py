@@ -514,13 +514,19 @@ def test_one_flop_named_on_a_table_that_holds_only_it(tmp_path, capsys):
 
 
 def described_cells(folder, index=True):
-    """Copies of the gated flops' descriptions; edfxtp_1's gains an index of the kit's own points at tt."""
+    """Copies of the gated flops' descriptions; edfxtp_1's recorded index is replaced by one of the kit's own
+    points at tt, or left out with index=False."""
     from bihold.char.cell import ROOT
 
     folder.mkdir()
     for flop in (DFX, EDFX):
         (folder / f"{flop}.toml").write_text((ROOT / "cells" / f"{flop}.toml").read_text())
-    if index and "[index.tt_025C_1v80." not in (folder / f"{EDFX}.toml").read_text():
+    text = (folder / f"{EDFX}.toml").read_text()
+    start = text.find("# The constraint index at tt_025C_1v80")
+    if start < 0:
+        start = text.find("[index.tt_025C_1v80.")
+    (folder / f"{EDFX}.toml").write_text(text[:start] if start >= 0 else text)
+    if index:
         with open(folder / f"{EDFX}.toml", "a") as stream:
             for name in ("D", "DE"):
                 for timing_type in ("setup_rising", "hold_rising"):
