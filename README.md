@@ -161,14 +161,46 @@ too), 19.9 min for the sample and 4.8 min for signoff. Its characterisation did 
 pairs, 8234 transients) in 1715 CPU seconds against 886 at 28f98f4, so the machine of that run was about 1.9 times
 slower on the same ngspice work.
 
-The kit flop sky130_fd_sc_hd__dfxtp_1 is in the written library, characterised on its estimated netlist (estimate
-drive1_reach_marks, digest b88ea2e6f822). Against the kit's tables its constraint median is 14.46% over 342 entries
-and 16.46% over the 36 entries on the kit's own index points (the specification's bound is 25% on each), and its
-delay and slew median 3.95% (bound 10%). `make kitmedian` gave these figures at ea198ab952 with the coefficients
-later committed in fc6c60f (`reports/kit_median.md`), and so did the sample of `make lib` and our count from
-signoff's reference table in the same build. The CI run at 28f98f4 gave the same three figures, from its sample and
-from signoff's reference table. The bare plain netlist gives 27.31% (29.32% on the kit's points) and
-24.55%, the kit's extracted layout 11.52% (11.52%) and 5.40%.
+The committed libraries of `make lib` were written and gated at 03d7913 (`bihold lib --from-raw`) from the raw
+results of two characterisation runs on this machine: our two flops at 7c00c70 (a run of all four cells, 3142
+constraint slew pairs in every state, 39872 transients, 10305 CPU seconds, 27 min on seven workers) and the two
+kit flops again at a6994ed, after edfxtp_1's recorded index gained points (1578 pairs, 19423 transients, 4018 CPU
+seconds, 13 min on eight workers). Every own gate passes in every state (`reports/bihold_tt_025C_1v80/` and
+`reports/kitflops_tt_025C_1v80/`):
+
+| Library | Unseen points (worst error against its bound) | Push-out points | Second looks | Timed path (worst) |
+|---|---|---|---|---|
+| bihold_tt_025C_1v80 | 278 of 278 (bh_sdff_tg_1 SI_hold_rising_fall +2.75 ps, bound 3.00 ps) | 80 of 80 | 7 of 7 | -1.34% (bh_sdff_tg_1) |
+| kitflops_tt_025C_1v80 | 212 of 212 (edfxtp_1 D_hold_rising_fall -2.51 ps, bound 3.00 ps) | 60 of 60 | 4 of 4 | no cell of ours |
+
+Both configurations end in SIGNOFF PASS, including signoff's arcs check, which runs a select pin's setup and hold
+storing either level. In the SE and DE tables the two states differ by up to 189 ps, and in seven of the eight
+tables each state sets some entries (`states.md` in each report folder): in bh_sdff_tg_1's SE_hold_rising_rise
+D=1 SI=0 sets 66 entries, mostly at low slews, and D=0 SI=1 the other 33. Where the states cross, the written larger
+value has a valley that bilinear lookup overshoots. The first run missed the unseen-point bound there in two of
+edfxtp_1's tables (+4.27 and +4.41 ps), the second, with a point added to both axes of each, in one (+4.86 ps),
+and the recorded index of DE_setup_rising_rise now has points every 0.125 ns along that line. The first run also
+showed that edfxtp_1's keep-value tables flip rather than glitch: at the written value Q moves by 0.02 to 0.45%
+of the swing, so no offset shows the 10% excursion, and the push-out check now judges such a point at the written
+value and 1 ps tighter.
+
+The kit's edfxtp_1 has a constraint median of 8.86% over 780 entries and 8.46% over the 72 on the kit's own
+index points (bound 25% on each), and a delay and slew median of 4.88% (bound 10%), from make lib at 03d7913
+and from signoff's reference table in the same build; `make kitmedian` at 18461b3 gave the same three figures
+(`reports/kit_median.md`). Its bare plain netlist gives 24.47% (25.24% on the kit's points) and 23.87%, and its
+extracted layout 15.47% (15.69%) and 6.59%, so on this flop the estimate is closer to the kit than the layout
+through our benches. Its D hold fall is the table furthest off on the estimate (ours 46.9 ps below the kit's at
+the median, and 70.7 ps below on the extracted layout).
+
+The kit flop sky130_fd_sc_hd__dfxtp_1 is in the sample library and in the kit-flop library, characterised on its
+estimated netlist (estimate drive1_reach_marks, digest b88ea2e6f822). Against the kit's tables its constraint
+median is 14.46% over 342 entries and 16.46% over the 36 entries on the kit's own index points (the specification's
+bound is 25% on each), and its delay and slew median 3.95% (bound 10%). `make kitmedian` gave these figures at
+ea198ab952 with the coefficients later committed in fc6c60f, and again at 18461b3 (`reports/kit_median.md`), and so
+did the sample of `make lib` and our count from signoff's reference table in the same build, and the kit-flop
+library of make lib at 03d7913. The CI run at 28f98f4 gave the same three figures, from its sample and from
+signoff's reference table. The bare plain netlist gives 27.31% (29.32% on the kit's points) and 24.55%, the kit's
+extracted layout 11.52% (11.52%) and 5.40%.
 
 - At the median of each table, our hold is 12.5 ps (fall) and 10.9 ps (rise) below the kit's, against 4.1 and
   5.4 ps from the extracted layout, and our setup 27.8 and 18.0 ps above it, against 24.4 and 17.8 ps. Before the
