@@ -283,3 +283,11 @@ def test_an_entry_moved_5_ps_fails_the_gate(tmp_path):
         "FAIL liberty/cisample_tt_025C_1v80.lib bh_dff_tg_1 D_setup_rising_rise"]
     assert sum(line.startswith("pass liberty/cisample_tt_025C_1v80.lib bh_dff_tg_1 ") for line in lines) == 3
     assert lines[-1].startswith("committed-library gate: 4 listed tables of 1 libraries, 4 searched, 1 failures; 8 ngspice jobs")
+
+
+def test_jobs_run_in_the_order_judge_takes_them_library_by_library():
+    # Two libraries: the CI run at 3e71746 queued every library's searches before any push-out run, and judge
+    # read a push-out job as the second library's search.
+    first = committed.Planned(None, [(None, {"D0": "a1", "D1": "a2"})], [(None, "a3", None)], [])
+    second = committed.Planned(None, [(None, {"": "b1"}), (None, {"": "b2"})], [(None, "b3", None), (None, "b4", None)], [])
+    assert committed.ordered_jobs([first, second]) == ["a1", "a2", "a3", "b1", "b2", "b3", "b4"]

@@ -317,6 +317,8 @@ def table_line(library, cell, table, outcome, rows, row, failures):
                  + f", error {one['error_ps']:+.2f} ps over the bound {one['bound_ps']:.2f} ps")
     figure = "-" if row.measure is None else f"{100 * row.measure:.2f}%"
     name = "push-out" if outcome == "switch" else "excursion"
+    if outcome == "keep" and row.tighter is not None:
+        figure += f" ({100 * row.tighter:.2f}% {pushout.TIGHTER_PS:g} ps tighter)"
     if row.verdict != "pass":
         fail(failures, library, cell, table, "the push-out grid point",
              f"{name} {figure} at the written value {pushout._number(row.value, '{:.5f}')} ns"
@@ -329,6 +331,16 @@ def table_line(library, cell, table, outcome, rows, row, failures):
     verdict = "pass" if all(one["passes"] for one in rows) and row.verdict == "pass" else "FAIL"
     return (f"{verdict:4} {library} {cell} {table}: worst error {worst['error_ps']:+.2f} ps at {label} "
             f"(bound {worst['bound_ps']:.2f} ps), {name} {figure} at the grid point{states}")
+
+
+def ordered_jobs(planned):
+    """Every job of the libraries in the order judge takes their results: each library's searches, then its
+    push-out runs, library by library."""
+    jobs = []
+    for one in planned:
+        jobs += [job for _, by_state in one.unseen for job in by_state.values()]
+        jobs += [job for _, job, _ in one.pushout]
+    return jobs
 
 
 def judge(planned, finished, failures):
@@ -386,8 +398,7 @@ def check(points_file=POINTS, workers=DEFAULT_WORKERS, root=ROOT, build=BUILD, o
             liberty.LibertyError) as error:
         print(f"FAIL committed-library gate cannot run: {error}", file=out)
         return 1
-    jobs = [job for one in planned for _, by_state in one.unseen for job in by_state.values()]
-    jobs += [job for one in planned for _, job, _ in one.pushout]
+    jobs = ordered_jobs(planned)
     finished = run_all(jobs, workers) if jobs else []
     stream = iter(finished)
     lines = []

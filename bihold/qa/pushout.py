@@ -608,6 +608,7 @@ def merge(planned, measured):
                               chosen.nominal_ps if state else None, chosen.at_value_ps if state else None,
                               figures[state] if state else None, "pass" if passes else "fail", "; ".join(notes),
                               state or "", figures))
+            merged[-1].tighter = chosen.tighter if state else None
     return merged
 
 
