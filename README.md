@@ -161,6 +161,12 @@ too), 19.9 min for the sample and 4.8 min for signoff. Its characterisation did 
 pairs, 8234 transients) in 1715 CPU seconds against 886 at 28f98f4, so the machine of that run was about 1.9 times
 slower on the same ngspice work.
 
+The CI run at df343da on 2026-12-21 (a clean clone, an empty HOME, two cores by `taskset -c 0,1`) took 41 min 0 s
+and ended green: 5.5 min for the environment and tests, 1.4 min for the round trip, 19.7 min for the sample, 6.5
+min for signoff on its three configurations (the committed-library fault in signoff/bihold.toml included), and 7.8
+min for the committed-library gate (72 ngspice jobs, 924 CPU seconds, all 28 tables of both committed libraries
+within their bounds). The sample did the same work as at d0c4e24.
+
 The committed libraries of `make lib` were written and gated at 03d7913 (`bihold lib --from-raw`) from the raw
 results of two characterisation runs on this machine: our two flops at 7c00c70 (a run of all four cells, 3142
 constraint slew pairs in every state, 39872 transients, 10305 CPU seconds, 27 min on seven workers) and the two
