@@ -165,7 +165,8 @@ The CI run at df343da on 2026-12-21 (a clean clone, an empty HOME, two cores by 
 and ended green: 5.5 min for the environment and tests, 1.4 min for the round trip, 19.7 min for the sample, 6.5
 min for signoff on its three configurations (the committed-library fault in signoff/bihold.toml included), and 7.8
 min for the committed-library gate (72 ngspice jobs, 924 CPU seconds, all 28 tables of both committed libraries
-within their bounds). The sample did the same work as at d0c4e24.
+within their bounds). The sample measured the same 674 constraint slew pairs as at d0c4e24, with 8242
+transients against 8234 there, because the tight end of a hold search now lies further out.
 
 The committed libraries of `make lib` were written and gated at 03d7913 (`bihold lib --from-raw`) from the raw
 results of two characterisation runs on this machine: our two flops at 7c00c70 (a run of all four cells, 3142
