@@ -1,7 +1,7 @@
 <<title>>
 * Constraint search: one table, every slew pair, in one ngspice session.
-* Times in the control script are in ps. x is the D-to-CLK offset (50% to 50%),
-* counted in the safe direction: D before the clock edge for setup, after it for hold.
+* Times in the control script are in ps. x is the searched figure, counted in the safe direction:
+* the D-to-CLK offset (50% to 50%) of a setup or hold search, or the width of a clock pulse.
 
 .lib "<<models>>" <<section>>
 .include "<<netlist>>"
@@ -118,42 +118,7 @@ while p < npairs
   while phase < 6
 
 * ONE STEP AT X: EDGES, TRANSIENT, STATUS
-    if sense > 0
-      let tdat = lead + rd / 2
-      let tclk = tdat + x
-      if tclk - rc / 2 < lead
-        let shift = lead - (tclk - rc / 2)
-        let tdat = tdat + shift
-        let tclk = tclk + shift
-      end
-    else
-      let tclk = lead + rc / 2
-      let tdat = tclk + x
-      if tdat - rd / 2 < lead
-        let shift = lead - (tdat - rd / 2)
-        let tdat = tdat + shift
-        let tclk = tclk + shift
-      end
-    end
-    let tcs = tclk - rc / 2
-    let tce = tclk + rc / 2
-    let tds = tdat - rd / 2
-    let tde = tdat + rd / 2
-    let tstop = tclk + rc / 2 + 3 * tcqnom + 50
-    if tde + 50 > tstop
-      let tstop = tde + 50
-    end
-    let tend = tstop + 1000
-    let tcs_s = tcs * 1e-12
-    let tce_s = tce * 1e-12
-    let tds_s = tds * 1e-12
-    let tde_s = tde * 1e-12
-    let tend_s = tend * 1e-12
-    let tstop_s = tstop * 1e-12
-    let tstep_s = tstep * 1e-12
-    let tmax_s = tmax * 1e-12
-    alter @vclk[pwl] = [ 0 <<clock_from>> $&tcs_s <<clock_from>> $&tce_s <<clock_to>> $&tend_s <<clock_to>> ]
-    alter @vdat[pwl] = [ 0 $&d0 $&tds_s $&d0 $&tde_s $&d1 $&tend_s $&d1 ]
+<<placement>>
     let qend = sentinel
     let qbefore = sentinel
     let cross = sentinel
@@ -200,7 +165,7 @@ while p < npairs
     end
     if captured = 1
       if keep = 0
-        meas tran tcqm trig v(<<clock_node>>) val=$&vmid <<clock_edge>>=1 targ v(<<output_node>>) val=$&vmid <<q_edge>>=1
+        meas tran tcqm <<capture_trigger>> targ v(<<output_node>>) val=$&vmid <<q_edge>>=1
         let tcqps = tcqm * 1e12
         set s_tcq = "$&tcqps"
       end

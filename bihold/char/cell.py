@@ -6,7 +6,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bihold.char import logic
+from bihold.char import logic, pulsewidth
 from bihold.liberty import LibertyError, parse, table
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -103,6 +103,7 @@ class Cell:
     index: dict = field(default_factory=dict)   # corner -> table name -> (data slews, clock slews), no refinement
     held: dict = field(default_factory=dict)    # pin -> 0 or 1, held in every bench that does not drive it
     clock_to_q_data: str = None                 # the pin the clock-to-Q bench drives to Q's new level
+    pulses: list = field(default_factory=list)  # min_pulse_width searches of the clock, one a pulse and data level
 
     def simulated_netlist(self, corner_name, build=ROOT / "build"):
         """The netlist every bench simulates: the pre-layout estimate of a plain netlist, or the netlist as drawn."""
@@ -163,6 +164,14 @@ class Cell:
         """{written table name: [its searches, one a sensitising state]}, in description order."""
         found = {}
         for one in self.constraints:
+            found.setdefault(one.table_name, []).append(one)
+        return found
+
+    @property
+    def pulse_tables(self):
+        """{written min_pulse_width table name: [its searches, one a data level]}, high pulse first."""
+        found = {}
+        for one in self.pulses:
             found.setdefault(one.table_name, []).append(one)
         return found
 
@@ -390,6 +399,13 @@ def load(path):
                 raise CellError(f"{spot}: {one.name} is listed twice")
             constraints.append(one)
 
+    pulses = data.get("min_pulse_width", {"pulses": []})
+    if not isinstance(pulses, dict) or set(pulses) != {"pulses"} or not isinstance(pulses["pulses"], list) \
+            or len(set(pulses["pulses"])) != len(pulses["pulses"]) \
+            or not set(pulses["pulses"]) <= set(pulsewidth.PULSES):
+        raise CellError(f"{where} [min_pulse_width]: pulses must list {' and '.join(pulsewidth.PULSES)}, each once, "
+                        "and nothing else")
+
     index = {}
     for corner_name, tables in data.get("index", {}).items():
         if not isinstance(tables, dict) or not all(isinstance(entry, dict) for entry in tables.values()):
@@ -415,6 +431,7 @@ def load(path):
                 verilog=expand(data["verilog"], where) if "verilog" in data else None, source=path,
                 estimate=_require(data, "estimate", where, bool) if "estimate" in data else True, index=index,
                 held=held, clock_to_q_data=data_pin)
+    cell.pulses = pulsewidth.pulses_of(cell, pulses["pulses"])
     _check_recorded_index(cell, where)
     return cell
 

@@ -8,6 +8,7 @@ from bihold.liberty import Attribute, Group, index_attribute, values_attribute, 
 
 CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+PULSE_VARIABLE = "related_pin_transition"
 MAX_TRANSITION = 1.5
 
 
@@ -43,6 +44,39 @@ def _template(library, kind, shape, variables, templates):
             index_attribute(1, list(range(1, shape[0] + 1))), index_attribute(2, list(range(1, shape[1] + 1)))])
         templates[name] = group
     return name
+
+
+def _line_template(kind, count, variable, templates):
+    name = f"{kind}_{count}"
+    if name not in templates:
+        templates[name] = Group("lu_table_template", [name], [Attribute.simple("variable_1", variable),
+                                                              index_attribute(1, list(range(1, count + 1)))])
+    return name
+
+
+def _line_table(kind, template, index, values):
+    return Group(kind, [template], [index_attribute(1, [_number(x) for x in index]),
+                                    values_attribute([[_number(v) for v in values]])])
+
+
+def pulse_timing(cell, corner, records, templates):
+    """The min_pulse_width timing group of the clock pin, rise_constraint (high pulse) first, or None without one."""
+    if not cell.pulse_tables:
+        return None
+    timing = Group("timing", [], [Attribute.simple("related_pin", cell.clock, True),
+                                  Attribute.simple("timing_type", "min_pulse_width")])
+    for table_name, searches in sorted(cell.pulse_tables.items(), key=lambda item: item[1][0].edge != "rise"):
+        found = records["pulse"].get(table_name)
+        if not found:
+            raise WriterError(f"{cell.name}: no raw results for {table_name}")
+        ordered = sorted(found, key=lambda record: record["clock_slew"])
+        index = [record["clock_slew"] for record in ordered]
+        if len(set(index)) != len(index):
+            raise WriterError(f"{cell.name}: {table_name} has a CLK slew twice")
+        template = _line_template("pulse_width", len(index), PULSE_VARIABLE, templates)
+        values = [record["value_ps"] * 1e-12 / corner.time_unit for record in ordered]
+        timing.add(_line_table(searches[0].table, template, index, values))
+    return timing
 
 
 def _table(kind, template, first, second, values):
@@ -125,6 +159,10 @@ def cell_group(cell, corner, records, templates, library):
                 template = _template(library, "constraint", values.shape, CONSTRAINT_VARIABLES, templates)
                 timing.add(_table(one.table, template, xs, ys, values))
             pin_group.add(timing)
+        if cell.pins[pin] == "clock":
+            pulses = pulse_timing(cell, corner, records, templates)
+            if pulses is not None:
+                pin_group.add(pulses)
         group.add(pin_group)
 
     output = Group("pin", [cell.output], [Attribute.simple("direction", "output"),
@@ -173,12 +211,16 @@ def largest(state_records):
 
 
 def records_of(cell, corner, root=raw.RAW):
-    """{"constraint": {table: records}, "delay": {edge: records}, "capacitance": {pin: {edge: value}}} from raw files;
-    a table searched in several states holds the largest value of its states at each pair."""
-    found = {"constraint": {}, "delay": {}, "capacitance": {}}
+    """{"constraint": {table: records}, "delay": {edge: records}, "capacitance": {pin: {edge: value}},
+    "pulse": {table: records}} from raw files; a table searched in several states holds the largest value of its states
+    at each pair."""
+    found = {"constraint": {}, "delay": {}, "capacitance": {}, "pulse": {}}
     for table_name, searches in cell.tables.items():
         found["constraint"][table_name] = largest(
             {one.state: raw.read(raw.path(corner.name, cell.name, f"constraint.{one.name}", root)) for one in searches})
+    for table_name, searches in cell.pulse_tables.items():
+        found["pulse"][table_name] = largest(
+            {one.state: raw.read(raw.path(corner.name, cell.name, f"pulse.{one.name}", root)) for one in searches})
     for edge in ("rise", "fall"):
         found["delay"][edge] = raw.read(raw.path(corner.name, cell.name, f"delay.{edge}", root))
     for record in raw.read(raw.path(corner.name, cell.name, "capacitance", root)):

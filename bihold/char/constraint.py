@@ -116,17 +116,39 @@ def job(cell, corner, constraint, pairs, folder, settings=Settings(), guesses=No
     guesses (ps, or None a pair) start a pair from a known value instead of its neighbour."""
     if not pairs:
         raise JobError(f"{cell.name} {constraint.name}: no slew pairs")
-    vdd = corner.vdd
     guess = cell.clock_to_q_guess_ps
     data_ramps = [corner.ramp(data, constraint.edge) * 1e12 for data, _ in pairs]
     clock_ramps = [corner.ramp(clock, "rise") * 1e12 for _, clock in pairs]
     relaxed, tight = zip(*(bounds(constraint, rd, rc, guess) for rd, rc in zip(data_ramps, clock_ramps)))
-    first, second, factor, margin = chain(pairs, settings)
-    known = [0] * len(pairs)
-    values = [0.0] * len(pairs)
+
+    # Both ends of every pair's range must give PWLs whose times rise.
+    for (data_ramp, clock_ramp, loose, tight_end) in zip(data_ramps, clock_ramps, relaxed, tight):
+        for offset in (loose, tight_end):
+            _edges(constraint, data_ramp, clock_ramp, offset, settings.lead_ps, guess)
+
+    fields = search_fields(cell, corner, constraint, settings, guesses, title, data_ramps, clock_ramps, relaxed, tight,
+                           chain(pairs, settings))
+    fields.update({"capture_trigger": f"trig v({cell.clock.lower()}) val=$&vmid rise=1",
+                   "clock_from": "0", "clock_to": f"{corner.vdd:.6g}"})
+    text = deck.render(deck.compose(deck.template("constraint.sp"), placement=deck.template("place_offset.sp")), fields)
+    meta = {"cell": cell.name, "corner": corner.name, "pin": constraint.pin, "timing_type": constraint.timing_type,
+            "edge": constraint.edge, "outcome": constraint.outcome, "table": constraint.table,
+            "pairs": [list(pair) for pair in pairs], "settings": settings.__dict__}
+    return Job(name=f"{cell.name}.{constraint.name}.{Path(folder).name}", folder=Path(folder), deck=text, meta=meta)
+
+
+def search_fields(cell, corner, constraint, settings, guesses, title, data_ramps, clock_ramps, relaxed, tight, chained):
+    """The fields of decks/constraint.sp that every search shares; the caller adds the placement of its edges.
+    chained is (neighbour, second neighbour, extrapolation, margin) a pair, from chain."""
+    vdd = corner.vdd
+    guess = cell.clock_to_q_guess_ps
+    first, second, factor, margin = (list(values) for values in chained)
+    count = len(data_ramps)
+    known = [0] * count
+    values = [0.0] * count
     if guesses is not None:
-        if len(guesses) != len(pairs):
-            raise JobError(f"{cell.name} {constraint.name}: {len(guesses)} guesses for {len(pairs)} pairs")
+        if len(guesses) != count:
+            raise JobError(f"{cell.name} {constraint.name}: {len(guesses)} guesses for {count} pairs")
         for at, value in enumerate(guesses):
             if value is not None:
                 if not math.isfinite(value):
@@ -134,13 +156,7 @@ def job(cell, corner, constraint, pairs, folder, settings=Settings(), guesses=No
                 known[at], values[at], margin[at] = 1, float(value), settings.guess_margin_ps
     start, end = constraint.data_levels
     q_old, q_new = constraint.q_levels
-
-    # Both ends of every pair's range must give PWLs whose times rise.
-    for (data_ramp, clock_ramp, loose, tight_end) in zip(data_ramps, clock_ramps, relaxed, tight):
-        for offset in (loose, tight_end):
-            _edges(constraint, data_ramp, clock_ramp, offset, settings.lead_ps, guess)
-
-    fields = {
+    return {
         "title": title or f"* {cell.name} {constraint.name} {corner.name}",
         "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
         "temp": f"{corner.temperature:g}", "supplies": supplies(cell, vdd, constraint.side, driven=(constraint.pin,)),
@@ -148,7 +164,7 @@ def job(cell, corner, constraint, pairs, folder, settings=Settings(), guesses=No
         "clock_pwl": deck.pwl_text([(0, 0), (1e-9, 0)], "clock"),
         "data_pwl": deck.pwl_text([(0, start * vdd), (1e-9, start * vdd)], "data"),
         "instance": instance(cell), "output_node": cell.output.lower(), "load": f"{settings_load(cell, corner):.6g}",
-        "initial": initial(cell, q_old, vdd), "pair_count": len(pairs),
+        "initial": initial(cell, q_old, vdd), "pair_count": count,
         "data_ramps": numbers(data_ramps), "clock_ramps": numbers(clock_ramps),
         "relaxed": numbers(list(relaxed)), "tight": numbers(list(tight)),
         "neighbour": numbers(first), "second_neighbour": numbers(second), "extrapolation": numbers(factor),
@@ -161,14 +177,8 @@ def job(cell, corner, constraint, pairs, folder, settings=Settings(), guesses=No
         "resolution": deck.ps(settings.resolution_ps), "capture_resolution": deck.ps(settings.capture_resolution_ps),
         "capture_step": deck.ps(settings.capture_step_ps),
         "push_steps": settings.push_steps, "capture_steps": settings.capture_steps, "widen_steps": settings.widen_steps,
-        "clock_from": "0", "clock_to": f"{vdd:.6g}", "clock_edge": "rise",
         "q_edge": "rise" if q_new > q_old else "fall",
     }
-    text = deck.render(deck.template("constraint.sp"), fields)
-    meta = {"cell": cell.name, "corner": corner.name, "pin": constraint.pin, "timing_type": constraint.timing_type,
-            "edge": constraint.edge, "outcome": constraint.outcome, "table": constraint.table,
-            "pairs": [list(pair) for pair in pairs], "settings": settings.__dict__}
-    return Job(name=f"{cell.name}.{constraint.name}.{Path(folder).name}", folder=Path(folder), deck=text, meta=meta)
 
 
 def settings_load(cell, corner):

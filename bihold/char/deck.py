@@ -22,6 +22,16 @@ def fields(text):
     return set(FIELD.findall(text))
 
 
+def compose(text, **parts):
+    """The template with whole parts put in at their fields, before the values are filled."""
+    wanted = fields(text)
+    for name, part in parts.items():
+        if name not in wanted:
+            raise DeckError(f"the template has no field {name} for a part")
+        text = text.replace(f"<<{name}>>", part.rstrip("\n"))
+    return text
+
+
 def render(text, values):
     """The template with every field filled. A field left unfilled or a value the template lacks is an error."""
     wanted = fields(text)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bihold.char import capacitance, constraint, delay, grids, raw, study
+from bihold.char import capacitance, constraint, delay, grids, pulsewidth, raw, study
 from bihold.char.cell import ROOT
 from bihold.char.cellwriter import grid
 from bihold.char.runner import run_all
@@ -91,13 +91,20 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
             plan.append(("delay", cell, edge))
         jobs.append(capacitance.job(cell, corner, runs / cell.name / "capacitance", settings))
         plan.append(("capacitance", cell, None))
+        for pulse in cell.pulses:
+            jobs.append(pulsewidth.job(cell, corner, pulse, list(pulsewidth.CLOCK_SLEWS), runs / cell.name / pulse.name,
+                                       settings))
+            plan.append(("pulse", cell, pulse))
     finished = keep(run_all(jobs, workers))
 
-    tables = {}
+    tables, widths = {}, {}
     for (kind, cell, what), one in zip(plan, finished):
         if kind == "constraint":
             tables[(cell.name, what.name)] = constraint.parse(one)
             raw.write(tables[(cell.name, what.name)], raw.path(corner.name, cell.name, f"constraint.{what.name}", root))
+        elif kind == "pulse":
+            widths[(cell.name, what.name)] = constraint.parse(one)
+            raw.write(widths[(cell.name, what.name)], raw.path(corner.name, cell.name, f"pulse.{what.name}", root))
         elif kind == "delay":
             results = delay.parse(one, corner)
             on = set(grids.DELAY_SLEWS), set(grids.DELAY_LOADS)
@@ -125,12 +132,21 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
                 jobs.append(constraint.job(cell, corner, one, pairs, runs / cell.name / f"{one.name}_probes", settings,
                                            guesses=guesses))
                 plan.append((cell, table_name, one, pairs))
+        for table_name, searches in cell.pulse_tables.items():
+            index = list(pulsewidth.CLOCK_SLEWS)
+            slews = grids.midpoints(index)
+            for one in searches:
+                guesses = [float(np.interp(slew, index, _line(widths[(cell.name, one.name)])[1])) for slew in slews]
+                jobs.append(pulsewidth.job(cell, corner, one, slews, runs / cell.name / f"{one.name}_probes", settings,
+                                           guesses=guesses))
+                plan.append((cell, table_name, one, slews))
     finished = keep(run_all(jobs, workers))
-    probed = {}
+    probed, pulse_probes = {}, {}
     for (cell, table_name, one, pairs), done in zip(plan, finished):
         results = constraint.parse(done)
         raw.write(results, raw.path(corner.name, cell.name, f"probes.{one.name}", root))
-        probed.setdefault((cell.name, table_name), []).append((cell, one, pairs, results))
+        found = pulse_probes if isinstance(one, pulsewidth.Pulse) else probed
+        found.setdefault((cell.name, table_name), []).append((cell, one, pairs, results))
     jobs, added_plan = [], []
     for (_, table_name), measured in probed.items():
         cell = measured[0][0]
@@ -161,21 +177,64 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
                 jobs.append(constraint.job(cell, corner, one, missing, runs / cell.name / f"{one.name}_added", settings,
                                            guesses=guesses))
                 added_plan.append((cell, one))
+    for (_, table_name), measured in pulse_probes.items():
+        cell = measured[0][0]
+        searches = cell.pulse_tables[table_name]
+        slews = measured[0][2]
+        index, values = largest_line([widths[(cell.name, one.name)] for one in searches])
+        guesses = np.interp(slews, index, values)
+        direct = [max(results[at]["value_ps"] for _, _, _, results in measured) for at in range(len(slews))]
+        misses = {slew: abs(value - guess) - share_ps(value, step_error) for slew, guess, value in zip(slews, guesses, direct)}
+        summary["probes"][(cell.name, table_name)] = (len(slews), max(misses.values(), default=0))
+        added = sorted(sorted((slew for slew, miss in misses.items() if miss > 0), key=misses.get, reverse=True)[:ADDED_POINTS])
+        summary["refined"][(cell.name, table_name)] = {"data": [], "clock": added}
+        if added:
+            for one in searches:
+                line = _line(widths[(cell.name, one.name)])
+                guesses = [float(np.interp(slew, *line)) for slew in added]
+                jobs.append(pulsewidth.job(cell, corner, one, added, runs / cell.name / f"{one.name}_added", settings,
+                                           guesses=guesses))
+                added_plan.append((cell, one))
     if jobs:
         for (cell, one), done in zip(added_plan, keep(run_all(jobs, workers))):
-            tables[(cell.name, one.name)] += constraint.parse(done)
+            if isinstance(one, pulsewidth.Pulse):
+                widths[(cell.name, one.name)] = sorted(widths[(cell.name, one.name)] + constraint.parse(done),
+                                                       key=lambda record: record["clock_slew"])
+            else:
+                tables[(cell.name, one.name)] += constraint.parse(done)
     for (cell_name, search_name), results in tables.items():
         raw.write(results, raw.path(corner.name, cell_name, f"constraint.{search_name}", root))
+    for (cell_name, search_name), results in widths.items():
+        raw.write(results, raw.path(corner.name, cell_name, f"pulse.{search_name}", root))
 
     summary["cpu"] = sum(cpu for _, cpu, _ in summary["jobs"])
     summary["wall"] = time.monotonic() - started
-    summary["transients"] = sum(result["transients"] for results in tables.values() for result in results)
+    summary["transients"] = sum(result["transients"] for results in [*tables.values(), *widths.values()] for result in results)
     summary["pairs"] = sum(len(results) for results in tables.values())
+    summary["widths"] = sum(len(results) for results in widths.values())
     return summary
 
 
 def _grid(results):
     return grid(results, "data_slew", "clock_slew", lambda record: record["value_ps"])
+
+
+def _line(results):
+    """(CLK slews, widths in ps) of one pulse-width search, in slew order; each slew once."""
+    slews = [record["clock_slew"] for record in results]
+    if len(set(slews)) != len(slews):
+        raise ValueError(f"{results[0].get('cell')}: a pulse width is measured twice at one CLK slew")
+    ordered = sorted(results, key=lambda record: record["clock_slew"])
+    return [record["clock_slew"] for record in ordered], [record["value_ps"] for record in ordered]
+
+
+def largest_line(state_results):
+    """(CLK slews, largest width in ps at each) over the data levels of a pulse-width table, which must share one index."""
+    lines = [_line(results) for results in state_results]
+    index = lines[0][0]
+    if any(other != index for other, _ in lines[1:]):
+        raise ValueError("the data levels of a pulse-width table were searched at different CLK slews")
+    return index, [max(values) for values in zip(*(values for _, values in lines))]
 
 
 def largest_grid(state_results):

@@ -1,0 +1,38 @@
+* Placement of one setup or hold step: D and CLK ramps at offset x, counted in the safe direction.
+* Sets tcs (the capturing clock ramp's start), tce, tstop, tend and every *_s value the transient uses.
+    if sense > 0
+      let tdat = lead + rd / 2
+      let tclk = tdat + x
+      if tclk - rc / 2 < lead
+        let shift = lead - (tclk - rc / 2)
+        let tdat = tdat + shift
+        let tclk = tclk + shift
+      end
+    else
+      let tclk = lead + rc / 2
+      let tdat = tclk + x
+      if tdat - rd / 2 < lead
+        let shift = lead - (tdat - rd / 2)
+        let tdat = tdat + shift
+        let tclk = tclk + shift
+      end
+    end
+    let tcs = tclk - rc / 2
+    let tce = tclk + rc / 2
+    let tds = tdat - rd / 2
+    let tde = tdat + rd / 2
+    let tstop = tclk + rc / 2 + 3 * tcqnom + 50
+    if tde + 50 > tstop
+      let tstop = tde + 50
+    end
+    let tend = tstop + 1000
+    let tcs_s = tcs * 1e-12
+    let tce_s = tce * 1e-12
+    let tds_s = tds * 1e-12
+    let tde_s = tde * 1e-12
+    let tend_s = tend * 1e-12
+    let tstop_s = tstop * 1e-12
+    let tstep_s = tstep * 1e-12
+    let tmax_s = tmax * 1e-12
+    alter @vclk[pwl] = [ 0 <<clock_from>> $&tcs_s <<clock_from>> $&tce_s <<clock_to>> $&tend_s <<clock_to>> ]
+    alter @vdat[pwl] = [ 0 $&d0 $&tds_s $&d0 $&tde_s $&d1 $&tend_s $&d1 ]
