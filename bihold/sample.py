@@ -182,8 +182,7 @@ def gate_and_write(library_name, cells, corner, build, workers, command, reports
     missed_unseen = {row["cell"] for row in rows if not row["passes"]}
     for row in rows:
         if not row["passes"]:
-            print(f"unseen-point miss: {row['cell']} {row['table']} at D {row['data_slew']:g}, CLK {row['clock_slew']:g}: "
-                  f"error {row['error_ps']:+.2f} ps, bound {row['bound_ps']:.2f} ps")
+            print(unseen.miss_line(row))
 
     stage(f"{library_name}: push-out at the written values")
     rows = pushout.check(candidates, cell_names, corner, workers, build / "gates" / library_name / "pushout")

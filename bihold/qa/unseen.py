@@ -4,12 +4,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bihold import runname
-from bihold.char import constraint, grids, study
+from bihold.char import constraint, grids, pulsewidth, study
 from bihold.char.cell import ROOT, load_named
 from bihold.char.runner import JobError, run_all
 from bihold.liberty import read, table
 
 VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+PULSE_VARIABLE = "related_pin_transition"
 
 
 class GateError(Exception):
@@ -71,6 +72,29 @@ def tables_of(library, cell, names=None):
     return found
 
 
+def pulse_tables_of(library, cell):
+    """{written min_pulse_width table name: Table} of the clock pin, for every pulse the description lists."""
+    if not cell.pulse_tables:
+        return {}
+    group = library.group("cell", cell.name)
+    pins = [pin for pin in group.groups("pin") if pin.name == cell.clock]
+    if len(pins) != 1:
+        raise GateError(f"{cell.name}: pin {cell.clock} appears {len(pins)} times")
+    timings = [timing for timing in pins[0].groups("timing") if timing.get("timing_type") == pulsewidth.TIMING_TYPE]
+    if len(timings) != 1:
+        raise GateError(f"{cell.name} {cell.clock}: {len(timings)} {pulsewidth.TIMING_TYPE} groups")
+    found = {}
+    for table_name, searches in cell.pulse_tables.items():
+        tables = timings[0].groups(searches[0].table)
+        if len(tables) != 1:
+            raise GateError(f"{cell.name} {cell.clock} {pulsewidth.TIMING_TYPE}: {len(tables)} {searches[0].table} tables")
+        found[table_name] = table(library, tables[0])
+        if list(found[table_name].axes) != [PULSE_VARIABLE]:
+            raise GateError(f"{cell.name} {table_name}: the table's axes are {list(found[table_name].axes)}, "
+                            f"not {PULSE_VARIABLE} alone")
+    return found
+
+
 # DIRECT SEARCHES
 
 @dataclass
@@ -100,6 +124,15 @@ def plan(library, cell_names, corner, settings, folder, points=None, loader=load
                                               guesses=written)
                     for one in cell.tables[table_name]}
             planned.append((Planned(cell, table_name, pairs, written), jobs))
+        if points is not None:
+            continue
+        for table_name, found in pulse_tables_of(library, cell).items():
+            slews = grids.thirds(list(found.axes[PULSE_VARIABLE]))
+            written = [found.at(related_pin_transition=slew) * scale for slew in slews]
+            jobs = {one.state: pulsewidth.job(cell, corner, one, slews, Path(folder) / cell.name / one.name, settings,
+                                              guesses=written)
+                    for one in cell.pulse_tables[table_name]}
+            planned.append((Planned(cell, table_name, [(None, slew) for slew in slews], written), jobs))
     return planned
 
 
@@ -121,7 +154,7 @@ def rows_of(planned, finished):
     """Rows of one planned table from its finished jobs ({state: Finished}). A state without a result, a failed
     search, or a result at other points fails the table."""
     cell, table_name = planned.cell, planned.table
-    states = [one.state for one in cell.tables[table_name]]
+    states = [one.state for one in {**cell.tables, **cell.pulse_tables}[table_name]]
     if sorted(finished) != sorted(states):
         raise GateError(f"{cell.name} {table_name}: results of states {sorted(finished)}, the description lists {states}")
     direct = {}
@@ -162,10 +195,12 @@ def states_text(row):
 
 
 def report(rows, run, path=ROOT / "reports" / "unseen.md"):
-    lines = ["# Unseen constraint points", "", f"Made by {run}.", "",
+    lines = ["# Unseen constraint and pulse-width points", "", f"Made by {run}.", "",
              "Each point lies one third into an interval of the written index (the diagonal and anti-diagonal of those "
-             "thirds, so every interval of both axes is visited). The direct value is a fresh push-out search there; the "
-             "written value is the table lookup. The bound is the specification's: min(3 ps, max(2 ps, 5% of the direct value)).",
+             "thirds, so every interval of both axes is visited). A min_pulse_width table has a CLK-slew index alone, and "
+             "each of its intervals is visited one third in, the last included. The direct value is a fresh push-out "
+             "search there; the written value is the table lookup. The bound is the specification's: "
+             "min(3 ps, max(2 ps, 5% of the direct value)).",
              "", "A table searched in several sensitising states is searched in each of them at every point, and the "
              "largest direct value is the reference, because the writer takes the largest. The state that gave it at the "
              "worst point is named in the table, and every point of such a table is listed below it.",
@@ -176,15 +211,15 @@ def report(rows, run, path=ROOT / "reports" / "unseen.md"):
         group = [row for row in rows if (row["cell"], row["table"]) == key]
         bad = worst(group)
         verdict = "pass" if all(row["passes"] for row in group) else "MISS"
-        lines.append(f"| {key[0]} | {key[1]} | {len(group)} | {bad['error_ps']:+.2f} | {bad['data_slew']:g}, {bad['clock_slew']:g} | "
+        lines.append(f"| {key[0]} | {key[1]} | {len(group)} | {bad['error_ps']:+.2f} | {slews_text(bad)} | "
                      f"{bad['bound_ps']:.2f} | {bad['state'] or '-'} | {verdict} |")
     several = [row for row in rows if len(row["states"]) > 1]
     if several:
         lines += ["", "## Tables searched in several states", "",
                   "| Cell | Table | D, CLK slew (ns) | Written (ps) | Direct in each state (ps) | Set by | Error (ps) | Bound (ps) |",
                   "|---|---|---|---|---|---|---|---|"]
-        for row in sorted(several, key=lambda row: (row["cell"], row["table"], row["data_slew"], row["clock_slew"])):
-            lines.append(f"| {row['cell']} | {row['table']} | {row['data_slew']:g}, {row['clock_slew']:g} | "
+        for row in sorted(several, key=lambda row: (row["cell"], row["table"], row["data_slew"] or 0, row["clock_slew"])):
+            lines.append(f"| {row['cell']} | {row['table']} | {slews_text(row)} | "
                          f"{row['written_ps']:.2f} | {states_text(row)} | {row['state']} | {row['error_ps']:+.2f} | "
                          f"{row['bound_ps']:.2f} |")
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -192,8 +227,15 @@ def report(rows, run, path=ROOT / "reports" / "unseen.md"):
     return path
 
 
+def slews_text(row):
+    """The point's slews: D and CLK, or CLK alone for a pulse width."""
+    if row["data_slew"] is None:
+        return f"-, {row['clock_slew']:g}"
+    return f"{row['data_slew']:g}, {row['clock_slew']:g}"
+
+
 def miss_line(row):
-    line = (f"unseen-point miss: {row['cell']} {row['table']} at D {row['data_slew']:g} ns, CLK {row['clock_slew']:g} ns: "
+    line = (f"unseen-point miss: {row['cell']} {row['table']} at D, CLK {slews_text(row)} ns: "
             f"written {row['written_ps']:.2f} ps, direct {row['direct_ps']:.2f} ps, error {row['error_ps']:+.2f} ps, "
             f"bound {row['bound_ps']:.2f} ps")
     if len(row["states"]) > 1:
