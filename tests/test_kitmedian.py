@@ -1,9 +1,15 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
 
 from bihold import gated
-from bihold.liberty import parse
+from bihold.char import pulsewidth
+from bihold.char.cell import CellError, load_named
+from bihold.char.constraint import Settings
+from bihold.char.corner import Corner
+from bihold.char.runner import Finished
+from bihold.liberty import Table, parse
 from bihold.qa import kitmedian
 
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -656,3 +662,298 @@ def test_flop_with_no_recorded_index_stops_the_run_before_any_bench(monkeypatch,
 def test_flop_named_twice_fails():
     with pytest.raises(kitmedian.MedianError, match="each once"):
         kitmedian.run([DFX, DFX], "tt_025C_1v80", 1)
+
+
+# MINIMUM PULSE WIDTH OF DFXTP_1 (DIAGNOSIS)
+PULSE_CASES = Path(__file__).parent / "cases" / "kitmedian"
+PULSE_KIT = PULSE_CASES / "kit_pulse.lib"
+PULSE_REPORT = PULSE_CASES / "kit_median.md"
+HEADING = kitmedian.pulse_heading(DFX)
+THRESHOLDS = {f"slew_{kind}_threshold_pct_{edge}": value for kind, value in (("lower", 20.0), ("upper", 80.0))
+              for edge in ("rise", "fall")}
+CORNER = Corner(name="tt_025C_1v80", process="tt", vdd=1.8, temperature=25.0, time_unit=1e-9, capacitance_unit=1e-12,
+                thresholds=THRESHOLDS, derate=1.0, models=Path("models.lib"), kit_library=PULSE_KIT)
+SECTION = [HEADING, "", "Made by a test.", "", "| Pulse | Kit table |", "|---|---|", "| high | rise_constraint |"]
+
+
+def widths(high, low, slews=pulsewidth.CLOCK_SLEWS):
+    """Parsed results of each pulse: high and low are our widths in ps (D at 1, D at 0), the same at every slew."""
+    return {name: {state: [{"clock_slew": slew, "value_ps": value} for slew in slews]
+                   for state, value in zip(("D1", "D0"), levels)}
+            for name, levels in (("high", high), ("low", low))}
+
+
+def kit_variant(tmp_path, old, new):
+    text = PULSE_KIT.read_text()
+    assert old in text
+    path = tmp_path / "kit.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def kit_of(high, low):
+    """KitPulses typed in, values in ns at the kit's 0.01, 0.5 and 1.5 ns."""
+    axes = {kitmedian.PULSE_VARIABLE: [0.01, 0.5, 1.5]}
+    return kitmedian.KitPulses({"high": Table(axes, high), "low": Table(axes, low)}, 1000.0, None)
+
+
+def by_point(rows):
+    return {(row.pulse, row.slew): row for row in rows}
+
+
+def test_the_kits_pulse_tables_are_read_by_name():
+    kit = kitmedian.kit_pulses(PULSE_KIT, DFX, "CLK")
+    assert list(kit.tables) == ["high", "low"]
+    assert kit.tables["high"].values.tolist() == [0.15, 0.8333333, 2.5]
+    assert kit.tables["low"].values.tolist() == [0.2, 0.8333333, 2.5]
+    assert kit.unit_ps == 1000.0 and kit.degrade_pct == 10.0
+
+
+def test_ours_above_and_below_the_kit_read_with_their_signs():
+    kit = kitmedian.kit_pulses(PULSE_KIT, DFX, "CLK")
+    rows = by_point(kitmedian.compare_pulses(widths(high=(200.0, 190.0), low=(150.0, 140.0)), kit, CORNER))
+    assert len(rows) == 6
+    high, low = rows[("high", 0.01)], rows[("low", 0.01)]
+    assert (high.kind, high.kit_ps, high.own_ps) == ("rise_constraint", pytest.approx(150.0), 200.0)
+    assert high.difference_ps == pytest.approx(50.0) and high.difference_pct == pytest.approx(100 * 50 / 150)
+    assert (low.kind, low.kit_ps, low.own_ps) == ("fall_constraint", pytest.approx(200.0), 150.0)
+    assert low.difference_ps == pytest.approx(-50.0) and low.difference_pct == pytest.approx(-25.0)
+    assert rows[("high", 1.5)].difference_ps == pytest.approx(200.0 - 2500.0)
+
+
+def test_a_negative_kit_value_gives_the_error_over_its_magnitude():
+    (row, *_) = kitmedian.compare_pulses(widths(high=(10.0, 5.0), low=(10.0, 5.0)),
+                                         kit_of([-0.02, 0.8, 2.4], [0.1, 0.8, 2.4]), CORNER)
+    assert row.difference_ps == pytest.approx(30.0) and row.difference_pct == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("high, low, states", [((120.0, 100.0), (100.0, 120.0), ("D1", "D0")),
+                                                ((100.0, 120.0), (120.0, 100.0), ("D0", "D1"))])
+def test_the_larger_data_level_is_ours_in_both_orders(high, low, states):
+    kit = kitmedian.kit_pulses(PULSE_KIT, DFX, "CLK")
+    for row in kitmedian.compare_pulses(widths(high=high, low=low), kit, CORNER):
+        levels = high if row.pulse == "high" else low
+        assert row.levels == {"D1": levels[0], "D0": levels[1]}
+        assert (row.own_ps, row.state) == (120.0, states[0] if row.pulse == "high" else states[1])
+
+
+def test_the_kits_full_ramp_is_recognised_where_it_holds():
+    kit = kitmedian.kit_pulses(PULSE_KIT, DFX, "CLK")
+    rows = by_point(kitmedian.compare_pulses(widths(high=(100.0, 90.0), low=(100.0, 90.0)), kit, CORNER))
+    assert rows[("high", 0.5)].ramp_ps == pytest.approx(500 / 0.6)
+    assert rows[("low", 1.5)].ramp_ps == pytest.approx(1500 / 0.6)
+    assert {point: row.kit_is_ramp for point, row in rows.items()} == {
+        ("high", 0.01): False, ("high", 0.5): True, ("high", 1.5): True,
+        ("low", 0.01): False, ("low", 0.5): True, ("low", 1.5): True}
+
+
+@pytest.mark.parametrize("off_ps, holds", [(0.0009, True), (-0.0009, True), (0.0011, False), (-0.0011, False)])
+def test_the_full_ramp_match_just_inside_and_just_past_1_fs(off_ps, holds):
+    value = (500 / 0.6 + off_ps) / 1000
+    rows = by_point(kitmedian.compare_pulses(widths(high=(100.0, 90.0), low=(100.0, 90.0)),
+                                             kit_of([0.1, value, 2.5], [0.1, 0.8, 2.5]), CORNER))
+    assert rows[("high", 0.5)].kit_is_ramp is holds
+    assert rows[("low", 0.5)].kit_is_ramp is False
+
+
+def section_text(kit):
+    rows = kitmedian.compare_pulses(widths(high=(300.0, 280.0), low=(250.0, 260.0)), kit, CORNER)
+    cell = load_named(DFX)
+    return "\n".join(kitmedian.pulse_section(cell, rows, "a test", CORNER, kit, Path("build/cell.spice")))
+
+
+def test_the_section_states_the_full_ramp_only_where_it_holds():
+    text = section_text(kitmedian.kit_pulses(PULSE_KIT, DFX, "CLK"))
+    assert text.startswith(HEADING + "\n\nMade by a test.\n")
+    assert ("At 0.5 and 1.5 ns the kit's value is the full ramp (the slew / 0.6 with the kit's 20% and 80% slew "
+            "thresholds) within 1 fs") in text
+    assert "At 0.01 ns the kit's value is not the full ramp" in text
+    assert "violation_delay_degrade_pct 10" in text
+    assert "| high | rise_constraint | 0.01 | 300.0 | 280.0 | 300.0 (D1) | 150.0 | +150.0 | +100.0 | 16.7 | no |" in text
+    assert "| low | fall_constraint | 1.5 | 250.0 | 260.0 | 260.0 (D0) | 2500.0 | -2240.0 | -89.6 | 2500.0 | yes |" in text
+
+
+def test_the_section_refuses_the_full_ramp_where_it_does_not_hold():
+    text = section_text(kit_of([0.15, 0.8333333, 2.4], [0.2, 0.8333333, 2.5]))
+    assert "At 0.5 ns and 1.5 ns (low pulse only) the kit's value is the full ramp" in text
+    assert "At 0.01 ns and 1.5 ns (high pulse only) the kit's value is not the full ramp" in text
+    text = section_text(kit_of([0.15, 0.9, 2.4], [0.2, 0.9, 2.4]))
+    assert "No kit value is the full ramp" in text and "by definition" not in text
+
+
+def test_the_section_replaces_the_earlier_copy_and_keeps_the_rest():
+    text = PULSE_REPORT.read_text()
+    written = kitmedian.put_section(text, HEADING, SECTION)
+    assert written.startswith(text[:text.index(HEADING)])
+    assert written.endswith("\n".join(SECTION) + "\n\n" + text[text.index("## sky130_fd_sc_hd__edfxtp_1"):])
+    assert "An earlier paragraph that must go." not in written
+    assert kitmedian.put_section(written, HEADING, SECTION) == written
+
+
+def test_a_report_without_the_section_gets_it_at_the_end():
+    text = PULSE_REPORT.read_text()
+    text = text[:text.index(HEADING)] + text[text.index("## sky130_fd_sc_hd__edfxtp_1"):]
+    assert kitmedian.put_section(text, HEADING, SECTION) == text + "\n" + "\n".join(SECTION) + "\n"
+
+
+GARBLED = [
+    ("Made by an earlier run.", "Made by an earlier run.\n\n" + HEADING + "\n\nMade by a run.\n\n| Pulse |", "2 times"),
+    (HEADING, HEADING.replace(" (diagnosis)", ""), "garbled heading"),
+    ("| Pulse | Kit table | CLK slew (ns) |\n|---|---|---|\n| high | rise_constraint | 0.01 |", "", "no run line or no table"),
+    ("Made by an earlier run.", "", "no run line or no table"),
+]
+
+
+def garbled_report(tmp_path, old, new):
+    text = PULSE_REPORT.read_text()
+    assert old in text
+    path = tmp_path / "kit_median.md"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", GARBLED)
+def test_a_garbled_section_fails(tmp_path, old, new, message):
+    path = garbled_report(tmp_path, old, new)
+    with pytest.raises(kitmedian.MedianError, match=message):
+        kitmedian.put_section(path.read_text(), HEADING, SECTION)
+    with pytest.raises(kitmedian.MedianError, match=message):
+        kitmedian.kept_section(path, HEADING)
+
+
+def refuse_to_run(jobs, workers=None):
+    raise AssertionError("no search may start")
+
+
+@pytest.mark.parametrize("old, new, message", GARBLED[:1])
+def test_the_command_checks_the_report_before_it_simulates(tmp_path, old, new, message):
+    with pytest.raises(kitmedian.MedianError, match=message):
+        kitmedian.pulses(report_path=garbled_report(tmp_path, old, new), build=tmp_path, runner=refuse_to_run)
+    with pytest.raises(kitmedian.MedianError, match="no report"):
+        kitmedian.pulses(report_path=tmp_path / "absent.md", build=tmp_path, runner=refuse_to_run)
+
+
+def test_run_puts_the_kept_section_back(tmp_path):
+    kept = kitmedian.kept_section(PULSE_REPORT, HEADING)
+    assert kept[0] == HEADING and kept[-1] == "| high | rise_constraint | 0.01 |"
+    path = kitmedian.report({}, "a test", tmp_path / "kit_median.md", kept)
+    assert path.read_text().endswith("\n\n" + "\n".join(kept) + "\n")
+    assert kitmedian.kept_section(path, HEADING) == kept
+    assert kitmedian.kept_section(tmp_path / "absent.md", HEADING) is None
+    assert kitmedian.kept_section(kitmedian.report({}, "a test", tmp_path / "bare.md"), HEADING) is None
+
+
+def test_run_fails_on_a_garbled_section_before_it_simulates(tmp_path):
+    path = garbled_report(tmp_path, *GARBLED[1][:2])
+    with pytest.raises(kitmedian.MedianError, match="garbled heading"):
+        kitmedian.run([DFX], "tt_025C_1v80", 1, build=tmp_path, report_path=path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("""                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.2000000000, 0.8333333000, 2.5000000000");
+                }
+""", "", "0 fall_constraint tables, not one"),
+    ('timing_type : "min_pulse_width";', 'timing_type : "setup_rising";', "0 min_pulse_width groups on CLK, not one"),
+    ('variable_1 : "related_pin_transition";', 'variable_1 : "input_net_transition";',
+     "against input_net_transition, not related_pin_transition alone"),
+    ('cell ("sky130_fd_sc_hd__dfxtp_1")', 'cell ("sky130_fd_sc_hd__dfxtp_2")', "no cell sky130_fd_sc_hd__dfxtp_1"),
+])
+def test_a_missing_or_other_kit_table_fails(tmp_path, old, new, message):
+    with pytest.raises((kitmedian.MedianError, CellError), match=message):
+        kitmedian.kit_pulses(kit_variant(tmp_path, old, new), DFX, "CLK")
+
+
+def test_a_kit_point_missing_from_our_index_fails(tmp_path):
+    kit = kitmedian.kit_pulses(kit_variant(tmp_path, 'index_1("0.0100000000, 0.5000000000',
+                                           'index_1("0.0100000000, 0.3000000000'), DFX, "CLK")
+    with pytest.raises(kitmedian.MedianError, match="high pulse point at CLK slew 0.3 is missing from our index"):
+        kitmedian.check_kit_points(kit, pulsewidth.CLOCK_SLEWS)
+    kitmedian.check_kit_points(kitmedian.kit_pulses(PULSE_KIT, DFX, "CLK"), pulsewidth.CLOCK_SLEWS)
+
+
+def test_our_results_without_a_kit_point_or_a_level_fail():
+    kit = kitmedian.kit_pulses(PULSE_KIT, DFX, "CLK")
+    short = widths(high=(100.0, 90.0), low=(100.0, 90.0), slews=[slew for slew in pulsewidth.CLOCK_SLEWS if slew != 0.5])
+    with pytest.raises(kitmedian.MedianError, match="point at CLK slew 0.5 is missing from our index"):
+        kitmedian.compare_pulses(short, kit, CORNER)
+    alone = widths(high=(100.0, 90.0), low=(100.0, 90.0))
+    del alone["low"]["D0"]
+    with pytest.raises(kitmedian.MedianError, match=r"low pulse: widths at data levels \['D1'\], not two"):
+        kitmedian.compare_pulses(alone, kit, CORNER)
+
+
+# STUB SEARCHES, NO NGSPICE
+def search_log(values_ps):
+    lines = []
+    for at, value in enumerate(values_ps):
+        lines += [f"STEP p={at} phase=0 x={value + 100:g} status=PASS tcq=300 excursion=0 cross=1 qend=1.8 qstart=0",
+                  f"STEP p={at} phase=3 x={value:g} status=PASS tcq=329 excursion=0 cross=1 qend=1.8 qstart=0",
+                  f"PAIR p={at} push={value:g} pushwidth=0.04 capture={value - 20:g} capwidth=0.9 tcqnom=300 "
+                  f"excursion=0 steps=2 order=0"]
+    return "\n".join(lines + [f"DONE pairs={len(values_ps)}"]) + "\n"
+
+
+def stub_runner(submitted, fail=()):
+    """A runner that answers each search with widths of 100 ps plus 10 ps a CLK slew, or a FATAL line for the
+    searches named in fail."""
+    def run(jobs, workers=None):
+        submitted.extend(jobs)
+        done = []
+        for job in jobs:
+            if job.name.split(".")[1] in fail:
+                done.append(Finished(job, "FATAL p=0 the relaxed end x=500 fails (status 3)\n", 0.0, 0.0, 1))
+            else:
+                done.append(Finished(job, search_log([100 + 10 * k for k in range(len(job.meta["pairs"]))]), 0.0, 0.0, 0))
+        return done
+    return run
+
+
+def stub_cell(tmp_path):
+    return dataclasses.replace(load_named(DFX), netlist=tmp_path / "cell.spice", estimate=False)
+
+
+def test_each_pulse_and_level_is_one_search_on_the_clock_slews(tmp_path):
+    submitted = []
+    found = kitmedian.search_pulses(stub_cell(tmp_path), CORNER, 2, tmp_path / "runs", Settings(), stub_runner(submitted))
+    assert [job.name.split(".")[1] for job in submitted] == [
+        "CLK_min_pulse_width_rise_D1", "CLK_min_pulse_width_rise_D0", "CLK_min_pulse_width_fall_D1",
+        "CLK_min_pulse_width_fall_D0"]
+    assert len({job.folder for job in submitted}) == 4
+    assert all([slew for _, slew in job.meta["pairs"]] == list(pulsewidth.CLOCK_SLEWS) for job in submitted)
+    assert {name: sorted(levels) for name, levels in found.items()} == {"high": ["D0", "D1"], "low": ["D0", "D1"]}
+    assert [record["value_ps"] for record in found["low"]["D0"]] == [100 + 10 * k for k in range(9)]
+
+
+def test_a_failed_search_fails_by_name(tmp_path):
+    runner = stub_runner([], fail=("CLK_min_pulse_width_fall_D0",))
+    with pytest.raises(kitmedian.MedianError, match="1 of 4 pulse-width searches failed: CLK_min_pulse_width_fall_D0: "
+                                                     ".*FATAL p=0 the relaxed end"):
+        kitmedian.search_pulses(stub_cell(tmp_path), CORNER, 2, tmp_path / "runs", Settings(), runner)
+
+
+@pytest.mark.kit
+def test_the_command_writes_its_section_from_the_kits_own_tables(tmp_path):
+    report = tmp_path / "kit_median.md"
+    report.write_text(PULSE_REPORT.read_text())
+    submitted = []
+    rows = kitmedian.pulses(workers=1, build=tmp_path / "build", report_path=report, command="a test",
+                            runner=stub_runner(submitted))
+    assert len(submitted) == 4 and all(job.folder.is_relative_to(tmp_path / "build") for job in submitted)
+    assert all(str(tmp_path / "build" / "tt_025C_1v80") in job.deck for job in submitted)
+    assert [(row.pulse, row.slew) for row in rows] == [(pulse, slew) for pulse in ("high", "low") for slew in (0.01, 0.5, 1.5)]
+    text = report.read_text()
+    assert "Made by a test." in text and "An earlier paragraph that must go." not in text
+    assert "At 0.5 and 1.5 ns the kit's value is the full ramp" in text
+    assert text.endswith("## sky130_fd_sc_hd__edfxtp_1\n\nA last section that must stay as it is.\n")
+    assert load_named(DFX).pulses == []
+
+
+def test_the_command_exits_1_with_the_reason(monkeypatch, capsys):
+    def fail(**_):
+        raise kitmedian.MedianError("the kit has no table")
+
+    monkeypatch.setattr(kitmedian, "pulses", fail)
+    assert kitmedian.main(["pulses", "--workers", "2"]) == 1
+    assert "kit median pulses: cannot run: MedianError: the kit has no table" in capsys.readouterr().out

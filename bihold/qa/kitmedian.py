@@ -11,6 +11,7 @@ from typing import NamedTuple
 import numpy as np
 
 from bihold import runname
+from bihold.char import pulsewidth
 from bihold.char.cell import ROOT, kit_cell
 from bihold.gated import GATED_FLOPS
 from bihold.liberty import read, table
@@ -225,8 +226,9 @@ def _flop_section(flop, found):
     return lines
 
 
-def report(flops, run, path=ROOT / "reports" / "kit_median.md"):
-    """flops: {flop: FlopRun}, one section each. In a FlopRun's netlists the first label with bounds is the gate."""
+def report(flops, run, path=ROOT / "reports" / "kit_median.md", kept=None):
+    """flops: {flop: FlopRun}, one section each. In a FlopRun's netlists the first label with bounds is the gate.
+    kept: the lines of a section made by another command, such as the pulse-width diagnosis, put back at the end."""
     lines = ["# Gated kit flops against the kit's tables", "", f"Made by {run}.", "",
              "Each gated kit flop runs through our benches three ways: from its bare plain netlist, from the pre-layout "
              "estimate of that netlist (build/CORNER/CELL.spice, which every bench and signoff simulate), and from the "
@@ -245,6 +247,8 @@ def report(flops, run, path=ROOT / "reports" / "kit_median.md"):
              "ours is larger or smaller than the kit's."]
     for flop, found in flops.items():
         lines += _flop_section(flop, found)
+    if kept:
+        lines += [""] + list(kept)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return path
@@ -353,12 +357,13 @@ def run(cell_names, corner_name, workers, build=ROOT / "build", report_path=ROOT
         png_folder=ROOT / "build", command=None, cells_folder=ROOT / "cells"):
     """Characterises each named kit flop three ways, writes the report and one png a flop; returns {flop: FlopRun}.
     Every description is checked before the first simulation. A flop or netlist whose run fails keeps its error, and
-    the others still run."""
+    the others still run. The pulse-width diagnosis of the report is read first and kept as it is."""
     from bihold.char import prelayout
     from bihold.char.corner import from_kit
 
     if not cell_names or len(set(cell_names)) != len(cell_names):
         raise MedianError(f"flops {list(cell_names)}: name one or more, each once")
+    kept = kept_section(report_path, pulse_heading(PULSE_FLOP))
     corner = from_kit(corner_name)
     cells = [gated_cell(name, corner.name, cells_folder) for name in cell_names]
     estimate = prelayout.load()
@@ -374,7 +379,7 @@ def run(cell_names, corner_name, workers, build=ROOT / "build", report_path=ROOT
         if netlists:
             plot({label: netlist["constraints"] for label, netlist in netlists.items()}, png, cell.name)
         found[cell.name] = FlopRun(netlists, index_note(cell, corner.name), _shown(png) if netlists else None, failed)
-    report(found, command, report_path)
+    report(found, command, report_path, kept)
     return found
 
 
@@ -638,6 +643,286 @@ def _spread_text(rows):
     return f"{median:.2f}% over {count} entries, ours - kit {signed:+.2f} ps at the median, {above:.0f}% above, {below:.0f}% below"
 
 
+# MINIMUM PULSE WIDTH OF A KIT FLOP (DIAGNOSIS)
+PULSE_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+PULSE_VARIABLE = "related_pin_transition"
+PULSE_COMMAND = "python -m bihold.qa.kitmedian pulses"
+RAMP_MATCH_PS = 0.001              # the kit prints 0.1 fs steps, so 1 fs is far above its rounding
+
+
+class KitPulses(NamedTuple):
+    tables: dict                   # {high, low: Table against related_pin_transition}
+    unit_ps: float
+    degrade_pct: float             # violation_delay_degrade_pct of the kit's timing group, or None
+
+
+class PulseRow(NamedTuple):
+    pulse: str                     # high or low
+    kind: str                      # the kit's table, rise_constraint or fall_constraint
+    slew: float                    # a CLK slew of the kit's index, in library units
+    levels: dict                   # {data level state: our width in ps}
+    state: str                     # the level with the larger width
+    own_ps: float
+    kit_ps: float
+    difference_ps: float           # ours minus the kit's
+    difference_pct: float          # the same in % of |kit|
+    ramp_ps: float                 # the full ramp at that slew, 0 to 100% of the edge
+    kit_is_ramp: bool
+
+
+def pulse_heading(cell_name):
+    return f"## Minimum pulse width of {cell_name} (diagnosis)"
+
+
+def kit_pulses(kit_path, cell_name, clock):
+    """KitPulses of the kit's min_pulse_width on the clock pin: exactly one timing group related to the clock, one
+    rise_constraint (high pulse) and one fall_constraint (low pulse), each against related_pin_transition alone."""
+    kit = kit_cell(kit_path, cell_name)
+    pins = [pin for pin in kit.group("cell", cell_name).groups("pin") if pin.name == clock]
+    timings = [timing for pin in pins for timing in pin.groups("timing")
+               if timing.get("timing_type") == pulsewidth.TIMING_TYPE and timing.get("related_pin") == clock]
+    if len(timings) != 1:
+        raise MedianError(f"{kit_path}: {cell_name} has {len(timings)} {pulsewidth.TIMING_TYPE} groups on {clock}, not one")
+    tables = {}
+    for name, edge in pulsewidth.PULSES.items():
+        kind = f"{edge}_constraint"
+        groups = timings[0].groups(kind)
+        if len(groups) != 1:
+            raise MedianError(f"{kit_path}: {cell_name} {clock} {pulsewidth.TIMING_TYPE} has {len(groups)} {kind} "
+                              "tables, not one")
+        tables[name] = table(kit, groups[0])
+        if list(tables[name].axes) != [PULSE_VARIABLE]:
+            raise MedianError(f"{kit_path}: {cell_name} {clock} {pulsewidth.TIMING_TYPE} {kind} is against "
+                              f"{', '.join(tables[name].axes) or 'nothing'}, not {PULSE_VARIABLE} alone")
+    degrade = timings[0].get("violation_delay_degrade_pct")
+    return KitPulses(tables, time_unit_ps(kit), None if degrade is None else float(degrade))
+
+
+def _same_slew(one, other):
+    return abs(one - other) <= 1e-9 * max(1.0, abs(other))
+
+
+def check_kit_points(kit, index):
+    """Every CLK slew of the kit's tables must be a point of our index."""
+    for name, found in kit.tables.items():
+        for slew in found.axes[PULSE_VARIABLE]:
+            if not any(_same_slew(float(slew), point) for point in index):
+                raise MedianError(f"the kit's {name} pulse point at CLK slew {float(slew):g} is missing from our index "
+                                  f"{', '.join(f'{point:g}' for point in index)}")
+
+
+def _width_at(records, slew, where):
+    found = [record["value_ps"] for record in records if _same_slew(record["clock_slew"], slew)]
+    if not found:
+        raise MedianError(f"{where}: the kit's point at CLK slew {slew:g} is missing from our index")
+    if len(found) > 1:
+        raise MedianError(f"{where}: {len(found)} widths at CLK slew {slew:g}, not one")
+    return float(found[0])
+
+
+def compare_pulses(widths, kit, corner):
+    """[PulseRow] at each of the kit's points. widths: {high, low: {data level state: parsed search results}}, two
+    levels a pulse, of which the larger is ours."""
+    rows = []
+    for name, edge in pulsewidth.PULSES.items():
+        levels_found = widths.get(name, {})
+        if len(levels_found) != 2:
+            raise MedianError(f"{name} pulse: widths at data levels {sorted(levels_found)}, not two")
+        found = kit.tables[name]
+        for slew, value in zip(found.axes[PULSE_VARIABLE], found.values):
+            slew = float(slew)
+            levels = {state: _width_at(records, slew, f"{name} pulse {state}") for state, records in levels_found.items()}
+            state = max(levels, key=levels.get)
+            kit_ps = float(value) * kit.unit_ps
+            if kit_ps == 0:
+                raise MedianError(f"{name} pulse: the kit's value is zero at CLK slew {slew:g}")
+            ramp_ps = corner.ramp(slew, edge) * 1e12
+            difference = levels[state] - kit_ps
+            rows.append(PulseRow(name, f"{edge}_constraint", slew, levels, state, levels[state], kit_ps, difference,
+                                 100 * difference / abs(kit_ps), ramp_ps, abs(kit_ps - ramp_ps) <= RAMP_MATCH_PS))
+    return rows
+
+
+def _slews_text(slews, unit):
+    shown = [f"{slew:g}" for slew in slews]
+    return (f"{', '.join(shown[:-1])} and {shown[-1]}" if len(shown) > 1 else shown[0]) + f" {unit}"
+
+
+def _ramp_points(rows, holds):
+    """The CLK slews where the kit's value is (holds) or is not the full ramp, each with the pulses where that is so
+    when it is not both."""
+    slews = sorted({row.slew for row in rows if row.kit_is_ramp == holds})
+    found = []
+    for slew in slews:
+        pulses = [row.pulse for row in rows if row.slew == slew and row.kit_is_ramp == holds]
+        everyone = [row.pulse for row in rows if row.slew == slew]
+        found.append((slew, None if pulses == everyone else pulses))
+    return found
+
+
+def _points_text(points, unit):
+    whole = [slew for slew, pulses in points if pulses is None]
+    parts = [_slews_text(whole, unit)] if whole else []
+    parts += [f"{slew:g} {unit} ({' and '.join(pulses)} pulse only)" for slew, pulses in points if pulses is not None]
+    return f"{', '.join(parts[:-1])} and {parts[-1]}" if len(parts) > 1 else parts[0]
+
+
+def _ramp_text(corner):
+    shares = {}
+    for edge in ("rise", "fall"):
+        lower, upper = (corner.thresholds[f"slew_{kind}_threshold_pct_{edge}"] for kind in ("lower", "upper"))
+        shares[edge] = f"the slew / {(upper - lower) / 100:g} with the kit's {lower:g}% and {upper:g}% slew thresholds"
+    return shares["rise"] if shares["rise"] == shares["fall"] else f"{shares['rise']} of a rise, {shares['fall']} of a fall"
+
+
+def pulse_section(cell, rows, run, corner, kit, netlist):
+    """The report's lines of the pulse-width diagnosis, heading first."""
+    unit = {value: name for name, value in TIME_UNITS_PS.items()}.get(kit.unit_ps, f"x {kit.unit_ps:g} ps")
+    states = list(rows[0].levels)
+    degrade = (f" The kit's timing group gives violation_delay_degrade_pct {kit.degrade_pct:g}, a delay degradation "
+               "limit like our push-out, but the kit ships no pulse shape with it.") if kit.degrade_pct is not None else ""
+    lines = [pulse_heading(cell.name), "", f"Made by {run}.", "",
+             f"We search the clock's minimum pulse width of {cell.name} on its estimated netlist ({_shown(netlist)}) "
+             f"with the bench of our own min_pulse_width tables, high and low, each with {cell.data_pin} at 1 and at 0, "
+             f"and compare it with the kit's min_pulse_width on {cell.clock} in {Path(corner.kit_library).name} at the "
+             "kit's own CLK slews. The widths are written into no library, because the specification's kit median is a "
+             "figure of setup and hold, so this is a diagnosis with no bound.", "",
+             f"Our width is the narrowest pulse of two superposed clock ramps, each the full ramp of the CLK slew, at "
+             f"which Q still captures with clock-to-Q within {100 * cell.pushout:g}% of its wide-pulse value. A pulse "
+             "narrower than the full ramp turns back before it reaches the rail, so a partial swing is allowed. Both "
+             f"data levels are listed, and the larger is the one our writer would put in a table.", "",
+             f"The kit gives the high pulse in rise_constraint and the low pulse in fall_constraint, against "
+             f"{PULSE_VARIABLE} alone.{degrade}"]
+    holding, other = _ramp_points(rows, True), _ramp_points(rows, False)
+    ramp = _ramp_text(corner)
+    if holding:
+        lines[-1] += (f" At {_points_text(holding, unit)} the kit's value is the full ramp ({ramp}) within "
+                      f"{RAMP_MATCH_PS * 1e3:g} fs, a pulse that just reaches the rail. There the two sides differ by "
+                      "definition and not by model error.")
+    else:
+        lines[-1] += f" No kit value is the full ramp ({ramp}) within {RAMP_MATCH_PS * 1e3:g} fs."
+    if holding and other:
+        lines[-1] += (f" At {_points_text(other, unit)} the kit's value is not the full ramp, and only the difference "
+                      "there can point to a model error.")
+    lines += ["", "The difference is ours minus the kit's, in ps and in % of the kit's value, so a positive figure "
+              "means that our pulse is wider.", "",
+              "| Pulse | Kit table | CLK slew (" + unit + ") | " +
+              " | ".join(f"Ours, {state[:-1]} at {state[-1]} (ps)" for state in states) +
+              " | Ours, larger (ps) | Kit (ps) | Ours - kit (ps) | Ours - kit (%) | Full ramp (ps) | Kit is the full ramp |",
+              "|---|---|---|" + "---|" * len(states) + "---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.pulse} | {row.kind} | {row.slew:g} | " +
+                     " | ".join(f"{row.levels[state]:.1f}" for state in states) +
+                     f" | {row.own_ps:.1f} ({row.state}) | {row.kit_ps:.1f} | {row.difference_ps:+.1f} | "
+                     f"{row.difference_pct:+.1f} | {row.ramp_ps:.1f} | {'yes' if row.kit_is_ramp else 'no'} |")
+    return lines
+
+
+def section_span(lines, heading):
+    """(first, end) of a second-level section's lines, up to the next second-level heading, or None when the file
+    has no such section. A repeated or misspelt heading, or a section without its run line or table, is garbled."""
+    stem = heading.rsplit(" (", 1)[0]
+    starts = [at for at, line in enumerate(lines) if line.rstrip() == heading]
+    near = [line for line in lines if line.startswith(stem) and line.rstrip() != heading]
+    if near:
+        raise MedianError(f"garbled heading {near[0]!r}, expected {heading!r}")
+    if not starts:
+        return None
+    if len(starts) > 1:
+        raise MedianError(f"{heading!r} appears {len(starts)} times")
+    first = starts[0]
+    end = next((at for at in range(first + 1, len(lines)) if lines[at].startswith("## ")), len(lines))
+    body = lines[first + 1:end]
+    if not any(line.startswith("Made by ") for line in body) or not any(line.startswith("| Pulse |") for line in body):
+        raise MedianError(f"the section {heading!r} has no run line or no table")
+    return first, end
+
+
+def kept_section(path, heading):
+    """The lines of the named section in a report, or None when the report or the section is absent."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    span = section_span(lines, heading)
+    if span is None:
+        return None
+    found = lines[span[0]:span[1]]
+    while found and not found[-1].strip():
+        found.pop()
+    return found
+
+
+def put_section(text, heading, section):
+    """The text with its section under heading replaced by section (heading first), or with section added at the
+    end. Every other line stays as it is."""
+    lines = text.splitlines()
+    span = section_span(lines, heading)
+    before, after = (lines, []) if span is None else (lines[:span[0]], lines[span[1]:])
+    while before and not before[-1].strip():
+        before.pop()
+    body = before + ([""] if before else []) + list(section)
+    if after:
+        body += [""] + after
+    return "\n".join(body) + "\n"
+
+
+def search_pulses(cell, corner, workers, folder, settings, runner=None):
+    """{high, low: {data level state: parsed results}} of the clock's pulses on pulsewidth.CLOCK_SLEWS, one job a
+    pulse and data level. Every failed search is named."""
+    from bihold.char import constraint
+    from bihold.char.runner import JobError, run_all
+
+    searches = pulsewidth.pulses_of(cell, list(pulsewidth.PULSES))
+    jobs = [pulsewidth.job(cell, corner, one, list(pulsewidth.CLOCK_SLEWS), Path(folder) / one.name, settings)
+            for one in searches]
+    names = {edge: name for name, edge in pulsewidth.PULSES.items()}
+    widths, failed = {}, []
+    for one, finished in zip(searches, (runner or run_all)(jobs, workers)):
+        try:
+            widths.setdefault(names[one.edge], {})[one.state] = constraint.parse(finished)
+        except JobError as error:
+            failed.append(f"{one.name}: {error}")
+    if failed:
+        raise MedianError(f"{len(failed)} of {len(jobs)} pulse-width searches failed: " + "; ".join(failed))
+    return widths
+
+
+def pulses(corner_name="tt_025C_1v80", workers=None, build=ROOT / "build", report_path=ROOT / "reports" / "kit_median.md",
+           command=None, cells_folder=ROOT / "cells", cell_name=PULSE_FLOP, runner=None):
+    """Searches the kit flop's minimum pulse width on its estimated netlist, compares it with the kit's and writes
+    the diagnosis into the report; returns [PulseRow]. The report, its section and the kit's tables are checked
+    before the first simulation."""
+    from bihold.char import prelayout, study
+    from bihold.char.cell import load_named
+    from bihold.char.corner import from_kit
+
+    report_path = Path(report_path)
+    heading = pulse_heading(cell_name)
+    if not report_path.is_file():
+        raise MedianError(f"no report {report_path}: the diagnosis is a section of the kit-median report, which "
+                          "`make kitmedian` writes")
+    section_span(report_path.read_text().splitlines(), heading)
+    corner = from_kit(corner_name)
+    cell = load_named(cell_name, cells_folder)
+    if not cell.kit or not cell.estimate:
+        raise MedianError(f"{cell_name} is no kit cell with a pre-layout estimate")
+    kit = kit_pulses(corner.kit_library, cell.name, cell.clock)
+    check_kit_points(kit, pulsewidth.CLOCK_SLEWS)
+    settings, _ = study.load_grid()
+
+    # The estimated netlist is simulated from the build folder it was written to.
+    netlist, _ = prelayout.write_cell(cell, corner.name, prelayout.load(), build)
+    simulated = dataclasses.replace(cell, netlist=netlist, estimate=False)
+    folder = Path(build) / "kitmedian" / cell.name / "pulses"
+    widths = search_pulses(simulated, corner, workers, folder, settings, runner)
+
+    rows = compare_pulses(widths, kit, corner)
+    section = pulse_section(cell, rows, command or runname.name(PULSE_COMMAND), corner, kit, netlist)
+    report_path.write_text(put_section(report_path.read_text(), heading, section))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bihold.qa.kitmedian")
     steps = parser.add_subparsers(dest="step", required=True)
@@ -652,7 +937,22 @@ def main(argv=None):
     reference.add_argument("--kit-library", help="default: the kit's Liberty of the corner in the file name")
     reference.add_argument("--cells", default=str(CELLS))
     reference.add_argument("--pending", default=str(PENDING))
+    widths = steps.add_parser("pulses", help="sky130_fd_sc_hd__dfxtp_1's minimum pulse width against the kit's, as a "
+                              "diagnosis section of reports/kit_median.md")
+    widths.add_argument("--workers", type=int, default=None)
     args = parser.parse_args(argv)
+    if args.step == "pulses":
+        try:
+            rows = pulses(workers=args.workers, command=runname.name(PULSE_COMMAND))
+        except Exception as error:
+            print(f"kit median pulses: cannot run: {type(error).__name__}: {error}")
+            return 1
+        for row in rows:
+            shown = ", the kit's value is the full ramp" if row.kit_is_ramp else ""
+            print(f"kit median pulses {PULSE_FLOP} {row.pulse} at CLK {row.slew:g}: ours {row.own_ps:.1f} ps "
+                  f"({row.state}), kit {row.kit_ps:.1f} ps, ours - kit {row.difference_ps:+.1f} ps "
+                  f"({row.difference_pct:+.1f}%), full ramp {row.ramp_ps:.1f} ps{shown}")
+        return 0
     if args.step == "reference":
         try:
             problems, found, waiting = reference_problems(args.csv, args.flops, libraries=args.library,
