@@ -217,3 +217,24 @@ Entries by error against the kit's table; build/kit_median_sky130_fd_sc_hd__edfx
 | 50 to 75 | 18 |
 | 75 to 100 | 8 |
 | 100 and above | 12 |
+
+## Minimum pulse width of sky130_fd_sc_hd__dfxtp_1 (diagnosis)
+
+Made by `python -m bihold.qa.kitmedian pulses` at 2d620b349a+changes, 2026-12-21 05:41 UTC.
+
+We search the clock's minimum pulse width of sky130_fd_sc_hd__dfxtp_1 on its estimated netlist (build/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.spice) with the bench of our own min_pulse_width tables, high and low, each with D at 1 and at 0, and compare it with the kit's min_pulse_width on CLK in sky130_fd_sc_hd__tt_025C_1v80.lib at the kit's own CLK slews. The widths are written into no library, because the specification's kit median is a figure of setup and hold, so this is a diagnosis with no bound.
+
+Our width is the narrowest pulse of two superposed clock ramps, each the full ramp of the CLK slew, at which Q still captures with clock-to-Q within 10% of its wide-pulse value. A pulse narrower than the full ramp turns back before it reaches the rail, so a partial swing is allowed. Both data levels are listed, and the larger is the one our writer would put in a table.
+
+The kit gives the high pulse in rise_constraint and the low pulse in fall_constraint, against related_pin_transition alone. The kit's timing group gives violation_delay_degrade_pct 10, a delay degradation limit like our push-out, but the kit ships no pulse shape with it. At 0.5 and 1.5 ns the kit's value is the full ramp (the slew / 0.6 with the kit's 20% and 80% slew thresholds) within 1 fs, a pulse that just reaches the rail. There the two sides differ by definition and not by model error. At 0.01 ns the kit's value is not the full ramp, and only the difference there can point to a model error.
+
+The difference is ours minus the kit's, in ps and in % of the kit's value, so a positive figure means that our pulse is wider.
+
+| Pulse | Kit table | CLK slew (ns) | Ours, D at 1 (ps) | Ours, D at 0 (ps) | Ours, larger (ps) | Kit (ps) | Ours - kit (ps) | Ours - kit (%) | Full ramp (ps) | Kit is the full ramp |
+|---|---|---|---|---|---|---|---|---|---|---|
+| high | rise_constraint | 0.01 | 166.5 | 116.0 | 166.5 (D1) | 168.7 | -2.2 | -1.3 | 16.7 | no |
+| high | rise_constraint | 0.5 | 516.6 | 513.0 | 516.6 (D1) | 833.3 | -316.8 | -38.0 | 833.3 | yes |
+| high | rise_constraint | 1.5 | 1393.2 | 1379.0 | 1393.2 (D1) | 2500.0 | -1106.8 | -44.3 | 2500.0 | yes |
+| low | fall_constraint | 0.01 | 181.3 | 216.9 | 216.9 (D0) | 208.2 | +8.6 | +4.1 | 16.7 | no |
+| low | fall_constraint | 0.5 | 559.1 | 566.4 | 566.4 (D0) | 833.3 | -267.0 | -32.0 | 833.3 | yes |
+| low | fall_constraint | 1.5 | 1442.7 | 1448.6 | 1448.6 (D0) | 2500.0 | -1051.4 | -42.1 | 2500.0 | yes |
