@@ -52,10 +52,12 @@ def write_summary(summary, medians, written, excluded, failures, wall, corner, p
                   f"this run wrote and gated the library from them. The whole run took {wall:.0f} s of wall time.", ""]
     else:
         jobs = summary["jobs"]
-        lines += [f"Characterisation at {corner.name}: {summary['pairs']} constraint slew pairs (grid and added points, every "
-                  f"state), {summary['transients']} transients in their searches, {summary['transients'] / summary['pairs']:.1f} "
-                  f"transients a pair, {len(jobs)} ngspice jobs, {summary['cpu']:.0f} CPU seconds and {summary['wall']:.0f} s "
-                  f"of wall time. The whole run, gates included, took {wall:.0f} s of wall time.", ""]
+        searched = summary["pairs"] + summary["widths"]
+        lines += [f"Characterisation at {corner.name}: {summary['pairs']} constraint slew pairs and "
+                  f"{summary['widths']} pulse-width CLK slews (grid and added points, every state), "
+                  f"{summary['transients']} transients in their searches, {summary['transients'] / searched:.1f} "
+                  f"transients a search point, {len(jobs)} ngspice jobs, {summary['cpu']:.0f} CPU seconds and "
+                  f"{summary['wall']:.0f} s of wall time. The whole run, gates included, took {wall:.0f} s of wall time.", ""]
     lines += ["| Cell | Kit median of constraints (%) | On the kit's own points (%) | Kit median of delays and slews (%) | "
               "Written |", "|---|---|---|---|---|"]
     for name in sorted(set(medians) | {cell.name for cell in written} | excluded):
@@ -149,7 +151,8 @@ def run_libraries(libraries, corner_name, build, workers, command, report_folder
         stage(f"characterise {', '.join(names)} at {corner.name}")
         summary = flow.run_cells(list(cells.values()), corner, "-".join(libraries), workers, build)
         out["characterise"] = summary
-        print(f"characterised: {summary['pairs']} constraint pairs, {summary['transients']} transients, "
+        print(f"characterised: {summary['pairs']} constraint pairs, {summary['widths']} pulse-width slews, "
+              f"{summary['transients']} transients, "
               f"cpu {summary['cpu']:.0f} s, wall {summary['wall']:.0f} s", flush=True)
 
     for library_name, cell_names in libraries.items():
