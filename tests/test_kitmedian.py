@@ -843,6 +843,19 @@ def test_run_puts_the_kept_section_back(tmp_path):
     assert kitmedian.kept_section(kitmedian.report({}, "a test", tmp_path / "bare.md"), HEADING) is None
 
 
+@pytest.mark.kit
+def test_run_rewrites_the_report_with_the_section_it_found(tmp_path, monkeypatch):
+    path = tmp_path / "kit_median.md"
+    path.write_text(PULSE_REPORT.read_text())
+    kept = kitmedian.kept_section(path, HEADING)
+    monkeypatch.setattr(kitmedian, "three_ways", lambda *arguments: ({}, {"estimated": "a stub netlist run"}))
+    kitmedian.run([DFX], "tt_025C_1v80", 1, build=tmp_path, report_path=path, png_folder=tmp_path, command="a test")
+    text = path.read_text()
+    assert text.startswith("# Gated kit flops against the kit's tables\n\nMade by a test.\n")
+    assert "An opening paragraph that must stay as it is." not in text
+    assert text.endswith("\n\n" + "\n".join(kept) + "\n")
+
+
 def test_run_fails_on_a_garbled_section_before_it_simulates(tmp_path):
     path = garbled_report(tmp_path, *GARBLED[1][:2])
     with pytest.raises(kitmedian.MedianError, match="garbled heading"):
