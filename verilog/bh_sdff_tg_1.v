@@ -13,7 +13,8 @@ module bh_sdff_tg_1 (
     always @(posedge CLK)
         Q <= (D & ~SE) | (SI & SE);
 
-    // Delays at CLK slew 0.01 ns and load 0.0005 pF; limits at D, SI, SE and CLK slews 0.01 ns, the larger of rise and fall.
+    // Delays at CLK slew 0.01 ns and load 0.0005 pF; limits at D, SI, SE and CLK slews 0.01 ns, the larger of rise and fall;
+    // pulse widths, where the library has them, at CLK slew 0.01 ns.
     specify
         (posedge CLK => (Q +: D)) = (0.2815, 0.2992);
         $setuphold(posedge CLK, D, 0.3089, -0.0965);
