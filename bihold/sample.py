@@ -205,11 +205,18 @@ def gate_and_write(library_name, cells, corner, build, workers, command, reports
     ours = [cell.name for cell in cells if not cell.kit]
     missed_path = set()
     for name in ours:
-        rows = timedpath.check(candidates, name, corner, None, build / "gates" / library_name / "timed_path" / name)
+        try:
+            rows = timedpath.check(candidates, name, corner, None, build / "gates" / library_name / "timed_path" / name,
+                                   workers=min(workers, timedpath.WORKERS))
+        except timedpath.GateError as error:
+            timedpath.write_report(timedpath.report_text(runname.name(command), candidates, name, corner.name,
+                                                         problem=str(error)), reports / f"timed_path.{name}.md")
+            print(f"timed path {name}: not measured: {error}", flush=True)
+            missed_path.add(name)
+            continue
         timedpath.write_report(timedpath.report_text(runname.name(command), candidates, name, corner.name, rows),
                                reports / f"timed_path.{name}.md")
-        far = timedpath.worst(rows)
-        print(f"timed path {name}: worst {far.error_pct:+.2f}% at clock slew {far.slew:g}, Q {far.edge}", flush=True)
+        print(timedpath.summary_line(name, rows), flush=True)
         if not timedpath.passed(rows):
             missed_path.add(name)
 

@@ -1,5 +1,8 @@
+import shutil
+import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bihold.char import deck
@@ -12,8 +15,11 @@ from bihold.qa.timedpath import GateError, Measured, Row, StaPath
 
 CASES = Path(__file__).parent / "cases" / "timedpath"
 LIBRARY = CASES / "bh_timed.lib"
+PULSE_LIBRARY = CASES / "bh_pulse.lib"
 STA_REPORT = CASES / "sta_report.txt"
 PINS = ("CLK", "D", "Q")
+SLEWS = [0.1, 1.5]
+PERIOD = 10.0
 THRESHOLDS = {f"{name}_{edge}": value for name, value in (("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
                                                            ("slew_lower_threshold_pct", 20.0),
                                                            ("slew_upper_threshold_pct", 80.0)) for edge in ("rise", "fall")}
@@ -25,41 +31,68 @@ def sta_lines():
     return STA_REPORT.read_text().splitlines()
 
 
+def parsed(lines=None, status=0, slews=SLEWS):
+    return timedpath.sta_paths(status, sta_lines() if lines is None else lines, slews, "bh_dff_tg_1", PINS, PERIOD)
+
+
 def replaced(lines, old, new, count=1):
     text = "\n".join(lines)
     assert old in text
     return text.replace(old, new, count).splitlines()
 
 
-def row(error, verdict="pass"):
-    return Row(0.1, "rise", 0.001, 0.3, 0.3, error, verdict)
+def path(arrival=0.45, setup=0.05, high=0.2, low=0.23, slew=0.1, edge="fall"):
+    return StaPath(slew, edge, arrival, (0.34, 0.04, arrival - 0.38), setup, high, low)
+
+
+def measured(arrival=0.46, period=0.53, slew=0.1, edge="fall", problem=None):
+    return Measured(slew, edge, arrival, (0.342, 0.045, arrival - 0.387), 0.31, period, 0.0005, "push", 14, problem)
+
+
+def row(error, verdict="pass", figure="period"):
+    return Row(0.1, "rise", figure, 0.5, 0.5, error, verdict)
 
 
 # JUDGEMENT
 
 @pytest.mark.parametrize("ratio, verdict", [(0.901, "pass"), (0.899, "fail"), (1.099, "pass"), (1.101, "fail")])
-def test_limit_in_both_directions(ratio, verdict):
-    spice = 0.250
-    path = StaPath(0.1, "fall", 0.1, 0.0011, spice * ratio)
-    judged = timedpath.judge(path, Measured(0.1, "fall", True, spice, 0.0, 1))
-    assert judged.verdict == verdict
+def test_arrival_limit_in_both_directions(ratio, verdict):
+    spice = 0.460
+    judged = timedpath.judge(path(arrival=spice * ratio), measured(arrival=spice))[0]
+    assert judged.figure == "arrival" and judged.verdict == verdict
     assert judged.error_pct == pytest.approx((ratio - 1) * 100)
 
 
-def test_failed_switch_fails():
-    path = StaPath(1.5, "rise", 1.5, 0.0011, 0.29)
-    judged = timedpath.judge(path, Measured(1.5, "rise", False, None, 0.9, 3))
-    assert judged.verdict == "no switch"
-    assert not timedpath.passed([row(1.0), judged])
+@pytest.mark.parametrize("ratio, verdict", [(0.901, "pass"), (0.899, "fail"), (1.099, "pass"), (1.101, "fail")])
+def test_period_limit_in_both_directions(ratio, verdict):
+    spice = 0.530
+    judged = timedpath.judge(path(arrival=0.45, setup=spice * ratio - 0.45), measured(period=spice))[1]
+    assert judged.figure == "period" and judged.verdict == verdict
+    assert judged.error_pct == pytest.approx((ratio - 1) * 100)
+    assert judged.error == pytest.approx(spice * (ratio - 1))
+
+
+def test_figure_not_measured_fails_with_its_reason():
+    judged = timedpath.judge(path(), Measured(0.1, "fall", steps=1, problem=timedpath.REASONS["capture"]))
+    assert [one.verdict for one in judged] == ["not measured", "not measured"]
+    assert all(one.reason == timedpath.REASONS["capture"] for one in judged)
+    assert not timedpath.passed([row(1.0)] + judged)
+
+
+def test_period_not_measured_keeps_the_arrival():
+    found = Measured(0.1, "fall", 0.46, (0.342, 0.045, 0.073), 0.31, None, None, None, 40, timedpath.REASONS["steps"])
+    arrival, period = timedpath.judge(path(), found)
+    assert arrival.verdict == "pass"
+    assert period.verdict == "not measured" and "did not close" in period.reason
 
 
 def test_pairs_of_other_points_are_refused():
     with pytest.raises(GateError):
-        timedpath.judge(StaPath(0.1, "rise", 0.1, 0.001, 0.3), Measured(0.2, "rise", True, 0.3, 1.8, 1))
+        timedpath.judge(path(slew=0.1), measured(slew=1.5))
 
 
-@pytest.mark.parametrize("sta, spice", [(0.3, 0.0), (0.3, -0.1), (0.0, 0.3), (float("nan"), 0.3)])
-def test_unusable_arrival_fails(sta, spice):
+@pytest.mark.parametrize("sta, spice", [(0.3, 0.0), (0.3, -0.1), (0.0, 0.3), (float("nan"), 0.3), (0.3, float("inf"))])
+def test_unusable_figure_fails(sta, spice):
     with pytest.raises(GateError):
         timedpath.error_pct(sta, spice)
 
@@ -70,41 +103,76 @@ def test_worst_is_the_largest_error(errors):
 
 
 @pytest.mark.parametrize("first_missing", [True, False])
-def test_worst_prefers_a_failed_switch(first_missing):
-    rows = [row(None, "no switch"), row(-12.0, "fail")]
+def test_worst_prefers_a_figure_not_measured(first_missing):
+    rows = [row(None, "not measured"), row(-12.0, "fail")]
     rows = rows if first_missing else rows[::-1]
-    assert timedpath.worst(rows).verdict == "no switch"
+    assert timedpath.worst(rows).verdict == "not measured"
 
 
 def test_passed_needs_every_row():
-    assert timedpath.passed([row(1.0), row(-9.9)])
+    assert timedpath.passed([row(1.0), row(-9.9, figure="arrival")])
     assert not timedpath.passed([row(1.0), row(10.5, "fail")])
     assert not timedpath.passed([])
 
 
+# OPENSTA'S SHORTEST PERIOD
+
+@pytest.mark.parametrize("arrival, setup, high, low, expected, bound", [
+    (0.45, 0.10, 0.20, 0.23, 0.55, "arrival"),
+    (0.45, 0.10, 0.20, 0.29, 0.58, "pulse"),
+    (0.62, -0.04, 1.39, 1.45, 2.90, "pulse"),
+    (2.95, -0.04, 1.39, 1.45, 2.91, "arrival"),
+])
+def test_arrival_bound_against_pulse_bound(arrival, setup, high, low, expected, bound):
+    period, found = timedpath.sta_period(arrival, setup, high, low)
+    assert period == pytest.approx(expected) and found == bound
+
+
+@pytest.mark.parametrize("high, low", [(0.30, 0.20), (0.20, 0.30)])
+def test_larger_of_high_and_low(high, low):
+    assert timedpath.sta_period(0.3, 0.05, high, low) == (pytest.approx(0.6), "pulse")
+    assert path(arrival=0.3, setup=0.05, high=high, low=low).period == pytest.approx(0.6)
+
+
+def test_shortest_period_by_hand_from_the_report():
+    paths = parsed()
+    # Slew 0.1, Q fall: the Delay column of r1/Q, u1/Y and u2/X, and the library setup time.
+    by_hand = 0.342592 + 0.039123 + 0.065184 + 0.052408
+    assert paths[(0.1, "fall")].period == pytest.approx(by_hand, abs=3e-6)
+    assert paths[(0.1, "fall")].bound == "arrival"
+    # Slew 1.5: required pulse width (low) 1.45 against (high) 1.39.
+    assert paths[(1.5, "rise")].period == pytest.approx(2 * 1.45, abs=1e-9)
+    assert paths[(1.5, "rise")].bound == "pulse"
+
+
 # SLEWS
 
-def test_clock_slews_of_the_case_library():
-    index = timedpath.clock_slews(read(LIBRARY), load_named("bh_dff_tg_1"))
+def test_clock_slews_of_the_case_libraries():
+    cell = load_named("bh_dff_tg_1")
+    index = timedpath.clock_slews(read(LIBRARY), cell)
     assert index == [0.02, 0.2, 1.0]
-    slews = timedpath.default_slews(index)
-    assert slews == [0.02, 0.11, 0.6, 1.0]
-    assert timedpath.slew_problems(slews, index) == []
+    assert timedpath.default_slews(index, 1e-9) == [0.1, 1.0]
+    assert timedpath.slew_problems([0.1, 1.0], index, 1e-9) == []
+    index = timedpath.clock_slews(read(PULSE_LIBRARY), cell)
+    assert timedpath.default_slews(index, 1e-9) == SLEWS
 
 
 @pytest.mark.parametrize("slews, words", [
-    ([0.02, 1.0], "on the grid"),
-    ([0.06, 0.6], "fast end"),
-    ([0.02, 0.15], "slow end"),
-    ([0.01, 0.6], "outside the index"),
-    ([0.02, 0.6, 1.1], "outside the index"),
-    ([0.02, 0.6, 0.6], "twice"),
+    ([0.11, 1.0], "fast end"),
+    ([0.1, 0.9], "last point"),
+    ([0.01, 1.0], "outside the index"),
+    ([0.1, 1.0, 1.1], "outside the index"),
+    ([0.1, 1.0, 1.0], "twice"),
     ([], "no clock slew"),
 ])
 def test_slew_plan_problems(slews, words):
     index = [0.02, 0.05, 0.2, 1.0]
-    assert timedpath.slew_problems([0.02, 0.6], index) == []
-    assert any(words in problem for problem in timedpath.slew_problems(slews, index))
+    assert timedpath.slew_problems([0.1, 1.0], index, 1e-9) == []
+    assert any(words in problem for problem in timedpath.slew_problems(slews, index, 1e-9))
+
+
+def test_fast_slew_follows_the_time_unit():
+    assert timedpath.default_slews([10.0, 200.0, 1500.0], 1e-12) == [100.0, 1500.0]
 
 
 def test_header_must_match_the_corner():
@@ -118,95 +186,252 @@ def test_header_must_match_the_corner():
 # OPENSTA OUTPUT
 
 def test_sta_report_parses():
-    paths = timedpath.sta_paths(0, sta_lines(), [0.02, 0.6], "bh_dff_tg_1", PINS)
-    assert paths[(0.02, "rise")] == StaPath(0.02, "rise", 0.02, 0.0016, 0.306667)
-    assert paths[(0.6, "fall")].load == 0.0014
-    assert paths[(0.6, "fall")].arrival == 0.378556
+    paths = parsed()
+    rise = paths[(0.1, "rise")]
+    assert rise.arrival == 0.431275
+    assert rise.stages == pytest.approx((0.330453, 0.031238, 0.069584), abs=1e-9)
+    assert rise.setup == 0.105727
+    assert (rise.high, rise.low) == (0.205, 0.235)
+    assert paths[(1.5, "fall")].setup == pytest.approx(-0.010845)
+    assert (paths[(1.5, "fall")].high, paths[(1.5, "fall")].low) == (1.39, 1.45)
 
 
-@pytest.mark.parametrize("old, new", [
-    ("   0.001600    0.054667    0.306667    0.306667 ^ r1/Q", "   0.001600    0.054667    0.306667 ^ r1/Q"),
-    ("0.306667 ^ r2/D (bh_dff_tg_1)", "0.3O6667 ^ r2/D (bh_dff_tg_1)"),
-    ("                                       0.306667   data arrival time", "   data arrival time"),
-    ("Startpoint: r1 (rising", "Startpoint: d (input"),
+def test_stages_follow_the_edges():
+    lines = replaced(sta_lines(), "0.031238    0.361691 v u1/Y", "0.031238    0.361691 ^ u1/Y")
+    with pytest.raises(GateError, match="u1/Y is not a fall"):
+        parsed(lines)
+
+
+@pytest.mark.parametrize("old, new, count", [
+    ("   0.002390    0.044826    0.330453    0.330453 ^ r1/Q", "   0.002390    0.044826    0.330453 ^ r1/Q", 1),
+    ("0.069584    0.431275 v u2/X", "0.069584    0.43l275 v u2/X", 1),
+    ("0.431275 v r2/D (bh_dff_tg_1)", "0.431275 v r2/D (bh_dff_tg_2)", 1),
+    ("                                       0.431275   data arrival time", "   data arrival time", 1),
+    ("Startpoint: r1 (rising", "Startpoint: d (input", 1),
+    ("-0.105727    9.894273   library setup time", "-0.105727    9.994273   library setup time", 1),
+    ("-0.105727    9.894273   library setup time", "-0.1O5727    9.894273   library setup time", 1),
+    ("10.000000 ^ r2/CLK (bh_dff_tg_1)", "5.000000 ^ r2/CLK (bh_dff_tg_1)", 1),
+    ("0.235000   required pulse width (low)", "0.235OOO   required pulse width (low)", -1),
+    ("0.205000   required pulse width (high)", "0.205000   required pulse width", -1),
+    ("Check: sequential_clock_pulse_width", "Check: other", -1),
+    ("Pin: r1/CLK", "Pin r1/CLK", 1),
 ])
-def test_garbled_sta_line_fails(old, new):
+def test_garbled_sta_line_fails(old, new, count):
     with pytest.raises(GateError):
-        timedpath.sta_paths(0, replaced(sta_lines(), old, new), [0.02, 0.6], "bh_dff_tg_1", PINS)
+        parsed(replaced(sta_lines(), old, new, count))
 
 
-@pytest.mark.parametrize("name", ["r1/CLK", "r1/Q", "r2/D", "bihold timed_path: slew 0.6 fall", "bihold timed_path: end"])
+@pytest.mark.parametrize("name", ["r1/CLK", "r1/Q", "u1/Y", "u2/X", "r2/D", "library setup time",
+                                  "bihold timed_path: slew 1.5 fall", "bihold timed_path: slew 0.1 pulse width",
+                                  "bihold timed_path: end"])
 def test_missing_sta_line_fails(name):
     lines = sta_lines()
     at = next(number for number, line in enumerate(lines) if name in line)
     with pytest.raises(GateError):
-        timedpath.sta_paths(0, lines[:at] + lines[at + 1:], [0.02, 0.6], "bh_dff_tg_1", PINS)
+        parsed(lines[:at] + lines[at + 1:])
+
+
+def pulse_block(lines, pin, level):
+    """The line numbers of one pin's check block in the first pulse-width section."""
+    start = next(at for at, line in enumerate(lines) if line == "bihold timed_path: slew 0.1 pulse width")
+    stop = next(at for at in range(start + 1, len(lines)) if lines[at].startswith("bihold"))
+    heads = [at for at in range(start + 1, stop) if lines[at].startswith("Pin: ")]
+    for head, end in zip(heads, heads[1:] + [stop]):
+        if lines[head] == f"Pin: {pin}" and any(f"({level})" in line for line in lines[head:end]):
+            return head, end
+    raise AssertionError(f"no {level} block for {pin}")
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_missing_pulse_width_check_of_r2_fails_by_name(level):
+    lines = sta_lines()
+    head, end = pulse_block(lines, "r2/CLK", level)
+    with pytest.raises(GateError, match=f"no {level} pulse-width check on r2/CLK, so bh_dff_tg_1 has no min_pulse_width"):
+        parsed(lines[:head] + lines[end:])
+
+
+def test_pulse_width_checks_of_r1_alone_fail():
+    lines = sta_lines()
+    for level in ("high", "low"):
+        head, end = pulse_block(lines, "r2/CLK", level)
+        lines = lines[:head] + lines[end:]
+    with pytest.raises(GateError, match="no high pulse-width check on r2/CLK"):
+        parsed(lines)
 
 
 def test_ideal_clock_without_its_slew_fails():
-    lines = replaced(sta_lines(), "0.020000    0.000000    0.000000 ^ r1/CLK", "0.000000    0.000000    0.000000 ^ r1/CLK")
+    lines = replaced(sta_lines(), "0.100000    0.000000    0.000000 ^ r1/CLK", "0.000000    0.000000    0.000000 ^ r1/CLK")
     with pytest.raises(GateError, match="slew 0"):
-        timedpath.sta_paths(0, lines, [0.02, 0.6], "bh_dff_tg_1", PINS)
+        parsed(lines)
 
 
 def test_sta_warning_fails():
-    lines = ["Warning: bh_timed.lib line 3, unknown attribute."] + sta_lines()
+    lines = ["Warning 1111: sky130_fd_sc_hd__tt_025C_1v80.lib line 3, cell sky130_fd_sc_hd__dfxtp_1 already exists."]
     with pytest.raises(GateError, match="Warning"):
-        timedpath.sta_paths(0, lines, [0.02, 0.6], "bh_dff_tg_1", PINS)
+        parsed(lines + sta_lines())
 
 
 def test_sta_exit_status_fails():
     with pytest.raises(GateError, match="status 1"):
-        timedpath.sta_paths(1, sta_lines(), [0.02, 0.6], "bh_dff_tg_1", PINS)
+        parsed(status=1)
 
 
 def test_sta_without_a_requested_slew_fails():
-    with pytest.raises(GateError, match="no path for slew 1"):
-        timedpath.sta_paths(0, sta_lines(), [0.02, 0.6, 1.0], "bh_dff_tg_1", PINS)
+    with pytest.raises(GateError, match="no rise section for slew 0.5"):
+        parsed(slews=[0.1, 0.5, 1.5])
 
 
 # NGSPICE OUTPUT
 
-def spice_log(second="ARRIVAL p=1 switched=1 arrival=290.21 qend=1.8 cross=1", done="DONE slews=2"):
-    return "\n".join(["Circuit: * bh_dff_tg_1 timed path, Q rise, tt_025C_1v80", "Doing analysis at TEMP = 25.000000",
-                      "tarrival            =  1.684260e-10 targ=  1.851e-10 trig=  1.683e-11",
-                      "ARRIVAL p=0 switched=1 arrival=168.426 qend=1.8 cross=1", second, done, "ngspice-45 done"])
+FIRST = ["STEP p=0 phase=0 period=10000 status=pass tcq=326.09 cross=1 qend=4.61929E-09",
+         "LONG p=0 status=1 period=10000 arrival=436.796 launch=329.856 inverter=29.822 buffer=77.118 capture=326.09",
+         "STEP p=0 phase=1 period=218.398 status=fail tcq=-1E+30 cross=0 qend=1.79997",
+         "STEP p=0 phase=2 period=555.638 status=pass tcq=357.958 cross=1 qend=1.99092E-05",
+         "STEP p=0 phase=2 period=555.091 status=push tcq=359.241 cross=1 qend=1.83762E-05",
+         "PERIOD p=0 status=1 period=555.638 width=0.546755 failing=push tcq=357.958 nominal=326.09 steps=4"]
+SECOND = ["STEP p=1 phase=0 period=10000 status=pass tcq=507.9 cross=1 qend=4.62954E-09",
+          "LONG p=1 status=1 period=10000 arrival=622.036 launch=515.09 inverter=29.823 buffer=77.123 capture=507.9",
+          "STEP p=1 phase=1 period=311.018 status=fail tcq=-1E+30 cross=0 qend=1.8",
+          "STEP p=1 phase=2 period=2901.21 status=pass tcq=496.472 cross=1 qend=-9.12661E-08",
+          "STEP p=1 phase=2 period=2900.62 status=fail tcq=-1E+30 cross=0 qend=1.8",
+          "PERIOD p=1 status=1 period=2901.21 width=0.591369 failing=fail tcq=496.472 nominal=507.9 steps=4"]
+
+
+def spice_log(first=FIRST, second=SECOND, done="DONE slews=2"):
+    return "\n".join(["Circuit: * bh_dff_tg_1 timed path through sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__buf_1",
+                      "Doing analysis at TEMP = 25.000000", "tclock              =  1.0083e-08",
+                      *first, *second, done, "ngspice-45 done"])
+
+
+def results(log, code=0):
+    return timedpath.spice_results(log, code, SLEWS, "rise", 1e-9)
 
 
 def test_spice_log_parses():
-    results = timedpath.spice_results(spice_log(), 0, [0.01, 1.5], "rise", 1e-9)
-    assert [result.arrival for result in results] == pytest.approx([0.168426, 0.29021])
-    assert all(result.switched for result in results)
+    found = results(spice_log())
+    assert [one.arrival for one in found] == pytest.approx([0.436796, 0.622036])
+    assert found[0].stages == pytest.approx((0.329856, 0.029822, 0.077118))
+    assert [one.period for one in found] == pytest.approx([0.555638, 2.90121])
+    assert [one.failing for one in found] == ["push", "fail"]
+    assert found[1].capture == pytest.approx(0.5079) and found[1].steps == 4
+    assert all(one.problem is None for one in found)
 
 
-def test_spice_failed_switch_is_reported():
-    results = timedpath.spice_results(spice_log("ARRIVAL p=1 switched=0 arrival=-1e+30 qend=0.912 cross=2"), 0,
-                                      [0.01, 1.5], "rise", 1e-9)
-    assert not results[1].switched and results[1].arrival is None
+def test_spice_failed_capture_at_the_long_period_is_reported():
+    second = ["STEP p=1 phase=0 period=10000 status=fail tcq=-1E+30 cross=2 qend=0.9",
+              "LONG p=1 status=0 period=10000 arrival=-1e30 launch=-1e30 inverter=-1e30 buffer=-1e30 capture=-1E+30",
+              "PERIOD p=1 status=0 reason=capture steps=1"]
+    found = results(spice_log(second=second))[1]
+    assert found.arrival is None and found.period is None
+    assert found.problem == timedpath.REASONS["capture"]
+
+
+def test_spice_open_search_is_reported():
+    second = SECOND[:3] + ["PERIOD p=1 status=0 reason=tight steps=2"]
+    found = results(spice_log(second=second))[1]
+    assert found.arrival == pytest.approx(0.622036) and found.period is None
+    assert found.problem == timedpath.REASONS["tight"]
 
 
 @pytest.mark.parametrize("log, code", [
-    (spice_log("ARRIVAL p=1 switched=1 arrival=2x0.21 qend=1.8 cross=1"), 0),
-    (spice_log("ARRIVAL p=1 switched=1 qend=1.8 cross=1"), 0),
-    (spice_log("ARRIVAL p=2 switched=1 arrival=290.21 qend=1.8 cross=1"), 0),
+    (spice_log(second=replaced(SECOND, "arrival=622.036", "arrival=62x.036")), 0),
+    (spice_log(second=replaced(SECOND, "arrival=622.036 ", "")), 0),
+    (spice_log(second=replaced(SECOND, "period=2901.21 width", "period=2901.21 wide")), 0),
+    (spice_log(second=replaced(SECOND, "width=0.591369", "width=3.5")), 0),
+    (spice_log(second=replaced(SECOND, "status=fail tcq=-1E+30 cross=0 qend=1.8", "status=maybe tcq=0 cross=0 qend=1.8")), 0),
+    (spice_log(second=replaced(SECOND, "steps=4", "steps=5")), 0),
+    (spice_log(second=[line for line in SECOND if not line.startswith("LONG")]), 0),
+    (spice_log(second=[line for line in SECOND if not line.startswith("PERIOD")]), 0),
+    (spice_log(second=SECOND[:3] + ["PERIOD p=1 status=0 reason=capture steps=2"]), 0),
+    (spice_log(second=SECOND[:3] + ["PERIOD p=1 status=0 reason=weather steps=2"]), 0),
+    (spice_log(first=SECOND, second=FIRST), 0),
     (spice_log(done=""), 0),
-    (spice_log("Warning: v(q1) not found"), 0),
-    (spice_log("ABORT p=1 stopped at 800 of 2510"), 0),
+    (spice_log(done="DONE slews=2\nSTEP p=1 phase=2 period=2900 status=pass tcq=496 cross=1 qend=0"), 0),
+    (spice_log(second=SECOND + ["Warning: v(q2) not found"]), 0),
+    (spice_log(second=SECOND[:2] + ["ABORT p=1 period=2900 stopped at 800 of 5510"]), 0),
     (spice_log(), 1),
 ])
 def test_spice_fault_fails(log, code):
     with pytest.raises(GateError):
-        timedpath.spice_results(log, code, [0.01, 1.5], "rise", 1e-9)
+        results(log, code)
 
 
-def test_deck_holds_both_flops_and_their_states():
+# DECK
+
+GATE_TEXT = """* the kit gates' port order, for the instance lines
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 VGND a_27_47# X VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+X1 a_27_47# A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15
+.ends
+"""
+
+
+def test_deck_holds_the_path_and_its_states(tmp_path):
     cell = load_named("bh_dff_tg_1")
-    text = timedpath.job(cell, CORNER, "fall", [0.02, 0.6], "unused", Settings()).deck
+    gates = tmp_path / "gates.spice"
+    gates.write_text(GATE_TEXT)
+    text = timedpath.job(cell, CORNER, "fall", SLEWS, tmp_path / "fall", Settings(), gates).deck
     assert "xr1 clk d vgnd vnb vpb vpwr q1 bh_dff_tg_1" in text
-    assert "xr2 clk q1 vgnd vnb vpb vpwr q2 bh_dff_tg_1" in text
-    assert ".ic v(xr1.slv)=1.8 v(xr1.slvb)=0 v(xr2.slv)=1.8 v(xr2.slvb)=0" in text
-    assert "vd d 0 0\n" in text and "v(q1) val=$&vout fall=1" in text
+    assert "xu1 q1 vgnd vnb vpb vpwr n2 sky130_fd_sc_hd__inv_1" in text
+    assert "xu2 n2 vgnd vnb vpb vpwr n3 sky130_fd_sc_hd__buf_1" in text
+    assert "xr2 clk n3 vgnd vnb vpb vpwr q2 bh_dff_tg_1" in text
+    assert ".ic v(xr1.slv)=1.8 v(xr1.slvb)=0 v(xr2.slv)=0 v(xr2.slvb)=1.8" in text
+    assert "vd d 0 0\n" in text and f'.include "{gates}"' in text
+    assert "v(q1)=$&vlaunch fall=1" in text and "v(q2)=$&vcapture rise=1 td=$&tcap_s" in text
+    assert "let longperiod = 10000\n" in text and "let q2new = 1.8\n" in text
     assert not deck.fields(text)
+
+
+def test_long_period_must_hold_the_slowest_ramp(tmp_path):
+    gates = tmp_path / "gates.spice"
+    gates.write_text(GATE_TEXT)
+    with pytest.raises(GateError, match="long period"):
+        timedpath.job(load_named("bh_dff_tg_1"), CORNER, "rise", [0.1, 3.0], tmp_path / "rise", Settings(), gates)
+
+
+def sum_of_ramps(times, lead, period, ramp, vdd):
+    """The clock as a 50% duty square wave from the launch edge, averaged over the ramp: the sum of its ramps."""
+    def integral(x):
+        x = np.maximum(x, 0.0)
+        cycles = np.floor(x / period)
+        return cycles * period / 2 + np.minimum(x - cycles * period, period / 2)
+
+    u = np.asarray(times) - lead
+    return vdd * (integral(u) - integral(u - ramp)) / ramp
+
+
+def clock_points(tmp_path, ramp, period):
+    """The clock PWL that the deck's own control script builds, echoed by ngspice."""
+    text = deck.template("timed_path.sp")
+    section = text[text.index("* CLOCK PWL AT THIS PERIOD"):text.index("* ONE TRANSIENT")]
+    lines = ["* the clock PWL of decks/timed_path.sp", "vclk clk 0 pwl(0 0 1n 0)", "rclk clk 0 1meg", ".control",
+             "set num_threads=1", "let p = 0", "let vdd = 1.8", f"let rc = {ramp}", f"let period = {period}",
+             "let lead = 1000", "let window = 1000", "let merge = 0.5", section, 'echo "POINTS $&clockpoints"',
+             "quit 0", ".endc", ".end", ""]
+    (tmp_path / "clock.sp").write_text("\n".join(lines))
+    done = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=60, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = [line.strip().strip('"') for line in done.stdout.splitlines() if "POINTS " in line]
+    assert len(found) == 1
+    values = [float(word) for word in found[0].split()[1:]]
+    return np.array(values[0::2]) * 1e12, np.array(values[1::2])
+
+
+@pytest.mark.parametrize("ramp, period", [(166.667, 1000.0), (2500.0, 2900.0), (2500.0, 1000.0)])
+def test_clock_pwl_is_the_sum_of_ramps(tmp_path, ramp, period):
+    times, volts = clock_points(tmp_path, ramp, period)
+    assert times[0] == 0 and np.all(np.diff(times) > 0)
+    stop = 1000 + period + ramp + 1000 + 1000
+    assert times[-1] == pytest.approx(stop, abs=0.5)
+    probes = np.concatenate([np.linspace(0, stop, 97), 1000 + np.array([0.5, 0.25, 1.0, 1.5, 2.0]) * period + ramp / 3])
+    assert np.interp(probes, times, volts) == pytest.approx(sum_of_ramps(probes, 1000, period, ramp, 1.8), abs=1e-3)
+    if period / 2 < ramp:
+        assert volts.max() < 1.8 - 0.1
 
 
 # THE GATE
@@ -227,6 +452,14 @@ def test_cell_without_a_description_fails(tmp_path):
 
 
 @pytest.mark.kit
+def test_library_without_min_pulse_width_fails_by_name(tmp_path):
+    from bihold.char.corner import from_kit
+
+    with pytest.raises(GateError, match="no high pulse-width check on r2/CLK, so bh_dff_tg_1 has no min_pulse_width"):
+        timedpath.check(LIBRARY, "bh_dff_tg_1", from_kit("tt_025C_1v80"), folder=tmp_path)
+
+
+@pytest.mark.kit
 def test_command_fails_on_a_missing_library(tmp_path, capsys):
     report = tmp_path / "timed_path.md"
     assert timedpath.main([str(tmp_path / "none.lib"), "bh_dff_tg_1", "--report", str(report)]) == 1
@@ -234,24 +467,51 @@ def test_command_fails_on_a_missing_library(tmp_path, capsys):
     assert "fails because it could not be measured" in report.read_text()
 
 
-def test_report_names_the_worst_row():
-    rows = [Row(0.02, "rise", 0.0011, 0.33, 0.30, 10.0, "pass"), Row(0.6, "fall", 0.0011, 0.26, 0.30, -13.3, "fail")]
-    text = timedpath.report_text("`bihold` at abc", LIBRARY, "bh_dff_tg_1", "tt_025C_1v80", rows)
-    assert "| 0.6 | fall | 0.001100 | 0.26000 | 0.30000 | -13.30 | fail |" in text
-    assert text.rstrip().endswith("The worst case is -13.30% at clock slew 0.6 ns, Q fall, so the gate fails.")
+def test_report_names_the_worst_figure():
+    rows = (timedpath.judge(path(arrival=0.45, setup=0.05), measured(arrival=0.46, period=0.53)) +
+            timedpath.judge(path(arrival=0.62, setup=-0.01, high=1.39, low=1.45, slew=1.5),
+                            measured(arrival=0.64, period=3.3, slew=1.5)))
+    text = timedpath.report_text("`bihold` at abc", PULSE_LIBRARY, "bh_dff_tg_1", "tt_025C_1v80", rows, trained=[])
+    assert "| 1.5 | fall | period | 2.90000 | 3.30000 | -12.12 | -400.0 | fail |" in text
+    assert "| 1.5 | fall | 0.61000 | -0.01000 | 1.39000 | 1.45000 | 2.90000 | pulse width |" in text
+    assert "| 0.1 | fall | u1 inv_1 A to Y | 0.04000 | 0.04500 | -11.1% (-5.0 ps) |" in text
+    assert text.rstrip().endswith("The worst figure is the period at -12.12%, clock slew 1.5 ns, Q fall, so the gate fails.")
+
+
+def test_report_names_a_figure_not_measured():
+    rows = timedpath.judge(path(), Measured(0.1, "fall", steps=1, problem=timedpath.REASONS["path"]))
+    text = timedpath.report_text("`bihold` at abc", PULSE_LIBRARY, "bh_dff_tg_1", "tt_025C_1v80", rows, trained=[])
+    assert "| 0.1 | fall | arrival | 0.45000 | none | none | none | not measured: a node of the path" in text
+    assert "could not be measured (a node of the path did not switch" in text
+
+
+def test_report_notes_the_estimate_training(tmp_path):
+    coefficients = tmp_path / "prelayout.toml"
+    coefficients.write_text('training = ["sky130_fd_sc_hd__dlrtp_1", "sky130_fd_sc_hd__buf_1"]\n')
+    assert timedpath.training_note(coefficients) == ["sky130_fd_sc_hd__buf_1"]
+    with pytest.raises(GateError):
+        timedpath.training_note(tmp_path / "none.toml")
+    trained = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"]
+    text = timedpath.report_text("`bihold` at abc", PULSE_LIBRARY, "bh_dff_tg_1", "tt_025C_1v80", problem="none",
+                                 trained=trained)
+    assert "sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__buf_1 are in the training list" in text
 
 
 # OPENSTA RUN
 
-def test_sta_arrival_is_the_library_lookup(tmp_path):
+@pytest.mark.kit
+def test_sta_pulse_widths_are_the_library_lookups(tmp_path):
+    from bihold.char.corner import from_kit
+
     cell = load_named("bh_dff_tg_1")
-    slews = [0.02, 0.6]
-    paths = timedpath.sta_paths(*timedpath.run_sta(LIBRARY, cell, slews, tmp_path), slews, cell.name, PINS)
-    top = read(LIBRARY)
-    timing = timedpath.clock_to_q(top, cell)
-    loads = {"rise": 0.0016, "fall": 0.0014}
-    for (slew, edge), path in paths.items():
-        expected = table(top, timing.group(f"cell_{edge}")).at(input_net_transition=slew,
-                                                               total_output_net_capacitance=loads[edge])
-        assert path.load == loads[edge]
-        assert path.arrival == pytest.approx(expected, abs=1e-6)
+    corner = from_kit("tt_025C_1v80")
+    top = read(PULSE_LIBRARY)
+    status, lines = timedpath.run_sta(top, PULSE_LIBRARY, cell, corner, SLEWS, tmp_path)
+    paths = timedpath.sta_paths(status, lines, SLEWS, cell.name, PINS, PERIOD)
+    clock = next(pin for pin in top.group("cell", cell.name).groups("pin") if pin.name == "CLK")
+    timing = next(group for group in clock.groups("timing") if group.get("timing_type") == "min_pulse_width")
+    for (slew, edge), found in paths.items():
+        high = table(top, timing.group("rise_constraint")).at(related_pin_transition=slew)
+        low = table(top, timing.group("fall_constraint")).at(related_pin_transition=slew)
+        assert (found.high, found.low) == (pytest.approx(high, abs=1e-6), pytest.approx(low, abs=1e-6))
+        assert sum(found.stages) == pytest.approx(found.arrival, abs=5e-6)
