@@ -9,7 +9,7 @@ CORNER := tt_025C_1v80
 LIBS := bihold kitflops
 BUILD ?= build
 
-.PHONY: sample test lib lib-commit cisample kitmedian prelayout prelayout-flops study bench signoff roundtrip clean
+.PHONY: sample test lib lib-commit cisample kitmedian kitpulses prelayout prelayout-flops study bench signoff roundtrip clean
 
 $(BIN)/bihold: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -59,6 +59,10 @@ study: $(BIN)/bihold
 # KIT FLOP AGAINST THE KIT: BARE PLAIN, ESTIMATED (THE GATE) AND EXTRACTED, EACH CHARACTERISED HERE
 kitmedian: $(BIN)/bihold
 	$(BIN)/python -m bihold.qa.kitmedian run --workers $(WORKERS)
+
+# DFXTP_1'S MINIMUM PULSE WIDTH AGAINST THE KIT'S, A DIAGNOSIS SECTION OF reports/kit_median.md
+kitpulses: $(BIN)/bihold
+	$(BIN)/python -m bihold.qa.kitmedian pulses --workers $(WORKERS)
 
 # PRE-LAYOUT ESTIMATE: FIT ON THE KIT'S EXTRACTED CELLS, CHOOSE A VARIANT, WRITE cells/prelayout.toml
 prelayout: $(BIN)/bihold

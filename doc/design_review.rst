@@ -3,7 +3,8 @@ Design review findings
 
 Findings R1 to R16 are those that came with the plan, found before any code was written, R17 to R20 those of its
 third round, which came with the pre-layout estimate, and R21 to R30 those of its fourth and fifth rounds, which
-came with training the estimate on flip-flops and with the storage-loop term. Cases S1 to S4 were
+came with training the estimate on flip-flops and with the storage-loop term. T1 and T2 are the timed-path
+changes that the first and second rounds made to the plan without a number of their own. Cases S1 to S4 were
 found later by reading the plan and the specification, with no simulation. This table says what the project did
 about each and which test or run covers it. A part that is not built yet points at its row in
 ``signoff/pending``.
@@ -200,9 +201,17 @@ about each and which test or run covers it. A part that is not built yet points 
    * - R24
      - signoff checks a pulse-width table at one point, and no own gate covered min_pulse_width.
      - medium
-     - Not built: no library holds min_pulse_width yet. The search, its refinement and the unseen-point and
-       push-out checks on it come together.
-     - ``plan:char:min_pulse_width``.
+     - The minimum pulse width of CLK, high (``rise_constraint``) and low (``fall_constraint``), is searched in one
+       ngspice session a table and data level (``decks/constraint.sp`` with ``decks/place_pulse.sp``), with D at 1
+       and at 0 and the larger written. The tables are refined at the midpoints of the CLK-slew index like the
+       constraint tables, and held by the unseen-point gate one third into each CLK-slew interval, the last
+       included, and by the push-out check at the written value (captured within the window's upper edge there,
+       at or past its lower edge or not captured 1 ps narrower, because slow clocks fail at a cliff). bh_dff_tg_1
+       carries them in the CI sample. The committed library of our flops gains them when make lib runs again.
+     - ``tests/test_pulsewidth.py`` (description, deck, refinement of a knee, the larger level in both orders,
+       writer and lookup in the last interval, unseen points); ``tests/test_pushout.py`` (the pulse rule at its
+       edges and a second simulation of one searched width at that width and 1 ps less); the unseen-point and
+       push-out reports of the CI sample; ``plan:lib:bihold_min_pulse_width``.
    * - R25
      - The training split was to be fixed before any figure was seen, but figures were already known.
      - low
@@ -257,6 +266,29 @@ about each and which test or run covers it. A part that is not built yet points 
      - ``tests/test_prelayout.py::test_core_rule_on_a_name_of_each_core``,
        ``test_family_exclusion_just_inside_and_outside``,
        ``test_leave_one_core_out_fits_without_the_core_it_estimates``; the variant table.
+   * - T1
+     - A timed path of r1's clock-to-Q alone into r2's D pin checks one arc, while a designer's path carries kit
+       gates whose Liberty arcs differ from their netlists by up to 25%.
+     - high
+     - The path is r1/Q, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1, r2/D. OpenSTA reads a subset of our
+       library holding the flop alone and the kit's tt Liberty for the gates, so no warning is excused. ngspice
+       simulates the same circuit with every plain netlist through the pre-layout estimate, the kit gates
+       included, and the report gives each stage's delay in both tools. inv_1 and buf_1 are in the estimate's
+       training list, which the report says.
+     - ``tests/test_timedpath.py`` (limits in both directions, stage parsing, a garbled or missing report line,
+       a Warning, a failed capture, the deck); ``reports/timed_path.bh_dff_tg_1.md`` of the CI sample.
+   * - T2
+     - With a 50% duty clock near the shortest period the master sees only about 70 ps of full low phase, so r2's
+       setup inside the path grows and no table of ours could tell OpenSTA.
+     - high
+     - Both tools run a 50% duty clock. OpenSTA's shortest period is the larger of arrival plus r2's setup and
+       twice the larger of r2's min_pulse_width requirements, read from its own pulse-width report. ngspice's is
+       the period at which r2's clock-to-Q from the capture edge pushes out 10% or r2 no longer captures, searched
+       in one session on a clock of summed ramps. Both figures must be within 10% at CLK slews 0.1 and 1.5 ns and
+       both Q edges.
+     - ``tests/test_timedpath.py::test_arrival_bound_against_pulse_bound``, ``test_larger_of_high_and_low``,
+       ``test_shortest_period_by_hand_from_the_report``, ``test_clock_pwl_is_the_sum_of_ramps``,
+       ``test_missing_pulse_width_check_of_r2_fails_by_name``; ``reports/timed_path.bh_dff_tg_1.md``.
    * - S1
      - SE and DE constraints measured in one data state can be optimistic for the other.
      - high
