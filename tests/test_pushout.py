@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from bihold import liberty
+from bihold.char import constraint
 from bihold.char.cell import load_named
 from bihold.char.runner import JobError
 from bihold.qa import pushout
@@ -211,9 +212,11 @@ def test_missing_table_and_unlisted_table_fail():
     library = liberty.read(CASES / "small.lib")
     _, failed = pushout.plan(library, ["bh_dff_tg_1"])
     notes = {row.table: row for row in failed}
-    assert set(notes) == {"D hold_rising fall_constraint", "D setup_falling rise_constraint"}
+    assert set(notes) == {"D hold_rising fall_constraint", "D setup_falling rise_constraint",
+                          "CLK min_pulse_width rise_constraint", "CLK min_pulse_width fall_constraint"}
     assert all(row.verdict == "fail" for row in failed)
     assert "no fall_constraint" in notes["D hold_rising fall_constraint"].note
+    assert "no min_pulse_width timing group related to CLK on CLK" in notes["CLK min_pulse_width fall_constraint"].note
 
 
 def test_missing_cell_and_missing_description_fail():
@@ -469,3 +472,260 @@ def test_report_names_the_state_that_sets_each_entry(tmp_path):
     rows = merged(tmp_path / "runs", "DE_setup_rising_fall", shapes)
     text = pushout.write_report(rows, "a test", GATES, "tt_025C_1v80", path=tmp_path / "pushout.md").read_text()
     assert "| 0.20 | D0_Q1 | D1_Q0 5.00, D0_Q1 0.20 | pass |" in text
+
+
+# PULSE WIDTHS
+
+PULSE_CORNER = SimpleNamespace(vdd=VDD, time_unit=1e-9, ramp=lambda slew, edge: slew * 1e-9 / 0.6)
+HIGH, LOW = "CLK_min_pulse_width_rise", "CLK_min_pulse_width_fall"
+PULSES = Path(__file__).parent / "cases" / "pushout" / "pulse.lib"
+
+
+def pulse_search(table_name, level):
+    return next(one for one in load_named("bh_dff_tg_1").pulse_tables[table_name] if one.level == level)
+
+
+def pulse_level(folder, pulse, clock_to_q, point=None):
+    """(planned, runs, finished) of one data level whose runs show Q through its middle clock_to_q[kind] ps after
+    the capture time, or holding its old level where that is None."""
+    cell = load_named("bh_dff_tg_1")
+    point = point or pushout.Point("inner", (2,), None, 0.1, 0.2)
+    planned = pushout.Planned(cell, pulse, [point])
+    runs = pushout.pulse_runs(planned, PULSE_CORNER, constraint.Settings())
+    folder.mkdir()
+    old, new = (level * VDD for level in pulse.q_levels)
+    for run in runs:
+        time = np.linspace(0, run.stop, 4001)
+        delay = clock_to_q[run.kind]
+        if delay is None:
+            output = [(0, old), (run.stop, old)]
+        else:
+            middle = run.capture + delay * 1e-12
+            output = [(0, old), (middle - 10e-12, old), (middle + 10e-12, new), (run.stop, new)]
+        write_wave(folder / run.file, time, wave(run.clock_pwl, time), wave(run.data_pwl, time), wave(output, time),
+                   header=f"time v(clk) v({pulse.data.lower()}) v(q)")
+    log = "".join(f"RUN k={at} file={run.file}\n" for at, run in enumerate(runs)) + f"DONE runs={len(runs)}\n"
+    return planned, runs, SimpleNamespace(job=SimpleNamespace(folder=folder), log=log, code=0)
+
+
+def pulse_rows(folder, pulse, clock_to_q):
+    planned, runs, finished = pulse_level(folder, pulse, clock_to_q)
+    return planned, pushout.measure(planned, runs, finished, PULSE_CORNER)
+
+
+@pytest.mark.parametrize("width, ramp", [(300.0, 100.0), (40.0, 100.0), (100.0, 100.0)])
+def test_high_pulse_puts_its_ramps_a_width_apart(width, ramp):
+    clock, data, start, capture, stop = pushout.pulse_sources(pulse_search(HIGH, 1), VDD, width, ramp, 20.0, 10.0, 250.0)
+    times = np.linspace(0, stop, 200001)
+    up = np.clip((times - 10e-12) / (ramp * 1e-12), 0, 1)
+    down = np.clip((times - (10 + width) * 1e-12) / (ramp * 1e-12), 0, 1)
+    assert np.allclose(wave(clock, times), VDD * (up - down), atol=1e-9)
+    assert max(volts for _, volts in clock) == pytest.approx(VDD * min(width / ramp, 1))
+    assert (start, capture) == (pytest.approx(10e-12), pytest.approx((10 + ramp / 2) * 1e-12))
+    assert data == [(0.0, VDD), (pytest.approx((stop * 1e12 + 1000) * 1e-12), VDD)]
+
+
+def test_low_pulse_follows_a_stored_edge_and_captures_on_its_trailing_edge():
+    ramp, width, guess = 100.0, 40.0, 250.0
+    clock, data, start, capture, stop = pushout.pulse_sources(pulse_search(LOW, 1), VDD, width, ramp, 20.0, 10.0, guess)
+    begin = 10 + ramp + 2 * guess
+    assert clock[:3] == [(0.0, 0.0), (pytest.approx(10e-12), 0.0), (pytest.approx((10 + ramp) * 1e-12), VDD)]
+    assert min(volts for _, volts in clock[3:]) == pytest.approx(VDD * (1 - width / ramp))
+    assert start == pytest.approx((begin + width) * 1e-12) and capture == pytest.approx((begin + width + ramp / 2) * 1e-12)
+    middle = (10 + ramp + begin) / 2
+    assert data[:3] == [(0.0, 0.0), (pytest.approx((middle - 10) * 1e-12), 0.0), (pytest.approx((middle + 10) * 1e-12), VDD)]
+    assert stop * 1e12 == pytest.approx(begin + width + ramp + 4 * guess)
+
+
+def test_a_pulse_of_no_width_is_not_run():
+    with pytest.raises(pushout.PushoutError):
+        pushout.pulse_sources(pulse_search(HIGH, 1), VDD, 0.0, 100.0, 20.0, 10.0, 250.0)
+
+
+@pytest.mark.parametrize("at_value, narrower, verdict", [
+    (223.8, None, "pass"), (224.2, None, "fail"),       # 11.9% and 12.1% at the width
+    (205.0, 216.2, "pass"), (205.0, 215.8, "fail"),     # 8.1% and 7.9% 1 ps narrower
+    (None, 230.0, "fail")])                             # no capture at the width
+def test_pulse_point_edges(tmp_path, at_value, narrower, verdict):
+    _, [row] = pulse_rows(tmp_path / "run", pulse_search(HIGH, 1), {"relaxed": 200.0, "value": at_value, "narrower": narrower})
+    assert row.table == "CLK min_pulse_width rise_constraint" and row.point == "inner (2)" and row.verdict == verdict
+    assert row.nominal_ps == pytest.approx(200)
+    if at_value is None:
+        assert row.measure is None and "pulse of the written width: Q crosses its middle 0 times" in row.note
+        return
+    assert row.measure == pytest.approx(at_value / 200 - 1)
+    if narrower is None:
+        assert row.tighter == pushout.NO_CAPTURE and "no capture 1 ps narrower" in row.note
+    else:
+        assert row.tighter == pytest.approx(narrower / 200 - 1) and row.note == ""
+
+
+@pytest.mark.parametrize("figures, level, passes", [
+    ({"D1": (0.05, pushout.NO_CAPTURE), "D0": (0.02, 0.03)}, "D1", True),
+    ({"D1": (0.02, 0.03), "D0": (0.05, pushout.NO_CAPTURE)}, "D0", True),
+    ({"D1": (0.05, 0.09), "D0": (0.02, 0.03)}, "D1", True), ({"D1": (0.02, 0.03), "D0": (0.05, 0.09)}, "D0", True),
+    ({"D1": (0.05, 0.079), "D0": (0.02, 0.03)}, "D1", False), ({"D1": (0.02, 0.03), "D0": (0.05, 0.079)}, "D0", False),
+    ({"D1": (0.05, pushout.NO_CAPTURE), "D0": (0.121, 0.13)}, "D1", False),
+    ({"D1": (0.121, 0.13), "D0": (0.05, pushout.NO_CAPTURE)}, "D0", False),
+    ({"D1": (0.09, pushout.NO_CAPTURE), "D0": (0.04, pushout.NO_CAPTURE)}, "D1", True),
+    ({"D1": (0.04, pushout.NO_CAPTURE), "D0": (0.09, pushout.NO_CAPTURE)}, "D0", True),
+    ({"D1": (0.05, None), "D0": (0.02, 0.03)}, None, False), ({"D1": (None, 0.2), "D0": (0.02, 0.03)}, None, False)])
+def test_the_level_that_fails_soonest_sets_a_pulse_width(figures, level, passes):
+    assert pushout.pulse_levels_verdict(figures, 0.10) == (level, passes)
+
+
+def test_pulse_levels_verdict_needs_a_level():
+    with pytest.raises(pushout.PushoutError):
+        pushout.pulse_levels_verdict({}, 0.10)
+
+
+@pytest.mark.parametrize("first, second, level, verdict", [
+    ((210.0, None), (204.0, 206.0), "D1", "pass"), ((204.0, 206.0), (210.0, None), "D0", "pass"),
+    ((210.0, 218.0), (204.0, 206.0), "D1", "pass"), ((204.0, 206.0), (210.0, 218.0), "D0", "pass"),
+    ((210.0, 215.8), (204.0, 206.0), "D1", "fail"), ((204.0, 206.0), (210.0, 215.8), "D0", "fail"),
+    ((210.0, None), (224.2, 226.0), "D1", "fail"), ((224.2, 226.0), (210.0, None), "D0", "fail")])
+def test_pulse_table_in_two_levels_is_set_by_the_level_lost_soonest(tmp_path, first, second, level, verdict):
+    # Each level: (clock-to-Q at the width, 1 ps narrower, None where Q is not captured), nominal 200 ps.
+    planned, measured = [], []
+    for pulse, (at_value, narrower) in zip(load_named("bh_dff_tg_1").pulse_tables[LOW], (first, second)):
+        one, rows = pulse_rows(tmp_path / pulse.name, pulse, {"relaxed": 200.0, "value": at_value, "narrower": narrower})
+        planned.append(one)
+        measured.append(rows)
+    [row] = pushout.merge(planned, measured)
+    assert row.table == "CLK min_pulse_width fall_constraint" and (row.state, row.verdict) == (level, verdict)
+    assert row.states == {"D1": pytest.approx(first[0] / 200 - 1), "D0": pytest.approx(second[0] / 200 - 1)}
+    chosen = dict(zip(("D1", "D0"), (first, second)))[level]
+    assert row.at_value_ps == pytest.approx(chosen[0])
+    expected = [pushout.NO_CAPTURE if narrower is None else pytest.approx(narrower / 200 - 1) for _, narrower in (first, second)]
+    assert list(row.tighter_states.values()) == expected
+
+
+def test_a_missing_level_result_fails_the_pulse_table(tmp_path):
+    pulse = pulse_search(HIGH, 1)
+    planned, rows = pulse_rows(tmp_path / "run", pulse, {"relaxed": 200.0, "value": 210.0, "narrower": None})
+    [row] = pushout.merge([planned], [rows])
+    assert row.verdict == "fail" and "results of states ['D1']" in row.note
+
+
+@pytest.mark.parametrize("kind", ["relaxed", "value", "narrower"])
+def test_a_missing_pulse_waveform_fails_the_point(tmp_path, kind):
+    planned, runs, finished = pulse_level(tmp_path / "run", pulse_search(HIGH, 1), {"relaxed": 200.0, "value": 210.0, "narrower": None})
+    (tmp_path / "run" / next(run.file for run in runs if run.kind == kind)).unlink()
+    [row] = pushout.measure(planned, runs, finished, PULSE_CORNER)
+    assert row.verdict == "fail" and "no waveform file" in row.note
+
+
+def test_a_garbled_pulse_waveform_fails_the_point(tmp_path):
+    planned, runs, finished = pulse_level(tmp_path / "run", pulse_search(HIGH, 1), {"relaxed": 200.0, "value": 210.0, "narrower": None})
+    path = tmp_path / "run" / runs[2].file
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    [row] = pushout.measure(planned, runs, finished, PULSE_CORNER)
+    assert row.verdict == "fail" and row.tighter is None and "garbled" in row.note
+
+
+def test_a_clock_off_the_asked_pulse_fails_the_point(tmp_path):
+    pulse = pulse_search(HIGH, 1)
+    planned, runs, finished = pulse_level(tmp_path / "run", pulse, {"relaxed": 200.0, "value": 210.0, "narrower": None})
+    runs[2].clock_pwl = [(time + 0.02e-12 if 0 < time < runs[2].stop else time, volts) for time, volts in runs[2].clock_pwl]
+    [row] = pushout.measure(planned, runs, finished, PULSE_CORNER)
+    assert row.verdict == "fail" and "clk is" in row.note and "off the pulse asked for" in row.note
+
+
+@pytest.mark.parametrize("change", [
+    lambda finished: setattr(finished, "log", finished.log.replace("RUN k=2", "RUN k=two")),
+    lambda finished: setattr(finished, "log", finished.log.replace("DONE runs=3\n", "")),
+    lambda finished: setattr(finished, "log", finished.log + "Error: no such vector v(q)\n"),
+    lambda finished: setattr(finished, "code", 1)])
+def test_a_garbled_pulse_log_fails_every_point(tmp_path, change):
+    planned, runs, finished = pulse_level(tmp_path / "run", pulse_search(LOW, 0), {"relaxed": 200.0, "value": 210.0, "narrower": None})
+    change(finished)
+    [row] = pushout.measure(planned, runs, finished, PULSE_CORNER)
+    assert row.verdict == "fail" and row.measure is None and str(tmp_path / "run") in row.note
+
+
+def test_runs_too_short_for_the_nominal_clock_to_q_fail(tmp_path):
+    # The runs end about 1083 ps after the capture time at CLK slew 0.1 ns, under two nominal clock-to-Q of 600 ps.
+    _, [row] = pulse_rows(tmp_path / "run", pulse_search(HIGH, 1), {"relaxed": 600.0, "value": 610.0, "narrower": None})
+    assert row.verdict == "fail" and "under 2 nominal clock-to-Q" in row.note
+
+
+def test_plan_reads_the_ends_and_inner_point_of_each_pulse_width_table():
+    planned, failed = pushout.plan(liberty.read(PULSES), ["bh_dff_tg_1"])
+    assert failed == []
+    pulses = {one.constraint.name: one.points for one in planned if one.constraint.kind == "pulse"}
+    assert sorted(pulses) == ["CLK_min_pulse_width_fall_D0", "CLK_min_pulse_width_fall_D1",
+                              "CLK_min_pulse_width_rise_D0", "CLK_min_pulse_width_rise_D1"]
+    high = [(point.label, point.index, point.data_slew, point.clock_slew, point.value) for point in pulses["CLK_min_pulse_width_rise_D1"]]
+    assert high == [("end", (0,), None, 0.01, 0.16), ("end", (4,), None, 1.5, 1.39), ("inner", (3,), None, 1.0, 0.95)]
+    assert pulses["CLK_min_pulse_width_fall_D0"][2].value == pytest.approx(0.94)
+    assert pulses["CLK_min_pulse_width_rise_D1"] is pulses["CLK_min_pulse_width_rise_D0"]
+
+
+def test_an_unlisted_pulse_width_table_fails_by_name():
+    _, failed = pushout.plan(liberty.read(PULSES), ["sky130_fd_sc_hd__dfxtp_1"])
+    unlisted = [row for row in failed if row.table == "CLK min_pulse_width fall_constraint"]
+    assert [(row.verdict, row.note) for row in unlisted] == [("fail", "written, but not in the cell description")]
+
+
+def test_a_listed_pulse_width_table_missing_from_the_library_fails(tmp_path):
+    text = PULSES.read_text()
+    start = text.index("                fall_constraint (pulse_width_5)")
+    end = text.index("}", start) + 1
+    (tmp_path / "one.lib").write_text(text[:start] + text[end:])
+    planned, failed = pushout.plan(liberty.read(tmp_path / "one.lib"), ["bh_dff_tg_1"])
+    assert [(row.table, row.verdict) for row in failed] == [("CLK min_pulse_width fall_constraint", "fail")]
+    assert "no fall_constraint group" in failed[0].note
+    assert HIGH + "_D1" in [one.constraint.name for one in planned]
+
+
+def test_listed_pulse_width_points_must_lie_on_the_index():
+    planned, failed = pushout.plan(liberty.read(PULSES), ["bh_dff_tg_1"],
+                                   points={("bh_dff_tg_1", HIGH): [(None, 0.5)], ("bh_dff_tg_1", LOW): [(None, 0.3)]})
+    assert [one.constraint.name for one in planned] == [HIGH + "_D1", HIGH + "_D0"]
+    assert [(point.label, point.index, point.value) for point in planned[0].points] == [("grid", (2,), 0.52)]
+    assert [(row.table, row.verdict) for row in failed] == [("CLK min_pulse_width fall_constraint", "fail")]
+    assert "no index point" in failed[0].note
+
+
+def test_report_lists_pulse_widths_with_both_figures(tmp_path):
+    planned, measured = [], []
+    for pulse, delays in zip(load_named("bh_dff_tg_1").pulse_tables[HIGH], ((210.0, None), (204.0, 206.0))):
+        one, rows = pulse_rows(tmp_path / pulse.name, pulse, {"relaxed": 200.0, "value": delays[0], "narrower": delays[1]})
+        planned.append(one)
+        measured.append(rows)
+    rows = pushout.merge(planned, measured)
+    text = pushout.write_report(rows, "a test", PULSES, "tt_025C_1v80", path=tmp_path / "pushout.md").read_text()
+    assert "## Pulse widths" in text and "1 ps narrower, Q is not captured or pushes out at least" in text
+    assert ("| bh_dff_tg_1 | CLK min_pulse_width rise_constraint | inner (2) | 0.1 | 0.20000 | 200.00 | 210.00 | 5.00 | "
+            "no capture | D1 | D1 5.00 / no capture, D0 2.00 / 3.00 | pass |") in text
+
+
+# ONE SEARCHED PULSE WIDTH IN A SECOND SIMULATION
+
+@pytest.mark.kit
+def test_a_searched_pulse_width_holds_in_a_second_simulation(tmp_path, monkeypatch):
+    from bihold.char import prelayout, pulsewidth, runner, study
+    from bihold.char.corner import from_kit
+
+    settings, _ = study.load_grid()
+    corner = from_kit("tt_025C_1v80")
+    cell = load_named("bh_dff_tg_1")
+    netlist, _ = prelayout.write_cell(cell, corner.name, prelayout.load(), build=tmp_path)
+    monkeypatch.setattr(type(cell), "simulated_netlist", lambda self, name: netlist)
+    pulse = next(one for one in cell.pulses if one.name == HIGH + "_D1")
+    [found] = constraint.parse(runner.run(pulsewidth.job(cell, corner, pulse, [0.1], tmp_path / "search", settings)))
+
+    point = pushout.Point("end", (0,), None, 0.1, found["value_ps"] * 1e-12 / corner.time_unit)
+    planned = pushout.Planned(cell, pulse, [point])
+    job, runs = pushout.pulse_job(planned, corner, settings, tmp_path / "check")
+    assert "set num_threads=1" in job.deck and f".option {settings.options}" in job.deck
+    assert str(netlist) in job.deck and job.deck.count("alter @vclk[pwl]") == 3
+    [row] = pushout.measure(planned, runs, runner.run(job), corner)
+
+    # Both benches take the nominal clock-to-Q from a wide pulse of the same width.
+    assert row.nominal_ps == pytest.approx(found["clock_to_q_ps"], rel=0.01)
+    assert row.measure <= cell.pushout + pushout.TOLERANCE
+    assert row.tighter >= cell.pushout - pushout.TOLERANCE
+    assert row.verdict == "pass"

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bihold import liberty, runname
-from bihold.char import deck, study
+from bihold.char import deck, pulsewidth, study
 from bihold.char.cell import ROOT, CellError, load_named
 from bihold.char.constraint import initial, instance, settings_load, supplies
 from bihold.char.corner import UNITS, from_kit
@@ -30,16 +30,23 @@ SETTLED = 0.1               # Q within this share of the swing of its level at t
 # point is therefore judged at the written value and TIGHTER_PS less safe: within the window's upper edge at the
 # value, and at or past its lower edge there, so the written value lies within TIGHTER_PS of where Q is lost.
 TIGHTER_PS = 1.0
+# A pulse width is judged the same way and for the same reason: at slow clock slews clock-to-Q stays near its
+# nominal value down to the written width and the flop stops capturing just below it.
+CAPTURE_WINDOW = 2          # nominal clock-to-Q times that a pulse run must simulate after the capture time
 
 # STIMULUS
 RELAXED_RAMPS = 2           # ramp lengths of each edge in the relaxed offset
 RELAXED_CLOCK_TO_Q = 3      # clock-to-Q guesses in the relaxed offset
 WINDOW_CLOCK_TO_Q = 4       # clock-to-Q guesses simulated after the clock ramp
 TAIL_PS = 100.0             # simulated after the D ramp
+PULSE_RELAXED_CLOCK_TO_Q = 2    # clock-to-Q guesses beyond the clock ramp in the wide pulse
+HIGH_PHASE_CLOCK_TO_Q = 2   # clock-to-Q guesses from the first rising edge to a low pulse
+MERGED_PS = 1e-6            # pulse corners closer than this are one corner
 MIN_ROWS = 20
 
 DATA_AXIS = "constrained_pin_transition"
 CLOCK_AXIS = "related_pin_transition"
+NO_CAPTURE = math.inf       # the push-out of a pulse after which Q does not switch
 RUN = re.compile(r"RUN k=(\d+) file=(run\d+\.txt)$")
 DONE = re.compile(r"DONE runs=(\d+)$")
 OURS = ("RUN ", "DONE ")
@@ -165,6 +172,32 @@ def push_out(at_value, nominal):
     return at_value / nominal - 1
 
 
+def pulse_clock_to_q(time, output, vdd, q_levels, start, capture, settled=SETTLED):
+    """Q's 50% crossing less the capture time (s). Q must start at its old level and still hold it when the
+    capturing clock ramp starts, cross its middle once the right way, and end at its new level."""
+    q_old, q_new = (level * vdd for level in q_levels)
+    if abs(output[0] - q_old) > settled * vdd:
+        raise CaptureError(f"Q starts at {output[0]:.3f} V, not at its old level {q_old:.3g} V")
+    held = float(np.interp(start, time, output))
+    if abs(held - q_old) > settled * vdd:
+        raise CaptureError(f"Q is at {held:.3f} V when the capturing edge starts, not at its old level {q_old:.3g} V")
+    found = crossings(time, output, vdd / 2)
+    if len(found) != 1:
+        raise CaptureError(f"Q crosses its middle {len(found)} times")
+    when, direction = found[0]
+    if direction != (1 if q_new > q_old else -1):
+        raise CaptureError("Q crosses its middle the wrong way")
+    if abs(output[-1] - q_new) > settled * vdd:
+        raise CaptureError(f"Q ends at {output[-1]:.3f} V, not at its new level {q_new:.3g} V")
+    return when - capture
+
+
+def pulse_error(time, volts, points):
+    """Largest distance in volts of a written source from the PWL asked for."""
+    times, levels = zip(*points)
+    return float(np.max(np.abs(np.asarray(volts) - np.interp(time, times, levels))))
+
+
 def within(measure, target, tolerance=TOLERANCE):
     return target - tolerance <= measure <= target + tolerance
 
@@ -181,7 +214,7 @@ def placement_error(time, clock, data, vdd, data_direction, offset):
 class Point:
     label: str
     index: tuple
-    data_slew: float
+    data_slew: float        # None for a pulse width
     clock_slew: float
     value: float
 
@@ -209,6 +242,31 @@ def grid_points(table):
     for label, (i, j) in picks:
         value = table.at(**{DATA_AXIS: float(data[i]), CLOCK_AXIS: float(clock[j])})
         points.append(Point(label, (i, j), float(data[i]), float(clock[j]), value))
+    return points
+
+
+def _pulse_axis(table):
+    if list(table.axes) != [CLOCK_AXIS]:
+        raise PushoutError(f"table variables {list(table.axes)}, expected {CLOCK_AXIS} alone")
+    return table.axes[CLOCK_AXIS]
+
+
+def pulse_points(table):
+    """The first and last CLK slew of a min_pulse_width table and its inner one, each with its value."""
+    clock = _pulse_axis(table)
+    picks = [("end", 0), ("end", len(clock) - 1), ("inner", inner_index(clock))]
+    return [Point(label, (j,), None, float(clock[j]), table.at(**{CLOCK_AXIS: float(clock[j])})) for label, j in picks]
+
+
+def listed_pulse_points(table, pairs):
+    """The points of a min_pulse_width table at the listed (None, clock slew) pairs; a slew off the index is an error."""
+    clock = _pulse_axis(table)
+    points = []
+    for x, y in pairs:
+        j = [k for k, value in enumerate(clock) if math.isclose(value, y, rel_tol=1e-9, abs_tol=1e-12)]
+        if x is not None or len(j) != 1:
+            raise PushoutError(f"D {x}, CLK {y:g} ns is no index point of the written pulse-width table")
+        points.append(Point("grid", (j[0],), None, float(clock[j[0]]), table.at(**{CLOCK_AXIS: float(clock[j[0]])})))
     return points
 
 
@@ -250,7 +308,9 @@ class Row:
     note: str = ""
     state: str = ""         # the state that sets the entry, of a table searched in several states
     states: dict = None     # push-out or excursion of each state, None where it failed
-    tighter: float = None   # keep-value tables: Q's largest distance from its level TIGHTER_PS less safe
+    tighter: float = None   # keep-value tables: Q's largest distance from its level TIGHTER_PS less safe;
+                            # pulse widths: push-out TIGHTER_PS narrower, NO_CAPTURE where Q does not switch
+    tighter_states: dict = None     # pulse widths: each level's push-out TIGHTER_PS narrower
 
 
 def table_label(constraint):
@@ -258,7 +318,7 @@ def table_label(constraint):
 
 
 def point_label(point):
-    return f"{point.label} ({point.index[0]},{point.index[1]})"
+    return f"{point.label} ({','.join(str(at) for at in point.index)})"
 
 
 def not_one(number, what):
@@ -282,9 +342,10 @@ def constraint_group(cell_group, cell, constraint):
 
 def plan(library, cell_names, loader=load_named, points=None):
     """(searches to simulate, failed rows) for the cells: one search a state of each written table, every state at
-    the same points, the table's grid points. When points ({(cell, table): [(data slew, clock slew)]}) is given,
-    exactly the tables it lists are planned, at their listed grid points. A missing cell, description or table is
-    a failed row, and so is a written setup or hold table that the description does not list."""
+    the same points, the table's grid points (a min_pulse_width table's first, last and inner CLK slew). When
+    points ({(cell, table): [(data slew, clock slew)]}, data slew None for a pulse width) is given, exactly the
+    tables it lists are planned, at their listed points. A missing cell, description or table is a failed row, and
+    so is a written setup, hold or min_pulse_width table that the description does not list."""
     planned, failed = [], []
     for name in cell_names:
         found = [group for group in library.groups("cell") if group.name == name]
@@ -297,17 +358,18 @@ def plan(library, cell_names, loader=load_named, points=None):
             failed.append(Row(name, "-", note=str(error)))
             continue
         listed = set()
-        for table_name, searches in cell.tables.items():
+        for table_name, searches in {**cell.tables, **cell.pulse_tables}.items():
             one = searches[0]
             listed.add((one.pin, one.timing_type, one.table))
             if points is not None and (cell.name, table_name) not in points:
                 continue
             try:
                 table = liberty.table(library, constraint_group(found[0], cell, one))
+                pulse = one.kind == "pulse"
                 if points is not None:
-                    chosen = listed_points(table, points[(cell.name, table_name)])
+                    chosen = (listed_pulse_points if pulse else listed_points)(table, points[(cell.name, table_name)])
                 else:
-                    chosen = grid_points(table)
+                    chosen = (pulse_points if pulse else grid_points)(table)
             except (PushoutError, liberty.LibertyError) as error:
                 failed.append(Row(name, table_label(one), note=str(error)))
                 continue
@@ -315,7 +377,7 @@ def plan(library, cell_names, loader=load_named, points=None):
         for pin in found[0].groups("pin"):
             for timing in pin.groups("timing"):
                 kind = str(timing.get("timing_type", ""))
-                if not kind.startswith(("setup_", "hold_")):
+                if not kind.startswith(("setup_", "hold_")) and kind != pulsewidth.TIMING_TYPE:
                     continue
                 for table in ("rise_constraint", "fall_constraint"):
                     if timing.groups(table) and (pin.name, kind, table) not in listed:
@@ -417,11 +479,8 @@ def common_fields(cell, constraint, corner, settings, title):
     }
 
 
-def table_job(planned, corner, settings, folder):
-    """(job, runs) for one table: every run in one ngspice session, the sources altered between transients."""
-    cell, one = planned.cell, planned.constraint
-    runs = runs_of(planned, corner, settings)
-    clock_node, data_node, output_node = nodes(cell, one)
+def run_blocks(runs, written, settings):
+    """The control-script lines of each run: its sources, one transient, and its waveform file."""
     blocks = []
     for at, run in enumerate(runs):
         blocks.append("\n".join([
@@ -429,18 +488,134 @@ def table_job(planned, corner, settings, folder):
             f"alter @vclk[pwl] = [ {pwl_numbers(run.clock_pwl)} ]",
             f"alter @vdat[pwl] = [ {pwl_numbers(run.data_pwl)} ]",
             f"tran {settings.step_ps * 1e-12:.6g} {run.stop:.12g} 0 {settings.max_step_ps * 1e-12:.6g}",
-            f"wrdata {run.file} v({clock_node}) v({data_node}) v({output_node})",
+            f"wrdata {run.file} {' '.join(f'v({node})' for node in written)}",
             f'echo "RUN k={at} file={run.file}"',
             "destroy all"]))
+    return "\n\n".join(blocks)
+
+
+def table_job(planned, corner, settings, folder):
+    """(job, runs) for one table: every run in one ngspice session, the sources altered between transients."""
+    cell, one = planned.cell, planned.constraint
+    runs = runs_of(planned, corner, settings)
     start = one.data_levels[0] * corner.vdd
     fields = common_fields(cell, one, corner, settings, f"* {cell.name} {one.name} push-out {corner.name}")
     fields.update({
         "clock_pwl": pwl_numbers([(0, 0), (1e-9, 0)]), "data_pwl": pwl_numbers([(0, start), (1e-9, start)]),
-        "runs": "\n\n".join(blocks), "run_count": len(runs)})
+        "runs": run_blocks(runs, nodes(cell, one), settings), "run_count": len(runs)})
     text = deck.render(deck.template("pushout.sp"), fields)
     job = Job(name=f"{cell.name}.{one.name}.pushout", folder=Path(folder), deck=text,
               meta={"cell": cell.name, "table": one.name, "runs": len(runs)})
     return job, runs
+
+
+# PULSE-WIDTH STIMULUS AND JOBS
+
+@dataclass
+class PulseRun:
+    point: Point
+    kind: str               # "relaxed", "value", or "narrower"
+    width_ps: float         # 50% to 50% of the pulse's two ramps
+    start: float            # the capturing clock ramp's start (s)
+    capture: float          # its ideal 50% time (s), where clock-to-Q starts
+    stop: float             # s
+    file: str
+    clock_pwl: list
+    data_pwl: list
+    clock_ramp_ps: float
+    data_ramp_ps: float
+
+
+def pulse_shape(begin_ps, width_ps, ramp_ps):
+    """Corners (ps, share of the swing) of a full ramp up at begin_ps less a full ramp down width_ps later. A pulse
+    narrower than the ramp is their sum, so it turns back before the rail."""
+    def level(time):
+        return min(max((time - begin_ps) / ramp_ps, 0.0), 1.0) - min(max((time - begin_ps - width_ps) / ramp_ps, 0.0), 1.0)
+
+    corners = []
+    for time in sorted((begin_ps, begin_ps + ramp_ps, begin_ps + width_ps, begin_ps + width_ps + ramp_ps)):
+        if not corners or time - corners[-1] > MERGED_PS:
+            corners.append(time)
+    return [(time, level(time)) for time in corners]
+
+
+def pulse_edges(pulse, width_ps, clock_ramp_ps, lead_ps, guess_ps):
+    """(pulse begin, capturing ramp start, stop) in ps. A high pulse begins after the lead and captures on its
+    leading edge; a low pulse begins HIGH_PHASE_CLOCK_TO_Q guesses after a first rising edge and captures on its
+    trailing edge."""
+    if not width_ps > 0:
+        raise PushoutError(f"a pulse {width_ps:g} ps wide")
+    begin = lead_ps if pulse.high else lead_ps + clock_ramp_ps + HIGH_PHASE_CLOCK_TO_Q * guess_ps
+    start = begin if pulse.high else begin + width_ps
+    stop = max(start + clock_ramp_ps + WINDOW_CLOCK_TO_Q * guess_ps, begin + width_ps + clock_ramp_ps + TAIL_PS)
+    return begin, start, stop
+
+
+def pulse_sources(pulse, vdd, width_ps, clock_ramp_ps, data_ramp_ps, lead_ps, guess_ps):
+    """(clock PWL, data PWL, capturing ramp start, capture time, stop) in seconds and volts. D holds its new level
+    through a high pulse, and moves to it halfway through the high phase ahead of a low pulse."""
+    begin, start, stop = pulse_edges(pulse, width_ps, clock_ramp_ps, lead_ps, guess_ps)
+    last = stop + 1000.0
+    shape = pulse_shape(begin, width_ps, clock_ramp_ps)
+    old, new = (level * vdd for level in pulse.data_levels)
+    if pulse.high:
+        clock = [(0.0, 0.0)] + [(time, share * vdd) for time, share in shape] + [(last, 0.0)]
+        data = [(0.0, new), (last, new)]
+    else:
+        clock = [(0.0, 0.0), (lead_ps, 0.0), (lead_ps + clock_ramp_ps, vdd)]
+        clock += [(time, (1 - share) * vdd) for time, share in shape] + [(last, vdd)]
+        middle = (lead_ps + clock_ramp_ps + begin) / 2
+        data = [(0.0, old), (middle - data_ramp_ps / 2, old), (middle + data_ramp_ps / 2, new), (last, new)]
+    clock = [(time * 1e-12, volts) for time, volts in clock]
+    data = [(time * 1e-12, volts) for time, volts in data]
+    return (deck.check_pwl(clock, "clock"), deck.check_pwl(data, "data"), start * 1e-12,
+            (start + clock_ramp_ps / 2) * 1e-12, stop * 1e-12)
+
+
+def pulse_runs(planned, corner, settings):
+    """A wide pulse, a pulse of the written width and one TIGHTER_PS narrower at each point."""
+    cell, pulse = planned.cell, planned.constraint
+    guess = cell.clock_to_q_guess_ps
+    data_ramp = corner.ramp(pulsewidth.DATA_SLEW, "rise" if pulse.level else "fall") * 1e12
+    runs = []
+    for point in planned.points:
+        clock_ramp = corner.ramp(point.clock_slew, "rise") * 1e12
+        written = point.value * corner.time_unit * 1e12
+        widths = (("relaxed", clock_ramp + PULSE_RELAXED_CLOCK_TO_Q * guess), ("value", written),
+                  ("narrower", written - TIGHTER_PS))
+        for kind, width in widths:
+            clock, data, start, capture, stop = pulse_sources(pulse, corner.vdd, width, clock_ramp, data_ramp,
+                                                              settings.lead_ps, guess)
+            runs.append(PulseRun(point, kind, width, start, capture, stop, f"run{len(runs)}.txt", clock, data,
+                                 clock_ramp, data_ramp))
+    return runs
+
+
+def pulse_nodes(cell, pulse):
+    return [cell.clock.lower(), pulse.data.lower(), cell.output.lower()]
+
+
+def pulse_job(planned, corner, settings, folder):
+    """(job, runs) for one data level of a pulse-width table, every run in one ngspice session."""
+    cell, pulse = planned.cell, planned.constraint
+    runs = pulse_runs(planned, corner, settings)
+    start = pulse.data_levels[0] * corner.vdd
+    fields = common_fields(cell, pulse, corner, settings, f"* {cell.name} {pulse.name} push-out {corner.name}")
+    fields.update({
+        "data_node": pulse.data.lower(),
+        "supplies": supplies(cell, corner.vdd, pulse.side, driven=(cell.clock, pulse.data)),
+        "clock_pwl": pwl_numbers([(0, 0), (1e-9, 0)]), "data_pwl": pwl_numbers([(0, start), (1e-9, start)]),
+        "runs": run_blocks(runs, pulse_nodes(cell, pulse), settings), "run_count": len(runs)})
+    text = deck.render(deck.template("pushout_pulse.sp"), fields)
+    job = Job(name=f"{cell.name}.{pulse.name}.pushout", folder=Path(folder), deck=text,
+              meta={"cell": cell.name, "table": pulse.name, "runs": len(runs)})
+    return job, runs
+
+
+def job_of(planned, corner, settings, folder):
+    if planned.constraint.kind == "pulse":
+        return pulse_job(planned, corner, settings, folder)
+    return table_job(planned, corner, settings, folder)
 
 
 def log_files(log, count):
@@ -485,6 +660,8 @@ def placed(wave, cell, constraint, vdd, offset):
 def measure(planned, runs, finished, corner):
     """One row a point from a finished table job."""
     cell, one = planned.cell, planned.constraint
+    if one.kind == "pulse":
+        return measure_pulse(planned, runs, finished, corner)
     rows = {id(point): Row(cell.name, table_label(one), point_label(point), point.data_slew, point.clock_slew, point.value)
             for point in planned.points}
     try:
@@ -537,8 +714,73 @@ def measure(planned, runs, finished, corner):
 
 def keep_verdict(at_value, tighter, target, tolerance=TOLERANCE):
     """A keep-value point: Q's excursion at the written value within the window's upper edge, and its distance
-    from the stored level TIGHTER_PS less safe at or past the lower edge."""
+    from the stored level TIGHTER_PS less safe at or past the lower edge. A pulse width is judged the same way
+    from its push-out at the written width and TIGHTER_PS narrower (NO_CAPTURE where Q does not switch)."""
     return at_value <= target + tolerance and tighter >= target - tolerance
+
+
+def pulse_placed(wave, run, nodes_read, vdd):
+    """Fails when CLK or D leaves the PWL asked for by more than an edge moved by PLACEMENT_PS would."""
+    for node, points, ramp_ps in ((nodes_read[0], run.clock_pwl, run.clock_ramp_ps),
+                                  (nodes_read[1], run.data_pwl, run.data_ramp_ps)):
+        error = pulse_error(wave.time, wave.volts[node], points)
+        if error > vdd * PLACEMENT_PS / ramp_ps:
+            raise WaveformError(f"{node} is {1e3 * error:.4f} mV off the pulse asked for")
+
+
+def measure_pulse(planned, runs, finished, corner):
+    """One row a point from a finished pulse-width job: push-out at the written width and TIGHTER_PS narrower."""
+    cell, pulse = planned.cell, planned.constraint
+    rows = {id(point): Row(cell.name, table_label(pulse), point_label(point), None, point.clock_slew, point.value)
+            for point in planned.points}
+    try:
+        if finished.code != 0:
+            raise JobError(f"ngspice exit status {finished.code}")
+        files = log_files(finished.log, len(runs))
+    except JobError as error:
+        for row in rows.values():
+            row.note = f"{finished.job.folder}: {error}"
+        return list(rows.values())
+
+    read = pulse_nodes(cell, pulse)
+    results = {}
+    for run, file in zip(runs, files):
+        try:
+            wave = read_waveform(Path(finished.job.folder) / file, read, run.stop)
+            pulse_placed(wave, run, read, corner.vdd)
+            results[(id(run.point), run.kind)] = pulse_clock_to_q(wave.time, wave.volts[read[2]], corner.vdd,
+                                                                  pulse.q_levels, run.start, run.capture)
+        except MeasureError as error:
+            results[(id(run.point), run.kind)] = error
+
+    for point in planned.points:
+        row = rows[id(point)]
+        nominal, at_value, narrower = (results[(id(point), kind)] for kind in ("relaxed", "value", "narrower"))
+        if isinstance(nominal, MeasureError):
+            row.note = f"wide pulse: {nominal}"
+            continue
+        row.nominal_ps = nominal * 1e12
+
+        # A late capture past the end of the run reads as none, which passes the narrower pulse.
+        window = min(run.stop - run.capture for run in runs if run.point is point)
+        if not 0 < CAPTURE_WINDOW * nominal <= window:
+            row.note = f"the runs end {window * 1e12:.1f} ps after the capture time, under {CAPTURE_WINDOW} nominal clock-to-Q"
+            continue
+        if isinstance(at_value, MeasureError):
+            row.note = f"pulse of the written width: {at_value}"
+            continue
+        row.at_value_ps = at_value * 1e12
+        row.measure = push_out(at_value, nominal)
+        if isinstance(narrower, WaveformError):
+            row.note = f"pulse {TIGHTER_PS:g} ps narrower: {narrower}"
+            continue
+        if isinstance(narrower, CaptureError):
+            row.tighter = NO_CAPTURE
+            row.note = f"no capture {TIGHTER_PS:g} ps narrower: {narrower}"
+        else:
+            row.tighter = push_out(narrower, nominal)
+        row.verdict = "pass" if keep_verdict(row.measure, row.tighter, cell.pushout) else "fail"
+    return list(rows.values())
 
 
 # SEVERAL SENSITISING STATES
@@ -571,6 +813,20 @@ def keep_states_verdict(figures, target, tolerance=TOLERANCE):
     return state, passes
 
 
+def pulse_levels_verdict(figures, target, tolerance=TOLERANCE):
+    """(data level that sets the entry, passes) of a pulse-width table from {level: (push-out at the written width,
+    push-out TIGHTER_PS narrower or NO_CAPTURE)}, None where a run failed. The level that fails soonest sets the
+    entry: no capture TIGHTER_PS narrower, else the largest push-out there, a tie going to the larger push-out at
+    the width. It must pass keep_verdict, and every level must stay within the window's upper edge at the width."""
+    if not figures:
+        raise PushoutError("no data level to judge")
+    if any(value is None or narrower is None for value, narrower in figures.values()):
+        return None, False
+    level = max(figures, key=lambda name: (figures[name][1], figures[name][0]))
+    passes = keep_verdict(*figures[level], target, tolerance) and all(value <= target + tolerance for value, _ in figures.values())
+    return level, passes
+
+
 def merge(planned, measured):
     """Rows of each written table from the rows of its states' searches (planned and measured in the same order):
     a table searched in one state keeps its rows, one searched in several gets one row a point naming the state
@@ -581,7 +837,7 @@ def merge(planned, measured):
     merged = []
     for (cell_name, table_name), states in tables.items():
         cell = states[0][0].cell
-        expected = [one.state for one in cell.tables[table_name]]
+        expected = [one.state for one in {**cell.tables, **cell.pulse_tables}[table_name]]
         if len(expected) == 1:
             merged += states[0][1]
             continue
@@ -597,7 +853,10 @@ def merge(planned, measured):
                    for other in by_state.values()):
                 raise PushoutError(f"{cell_name} {table_name}: the states were measured at different points")
             figures = {state: other.measure for state, other in by_state.items()}
-            if states[0][0].constraint.outcome == "keep":
+            if states[0][0].constraint.kind == "pulse":
+                state, passes = pulse_levels_verdict({name: (other.measure, other.tighter) for name, other in by_state.items()},
+                                                     cell.pushout)
+            elif states[0][0].constraint.outcome == "keep":
                 state, passes = keep_states_verdict({name: (other.measure, other.tighter) for name, other in by_state.items()},
                                                     cell.pushout)
             else:
@@ -609,18 +868,20 @@ def merge(planned, measured):
                               figures[state] if state else None, "pass" if passes else "fail", "; ".join(notes),
                               state or "", figures))
             merged[-1].tighter = chosen.tighter if state else None
+            if states[0][0].constraint.kind == "pulse":
+                merged[-1].tighter_states = {name: other.tighter for name, other in by_state.items()}
     return merged
 
 
 def check(library_path, cell_names, corner, workers=DEFAULT_WORKERS, build=BUILD, points=None):
-    """One row a point of every setup and hold table of the cells in a written library, at the table's grid points
-    or at the pairs points lists for it ({(cell, table): [(data slew, clock slew)]})."""
+    """One row a point of every setup, hold and min_pulse_width table of the cells in a written library, at the
+    table's grid points or at the pairs points lists for it ({(cell, table): [(data slew, clock slew)]})."""
     corner = from_kit(corner) if isinstance(corner, str) else corner
     settings, _ = study.load_grid()
     library = liberty.read(library_path)
     check_corner(library, corner)
     planned, rows = plan(library, cell_names, points=points)
-    jobs = [table_job(one, corner, settings, Path(build) / corner.name / one.cell.name / one.constraint.name)
+    jobs = [job_of(one, corner, settings, Path(build) / corner.name / one.cell.name / one.constraint.name)
             for one in planned]
     if jobs:
         finished = run_all([job for job, _ in jobs], workers)
@@ -656,6 +917,25 @@ def states_text(row):
     return ", ".join(f"{state} {_number(None if value is None else 100 * value, '{:.2f}')}" for state, value in row.states.items())
 
 
+def is_pulse(row):
+    return row.table.split()[1:2] == [pulsewidth.TIMING_TYPE]
+
+
+def narrower_text(value):
+    """A push-out TIGHTER_PS narrower in %, or no capture."""
+    if value == NO_CAPTURE:
+        return "no capture"
+    return _number(None if value is None else 100 * value, "{:.2f}")
+
+
+def levels_text(row):
+    """Each data level's push-out at the written width and TIGHTER_PS narrower, in %."""
+    if not row.states:
+        return "-"
+    return ", ".join(f"{level} {_number(None if value is None else 100 * value, '{:.2f}')} / "
+                     f"{narrower_text(row.tighter_states.get(level))}" for level, value in row.states.items())
+
+
 def write_report(rows, run, library_path, corner_name, problem=None, path=REPORT):
     passed = sum(row.verdict == "pass" for row in rows)
     lines = ["# Push-out at the written constraint values", "",
@@ -680,18 +960,52 @@ def write_report(rows, run, library_path, corner_name, problem=None, path=REPORT
              "tighter run sets it and must pass as above. Every other state must stay at or under the window's upper "
              "edge at the value, and a state that fails to capture or settle fails the point. The columns give the "
              "state that sets the entry and each state's figure at the value; the clock-to-Q columns are those of the "
-             "state that sets it.", ""]
+             "state that sets it.", "",
+             "Every min_pulse_width table was read at its first and last CLK slew and at the inner one nearest the "
+             "middle of its range, and each data level of the table was simulated at the written width, which is the "
+             "largest of the levels' values. A pulse is two full ramps of the clock's ramp whose 50% points are the "
+             "width apart, and a pulse narrower than the ramp is their sum, so it turns back before the rail. A high "
+             "pulse rises from a low clock with D already at the new level. A low pulse begins "
+             f"{HIGH_PHASE_CLOCK_TO_Q} clock-to-Q guesses after a first rising edge that stores the old level, and D "
+             "moves to the new level halfway through that high phase. Clock-to-Q runs from the capturing edge's ideal "
+             "50% time (the leading edge of a high pulse, the trailing edge of a low one) to Q's 50% crossing, and "
+             "its nominal value comes from a wide pulse of the full ramp and "
+             f"{PULSE_RELAXED_CLOCK_TO_Q} clock-to-Q guesses, in the same session.", "",
+             "A pulse-width point is judged like a keep-value point. At slow clock slews the flop captures with about "
+             "its nominal clock-to-Q down to the written width and stops capturing just below it, so no width shows "
+             f"the window. Each point therefore ran a third pulse, {TIGHTER_PS:g} ps narrower than the written width, "
+             "and passes when Q captures at the written width with a push-out at most the window's upper edge and, "
+             f"{TIGHTER_PS:g} ps narrower, Q is not captured or pushes out at least the window's lower edge. Of the "
+             f"data levels, the one that fails soonest {TIGHTER_PS:g} ps narrower (no capture, else the larger "
+             "push-out, a tie going to the larger push-out at the width) sets the entry and must pass as above. "
+             "Every other level must capture within the upper edge at the written width. In the narrower pulse, Q "
+             "that does not switch once to its new level counts as not captured. In the wide pulse and at the written "
+             "width, Q that leaves its old level before the capturing edge, a glitch, or a Q that does not settle "
+             f"fails the point, and so do CLK or D off the pulse asked for by more than an edge moved {PLACEMENT_PS:g} "
+             f"ps in any run, and runs that end less than {CAPTURE_WINDOW} nominal clock-to-Q after the capture time.", ""]
     if problem:
         lines += [f"The check could not run: {problem}", ""]
+    constraints, pulses = [row for row in rows if not is_pulse(row)], [row for row in rows if is_pulse(row)]
     lines += [f"{passed} of {len(rows)} points pass.", "",
               "| Cell | Table | Point | D slew (ns) | CLK slew (ns) | Value (ns) | Nominal clock-to-Q (ps) | "
               "Clock-to-Q at value (ps) | Push-out or excursion (%) | Set by | Each state (%) | Verdict |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for row in rows:
+    for row in constraints:
         lines.append(f"| {row.cell} | {row.table} | {row.point} | {_number(row.data_slew, '{:g}')} | "
                      f"{_number(row.clock_slew, '{:g}')} | {_number(row.value, '{:.5f}')} | {_number(row.nominal_ps, '{:.2f}')} | "
                      f"{_number(row.at_value_ps, '{:.2f}')} | {_number(None if row.measure is None else 100 * row.measure, '{:.2f}')} | "
                      f"{row.state or '-'} | {states_text(row)} | {row.verdict} |")
+    if pulses:
+        lines += ["", "## Pulse widths", "",
+                  f"| Cell | Table | Point | CLK slew (ns) | Width (ns) | Nominal clock-to-Q (ps) | Clock-to-Q at width (ps) | "
+                  f"Push-out at width (%) | Push-out {TIGHTER_PS:g} ps narrower (%) | Set by | "
+                  f"Each level, at width / {TIGHTER_PS:g} ps narrower (%) | Verdict |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for row in pulses:
+            lines.append(f"| {row.cell} | {row.table} | {row.point} | {_number(row.clock_slew, '{:g}')} | "
+                         f"{_number(row.value, '{:.5f}')} | {_number(row.nominal_ps, '{:.2f}')} | "
+                         f"{_number(row.at_value_ps, '{:.2f}')} | {_number(None if row.measure is None else 100 * row.measure, '{:.2f}')} | "
+                         f"{narrower_text(row.tighter)} | {row.state or '-'} | {levels_text(row)} | {row.verdict} |")
     notes = [row for row in rows if row.note]
     if notes:
         lines += ["", "Notes:", ""]
@@ -724,6 +1038,10 @@ def main(argv=None):
     for row in rows:
         measure = "-" if row.measure is None else f"{100 * row.measure:.2f}%"
         states = f"set by {row.state or 'no state'} ({states_text(row)}) " if row.states else ""
+        if is_pulse(row):
+            narrower = narrower_text(row.tighter) + ("%" if row.tighter not in (None, NO_CAPTURE) else "")
+            measure += f" at the width, {narrower} {TIGHTER_PS:g} ps narrower"
+            states = f"set by {row.state or 'no level'} ({levels_text(row)}) " if row.states else ""
         print(f"{row.verdict:4} {row.cell} {row.table} {row.point} value {_number(row.value, '{:.5f}')} ns "
               f"tcq {_number(row.nominal_ps, '{:.2f}')} -> {_number(row.at_value_ps, '{:.2f}')} ps {measure} {states}{row.note}")
     failed = [row for row in rows if row.verdict != "pass"]

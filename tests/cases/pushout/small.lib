@@ -1,6 +1,6 @@
 /* Tables for bihold's push-out check tests (tests/test_pushout.py), with made-up values.
-   bh_dff_tg_1 lacks its hold_rising fall_constraint and carries a setup_falling
-   table that its description does not list. bh_nodesc_1 has no cell description. */
+   bh_dff_tg_1 lacks its hold_rising fall_constraint and both min_pulse_width tables, and carries
+   a setup_falling table that its description does not list. bh_nodesc_1 has no cell description. */
 library (bh_pushout_small) {
     time_unit : "1ns";
     capacitive_load_unit (1.0, "pf");
