@@ -123,14 +123,25 @@ runs the whole search for every slew pair in its control script, moving the edge
 | Simulator | the settings chosen in `reports/step.md`, stored in `cells/grid.toml` |
 | Index | the kit's points plus points chosen from the curvature run in `reports/curvature.md`, refined by midpoint and cell-centre probes; a kit flop runs on the index recorded in its cell description for the corner (`[index.CORNER.TABLE]`, holding that corner's kit points), with no refinement |
 
+The minimum pulse width of CLK, high and low, is searched by the same control script with the edges placed as a
+pulse (`decks/place_pulse.sp`): two full ramps of the clock slew whose 50% points are the width apart, so a pulse
+narrower than the ramp is their sum and turns back before the rail. The written value is the narrowest width at
+which Q still switches once to the new level with clock-to-Q within the same 10% of its value at a wide pulse,
+searched with D at 1 and at 0, the larger written. Clock-to-Q runs from the capturing edge (the leading edge of a
+high pulse, the trailing edge of a low one). The tables are written as `timing_type : min_pulse_width` on the
+clock pin (`rise_constraint` for the high pulse, `fall_constraint` for the low one) against CLK slew and refined at
+the midpoints of their index. At slow clocks the flop fails at a cliff rather than by pushing out, so there the
+written width is where capture is lost. The kit's own values at 0.5 and 1.5 ns are the full ramp, a pulse that
+reaches the rail, so they are no reference for ours there (`reports/kit_median.md`, a diagnosis).
+
 The own accuracy gates run on every library that `bihold sample` or `make lib` builds, in every state of every
 table, and fail the build when missed:
 
 | Gate | Bound (the specification's) | Report |
 |---|---|---|
-| unseen constraint points, one third into each interval | min(3 ps, max(2 ps, 5%)) | reports/unseen.md |
-| push-out at the written values, four corners and one inner point of every table | 10% within 2 points | reports/pushout.md |
-| whole timed path, OpenSTA against ngspice of two flops back to back | 10% | reports/timed_path.bh_dff_tg_1.md |
+| unseen constraint and pulse-width points, one third into each interval | min(3 ps, max(2 ps, 5%)) | reports/unseen.md |
+| push-out at the written values, four corners and one inner point of every constraint table, the first, last and one inner CLK slew of every pulse-width table | 10% within 2 points (a pulse width: within 12% at the value, at least 8% or no capture 1 ps narrower) | reports/pushout.md |
+| whole timed path r1/Q, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1, r2/D with a 50% duty clock, OpenSTA against ngspice: the arrival at r2/D and the shortest period (OpenSTA's the larger of arrival plus setup and twice the larger pulse-width requirement, ngspice's where r2's clock-to-Q pushes out 10%), Q rise and fall at CLK slews 0.1 and 1.5 ns | 10% on each figure | reports/timed_path.bh_dff_tg_1.md |
 | kit median of each kit flop on its estimated netlist: constraints over all entries and over the entries on the kit's own index points, and delays and slews | 25%, 25% and 10% | reports/kit_median.md |
 
 CI does not rebuild the libraries that `make lib` commits, so every CI run gates them afresh
