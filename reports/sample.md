@@ -1,8 +1,8 @@
 # CI sample
 
-Made by `bihold sample` at ea198ab952+changes, 2026-12-20 17:31 UTC.
+Made by `bihold sample` at 20391fcc74, 2026-12-21 06:08 UTC.
 
-Characterisation at tt_025C_1v80: 674 constraint slew pairs (grid and added points), 8234 transients in their searches, 12.2 transients a pair, 22 ngspice jobs, 908 CPU seconds and 259 s of wall time. The whole sample, gates included, took 344 s of wall time.
+Characterisation at tt_025C_1v80: 674 constraint slew pairs and 40 pulse-width CLK slews (grid and added points, every state), 8776 transients in their searches, 12.3 transients a search point, 34 ngspice jobs, 2087 CPU seconds and 505 s of wall time. The whole run, gates included, took 678 s of wall time.
 
 | Cell | Kit median of constraints (%) | On the kit's own points (%) | Kit median of delays and slews (%) | Written |
 |---|---|---|---|---|
@@ -13,6 +13,8 @@ Refinement, points added a table and axis:
 
 | Cell | Table | Probes | Added data slews | Added clock slews |
 |---|---|---|---|---|
+| bh_dff_tg_1 | CLK_min_pulse_width_fall | 8 | none | 0.15 |
+| bh_dff_tg_1 | CLK_min_pulse_width_rise | 8 | none | 0.15 |
 | bh_dff_tg_1 | D_hold_rising_fall | 41 | 1.25 | none |
 | bh_dff_tg_1 | D_hold_rising_rise | 46 | none | 0.35 |
 | bh_dff_tg_1 | D_setup_rising_fall | 44 | 0.105, 1.25 | 0.03, 1.25 |
