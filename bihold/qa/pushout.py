@@ -129,10 +129,23 @@ def single_edge(time, volts, level, direction, what):
 def clock_to_q(time, clock, output, vdd, q_levels, settled=SETTLED):
     """CLK 50% to Q 50% in seconds. Q must start at its old level, cross its middle once the right way after
     the clock edge, and end at its new level."""
-    q_old, q_new = (level * vdd for level in q_levels)
     edge = single_edge(time, clock, vdd / 2, 1, "CLK")
+    when = switched(time, output, vdd, q_levels, settled)
+    if when <= edge:
+        raise CaptureError("Q switches before the clock edge")
+    return when - edge
+
+
+def switched(time, output, vdd, q_levels, settled=SETTLED, start=None):
+    """The time (s) of Q's one 50% crossing. Q must start at its old level, still hold it at start when given,
+    cross its middle once the right way, and end at its new level."""
+    q_old, q_new = (level * vdd for level in q_levels)
     if abs(output[0] - q_old) > settled * vdd:
         raise CaptureError(f"Q starts at {output[0]:.3f} V, not at its old level {q_old:.3g} V")
+    if start is not None:
+        held = float(np.interp(start, time, output))
+        if abs(held - q_old) > settled * vdd:
+            raise CaptureError(f"Q is at {held:.3f} V when the capturing edge starts, not at its old level {q_old:.3g} V")
     found = crossings(time, output, vdd / 2)
     if len(found) != 1:
         raise CaptureError(f"Q crosses its middle {len(found)} times")
@@ -141,9 +154,7 @@ def clock_to_q(time, clock, output, vdd, q_levels, settled=SETTLED):
         raise CaptureError("Q crosses its middle the wrong way")
     if abs(output[-1] - q_new) > settled * vdd:
         raise CaptureError(f"Q ends at {output[-1]:.3f} V, not at its new level {q_new:.3g} V")
-    if when <= edge:
-        raise CaptureError("Q switches before the clock edge")
-    return when - edge
+    return when
 
 
 def distance(output, vdd, stored):
@@ -161,9 +172,7 @@ def excursion(time, output, vdd, stored, settled=SETTLED):
         raise CaptureError(f"Q crosses its middle {len(found)} times while it must hold {keep:.3g} V")
     if abs(output[-1] - keep) > settled * vdd:
         raise CaptureError(f"Q ends at {output[-1]:.3f} V, not at its stored level {keep:.3g} V")
-    above = float(np.max(output)) - keep
-    below = keep - float(np.min(output))
-    return max(above, below) / vdd
+    return distance(output, vdd, stored)
 
 
 def push_out(at_value, nominal):
@@ -175,21 +184,7 @@ def push_out(at_value, nominal):
 def pulse_clock_to_q(time, output, vdd, q_levels, start, capture, settled=SETTLED):
     """Q's 50% crossing less the capture time (s). Q must start at its old level and still hold it when the
     capturing clock ramp starts, cross its middle once the right way, and end at its new level."""
-    q_old, q_new = (level * vdd for level in q_levels)
-    if abs(output[0] - q_old) > settled * vdd:
-        raise CaptureError(f"Q starts at {output[0]:.3f} V, not at its old level {q_old:.3g} V")
-    held = float(np.interp(start, time, output))
-    if abs(held - q_old) > settled * vdd:
-        raise CaptureError(f"Q is at {held:.3f} V when the capturing edge starts, not at its old level {q_old:.3g} V")
-    found = crossings(time, output, vdd / 2)
-    if len(found) != 1:
-        raise CaptureError(f"Q crosses its middle {len(found)} times")
-    when, direction = found[0]
-    if direction != (1 if q_new > q_old else -1):
-        raise CaptureError("Q crosses its middle the wrong way")
-    if abs(output[-1] - q_new) > settled * vdd:
-        raise CaptureError(f"Q ends at {output[-1]:.3f} V, not at its new level {q_new:.3g} V")
-    return when - capture
+    return switched(time, output, vdd, q_levels, settled, start) - capture
 
 
 def pulse_error(time, volts, points):

@@ -41,13 +41,31 @@ def largest(values):
     return state, values[state]
 
 
+def cell_group(library, cell):
+    try:
+        return library.group("cell", cell.name)
+    except Exception as error:
+        raise GateError(f"{cell.name}: not in the library ({error})") from None
+
+
+def written_table(library, group, cell, one):
+    """The Table a search writes: its pin's one timing group of its timing_type, and that group's one table."""
+    pins = [pin for pin in group.groups("pin") if pin.name == one.pin]
+    if len(pins) != 1:
+        raise GateError(f"{cell.name}: pin {one.pin} appears {len(pins)} times")
+    timings = [timing for timing in pins[0].groups("timing") if timing.get("timing_type") == one.timing_type]
+    if len(timings) != 1:
+        raise GateError(f"{cell.name} {one.pin}: {len(timings)} {one.timing_type} groups")
+    tables = timings[0].groups(one.table)
+    if len(tables) != 1:
+        raise GateError(f"{cell.name} {one.pin} {one.timing_type}: {len(tables)} {one.table} tables")
+    return table(library, tables[0])
+
+
 def tables_of(library, cell, names=None):
     """{written table name: Table} for every table the cell description lists, or for the named ones, read once
     for all its states; a missing table is an error."""
-    try:
-        group = library.group("cell", cell.name)
-    except Exception as error:
-        raise GateError(f"{cell.name}: not in the library ({error})") from None
+    group = cell_group(library, cell)
     found = {}
     unknown = sorted(set(names or ()) - set(cell.tables))
     if unknown:
@@ -55,17 +73,7 @@ def tables_of(library, cell, names=None):
     for table_name, searches in cell.tables.items():
         if names is not None and table_name not in names:
             continue
-        one = searches[0]
-        pins = [pin for pin in group.groups("pin") if pin.name == one.pin]
-        if len(pins) != 1:
-            raise GateError(f"{cell.name}: pin {one.pin} appears {len(pins)} times")
-        timings = [timing for timing in pins[0].groups("timing") if timing.get("timing_type") == one.timing_type]
-        if len(timings) != 1:
-            raise GateError(f"{cell.name} {one.pin}: {len(timings)} {one.timing_type} groups")
-        tables = timings[0].groups(one.table)
-        if len(tables) != 1:
-            raise GateError(f"{cell.name} {one.pin} {one.timing_type}: {len(tables)} {one.table} tables")
-        found[table_name] = table(library, tables[0])
+        found[table_name] = written_table(library, group, cell, searches[0])
         missing = [name for name in VARIABLES if name not in found[table_name].axes]
         if missing:
             raise GateError(f"{cell.name} {table_name}: the table has no axis {missing[0]}")
@@ -76,19 +84,10 @@ def pulse_tables_of(library, cell):
     """{written min_pulse_width table name: Table} of the clock pin, for every pulse the description lists."""
     if not cell.pulse_tables:
         return {}
-    group = library.group("cell", cell.name)
-    pins = [pin for pin in group.groups("pin") if pin.name == cell.clock]
-    if len(pins) != 1:
-        raise GateError(f"{cell.name}: pin {cell.clock} appears {len(pins)} times")
-    timings = [timing for timing in pins[0].groups("timing") if timing.get("timing_type") == pulsewidth.TIMING_TYPE]
-    if len(timings) != 1:
-        raise GateError(f"{cell.name} {cell.clock}: {len(timings)} {pulsewidth.TIMING_TYPE} groups")
+    group = cell_group(library, cell)
     found = {}
     for table_name, searches in cell.pulse_tables.items():
-        tables = timings[0].groups(searches[0].table)
-        if len(tables) != 1:
-            raise GateError(f"{cell.name} {cell.clock} {pulsewidth.TIMING_TYPE}: {len(tables)} {searches[0].table} tables")
-        found[table_name] = table(library, tables[0])
+        found[table_name] = written_table(library, group, cell, searches[0])
         if list(found[table_name].axes) != [PULSE_VARIABLE]:
             raise GateError(f"{cell.name} {table_name}: the table's axes are {list(found[table_name].axes)}, "
                             f"not {PULSE_VARIABLE} alone")
