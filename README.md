@@ -179,6 +179,29 @@ min for the committed-library gate (72 ngspice jobs, 924 CPU seconds, all 28 tab
 within their bounds). The sample measured the same 674 constraint slew pairs as at d0c4e24, with 8242
 transients against 8234 there, because the tight end of a hold search now lies further out.
 
+The committed sample was rebuilt by `make cisample` at 20391fc with bh_dff_tg_1's minimum pulse width of CLK
+(`reports/unseen.md`, `reports/pushout.md`, `reports/timed_path.bh_dff_tg_1.md`). Its characterisation measured the
+same 674 constraint slew pairs and 40 pulse-width CLK slews (two tables, each with D at 1 and at 0, refinement
+adding 0.15 ns to both) in 8776 transients and 2087 CPU seconds, against 8242 transients without the pulse widths.
+The written high pulse is 161 ps at 0.01 ns CLK slew and 1393 ps at 1.5 ns, the low pulse 235 and 1451 ps. The 18
+unseen pulse-width points are within 1.93 ps of a fresh search (bound 3 ps), and the six push-out points pass, the
+low pulse at 0.75 and 1.5 ns at a cliff (8.79% and 8.09% at the width, no capture 1 ps narrower). signoff's arcs
+check works the cell at each pulse width at 0.01 ns and disturbs it 30% short of it.
+
+The whole timed path of that run, r1/Q through inv_1 and buf_1 to r2/D with a 50% duty clock, agrees with ngspice
+within 3.07% on the arrival and 5.79% on the shortest period. At 0.1 ns CLK slew OpenSTA's period is 3.35% (Q rise,
+set by arrival plus setup) and 5.79% (Q fall, set by pulse width by 1.6 ps) shorter than ngspice's, at which r2's
+clock-to-Q pushes out 10%. A setup that grows as the low phase shrinks would give that sign; this run did not
+measure r2's setup inside the path. At 1.5 ns the period is set by the low pulse width (2 x 1.451 ns) and agrees
+within 0.28%, ngspice's capture failing at a cliff at the same period. Each kit gate's Liberty arc differs from its
+estimated netlist by up to 13.7% (inv_1 fall) and 11.5% (buf_1 fall), and the flop's clock-to-Q by 0.2%.
+
+`python -m bihold.qa.kitmedian pulses` (`make kitpulses`) at 2d620b3 searched dfxtp_1's pulse widths on its
+estimated netlist (a diagnosis, not written into any library): at 0.01 ns CLK slew they are 2.2 ps narrower (high)
+and 8.6 ps wider (low) than the kit's. At 0.5 and 1.5 ns the kit's values are the full ramp of the slew within 1 fs, a
+pulse that reaches the rail, and ours are the narrowest pulse that still captures, 32 to 44% narrower
+(`reports/kit_median.md`).
+
 The committed libraries of `make lib` were written and gated at 03d7913 (`bihold lib --from-raw`) from the raw
 results of two characterisation runs on this machine: our two flops at 7c00c70 (a run of all four cells, 3142
 constraint slew pairs in every state, 39872 transients, 10305 CPU seconds, 27 min on seven workers) and the two
