@@ -1,4 +1,5 @@
 import io
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,12 +12,14 @@ from bihold.char.cell import ROOT, load_named
 from bihold.liberty import Table
 from bihold.qa import committed, pushout, unseen
 
-from test_pushout import VDD, made_up, switch_q, write_wave
+from test_pushout import PULSE_CORNER, VDD, made_up, pulse_level, switch_q, write_wave
 from test_unseen import finished_search
 
 GATES = Path(__file__).parent / "cases" / "committed" / "gates.lib"
 SAMPLE = ROOT / "liberty" / "cisample_tt_025C_1v80.lib"
 LIBRARY = "liberty/gates_tt_025C_1v80.lib"
+SAMPLE_NAME = "liberty/cisample_tt_025C_1v80.lib"
+HIGH, LOW = "CLK_min_pulse_width_rise", "CLK_min_pulse_width_fall"
 
 
 def tree(tmp_path, source=GATES, name=LIBRARY):
@@ -26,6 +29,16 @@ def tree(tmp_path, source=GATES, name=LIBRARY):
     points = tmp_path / "points.toml"
     points.write_text(committed.points_text([tmp_path / name], root=tmp_path))
     return points
+
+
+def sample_tree(tmp_path):
+    """A project folder with a copy of the CI sample library cut to bh_dff_tg_1, and its point file."""
+    text = SAMPLE.read_text()
+    kit = liberty.read(SAMPLE).group("cell", "sky130_fd_sc_hd__dfxtp_1")
+    lines = text.splitlines(keepends=True)
+    source = tmp_path / "source.lib"
+    source.write_text("".join(lines[:kit.line - 1] + lines[kit.end_line:]))
+    return tree(tmp_path / "clean", source, SAMPLE_NAME)
 
 
 def failures(tmp_path, points):
@@ -54,6 +67,23 @@ def test_an_index_without_a_second_interval_fails():
     table = Table({"constrained_pin_transition": [0.01, 1.5], "related_pin_transition": [0.01, 0.5, 1.5]}, [[0.0] * 3] * 2)
     with pytest.raises(committed.CommittedError, match="no second interval"):
         committed.table_points(table)
+
+
+def test_pulse_points_one_third_into_the_second_and_last_clock_intervals_and_the_grid_point():
+    table = Table({"related_pin_transition": [0.01, 0.05, 0.2, 0.5, 1.5]}, [0.16, 0.17, 0.24, 0.52, 1.39])
+    points = committed.pulse_points(table)
+    assert points == {"a": {"clock_slew": 0.1, "clock_interval": [0.05, 0.2]},
+                      "b": {"clock_slew": 0.833333, "clock_interval": [0.5, 1.5]},
+                      "grid": {"clock_slew": 0.5, "clock_index": 3}}
+    assert committed.points_of(HIGH, table) == points
+
+
+@pytest.mark.parametrize("axes, match", [
+    ({"related_pin_transition": [0.01, 1.5]}, "no second interval"),
+    ({"constrained_pin_transition": [0.01, 0.5, 1.5]}, "expected related_pin_transition alone")])
+def test_a_pulse_index_without_a_second_interval_or_on_the_data_axis_fails(axes, match):
+    with pytest.raises(committed.CommittedError, match=match):
+        committed.pulse_points(Table(axes, [0.2] * len(next(iter(axes.values())))))
 
 
 def test_the_point_file_says_how_it_was_made_and_reads_back(tmp_path):
@@ -128,6 +158,140 @@ def test_a_committed_library_the_list_leaves_out_fails(tmp_path):
     shutil.copy(GATES, tmp_path / "liberty" / "cisample_tt_025C_1v80.lib")
     assert failures(tmp_path, points) == [
         "FAIL liberty/other_tt_025C_1v80.lib - - -: a committed library that the point file does not list"]
+
+
+# PULSE-WIDTH TABLES OF THE SAMPLE
+
+def pulse_group(path, edge):
+    [timing] = [timing for cell in liberty.read(path).groups("cell") if cell.name == "bh_dff_tg_1"
+                for pin in cell.groups("pin") if pin.name == "CLK" for timing in pin.groups("timing")
+                if timing.get("timing_type") == "min_pulse_width"]
+    [group] = timing.groups(f"{edge}_constraint")
+    return group
+
+
+def entry(points, table):
+    [found] = [one for one in points.read_text().split("\n\n") if f'table = "{table}"' in one]
+    return found
+
+
+def edit_entry(points, table, pattern, replacement):
+    old = entry(points, table)
+    new, count = re.subn(pattern, replacement, old, count=1)
+    assert count == 1, pattern
+    edit(points, old, new)
+
+
+def test_the_pulse_tables_of_the_sample_are_listed_with_a_clock_slew_alone(tmp_path):
+    points = sample_tree(tmp_path)
+    library = tmp_path / "clean" / SAMPLE_NAME
+    listed = {one.table: one for one in committed.read_points(points)}
+    assert sorted(listed) == sorted([HIGH, LOW, "D_setup_rising_rise", "D_setup_rising_fall", "D_hold_rising_rise",
+                                     "D_hold_rising_fall"])
+    for name, edge in ((HIGH, "rise"), (LOW, "fall")):
+        clock = [float(value) for value in liberty.table(liberty.read(library), pulse_group(library, edge)).axes["related_pin_transition"]]
+        grid = pushout.inner_index(clock)
+        assert listed[name].points == {
+            "a": {"clock_slew": pytest.approx(clock[1] + (clock[2] - clock[1]) / 3, rel=1e-5), "clock_interval": clock[1:3]},
+            "b": {"clock_slew": pytest.approx(clock[-2] + (clock[-1] - clock[-2]) / 3, rel=1e-5), "clock_interval": clock[-2:]},
+            "grid": {"clock_slew": clock[grid], "clock_index": grid}}
+    assert "grid = { clock_slew = " in entry(points, HIGH) and "data" not in entry(points, LOW)
+    assert failures(tmp_path / "clean", points) == []
+
+
+def test_a_stale_pulse_point_fails(tmp_path):
+    points = sample_tree(tmp_path)
+    library = tmp_path / "clean" / SAMPLE_NAME
+    group = pulse_group(library, "rise")
+    lines = library.read_text().splitlines(keepends=True)
+    [at] = [at for at in range(group.line - 1, group.end_line) if "index_1 (" in lines[at]]
+    clock = [float(value) for value in re.search(r'"([^"]*)"', lines[at])[1].split(",")]
+    listed = f"{clock[1] + (clock[2] - clock[1]) / 3:.6g}"
+    clock[1] = (clock[1] + clock[2]) / 2
+    lines[at] = re.sub(r'"[^"]*"', '"' + ", ".join(f"{value:g}" for value in clock) + '"', lines[at])
+    library.write_text("".join(lines))
+    [line] = failures(tmp_path / "clean", points)
+    assert line.startswith(f"FAIL {SAMPLE_NAME} bh_dff_tg_1 {HIGH} point A: the list has point A at CLK {float(listed):g} ns, "
+                           "one third into [")
+    assert f"the written index gives point A at CLK {clock[1] + (clock[2] - clock[1]) / 3:.6g} ns, one third into " \
+           f"[{clock[1]:g}, {clock[2]:g}]" in line
+
+
+def test_a_pulse_grid_point_moved_in_the_list_fails(tmp_path):
+    points = sample_tree(tmp_path)
+    index = int(re.search(r"clock_index = (\d+)", entry(points, LOW))[1])
+    edit_entry(points, LOW, rf"clock_index = {index} }}", f"clock_index = {index - 1} }}")
+    [line] = failures(tmp_path / "clean", points)
+    assert line.startswith(f"FAIL {SAMPLE_NAME} bh_dff_tg_1 {LOW} the push-out grid point: the list has the push-out grid "
+                           f"point ({index - 1}) at CLK ")
+    assert "is no longer the inner grid point of the written index" in line
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (r"a = \{ clock_slew = ", "a = { data_slew = 0.1, clock_slew = "),           # a data slew in a pulse point
+    (r"grid = \{ clock_slew = ", "grid = { data_slew = 0.75, clock_slew = "),
+    (r"b = \{ clock_slew = ", "b = { clock_slew = -"),
+    (r"clock_interval = \[([0-9.e-]+), [0-9.e-]+\]", r"clock_interval = [\1]"),
+    (r"clock_index = (\d+)", r"clock_index = \1.0"),
+    (r", clock_index = \d+", ""),
+    (r"grid = \{", "grid = {{"),
+])
+def test_a_garbled_pulse_point_fails(tmp_path, pattern, replacement):
+    points = sample_tree(tmp_path)
+    edit_entry(points, HIGH, pattern, replacement)
+    with pytest.raises(committed.CommittedError):
+        committed.read_points(points)
+    out = io.StringIO()
+    assert committed.check(points, 1, tmp_path / "clean", tmp_path / "build", out) == 1
+    assert out.getvalue().startswith("FAIL committed-library gate cannot run: ")
+
+
+def test_a_pulse_table_written_but_not_listed_fails_by_name(tmp_path):
+    points = sample_tree(tmp_path)
+    edit(points, entry(points, LOW) + "\n\n", "")
+    assert failures(tmp_path / "clean", points) == [
+        f"FAIL {SAMPLE_NAME} bh_dff_tg_1 {LOW} -: a written table that the point file does not name"]
+
+
+def test_a_pulse_table_listed_but_not_written_fails_by_name(tmp_path):
+    points = sample_tree(tmp_path)
+    library = tmp_path / "clean" / SAMPLE_NAME
+    group = pulse_group(library, "fall")
+    lines = library.read_text().splitlines(keepends=True)
+    library.write_text("".join(lines[:group.line - 1] + lines[group.end_line:]))
+    assert failures(tmp_path / "clean", points) == [
+        f"FAIL {SAMPLE_NAME} bh_dff_tg_1 {LOW} -: a listed table that the library does not hold",
+        f"FAIL {SAMPLE_NAME} bh_dff_tg_1 {LOW} -: the cell description lists it, the library does not hold it"]
+
+
+def test_a_pulse_table_the_description_does_not_list_fails_by_name(tmp_path):
+    points = sample_tree(tmp_path)
+
+    def loader(name):
+        cell = load_named(name)
+        cell.pulses = [one for one in cell.pulses if one.edge == "rise"]
+        return cell
+
+    _, found = committed.plan(committed.read_points(points), tmp_path / "clean", loader)
+    assert found == [f"FAIL {SAMPLE_NAME} bh_dff_tg_1 {LOW} -: written, but not in the cell description"]
+
+
+def test_another_timing_group_with_a_constraint_table_still_fails_by_name(tmp_path):
+    points = sample_tree(tmp_path)
+    library = tmp_path / "clean" / SAMPLE_NAME
+    edit(library, "timing_type : min_pulse_width;", "timing_type : recovery_rising;")
+    with pytest.raises(committed.CommittedError, match="bh_dff_tg_1 CLK: no search is defined for a recovery_rising "
+                                                       "rise_constraint table"):
+        committed.points_text([library], root=tmp_path / "clean")
+    assert failures(tmp_path / "clean", points) == [
+        f"FAIL {SAMPLE_NAME} - - -: bh_dff_tg_1 CLK: no search is defined for a recovery_rising rise_constraint table"]
+
+
+def test_the_plant_refuses_a_pulse_table(tmp_path):
+    points = sample_tree(tmp_path)
+    with pytest.raises(committed.CommittedError, match="not a pulse width"):
+        committed.plant(tmp_path / "clean" / SAMPLE_NAME, "bh_dff_tg_1", HIGH, points, -5.0, tmp_path / "planted.lib",
+                        root=tmp_path / "clean")
 
 
 @pytest.mark.parametrize("change", [
@@ -234,17 +398,62 @@ def test_a_failed_search_of_one_state_fails_the_table(tmp_path):
     assert line == f"FAIL {LIBRARY} bh_sdff_tg_1 SE_setup_rising_rise: not judged, see the fail lines"
 
 
+def judged_pulse(tmp_path, direct, delays):
+    """Fail lines and table lines of bh_dff_tg_1 CLK_min_pulse_width_rise, written 170 ps at A and 1100 ps at B,
+    from each data level's direct widths ({level: (A, B) in ps}) and its clock-to-Q (ps) in the push-out runs at
+    the written width and 1 ps narrower, None where Q is not captured; nominal 200 ps."""
+    cell = load_named("bh_dff_tg_1")
+    points = [(None, 0.0666667), (None, 1.16667)]
+    listed = committed.Listed(SAMPLE_NAME, cell.name, HIGH, {})
+    library = committed.Library(SAMPLE_NAME, corner=PULSE_CORNER, cells={cell.name: cell}, good={(cell.name, HIGH): listed})
+    table = unseen.Planned(cell, HIGH, points, [170.0, 1100.0])
+    finished, planned_pushout = [], []
+    for one in cell.pulse_tables[HIGH]:
+        finished.append(finished_search(direct[one.state], points))
+    for one in cell.pulse_tables[HIGH]:
+        at_value, narrower = delays[one.state]
+        planned, runs, done = pulse_level(tmp_path / one.name, one, {"relaxed": 200.0, "value": at_value, "narrower": narrower})
+        planned_pushout.append((planned, None, runs))
+        finished.append(done)
+    planned = committed.Planned(library, [(table, {one.state: None for one in cell.pulse_tables[HIGH]})], planned_pushout, [])
+    found = []
+    lines = committed.judge(planned, iter(finished), found)
+    return found, lines
+
+
+@pytest.mark.parametrize("order", [("D1", "D0"), ("D0", "D1")])
+def test_a_pulse_table_line_gives_the_push_out_at_the_width_and_1_ps_narrower(tmp_path, order):
+    first, second = order
+    direct = {first: (171.5, 1098.0), second: (169.0, 1101.0)}
+    delays = {first: (210.0, None), second: (204.0, 206.0)}
+    found, [line] = judged_pulse(tmp_path, direct, delays)
+    assert found == []
+    assert line == (f"pass {SAMPLE_NAME} bh_dff_tg_1 {HIGH}: worst error -1.50 ps at A (bound 3.00 ps), push-out 5.00% "
+                    f"(no capture 1 ps narrower) at the grid point; set by A {first}, B {second}, grid {first}")
+
+
+@pytest.mark.parametrize("order", [("D1", "D0"), ("D0", "D1")])
+def test_a_pulse_width_captured_1_ps_narrower_fails_at_the_grid_point(tmp_path, order):
+    first, second = order
+    direct = {first: (168.0, 1099.0), second: (167.0, 1098.5)}
+    delays = {first: (210.0, 215.8), second: (204.0, 206.0)}
+    found, [line] = judged_pulse(tmp_path, direct, delays)
+    levels = {first: "5.00 / 7.90", second: "2.00 / 3.00"}
+    assert found == [f"FAIL {SAMPLE_NAME} bh_dff_tg_1 {HIGH} the push-out grid point: push-out 5.00% (7.90% 1 ps narrower) "
+                     f"at the written width 0.20000 ns ({', '.join(f'{level} {levels[level]}' for level in ('D1', 'D0'))} %)"]
+    assert line == (f"FAIL {SAMPLE_NAME} bh_dff_tg_1 {HIGH}: worst error +2.00 ps at A (bound 3.00 ps), push-out 5.00% "
+                    f"(7.90% 1 ps narrower) at the grid point; set by A {first}, B {first}, grid {first}")
+
+
+def test_a_pulse_width_over_its_bound_at_b_fails_at_that_point(tmp_path):
+    found, [line] = judged_pulse(tmp_path, {"D1": (170.0, 1103.1), "D0": (169.0, 1096.0)},
+                                 {"D1": (210.0, None), "D0": (204.0, None)})
+    assert found == [f"FAIL {SAMPLE_NAME} bh_dff_tg_1 {HIGH} point B: written 1100.00 ps, largest direct 1103.10 ps "
+                     "(D1 1103.10, D0 1096.00 ps), error -3.10 ps over the bound 3.00 ps"]
+    assert line.startswith(f"FAIL {SAMPLE_NAME} bh_dff_tg_1 {HIGH}: worst error -3.10 ps at B")
+
+
 # THE PLANTED FAULT
-
-def sample_tree(tmp_path):
-    """A project folder with a copy of the CI sample library cut to bh_dff_tg_1, and its point file."""
-    text = SAMPLE.read_text()
-    kit = liberty.read(SAMPLE).group("cell", "sky130_fd_sc_hd__dfxtp_1")
-    lines = text.splitlines(keepends=True)
-    source = tmp_path / "source.lib"
-    source.write_text("".join(lines[:kit.line - 1] + lines[kit.end_line:]))
-    return tree(tmp_path / "clean", source, "liberty/cisample_tt_025C_1v80.lib")
-
 
 def apply(patch, folder, source):
     (folder / "liberty").mkdir(parents=True)
@@ -281,8 +490,48 @@ def test_an_entry_moved_5_ps_fails_the_gate(tmp_path):
     assert [line.split(":")[0] for line in fails] == [
         "FAIL liberty/cisample_tt_025C_1v80.lib bh_dff_tg_1 D_setup_rising_rise the push-out grid point",
         "FAIL liberty/cisample_tt_025C_1v80.lib bh_dff_tg_1 D_setup_rising_rise"]
-    assert sum(line.startswith("pass liberty/cisample_tt_025C_1v80.lib bh_dff_tg_1 ") for line in lines) == 3
-    assert lines[-1].startswith("committed-library gate: 4 listed tables of 1 libraries, 4 searched, 1 failures; 8 ngspice jobs")
+    passed = [line.split(":")[0].split()[-1] for line in lines if line.startswith(f"pass {SAMPLE_NAME} bh_dff_tg_1 ")]
+    assert sorted(passed) == sorted([HIGH, LOW, "D_setup_rising_fall", "D_hold_rising_rise", "D_hold_rising_fall"])
+    assert lines[-1].startswith("committed-library gate: 6 listed tables of 1 libraries, 6 searched, 1 failures; 16 ngspice jobs")
+
+
+def test_pulse_tables_are_searched_at_a_and_b_and_pushed_out_at_the_grid_library_by_library(tmp_path, monkeypatch):
+    from bihold.char import study
+    from bihold.char.cell import Cell
+
+    monkeypatch.setattr(Cell, "simulated_netlist", lambda self, name: tmp_path / "cell.spice")
+    sample = tmp_path / "clean" / SAMPLE_NAME
+    points = sample_tree(tmp_path)
+    shutil.copy(GATES, tmp_path / "clean" / LIBRARY)
+    points.write_text(committed.points_text([sample, tmp_path / "clean" / LIBRARY], root=tmp_path / "clean"))
+    libraries, found = committed.plan(committed.read_points(points), tmp_path / "clean")
+    assert found == [] and [library.name for library in libraries] == [SAMPLE_NAME, LIBRARY]
+    settings, _ = study.load_grid()
+    planned = [committed.jobs_of(library, settings, tmp_path / "build") for library in libraries]
+
+    # written widths by lookup, B in the last CLK-slew interval of a table whose entries all differ
+    listed = libraries[0].good[("bh_dff_tg_1", HIGH)].points
+    [(table, jobs)] = [(table, jobs) for table, jobs in planned[0].unseen if table.table == HIGH]
+    written = liberty.table(liberty.read(sample), pulse_group(sample, "rise"))
+    values = [float(value) for value in written.values]
+    assert len(set(values)) == len(values)
+    assert table.points == [(None, listed["a"]["clock_slew"]), (None, listed["b"]["clock_slew"])]
+    share = (listed["b"]["clock_slew"] - listed["b"]["clock_interval"][0]) / (listed["b"]["clock_interval"][1] - listed["b"]["clock_interval"][0])
+    assert table.written[1] == pytest.approx(1000 * (values[-2] + (values[-1] - values[-2]) * share), rel=1e-9)
+    assert sorted(jobs) == ["D0", "D1"] and all(job.meta["pairs"] == [list(pair) for pair in table.points] for job in jobs.values())
+    pulses = [(one.constraint.name, [(point.index, point.data_slew, point.clock_slew) for point in one.points])
+              for one, _, _ in planned[0].pushout if one.constraint.kind == "pulse"]
+    grid = (listed["grid"]["clock_index"],), None, listed["grid"]["clock_slew"]
+    assert pulses == [(f"{HIGH}_D1", [grid]), (f"{HIGH}_D0", [grid]), (f"{LOW}_D1", [grid]), (f"{LOW}_D0", [grid])]
+    assert planned[0].failed == [] and planned[1].failed == []
+
+    assert [len(one.unseen) for one in planned] == [6, 20]
+    assert [sum(len(by_state) for _, by_state in one.unseen) for one in planned] == [8, 28]
+    assert [len(one.pushout) for one in planned] == [8, 28]
+    kinds = [job.folder.relative_to(tmp_path / "build").parts[:2] for job in committed.ordered_jobs(planned)]
+    stems = [Path(SAMPLE_NAME).stem, Path(LIBRARY).stem]
+    assert kinds == ([(stems[0], "unseen")] * 8 + [(stems[0], "pushout")] * 8 + [(stems[1], "unseen")] * 28
+                     + [(stems[1], "pushout")] * 28)
 
 
 def test_jobs_run_in_the_order_judge_takes_them_library_by_library():

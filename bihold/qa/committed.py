@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from bihold import liberty
-from bihold.char import grids, study
+from bihold.char import grids, pulsewidth, study
 from bihold.char.cell import ROOT, CellError, load_named
 from bihold.char.corner import CornerError, from_kit
 from bihold.char.runner import JobError, run_all
@@ -27,6 +27,8 @@ TABLES = ("rise_constraint", "fall_constraint")
 POINT_KEYS = {"a": ("data_slew", "clock_slew", "data_interval", "clock_interval"),
               "b": ("data_slew", "clock_slew", "data_interval", "clock_interval"),
               "grid": ("data_slew", "clock_slew", "data_index", "clock_index")}
+PULSE_POINT_KEYS = {"a": ("clock_slew", "clock_interval"), "b": ("clock_slew", "clock_interval"),
+                    "grid": ("clock_slew", "clock_index")}
 POINT_NAMES = {"a": "point A", "b": "point B", "grid": "the push-out grid point"}
 
 
@@ -59,7 +61,41 @@ def table_points(table):
     return points
 
 
+def pulse_points(table):
+    """{"a", "b", "grid"} of a written min_pulse_width table: A one third into the second CLK-slew interval, B one
+    third into the last, and the push-out check's inner CLK slew."""
+    if list(table.axes) != [unseen.PULSE_VARIABLE]:
+        raise CommittedError(f"table variables {list(table.axes)}, expected {unseen.PULSE_VARIABLE} alone")
+    clock = [float(value) for value in table.axes[unseen.PULSE_VARIABLE]]
+    if len(clock) < 3:
+        raise CommittedError(f"an index of {len(clock)} points has no second interval and no inner point")
+    points = {}
+    for name, j in (("a", 1), ("b", len(clock) - 2)):
+        y, clock_interval = _third(clock, j)
+        points[name] = {"clock_slew": y, "clock_interval": clock_interval}
+    j = pushout.inner_index(clock)
+    points["grid"] = {"clock_slew": clock[j], "clock_index": j}
+    return points
+
+
+def is_pulse(table_name):
+    return table_name.endswith(tuple(f"_{pulsewidth.TIMING_TYPE}_{edge}" for edge in pulsewidth.PULSES.values()))
+
+
+def keys_of(table_name):
+    return PULSE_POINT_KEYS if is_pulse(table_name) else POINT_KEYS
+
+
+def points_of(table_name, table):
+    return (pulse_points if is_pulse(table_name) else table_points)(table)
+
+
 def point_text(name, point):
+    if "data_slew" not in point:
+        if name == "grid":
+            return f"{POINT_NAMES[name]} ({point['clock_index']}) at CLK {point['clock_slew']:g} ns"
+        return (f"{POINT_NAMES[name]} at CLK {point['clock_slew']:g} ns, one third into "
+                f"[{point['clock_interval'][0]:g}, {point['clock_interval'][1]:g}]")
     if name == "grid":
         return (f"{POINT_NAMES[name]} ({point['data_index']},{point['clock_index']}) at D {point['data_slew']:g} ns, "
                 f"CLK {point['clock_slew']:g} ns")
@@ -80,9 +116,9 @@ def same_point(listed, expected):
 # WRITTEN TABLES OF A LIBRARY
 
 def written_tables(library):
-    """{cell: {table name: Table}} of every setup and hold table of every cell, named as the cell descriptions
-    name them (PIN_TIMINGTYPE_EDGE). Any other timing group with a constraint table is an error, because no search
-    is defined for it."""
+    """{cell: {table name: Table}} of every setup, hold and min_pulse_width table of every cell, named as the cell
+    descriptions name them (PIN_TIMINGTYPE_EDGE). Any other timing group with a constraint table is an error,
+    because no search is defined for it."""
     found = {}
     for cell in library.groups("cell"):
         tables = found.setdefault(cell.name, {})
@@ -91,7 +127,7 @@ def written_tables(library):
                 kind = str(timing.get("timing_type", ""))
                 for table_kind in TABLES:
                     for group in timing.groups(table_kind):
-                        if not kind.startswith(CONSTRAINT_KINDS):
+                        if not kind.startswith(CONSTRAINT_KINDS) and kind != pulsewidth.TIMING_TYPE:
                             raise CommittedError(f"{cell.name} {pin.name}: no search is defined for a {kind or 'combinational'} "
                                                  f"{table_kind} table")
                         name = f"{pin.name}_{kind}_{table_kind.split('_')[0]}"
@@ -118,12 +154,13 @@ def points_text(libraries, root=ROOT):
         for cell, tables in written_tables(library).items():
             for table_name, table in tables.items():
                 try:
-                    points = table_points(table)
+                    points = points_of(table_name, table)
                 except (CommittedError, pushout.PushoutError) as error:
                     raise CommittedError(f"{name} {cell} {table_name}: {error}") from None
+                keys = keys_of(table_name)
                 lines += ["[[table]]", f'library = "{name}"', f'cell = "{cell}"', f'table = "{table_name}"']
                 for key, point in points.items():
-                    lines.append(f"{key} = {{ " + ", ".join(f"{item} = {toml_value(point[item])}" for item in POINT_KEYS[key]) + " }")
+                    lines.append(f"{key} = {{ " + ", ".join(f"{item} = {toml_value(point[item])}" for item in keys[key]) + " }")
                 lines.append("")
     return "\n".join(lines)
 
@@ -146,7 +183,7 @@ class Listed:
 
 def read_points(path):
     """[Listed] from a point file; a missing or garbled file, a missing or mistyped key, or a table listed twice is
-    an error."""
+    an error. A min_pulse_width table's points have a CLK slew alone."""
     path = Path(path)
     if not path.is_file():
         raise CommittedError(f"no point file {path}: run python -m bihold.qa.committed points LIBRARY...")
@@ -164,7 +201,7 @@ def read_points(path):
                                  f"{sorted({'library', 'cell', 'table', *POINT_KEYS})}")
         if not all(isinstance(entry[key], str) and entry[key] for key in ("library", "cell", "table")):
             raise CommittedError(f"{spot}: library, cell and table must be names")
-        for name, keys in POINT_KEYS.items():
+        for name, keys in keys_of(entry["table"]).items():
             point = entry[name]
             if not isinstance(point, dict) or set(point) != set(keys):
                 raise CommittedError(f"{spot}: {name} must hold {', '.join(keys)}")
@@ -200,6 +237,11 @@ class Library:
 
 def fail(failures, library, cell, table, point, reason):
     failures.append(f"FAIL {library} {cell} {table} {point}: {reason}")
+
+
+def described(cell):
+    """{table name: [its searches]} of every setup, hold and min_pulse_width table the description lists."""
+    return {**cell.tables, **cell.pulse_tables}
 
 
 def plan(listed, root=ROOT, loader=load_named):
@@ -252,16 +294,16 @@ def plan(listed, root=ROOT, loader=load_named):
                 fail(failures, name, cell_name, "-", "-", str(error))
                 continue
             library.cells[cell_name] = cell
-            for table_name in sorted(set(cell.tables) - set(tables)):
+            for table_name in sorted(set(described(cell)) - set(tables)):
                 fail(failures, name, cell_name, table_name, "-", "the cell description lists it, the library does not hold it")
-            for table_name in sorted(set(tables) - set(cell.tables)):
+            for table_name in sorted(set(tables) - set(described(cell))):
                 fail(failures, name, cell_name, table_name, "-", "written, but not in the cell description")
 
         for one in entries:
-            if one.cell not in library.cells or one.table not in written.get(one.cell, {}) or one.table not in library.cells[one.cell].tables:
+            if one.cell not in library.cells or one.table not in written.get(one.cell, {}) or one.table not in described(library.cells[one.cell]):
                 continue
             try:
-                expected = table_points(written[one.cell][one.table])
+                expected = points_of(one.table, written[one.cell][one.table])
             except (CommittedError, pushout.PushoutError) as error:
                 fail(failures, name, one.cell, one.table, "-", str(error))
                 continue
@@ -288,26 +330,31 @@ class Planned:
     failed: list        # pushout's failed rows
 
 
+def slews(point):
+    """(data slew, clock slew) of a listed point, data slew None for a pulse width."""
+    return point.get("data_slew"), point["clock_slew"]
+
+
 def jobs_of(library, settings, build):
-    """The searches at A and B (one job a state, both points in one session) and the push-out runs at the grid
-    point (one job a state) of every good table of a library."""
+    """The searches at A and B (one job a state or data level, both points in one session) and the push-out runs
+    at the grid point (one job a state or data level) of every good table of a library."""
     cells = sorted({cell for cell, _ in library.good})
-    searched = {key: [(one.points["a"]["data_slew"], one.points["a"]["clock_slew"]),
-                      (one.points["b"]["data_slew"], one.points["b"]["clock_slew"])] for key, one in library.good.items()}
-    grid = {key: [(one.points["grid"]["data_slew"], one.points["grid"]["clock_slew"])] for key, one in library.good.items()}
+    searched = {key: [slews(one.points["a"]), slews(one.points["b"])] for key, one in library.good.items()}
+    grid = {key: [slews(one.points["grid"])] for key, one in library.good.items()}
     folder = Path(build) / Path(library.name).stem
     planned = unseen.plan(library.group, cells, library.corner, settings, folder / "unseen", searched,
                           loader=library.cells.__getitem__)
     searches, failed = pushout.plan(library.group, cells, loader=library.cells.__getitem__, points=grid)
     runs = []
     for one in searches:
-        job, made = pushout.table_job(one, library.corner, settings, folder / "pushout" / one.cell.name / one.constraint.name)
+        job, made = pushout.job_of(one, library.corner, settings, folder / "pushout" / one.cell.name / one.constraint.name)
         runs.append((one, job, made))
     return Planned(library, planned, runs, failed)
 
 
 def table_line(library, cell, table, outcome, rows, row, failures):
-    """The table's line, with the worst unseen error and its sign, after fail lines for each point that misses."""
+    """The table's line, with the worst unseen error and its sign, after fail lines for each point that misses. A
+    pulse width's push-out is given at the written width and TIGHTER_PS narrower."""
     for name, at in (("A", 0), ("B", 1)):
         one = rows[at]
         if not one["passes"]:
@@ -315,14 +362,19 @@ def table_line(library, cell, table, outcome, rows, row, failures):
                  f"written {one['written_ps']:.2f} ps, largest direct {one['direct_ps']:.2f} ps"
                  + (f" ({unseen.states_text(one)} ps)" if len(one["states"]) > 1 else "")
                  + f", error {one['error_ps']:+.2f} ps over the bound {one['bound_ps']:.2f} ps")
+    pulse = pushout.is_pulse(row)
     figure = "-" if row.measure is None else f"{100 * row.measure:.2f}%"
     name = "push-out" if outcome == "switch" else "excursion"
-    if outcome == "keep" and row.tighter is not None:
+    if pulse and row.tighter is not None:
+        narrower = pushout.narrower_text(row.tighter) + ("" if row.tighter == pushout.NO_CAPTURE else "%")
+        figure += f" ({narrower} {pushout.TIGHTER_PS:g} ps narrower)"
+    elif outcome == "keep" and row.tighter is not None:
         figure += f" ({100 * row.tighter:.2f}% {pushout.TIGHTER_PS:g} ps tighter)"
     if row.verdict != "pass":
+        states = pushout.levels_text(row) if pulse else pushout.states_text(row)
         fail(failures, library, cell, table, "the push-out grid point",
-             f"{name} {figure} at the written value {pushout._number(row.value, '{:.5f}')} ns"
-             + (f" ({pushout.states_text(row)} %)" if row.states else "") + (f"; {row.note}" if row.note else ""))
+             f"{name} {figure} at the written {'width' if pulse else 'value'} {pushout._number(row.value, '{:.5f}')} ns"
+             + (f" ({states} %)" if row.states else "") + (f"; {row.note}" if row.note else ""))
     worst = unseen.worst(rows)
     label = "A" if worst is rows[0] else "B"
     states = ""
@@ -359,7 +411,7 @@ def judge(planned, finished, failures):
     except pushout.PushoutError as error:
         fail(failures, library.name, "-", "-", "the push-out grid point", str(error))
         merged = []
-    names = {pushout.table_label(cell.tables[table][0]): table for cell_name, table in library.good
+    names = {pushout.table_label(described(cell)[table][0]): table for cell_name, table in library.good
              for cell in [library.cells[cell_name]]}
     pushout_rows = {}
     for row in merged + planned.failed:
@@ -375,7 +427,7 @@ def judge(planned, finished, failures):
         if rows is None or row is None:
             lines.append(f"FAIL {library.name} {cell} {table}: not judged, see the fail lines")
             continue
-        outcome = library.cells[cell].tables[table][0].outcome
+        outcome = described(library.cells[cell])[table][0].outcome
         lines.append(table_line(library.name, cell, table, outcome, rows, row, failures))
     return lines
 
@@ -421,6 +473,8 @@ def plant(library_path, cell, table, points_file, shift_ps, output, root=ROOT):
     file) moved by shift_ps, and returns the patch from the library to that copy, for `patch -p1` in a folder that
     holds a copy of the library at its path in root."""
     name = relative(library_path, root)
+    if is_pulse(table):
+        raise CommittedError(f"{table}: the planted fault moves a setup or hold entry, not a pulse width")
     entries = [one for one in read_points(points_file) if (one.library, one.cell, one.table) == (name, cell, table)]
     if len(entries) != 1:
         raise CommittedError(f"{points_file} lists {name} {cell} {table} {len(entries)} times")

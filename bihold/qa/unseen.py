@@ -106,13 +106,15 @@ class Planned:
 
 def plan(library, cell_names, corner, settings, folder, points=None, loader=load_named):
     """[(planned table, {state: job})]: the direct search of every state of every written table at the table's
-    unseen points, or, when points ({(cell, table): [(data slew, clock slew)]}) is given, of exactly the tables it
-    lists at their listed points. Every state's search starts from the written lookup."""
+    unseen points, or, when points ({(cell, table): [(data slew, clock slew)]}, data slew None for a pulse width)
+    is given, of exactly the tables it lists at their listed points. Every state's search starts from the written
+    lookup."""
     scale = corner.time_unit * 1e12
     planned = []
     for name in cell_names:
         cell = loader(name)
-        names = None if points is None else [table_name for cell_name, table_name in points if cell_name == cell.name]
+        names = None if points is None else [table_name for cell_name, table_name in points
+                                             if cell_name == cell.name and table_name not in cell.pulse_tables]
         for table_name, found in tables_of(library, cell, names).items():
             if points is not None:
                 pairs = [tuple(float(value) for value in pair) for pair in points[(cell.name, table_name)]]
@@ -124,6 +126,21 @@ def plan(library, cell_names, corner, settings, folder, points=None, loader=load
                     for one in cell.tables[table_name]}
             planned.append((Planned(cell, table_name, pairs, written), jobs))
         if points is not None:
+            pulses = [table_name for cell_name, table_name in points if cell_name == cell.name and table_name in cell.pulse_tables]
+            for table_name in pulses:
+                found = written_table(library, cell_group(library, cell), cell, cell.pulse_tables[table_name][0])
+                if list(found.axes) != [PULSE_VARIABLE]:
+                    raise GateError(f"{cell.name} {table_name}: the table's axes are {list(found.axes)}, "
+                                    f"not {PULSE_VARIABLE} alone")
+                pairs = points[(cell.name, table_name)]
+                if any(x is not None for x, _ in pairs):
+                    raise GateError(f"{cell.name} {table_name}: a pulse-width point has no data slew, the list gives {pairs}")
+                slews = [float(y) for _, y in pairs]
+                written = [found.at(related_pin_transition=slew) * scale for slew in slews]
+                jobs = {one.state: pulsewidth.job(cell, corner, one, slews, Path(folder) / cell.name / one.name, settings,
+                                                  guesses=written)
+                        for one in cell.pulse_tables[table_name]}
+                planned.append((Planned(cell, table_name, [(None, slew) for slew in slews], written), jobs))
             continue
         for table_name, found in pulse_tables_of(library, cell).items():
             slews = grids.thirds(list(found.axes[PULSE_VARIABLE]))
