@@ -466,7 +466,8 @@ def test_before_and_after_gives_the_change_in_ps(tmp_path):
     assert all(float(old) != float(new.rstrip(" |")) for old, new in wires.values())
     assert text.count(prefit.BEFORE_AFTER) == 1 and text.startswith("# Pre-layout estimate\n\nbody\n")
     rows = [line.split(" | ") for line in text.splitlines() if line.startswith("| bh_dff_tg_1 | ") and " | ck" not in line]
-    assert len(rows) == 18
+    assert len(rows) == 24     # two pulse-width, four constraint and two delay tables, three points each
+    assert sum(row[2] == "min_pulse_width" for row in rows) == 6
     for row in rows:
         old, new, change = float(row[5]), float(row[6]), float(row[7].rstrip(" |"))
         assert change == pytest.approx(new - old, abs=0.11)
