@@ -92,7 +92,9 @@ def lib_command(args):
     libraries = {f"{name}_{args.corner}": list(cells) for name, cells in sample.LIBRARIES.items()
                  if not args.libraries or name in args.libraries}
     reports = {name: Path(args.build) / "reports" / name for name in libraries}
-    out = sample.run_libraries(libraries, args.corner, args.build, args.workers, "make lib", reports,
+    command = " ".join(["bihold lib"] + (["--libraries", *args.libraries] if args.libraries else [])
+                       + (["--from-raw"] if args.from_raw else []))
+    out = sample.run_libraries(libraries, args.corner, args.build, args.workers, command, reports,
                                characterise=not args.from_raw)
     return 1 if out["failures"] else 0
 

@@ -53,3 +53,24 @@ def test_left_out_cells_come_from_the_pending_rows(tmp_path):
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(sample.SampleError):
         sample.left_out("tt_025C_1v80", pending=tmp_path / "none")
+
+
+@pytest.mark.parametrize("argv, command", [
+    (["lib"], "bihold lib"),
+    (["lib", "--libraries", "bihold"], "bihold lib --libraries bihold"),
+    (["lib", "--from-raw"], "bihold lib --from-raw"),
+])
+def test_a_library_run_is_named_as_it_was_called(monkeypatch, argv, command):
+    from bihold import cli
+
+    called = {}
+
+    def run_libraries(libraries, corner, build, workers, name, reports, characterise=True):
+        called.update(libraries=sorted(libraries), name=name, characterise=characterise)
+        return {"failures": []}
+
+    monkeypatch.setattr(sample, "run_libraries", run_libraries)
+    assert cli.main(argv) == 0
+    assert called["name"] == command and called["characterise"] == ("--from-raw" not in argv)
+    assert called["libraries"] == (["bihold_tt_025C_1v80"] if "bihold" in argv else
+                                   ["bihold_tt_025C_1v80", "kitflops_tt_025C_1v80"])
