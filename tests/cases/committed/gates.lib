@@ -1,5 +1,6 @@
 /* A made-up library for the gate tests (tests/test_committed.py and others): every constraint table of the
-   scan flop and the enable flop on a 4 by 4 index. Its values are no measurement. */
+   scan flop and the enable flop on a 4 by 4 index, and the scan flop's pulse-width tables on a 4-point index.
+   Its values are no measurement. */
 library (gates_tt_025C_1v80) {
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -15,7 +16,27 @@ library (gates_tt_025C_1v80) {
         index_1 ("1.0, 2.0, 3.0, 4.0");
         index_2 ("1.0, 2.0, 3.0, 4.0");
     }
+    lu_table_template (pulse_width_4) {
+        variable_1 : related_pin_transition;
+        index_1 ("1.0, 2.0, 3.0, 4.0");
+    }
     cell (bh_sdff_tg_1) {
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint (pulse_width_4) {
+                    index_1 ("0.01, 0.2, 0.5, 1.5");
+                    values ("0.1612, 0.2371, 0.5174, 1.3950");
+                }
+                fall_constraint (pulse_width_4) {
+                    index_1 ("0.01, 0.2, 0.5, 1.5");
+                    values ("0.3207, 0.3690, 0.5730, 1.4546");
+                }
+            }
+        }
         pin (D) {
             direction : input;
             timing () {
