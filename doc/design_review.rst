@@ -207,11 +207,14 @@ about each and which test or run covers it. A part that is not built yet points 
        constraint tables, and held by the unseen-point gate one third into each CLK-slew interval, the last
        included, and by the push-out check at the written value (captured within the window's upper edge there,
        at or past its lower edge or not captured 1 ps narrower, because slow clocks fail at a cliff). bh_dff_tg_1
-       carries them in the CI sample. The committed library of our flops gains them when make lib runs again.
+       carries them in the CI sample, and both our flops in the committed library of our flops, where the
+       committed-library gate searches two points of each table and runs the push-out at its inner CLK slew in
+       every CI run.
      - ``tests/test_pulsewidth.py`` (description, deck, refinement of a knee, the larger level in both orders,
        writer and lookup in the last interval, unseen points); ``tests/test_pushout.py`` (the pulse rule at its
        edges and a second simulation of one searched width at that width and 1 ps less); the unseen-point and
-       push-out reports of the CI sample; ``plan:lib:bihold_min_pulse_width``.
+       push-out reports of the CI sample and of ``reports/bihold_tt_025C_1v80``;
+       ``tests/test_committed.py`` (pulse points, stale and garbled points, a pulse table written but not listed).
    * - R25
      - The training split was to be fixed before any figure was seen, but figures were already known.
      - low
@@ -306,11 +309,12 @@ about each and which test or run covers it. A part that is not built yet points 
      - CI runs the own gates only on the two sample cells, so other committed tables are not gated.
      - high
      - ``python -m bihold.qa.committed check`` runs in every CI build on every committed library but the sample
-       (which CI rebuilds and gates whole): in every state of every constraint table it searches afresh two points
-       of a fixed list (``cells/committed_gate.toml``, one third into the second and into the last interval of
-       both axes, written by ``python -m bihold.qa.committed points`` in the commit that changes a library) with
-       the unseen-point bound, and checks the push-out at the written value at the inner grid point. A stale point,
-       a table the list leaves out or a missing library fails.
+       (which CI rebuilds and gates whole): in every state of every constraint and pulse-width table it searches
+       afresh two points of a fixed list (``cells/committed_gate.toml``, one third into the second and into the last
+       interval of both axes, or of the CLK-slew axis of a pulse width, written by
+       ``python -m bihold.qa.committed points`` in the commit that changes a library) with the unseen-point bound,
+       and checks the push-out at the written value at the inner grid point. A stale point, a table the list leaves
+       out or a missing library fails.
      - ``tests/test_committed.py``; the planted fault ``committed_entry_5ps`` in ``signoff/bihold.toml`` (one
        entry at a gated point moved 5 ps); the CI log.
    * - S3

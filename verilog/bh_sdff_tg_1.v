@@ -20,6 +20,8 @@ module bh_sdff_tg_1 (
         $setuphold(posedge CLK, D, 0.3089, -0.0965);
         $setuphold(posedge CLK, SI, 0.3120, -0.0928);
         $setuphold(posedge CLK, SE, 0.2927, -0.0685);
+        $width(posedge CLK, 0.1612);
+        $width(negedge CLK, 0.3207);
     endspecify
 
 endmodule

@@ -144,12 +144,13 @@ table, and fail the build when missed:
 | whole timed path r1/Q, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1, r2/D with a 50% duty clock, OpenSTA against ngspice: the arrival at r2/D and the shortest period (OpenSTA's the larger of arrival plus setup and twice the larger pulse-width requirement, ngspice's where r2's clock-to-Q pushes out 10%), Q rise and fall at CLK slews 0.1 and 1.5 ns | 10% on each figure | reports/timed_path.bh_dff_tg_1.md |
 | kit median of each kit flop on its estimated netlist: constraints over all entries and over the entries on the kit's own index points, and delays and slews | 25%, 25% and 10% | reports/kit_median.md |
 
-CI does not rebuild the libraries that `make lib` commits, so every CI run gates them afresh
-(`python -m bihold.qa.committed check`): in every state of every constraint table it searches the two points that
-`cells/committed_gate.toml` lists, one third into the second and into the last interval of both axes, against the
-unseen-point bound, and simulates the push-out at the written value at the inner grid point. The list is written by
-`python -m bihold.qa.committed points` in the commit that changes a library, and a stale point fails. The planted
-fault `committed_entry_5ps` moves one gated entry by 5 ps and must fail it.
+CI does not rebuild the libraries that `make lib` commits, so every CI run gates them afresh (`python -m
+bihold.qa.committed check`): in every state of every constraint and pulse-width table it searches the two points
+that `cells/committed_gate.toml` lists, one third into the second and into the last interval of both axes (of the
+CLK-slew axis for a pulse width), against the unseen-point bound, and simulates the push-out at the written value
+at the inner grid point. The list is written by `python -m bihold.qa.committed points` in the commit that changes a
+library, and a stale point fails. The planted fault `committed_entry_5ps` moves one gated entry by 5 ps and must
+fail it.
 
 CI also checks each gated kit flop's constraint median from signoff's reference table of its configuration, over
 all entries and on the kit's own points (`python -m bihold.qa.kitmedian reference`), the committed libraries'
@@ -202,16 +203,19 @@ and 8.6 ps wider (low) than the kit's. At 0.5 and 1.5 ns the kit's values are th
 pulse that reaches the rail, and ours are the narrowest pulse that still captures, 32 to 44% narrower
 (`reports/kit_median.md`).
 
-The committed libraries of `make lib` were written and gated at 03d7913 (`bihold lib --from-raw`) from the raw
-results of two characterisation runs on this machine: our two flops at 7c00c70 (a run of all four cells, 3142
-constraint slew pairs in every state, 39872 transients, 10305 CPU seconds, 27 min on seven workers) and the two
-kit flops again at a6994ed, after edfxtp_1's recorded index gained points (1578 pairs, 19423 transients, 4018 CPU
-seconds, 13 min on eight workers). Every own gate passes in every state (`reports/bihold_tt_025C_1v80/` and
-`reports/kitflops_tt_025C_1v80/`):
+The kit-flop library of `make lib` was written and gated at 03d7913 (`bihold lib --from-raw`) from the raw results
+of a characterisation run of the two kit flops at a6994ed, after edfxtp_1's recorded index gained points (1578
+pairs, 19423 transients, 4018 CPU seconds, 13 min on eight workers). The library of our flops was characterised
+again with both cells' pulse widths by `bihold lib --libraries bihold`, started at 872248d (1812 constraint slew
+pairs and 82 pulse-width CLK slews in every state, 24711 transients, 6488 CPU seconds, 20 min on six workers; its
+reports named the following commit, which changed a test only, and called the run make lib, as the command then
+did), and written and gated from those raw results by `bihold lib --libraries bihold --from-raw` at 280b06b. Its 24
+constraint and delay tables are equal to those written at 03d7913 from the run at 7c00c70. Every own gate passes in
+every state (`reports/bihold_tt_025C_1v80/` and `reports/kitflops_tt_025C_1v80/`):
 
 | Library | Unseen points (worst error against its bound) | Push-out points | Second looks | Timed path (worst) |
 |---|---|---|---|---|
-| bihold_tt_025C_1v80 | 278 of 278 (bh_sdff_tg_1 SI_hold_rising_fall +2.75 ps, bound 3.00 ps) | 80 of 80 | 7 of 7 | -1.34% (bh_sdff_tg_1) |
+| bihold_tt_025C_1v80 | 315 of 315 (bh_sdff_tg_1 SI_hold_rising_fall +2.75 ps, bound 3.00 ps) | 92 of 92 | 7 of 7 | +7.63% (bh_sdff_tg_1, period at 0.1 ns, Q fall) |
 | kitflops_tt_025C_1v80 | 212 of 212 (edfxtp_1 D_hold_rising_fall -2.51 ps, bound 3.00 ps) | 60 of 60 | 4 of 4 | no cell of ours |
 
 Both configurations end in SIGNOFF PASS, including signoff's arcs check, which runs a select pin's setup and hold

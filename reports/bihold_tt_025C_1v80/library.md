@@ -1,8 +1,8 @@
 # bihold_tt_025C_1v80
 
-Made by `make lib` at 03d7913a66, 2026-12-21 02:26 UTC.
+Made by `bihold lib --libraries bihold --from-raw` at 280b06ba2c, 2026-12-21 07:13 UTC.
 
-The raw results at tt_025C_1v80 came from an earlier characterisation run in the same build folder; this run wrote and gated the library from them. The whole run took 315 s of wall time.
+The raw results at tt_025C_1v80 came from an earlier characterisation run in the same build folder; this run wrote and gated the library from them. The whole run took 306 s of wall time.
 
 | Cell | Kit median of constraints (%) | On the kit's own points (%) | Kit median of delays and slews (%) | Written |
 |---|---|---|---|---|

@@ -1,14 +1,18 @@
 # Push-out at the written constraint values
 
-Made by `make lib` at 03d7913a66, 2026-12-21 02:24 UTC.
+Made by `bihold lib --libraries bihold --from-raw` at 280b06ba2c, 2026-12-21 07:11 UTC.
 
-Library build/make_lib/lib/bihold_tt_025C_1v80_candidates.lib at tt_025C_1v80. Every setup and hold table was read at its four grid corners and at the inner grid point nearest the middle of each axis range. At each point one transient placed D's 50% crossing exactly at the written value from CLK's 50% crossing, and a relaxed one placed it 2 ramp lengths of each edge and 3 clock-to-Q guesses away on the safe side for the nominal clock-to-Q. Each table ran in one ngspice session with the project's simulator settings, and clock-to-Q was measured from the written waveforms by linear interpolation of the 50% crossings.
+Library build/lib/bihold_tt_025C_1v80_candidates.lib at tt_025C_1v80. Every setup and hold table was read at its four grid corners and at the inner grid point nearest the middle of each axis range. At each point one transient placed D's 50% crossing exactly at the written value from CLK's 50% crossing, and a relaxed one placed it 2 ramp lengths of each edge and 3 clock-to-Q guesses away on the safe side for the nominal clock-to-Q. Each table ran in one ngspice session with the project's simulator settings, and clock-to-Q was measured from the written waveforms by linear interpolation of the 50% crossings.
 
 A switching table passes when its push-out is within 2 points of the cell's push-out fraction. A flop that must keep its value flips rather than glitches, so its Q excursion jumps from a fraction of a percent to the whole swing within the search's resolution and no offset shows the window. A keep-value point therefore ran a third time, 1 ps less safe than the written value, and passes when the excursion at the value is at most the window's upper edge and Q's largest distance from its level 1 ps tighter is at least its lower edge. A glitch, a Q that does not settle, or D placed more than 0.01 ps off the value fails the point.
 
 A table searched in several sensitising states was simulated in each state at the written value, which is the largest of the states' values. In a switching table the state with the largest push-out sets the entry and must be within the window; in a keep-value table the state with the largest distance at the tighter run sets it and must pass as above. Every other state must stay at or under the window's upper edge at the value, and a state that fails to capture or settle fails the point. The columns give the state that sets the entry and each state's figure at the value; the clock-to-Q columns are those of the state that sets it.
 
-80 of 80 points pass.
+Every min_pulse_width table was read at its first and last CLK slew and at the inner one nearest the middle of its range, and each data level of the table was simulated at the written width, which is the largest of the levels' values. A pulse is two full ramps of the clock's ramp whose 50% points are the width apart, and a pulse narrower than the ramp is their sum, so it turns back before the rail. A high pulse rises from a low clock with D already at the new level. A low pulse begins 2 clock-to-Q guesses after a first rising edge that stores the old level, and D moves to the new level halfway through that high phase. Clock-to-Q runs from the capturing edge's ideal 50% time (the leading edge of a high pulse, the trailing edge of a low one) to Q's 50% crossing, and its nominal value comes from a wide pulse of the full ramp and 2 clock-to-Q guesses, in the same session.
+
+A pulse-width point is judged like a keep-value point. At slow clock slews the flop captures with about its nominal clock-to-Q down to the written width and stops capturing just below it, so no width shows the window. Each point therefore ran a third pulse, 1 ps narrower than the written width, and passes when Q captures at the written width with a push-out at most the window's upper edge and, 1 ps narrower, Q is not captured or pushes out at least the window's lower edge. Of the data levels, the one that fails soonest 1 ps narrower (no capture, else the larger push-out, a tie going to the larger push-out at the width) sets the entry and must pass as above. Every other level must capture within the upper edge at the written width. In the narrower pulse, Q that does not switch once to its new level counts as not captured. In the wide pulse and at the written width, Q that leaves its old level before the capturing edge, a glitch, or a Q that does not settle fails the point, and so do CLK or D off the pulse asked for by more than an edge moved 0.01 ps in any run, and runs that end less than 2 nominal clock-to-Q after the capture time.
+
+92 of 92 points pass.
 
 | Cell | Table | Point | D slew (ns) | CLK slew (ns) | Value (ns) | Nominal clock-to-Q (ps) | Clock-to-Q at value (ps) | Push-out or excursion (%) | Set by | Each state (%) | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -92,3 +96,27 @@ A table searched in several sensitising states was simulated in each state at th
 | bh_sdff_tg_1 | SE hold_rising fall_constraint | corner (9,0) | 1.5 | 0.01 | -0.56373 | 281.51 | 309.66 | 10.00 | D0_SI1 | D0_SI1 10.00, D1_SI0 -0.07 | pass |
 | bh_sdff_tg_1 | SE hold_rising fall_constraint | corner (9,9) | 1.5 | 1.5 | -0.52786 | 501.44 | 551.59 | 10.00 | D0_SI1 | D0_SI1 10.00, D1_SI0 4.18 | pass |
 | bh_sdff_tg_1 | SE hold_rising fall_constraint | inner (6,6) | 0.75 | 0.75 | -0.32912 | 443.46 | 487.80 | 10.00 | D0_SI1 | D0_SI1 10.00, D1_SI0 -0.62 | pass |
+
+## Pulse widths
+
+| Cell | Table | Point | CLK slew (ns) | Width (ns) | Nominal clock-to-Q (ps) | Clock-to-Q at width (ps) | Push-out at width (%) | Push-out 1 ps narrower (%) | Set by | Each level, at width / 1 ps narrower (%) | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| bh_dff_tg_1 | CLK min_pulse_width rise_constraint | end (0) | 0.01 | 0.16120 | 281.14 | 309.23 | 9.99 | 11.22 | D1 | D1 9.99 / 11.22, D0 1.37 / 1.42 | pass |
+| bh_dff_tg_1 | CLK min_pulse_width rise_constraint | end (9) | 1.5 | 1.39348 | 499.32 | 549.23 | 10.00 | 10.16 | D1 | D1 10.00 / 10.16, D0 7.84 / 7.97 | pass |
+| bh_dff_tg_1 | CLK min_pulse_width rise_constraint | inner (7) | 0.75 | 0.74340 | 442.11 | 486.28 | 9.99 | 10.22 | D1 | D1 9.99 / 10.22, D0 8.45 / 8.65 | pass |
+| bh_dff_tg_1 | CLK min_pulse_width fall_constraint | end (0) | 0.01 | 0.23549 | 297.16 | 326.82 | 9.98 | 10.71 | D0 | D1 1.94 / 2.04, D0 9.98 / 10.71 | pass |
+| bh_dff_tg_1 | CLK min_pulse_width fall_constraint | end (9) | 1.5 | 1.45054 | 512.57 | 554.06 | 8.09 | no capture | D0 | D1 -21.39 / -21.46, D0 8.09 / no capture | pass |
+| bh_dff_tg_1 | CLK min_pulse_width fall_constraint | inner (7) | 0.75 | 0.78678 | 457.70 | 497.92 | 8.79 | no capture | D0 | D1 -12.72 / -11.99, D0 8.79 / no capture | pass |
+| bh_sdff_tg_1 | CLK min_pulse_width rise_constraint | end (0) | 0.01 | 0.16119 | 281.51 | 309.67 | 10.00 | 11.21 | D1 | D1 10.00 / 11.21, D0 1.40 / 1.47 | pass |
+| bh_sdff_tg_1 | CLK min_pulse_width rise_constraint | end (9) | 1.5 | 1.39500 | 501.44 | 551.57 | 10.00 | 10.16 | D1 | D1 10.00 / 10.16, D0 7.87 / 8.00 | pass |
+| bh_sdff_tg_1 | CLK min_pulse_width rise_constraint | inner (7) | 0.75 | 0.74447 | 443.46 | 487.79 | 10.00 | 10.22 | D1 | D1 10.00 / 10.22, D0 8.45 / 8.65 | pass |
+| bh_sdff_tg_1 | CLK min_pulse_width fall_constraint | end (0) | 0.01 | 0.32074 | 298.61 | 332.99 | 11.52 | 12.19 | D0 | D1 0.14 / 0.15, D0 11.52 / 12.19 | pass |
+| bh_sdff_tg_1 | CLK min_pulse_width fall_constraint | end (10) | 1.5 | 1.45462 | 516.17 | 560.70 | 8.63 | no capture | D0 | D1 -18.04 / -17.55, D0 8.63 / no capture | pass |
+| bh_sdff_tg_1 | CLK min_pulse_width fall_constraint | inner (8) | 0.75 | 0.79443 | 460.57 | 506.05 | 9.87 | no capture | D0 | D1 -11.63 / -10.53, D0 9.87 / no capture | pass |
+
+Notes:
+
+- bh_dff_tg_1 CLK min_pulse_width fall_constraint end (9): D0: no capture 1 ps narrower: Q crosses its middle 0 times
+- bh_dff_tg_1 CLK min_pulse_width fall_constraint inner (7): D0: no capture 1 ps narrower: Q crosses its middle 0 times
+- bh_sdff_tg_1 CLK min_pulse_width fall_constraint end (10): D0: no capture 1 ps narrower: Q crosses its middle 0 times
+- bh_sdff_tg_1 CLK min_pulse_width fall_constraint inner (8): D0: no capture 1 ps narrower: Q crosses its middle 0 times

@@ -1,8 +1,8 @@
 # Second look at one point
 
-Made by `make lib` at 03d7913a66, 2026-12-21 02:25 UTC.
+Made by `bihold lib --libraries bihold --from-raw` at 280b06ba2c, 2026-12-21 07:12 UTC.
 
-Library build/make_lib/lib/bihold_tt_025C_1v80_candidates.lib at tt_025C_1v80. For each setup and hold table in the list below, the inner grid point of the table nearest the middle of each axis range was read, and the constrained pin was placed by a plain transient with fixed sources 1 ps on the safe side and 1 ps on the unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice deck with the project's simulator settings, measured from the written waveforms.
+Library build/lib/bihold_tt_025C_1v80_candidates.lib at tt_025C_1v80. For each setup and hold table in the list below, the inner grid point of the table nearest the middle of each axis range was read, and the constrained pin was placed by a plain transient with fixed sources 1 ps on the safe side and 1 ps on the unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice deck with the project's simulator settings, measured from the written waveforms.
 
 A table searched in several sensitising states is written with the largest of the states' values, so every state was run at that value. Each state must capture within the limit on the safe side, and the state that set the value must exceed the limit or fail to capture on the unsafe side. That state is the one that does (the largest safe-side figure among several), because a flop that must keep its value flips rather than glitches and its safe-side excursion does not tell the states apart. The Set by column names that state.
 

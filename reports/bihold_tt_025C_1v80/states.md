@@ -1,6 +1,6 @@
 # Constraint tables searched in several states
 
-Made by `make lib` at 03d7913a66, 2026-12-21 02:26 UTC.
+Made by `bihold lib --libraries bihold --from-raw` at 280b06ba2c, 2026-12-21 07:13 UTC.
 
 A constrained pin whose effect depends on the other inputs is searched in every sensitising state, and the larger value of the states is written at each slew pair. Each grid below gives, at each D slew (rows) and CLK slew (columns) in ns, the state that set the written entry and the other state's value below it in ps.
 

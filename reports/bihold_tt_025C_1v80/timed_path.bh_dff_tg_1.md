@@ -1,20 +1,56 @@
 # Timed-path accuracy
 
-Made by `make lib` at 03d7913a66, 2026-12-21 02:25 UTC.
+Made by `bihold lib --libraries bihold --from-raw` at 280b06ba2c, 2026-12-21 07:12 UTC.
 
-Two bh_dff_tg_1 flops are placed back to back, r1/Q driving r2/D, both clocked from the port clk and r1/D driven from the port d. OpenSTA reads the library and reports the arrival at r2/D with an ideal clock whose edge is at 0, the clock slew set on the port and on the clock, and r2's D pin capacitance from the library as the only load. ngspice runs the same two netlists under a straight clock ramp of the same slew, with r1 storing the opposite level so that Q switches, and measures from the clock's input threshold to r2/D's output threshold. OpenSTA must be within 10% of ngspice for each clock slew and Q edge.
+Two bh_dff_tg_1 flops are placed with sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__buf_1 between them: r1/Q drives u1/A, u1/Y drives u2/A and u2/X drives r2/D. Both flops are clocked from the port clk, r1/D is driven from the port d and r2/Q goes to a port. The clock has a 50% duty cycle in both tools. OpenSTA reads a subset of the library that holds the flop alone, with the kit's Liberty for the gates, and reports the arrival at r2/D, the delay of each stage, r2's library setup time and r2's min_pulse_width requirements from its own pulse-width report. Its shortest period is the larger of the arrival plus the setup time and twice the larger pulse-width requirement.
 
-Library build/make_lib/lib/bihold_tt_025C_1v80_candidates.lib, corner tt_025C_1v80.
+ngspice simulates the same circuit with every plain netlist through the pre-layout estimate, the kit gates included. The clock is a sum of straight ramps of the clock slew, so a half period shorter than the ramp gives a partial swing. The arrival and the stage delays are measured at the library's thresholds at a long period of 10 ns, where r2's clock-to-Q is the nominal one. The shortest period is the one at which r2's clock-to-Q from the capture edge pushes out past 10% of the nominal, or at which r2 no longer captures at that edge, found by bracket and bisection, with regula falsi while the short end still captures, to 1 ps. Each figure must be within 10% of ngspice.
 
-| Clock slew (ns) | Q edge | Load (pF) | OpenSTA (ns) | ngspice (ns) | Error (%) | Verdict |
-|---|---|---|---|---|---|---|
-| 0.01 | rise | 0.001595 | 0.29102 | 0.28960 | +0.49 | pass |
-| 0.01 | fall | 0.001595 | 0.30538 | 0.30426 | +0.37 | pass |
-| 0.0165253 | rise | 0.001595 | 0.29342 | 0.29199 | +0.49 | pass |
-| 0.0165253 | fall | 0.001595 | 0.30777 | 0.30663 | +0.37 | pass |
-| 1.07537 | rise | 0.001595 | 0.47472 | 0.48085 | -1.27 | pass |
-| 1.07537 | fall | 0.001595 | 0.48752 | 0.49403 | -1.32 | pass |
-| 1.5 | rise | 0.001595 | 0.50920 | 0.50778 | +0.28 | pass |
-| 1.5 | fall | 0.001595 | 0.52067 | 0.51954 | +0.22 | pass |
+Note that sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__buf_1 are in the training list of the pre-layout estimate (cells/prelayout.toml), so their estimated netlists are not independent of the fit.
 
-The worst case is -1.32% at clock slew 1.07537 ns, Q fall, so the gate passes.
+Library build/lib/bihold_tt_025C_1v80_candidates.lib, corner tt_025C_1v80.
+
+## Figures
+
+| Clock slew (ns) | r1 Q edge | Figure | OpenSTA (ns) | ngspice (ns) | Error (%) | Error (ps) | Verdict |
+|---|---|---|---|---|---|---|---|
+| 0.1 | rise | arrival | 0.43128 | 0.43680 | -1.26 | -5.5 | pass |
+| 0.1 | rise | period | 0.53700 | 0.55564 | -3.35 | -18.6 | pass |
+| 0.1 | fall | arrival | 0.44690 | 0.46104 | -3.07 | -14.1 | pass |
+| 0.1 | fall | period | 0.50089 | 0.53168 | -5.79 | -30.8 | pass |
+| 1.5 | rise | arrival | 0.61660 | 0.62204 | -0.87 | -5.4 | pass |
+| 1.5 | rise | period | 2.90108 | 2.90121 | -0.00 | -0.1 | pass |
+| 1.5 | fall | arrival | 0.62884 | 0.64287 | -2.18 | -14.0 | pass |
+| 1.5 | fall | period | 2.90108 | 2.89290 | +0.28 | +8.2 | pass |
+
+## Stages
+
+Each stage's delay in both tools, and the difference of OpenSTA from ngspice.
+
+| Clock slew (ns) | r1 Q edge | Stage | OpenSTA (ns) | ngspice (ns) | Difference |
+|---|---|---|---|---|---|
+| 0.1 | rise | r1 CLK to Q | 0.33045 | 0.32986 | +0.2% (+0.6 ps) |
+| 0.1 | rise | u1 inv_1 A to Y | 0.03124 | 0.02982 | +4.7% (+1.4 ps) |
+| 0.1 | rise | u2 buf_1 A to X | 0.06958 | 0.07712 | -9.8% (-7.5 ps) |
+| 0.1 | fall | r1 CLK to Q | 0.34259 | 0.34205 | +0.2% (+0.5 ps) |
+| 0.1 | fall | u1 inv_1 A to Y | 0.03912 | 0.04536 | -13.7% (-6.2 ps) |
+| 0.1 | fall | u2 buf_1 A to X | 0.06518 | 0.07363 | -11.5% (-8.4 ps) |
+| 1.5 | rise | r1 CLK to Q | 0.51577 | 0.51509 | +0.1% (+0.7 ps) |
+| 1.5 | rise | u1 inv_1 A to Y | 0.03124 | 0.02982 | +4.8% (+1.4 ps) |
+| 1.5 | rise | u2 buf_1 A to X | 0.06958 | 0.07712 | -9.8% (-7.5 ps) |
+| 1.5 | fall | r1 CLK to Q | 0.52454 | 0.52388 | +0.1% (+0.7 ps) |
+| 1.5 | fall | u1 inv_1 A to Y | 0.03913 | 0.04536 | -13.7% (-6.2 ps) |
+| 1.5 | fall | u2 buf_1 A to X | 0.06518 | 0.07363 | -11.5% (-8.4 ps) |
+
+## Shortest period
+
+OpenSTA's terms and the bound that set its period, beside ngspice's search. The pulse-width requirements are those of OpenSTA's report on r2/CLK at the clock slew. Just below says what r2 did at the short end of ngspice's final bracket, a push-out past the limit or a failed capture.
+
+| Clock slew (ns) | r1 Q edge | Arrival + setup (ns) | Setup (ns) | High (ns) | Low (ns) | 2 x larger (ns) | Set by | ngspice period (ns) | Just below | r2 nominal clock-to-Q (ns) | Transients |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.1 | rise | 0.53700 | 0.10573 | 0.16781 | 0.25044 | 0.50089 | arrival plus setup | 0.55564 | push-out | 0.32609 | 15 |
+| 0.1 | fall | 0.49931 | 0.05241 | 0.16781 | 0.25044 | 0.50089 | pulse width | 0.53168 | push-out | 0.30888 | 16 |
+| 1.5 | rise | 0.57046 | -0.04614 | 1.39348 | 1.45054 | 2.90108 | pulse width | 2.90121 | failed capture | 0.50790 | 16 |
+| 1.5 | fall | 0.61800 | -0.01085 | 1.39348 | 1.45054 | 2.90108 | pulse width | 2.89290 | failed capture | 0.49409 | 16 |
+
+The worst figure is the period at -5.79%, clock slew 0.1 ns, Q fall, so the gate passes.

@@ -1,20 +1,56 @@
 # Timed-path accuracy
 
-Made by `make lib` at 03d7913a66, 2026-12-21 02:26 UTC.
+Made by `bihold lib --libraries bihold --from-raw` at 280b06ba2c, 2026-12-21 07:13 UTC.
 
-Two bh_sdff_tg_1 flops are placed back to back, r1/Q driving r2/D, both clocked from the port clk and r1/D driven from the port d. OpenSTA reads the library and reports the arrival at r2/D with an ideal clock whose edge is at 0, the clock slew set on the port and on the clock, and r2's D pin capacitance from the library as the only load. ngspice runs the same two netlists under a straight clock ramp of the same slew, with r1 storing the opposite level so that Q switches, and measures from the clock's input threshold to r2/D's output threshold. OpenSTA must be within 10% of ngspice for each clock slew and Q edge.
+Two bh_sdff_tg_1 flops are placed with sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__buf_1 between them: r1/Q drives u1/A, u1/Y drives u2/A and u2/X drives r2/D. Both flops are clocked from the port clk, r1/D is driven from the port d and r2/Q goes to a port. The clock has a 50% duty cycle in both tools. OpenSTA reads a subset of the library that holds the flop alone, with the kit's Liberty for the gates, and reports the arrival at r2/D, the delay of each stage, r2's library setup time and r2's min_pulse_width requirements from its own pulse-width report. Its shortest period is the larger of the arrival plus the setup time and twice the larger pulse-width requirement.
 
-Library build/make_lib/lib/bihold_tt_025C_1v80_candidates.lib, corner tt_025C_1v80.
+ngspice simulates the same circuit with every plain netlist through the pre-layout estimate, the kit gates included. The clock is a sum of straight ramps of the clock slew, so a half period shorter than the ramp gives a partial swing. The arrival and the stage delays are measured at the library's thresholds at a long period of 10 ns, where r2's clock-to-Q is the nominal one. The shortest period is the one at which r2's clock-to-Q from the capture edge pushes out past 10% of the nominal, or at which r2 no longer captures at that edge, found by bracket and bisection, with regula falsi while the short end still captures, to 1 ps. Each figure must be within 10% of ngspice.
 
-| Clock slew (ns) | Q edge | Load (pF) | OpenSTA (ns) | ngspice (ns) | Error (%) | Verdict |
-|---|---|---|---|---|---|---|
-| 0.01 | rise | 0.001673 | 0.29203 | 0.29082 | +0.42 | pass |
-| 0.01 | fall | 0.001670 | 0.30778 | 0.30676 | +0.33 | pass |
-| 0.0165253 | rise | 0.001673 | 0.29444 | 0.29322 | +0.41 | pass |
-| 0.0165253 | fall | 0.001670 | 0.31019 | 0.30916 | +0.33 | pass |
-| 1.07537 | rise | 0.001673 | 0.47704 | 0.48344 | -1.32 | pass |
-| 1.07537 | fall | 0.001670 | 0.49117 | 0.49783 | -1.34 | pass |
-| 1.5 | rise | 0.001673 | 0.51197 | 0.51076 | +0.24 | pass |
-| 1.5 | fall | 0.001670 | 0.52474 | 0.52373 | +0.19 | pass |
+Note that sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__buf_1 are in the training list of the pre-layout estimate (cells/prelayout.toml), so their estimated netlists are not independent of the fit.
 
-The worst case is -1.34% at clock slew 1.07537 ns, Q fall, so the gate passes.
+Library build/lib/bihold_tt_025C_1v80_candidates.lib, corner tt_025C_1v80.
+
+## Figures
+
+| Clock slew (ns) | r1 Q edge | Figure | OpenSTA (ns) | ngspice (ns) | Error (%) | Error (ps) | Verdict |
+|---|---|---|---|---|---|---|---|
+| 0.1 | rise | arrival | 0.43205 | 0.43768 | -1.29 | -5.6 | pass |
+| 0.1 | rise | period | 0.70958 | 0.75571 | -6.10 | -46.1 | pass |
+| 0.1 | fall | arrival | 0.44949 | 0.46397 | -3.12 | -14.5 | pass |
+| 0.1 | fall | period | 0.65068 | 0.60454 | +7.63 | +46.1 | pass |
+| 1.5 | rise | arrival | 0.61914 | 0.62469 | -0.89 | -5.5 | pass |
+| 1.5 | rise | period | 2.90924 | 2.90928 | -0.00 | -0.0 | pass |
+| 1.5 | fall | arrival | 0.63309 | 0.64748 | -2.22 | -14.4 | pass |
+| 1.5 | fall | period | 2.90924 | 2.90167 | +0.26 | +7.6 | pass |
+
+## Stages
+
+Each stage's delay in both tools, and the difference of OpenSTA from ngspice.
+
+| Clock slew (ns) | r1 Q edge | Stage | OpenSTA (ns) | ngspice (ns) | Difference |
+|---|---|---|---|---|---|
+| 0.1 | rise | r1 CLK to Q | 0.33082 | 0.33021 | +0.2% (+0.6 ps) |
+| 0.1 | rise | u1 inv_1 A to Y | 0.03123 | 0.02983 | +4.7% (+1.4 ps) |
+| 0.1 | rise | u2 buf_1 A to X | 0.07000 | 0.07765 | -9.9% (-7.7 ps) |
+| 0.1 | fall | r1 CLK to Q | 0.34454 | 0.34399 | +0.2% (+0.6 ps) |
+| 0.1 | fall | u1 inv_1 A to Y | 0.03912 | 0.04536 | -13.7% (-6.2 ps) |
+| 0.1 | fall | u2 buf_1 A to X | 0.06582 | 0.07463 | -11.8% (-8.8 ps) |
+| 1.5 | rise | r1 CLK to Q | 0.51790 | 0.51721 | +0.1% (+0.7 ps) |
+| 1.5 | rise | u1 inv_1 A to Y | 0.03124 | 0.02983 | +4.8% (+1.4 ps) |
+| 1.5 | rise | u2 buf_1 A to X | 0.07000 | 0.07765 | -9.8% (-7.6 ps) |
+| 1.5 | fall | r1 CLK to Q | 0.52814 | 0.52749 | +0.1% (+0.7 ps) |
+| 1.5 | fall | u1 inv_1 A to Y | 0.03913 | 0.04536 | -13.7% (-6.2 ps) |
+| 1.5 | fall | u2 buf_1 A to X | 0.06582 | 0.07463 | -11.8% (-8.8 ps) |
+
+## Shortest period
+
+OpenSTA's terms and the bound that set its period, beside ngspice's search. The pulse-width requirements are those of OpenSTA's report on r2/CLK at the clock slew. Just below says what r2 did at the short end of ngspice's final bracket, a push-out past the limit or a failed capture.
+
+| Clock slew (ns) | r1 Q edge | Arrival + setup (ns) | Setup (ns) | High (ns) | Low (ns) | 2 x larger (ns) | Set by | ngspice period (ns) | Just below | r2 nominal clock-to-Q (ns) | Transients |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.1 | rise | 0.70958 | 0.27753 | 0.16817 | 0.32534 | 0.65068 | arrival plus setup | 0.75571 | push-out | 0.32800 | 13 |
+| 0.1 | fall | 0.57649 | 0.12701 | 0.16817 | 0.32534 | 0.65068 | pulse width | 0.60454 | push-out | 0.30923 | 16 |
+| 1.5 | rise | 0.74958 | 0.13044 | 1.39500 | 1.45462 | 2.90924 | pulse width | 2.90928 | failed capture | 0.51150 | 16 |
+| 1.5 | fall | 0.69574 | 0.06265 | 1.39500 | 1.45462 | 2.90924 | pulse width | 2.90167 | failed capture | 0.49622 | 16 |
+
+The worst figure is the period at +7.63%, clock slew 0.1 ns, Q fall, so the gate passes.

@@ -1,17 +1,21 @@
-# Unseen constraint points
+# Unseen constraint and pulse-width points
 
-Made by `make lib` at 03d7913a66, 2026-12-21 02:23 UTC.
+Made by `bihold lib --libraries bihold --from-raw` at 280b06ba2c, 2026-12-21 07:10 UTC.
 
-Each point lies one third into an interval of the written index (the diagonal and anti-diagonal of those thirds, so every interval of both axes is visited). The direct value is a fresh push-out search there; the written value is the table lookup. The bound is the specification's: min(3 ps, max(2 ps, 5% of the direct value)).
+Each point lies one third into an interval of the written index (the diagonal and anti-diagonal of those thirds, so every interval of both axes is visited). A min_pulse_width table has a CLK-slew index alone, and each of its intervals is visited one third in, the last included. The direct value is a fresh push-out search there; the written value is the table lookup. The bound is the specification's: min(3 ps, max(2 ps, 5% of the direct value)).
 
 A table searched in several sensitising states is searched in each of them at every point, and the largest direct value is the reference, because the writer takes the largest. The state that gave it at the worst point is named in the table, and every point of such a table is listed below it.
 
 | Cell | Table | Points | Worst error (ps) | At D, CLK slew (ns) | Bound there (ps) | Set by | Verdict |
 |---|---|---|---|---|---|---|---|
+| bh_dff_tg_1 | CLK_min_pulse_width_fall | 9 | +1.62 | -, 0.116667 | 3.00 | D0 | pass |
+| bh_dff_tg_1 | CLK_min_pulse_width_rise | 9 | +1.93 | -, 0.0666667 | 3.00 | D1 | pass |
 | bh_dff_tg_1 | D_hold_rising_fall | 16 | -1.53 | 0.04, 0.04 | 2.26 | - | pass |
 | bh_dff_tg_1 | D_hold_rising_rise | 16 | -0.92 | 0.0233333, 1.16667 | 2.00 | - | pass |
 | bh_dff_tg_1 | D_setup_rising_fall | 20 | +0.93 | 0.0416667, 1.33333 | 2.00 | - | pass |
 | bh_dff_tg_1 | D_setup_rising_rise | 16 | -1.83 | 1.16667, 0.0233333 | 3.00 | - | pass |
+| bh_sdff_tg_1 | CLK_min_pulse_width_fall | 10 | +2.06 | -, 0.225 | 3.00 | D0 | pass |
+| bh_sdff_tg_1 | CLK_min_pulse_width_rise | 9 | +1.96 | -, 0.0666667 | 3.00 | D1 | pass |
 | bh_sdff_tg_1 | D_hold_rising_fall | 17 | +2.68 | 0.583333, 0.133333 | 3.00 | - | pass |
 | bh_sdff_tg_1 | D_hold_rising_rise | 16 | -0.90 | 0.0233333, 1.16667 | 2.00 | - | pass |
 | bh_sdff_tg_1 | D_setup_rising_fall | 20 | +2.39 | 0.0416667, 1.16667 | 3.00 | - | pass |
@@ -29,6 +33,43 @@ A table searched in several sensitising states is searched in each of them at ev
 
 | Cell | Table | D, CLK slew (ns) | Written (ps) | Direct in each state (ps) | Set by | Error (ps) | Bound (ps) |
 |---|---|---|---|---|---|---|---|
+| bh_dff_tg_1 | CLK_min_pulse_width_fall | -, 0.0233333 | 236.48 | D1 192.67, D0 235.94 | D0 | +0.54 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_fall | -, 0.0666667 | 242.46 | D1 201.64, D0 241.28 | D0 | +1.18 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_fall | -, 0.116667 | 259.00 | D1 231.51, D0 257.38 | D0 | +1.62 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_fall | -, 0.166667 | 288.09 | D1 270.40, D0 287.33 | D0 | +0.76 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_fall | -, 0.25 | 354.20 | D1 342.20, D0 352.65 | D0 | +1.55 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_fall | -, 0.4 | 482.05 | D1 474.96, D0 482.03 | D0 | +0.02 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_fall | -, 0.583333 | 641.71 | D1 635.64, D0 641.65 | D0 | +0.06 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_fall | -, 0.833333 | 859.88 | D1 854.38, D0 859.62 | D0 | +0.26 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_fall | -, 1.16667 | 1154.22 | D1 1148.97, D0 1153.47 | D0 | +0.75 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_rise | -, 0.0233333 | 160.81 | D1 160.51, D0 128.69 | D1 | +0.30 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_rise | -, 0.0666667 | 162.63 | D1 160.70, D0 134.71 | D1 | +1.93 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_rise | -, 0.116667 | 177.66 | D1 175.78, D0 163.30 | D1 | +1.88 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_rise | -, 0.166667 | 210.59 | D1 209.84, D0 202.21 | D1 | +0.75 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_rise | -, 0.25 | 283.69 | D1 281.90, D0 277.82 | D1 | +1.79 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_rise | -, 0.4 | 423.70 | D1 424.24, D0 419.91 | D1 | -0.54 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_rise | -, 0.583333 | 592.62 | D1 593.48, D0 587.53 | D1 | -0.86 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_rise | -, 0.833333 | 816.81 | D1 817.36, D0 809.09 | D1 | -0.54 | 3.00 |
+| bh_dff_tg_1 | CLK_min_pulse_width_rise | -, 1.16667 | 1106.93 | D1 1108.28, D0 1096.72 | D1 | -1.35 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_fall | -, 0.0233333 | 320.99 | D1 220.81, D0 320.84 | D0 | +0.15 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_fall | -, 0.0666667 | 322.79 | D1 224.25, D0 322.31 | D0 | +0.48 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_fall | -, 0.116667 | 328.63 | D1 246.68, D0 327.81 | D0 | +0.82 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_fall | -, 0.166667 | 341.45 | D1 282.43, D0 340.24 | D0 | +1.21 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_fall | -, 0.225 | 369.60 | D1 330.00, D0 367.54 | D0 | +2.06 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_fall | -, 0.3 | 420.16 | D1 394.62, D0 419.52 | D0 | +0.64 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_fall | -, 0.4 | 499.76 | D1 482.18, D0 499.11 | D0 | +0.65 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_fall | -, 0.583333 | 652.86 | D1 642.23, D0 652.25 | D0 | +0.61 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_fall | -, 0.833333 | 866.83 | D1 860.16, D0 866.35 | D0 | +0.48 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_fall | -, 1.16667 | 1159.28 | D1 1153.85, D0 1158.36 | D0 | +0.92 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_rise | -, 0.0233333 | 160.81 | D1 160.50, D0 129.86 | D1 | +0.30 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_rise | -, 0.0666667 | 162.74 | D1 160.78, D0 135.82 | D1 | +1.96 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_rise | -, 0.116667 | 178.09 | D1 176.25, D0 164.15 | D1 | +1.84 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_rise | -, 0.166667 | 211.21 | D1 210.49, D0 202.93 | D1 | +0.72 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_rise | -, 0.25 | 284.38 | D1 282.58, D0 278.39 | D1 | +1.80 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_rise | -, 0.4 | 424.47 | D1 425.03, D0 420.55 | D1 | -0.56 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_rise | -, 0.583333 | 593.57 | D1 594.41, D0 588.39 | D1 | -0.84 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_rise | -, 0.833333 | 817.95 | D1 818.47, D0 810.16 | D1 | -0.52 | 3.00 |
+| bh_sdff_tg_1 | CLK_min_pulse_width_rise | -, 1.16667 | 1108.27 | D1 1109.61, D0 1098.06 | D1 | -1.34 | 3.00 |
 | bh_sdff_tg_1 | SE_hold_rising_fall | 0.025, 0.025 | -114.89 | D0_SI1 -113.60, D1_SI0 -141.32 | D0_SI1 | -1.29 | 3.00 |
 | bh_sdff_tg_1 | SE_hold_rising_fall | 0.025, 1.33333 | -22.02 | D0_SI1 -21.33, D1_SI0 -84.13 | D0_SI1 | -0.70 | 2.00 |
 | bh_sdff_tg_1 | SE_hold_rising_fall | 0.07, 0.07 | -123.82 | D0_SI1 -123.48, D1_SI0 -150.28 | D0_SI1 | -0.33 | 3.00 |
