@@ -197,7 +197,7 @@ measure r2's setup inside the path. At 1.5 ns the period is set by the low pulse
 within 0.28%, ngspice's capture failing at a cliff at the same period. Each kit gate's Liberty arc differs from its
 estimated netlist by up to 13.7% (inv_1 fall) and 11.5% (buf_1 fall), and the flop's clock-to-Q by 0.2%.
 
-`python -m bihold.qa.kitmedian pulses` (`make kitpulses`) at 2d620b3 searched dfxtp_1's pulse widths on its
+`python -m bihold.qa.kitmedian pulses` (`make kitpulses`) at d82598d searched dfxtp_1's pulse widths on its
 estimated netlist (a diagnosis, not written into any library): at 0.01 ns CLK slew they are 2.2 ps narrower (high)
 and 8.6 ps wider (low) than the kit's. At 0.5 and 1.5 ns the kit's values are the full ramp of the slew within 1 fs, a
 pulse that reaches the rail, and ours are the narrowest pulse that still captures, 32 to 44% narrower

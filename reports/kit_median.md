@@ -220,7 +220,7 @@ Entries by error against the kit's table; build/kit_median_sky130_fd_sc_hd__edfx
 
 ## Minimum pulse width of sky130_fd_sc_hd__dfxtp_1 (diagnosis)
 
-Made by `python -m bihold.qa.kitmedian pulses` at 2d620b349a+changes, 2026-12-21 05:41 UTC.
+Made by `python -m bihold.qa.kitmedian pulses` at d82598dd95, 2026-12-21 07:20 UTC.
 
 We search the clock's minimum pulse width of sky130_fd_sc_hd__dfxtp_1 on its estimated netlist (build/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.spice) with the bench of our own min_pulse_width tables, high and low, each with D at 1 and at 0, and compare it with the kit's min_pulse_width on CLK in sky130_fd_sc_hd__tt_025C_1v80.lib at the kit's own CLK slews. The widths are written into no library, because the specification's kit median is a figure of setup and hold, so this is a diagnosis with no bound.
 
