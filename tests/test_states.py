@@ -216,6 +216,7 @@ def test_scan_flop_verilog_follows_next_state():
     assert "input  wire SE," in text and "input  wire SI," in text
     assert len(re.findall(r"\$setuphold\(posedge CLK, (D|SI|SE),", text)) == 3
     assert "limits at D, SI, SE and CLK slews" in text
+    assert "$width(posedge CLK, 0.1612);" in text and "$width(negedge CLK, 0.2355);" in text
 
 
 # REFINEMENT OF A TABLE SEARCHED IN SEVERAL STATES

@@ -1,4 +1,4 @@
-/* Test input written for the scan mapping test in tests/test_readers.py, not a characterised model. Cell bh_sdff_tg_1 has the scan ff and pins, with the cell group and timing tables of bh_dff_tg_1 from liberty/cisample_tt_025C_1v80.lib. */
+/* Test input written for the scan mapping test in tests/test_readers.py, not a characterised model. Cell bh_sdff_tg_1 has the scan ff and pins, with the cell group and timing tables of bh_dff_tg_1 from liberty/cisample_tt_025C_1v80.lib (its min_pulse_width group from that file as committed at e0e17d5). */
 library (bh_test_sdff) {
     technology ("cmos");
     delay_model : table_lookup;
@@ -38,6 +38,10 @@ library (bh_test_sdff) {
     voltage_map ("VNB", 0.0);
     voltage_map ("VPB", 1.8);
     voltage_map ("VPWR", 1.8);
+    lu_table_template (pulse_width_10) {
+        variable_1 : related_pin_transition;
+        index_1 ("1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0");
+    }
     lu_table_template (constraint_8x10) {
         variable_1 : constrained_pin_transition;
         variable_2 : related_pin_transition;
@@ -111,6 +115,18 @@ library (bh_test_sdff) {
             max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint (pulse_width_10) {
+                    index_1 ("0.01, 0.05, 0.1, 0.15, 0.2, 0.35, 0.5, 0.75, 1.0, 1.5");
+                    values ("0.161201, 0.160034, 0.167812, 0.197347, 0.237073, 0.376937, 0.517239, 0.743395, 0.96365, 1.39348");
+                }
+                fall_constraint (pulse_width_10) {
+                    index_1 ("0.01, 0.05, 0.1, 0.15, 0.2, 0.35, 0.5, 0.75, 1.0, 1.5");
+                    values ("0.235493, 0.238468, 0.250444, 0.276115, 0.312052, 0.438493, 0.569172, 0.786783, 1.00606, 1.45054");
+                }
+            }
         }
         pin (D) {
             direction : input;
