@@ -186,6 +186,8 @@ def gate_and_write(library_name, cells, corner, build, workers, command, reports
     for row in rows:
         if not row["passes"]:
             print(unseen.miss_line(row))
+    for line in unseen.table_lines(rows):
+        print(line, flush=True)
 
     stage(f"{library_name}: push-out at the written values")
     rows = pushout.check(candidates, cell_names, corner, workers, build / "gates" / library_name / "pushout")
@@ -216,6 +218,8 @@ def gate_and_write(library_name, cells, corner, build, workers, command, reports
             continue
         timedpath.write_report(timedpath.report_text(runname.name(command), candidates, name, corner.name, rows),
                                reports / f"timed_path.{name}.md")
+        for row in rows:
+            print(f"timed path {name} {timedpath.row_line(row)}", flush=True)
         print(timedpath.summary_line(name, rows), flush=True)
         if not timedpath.passed(rows):
             missed_path.add(name)

@@ -515,3 +515,10 @@ def test_sta_pulse_widths_are_the_library_lookups(tmp_path):
         low = table(top, timing.group("fall_constraint")).at(related_pin_transition=slew)
         assert (found.high, found.low) == (pytest.approx(high, abs=1e-6), pytest.approx(low, abs=1e-6))
         assert sum(found.stages) == pytest.approx(found.arrival, abs=5e-6)
+
+
+def test_row_line_gives_both_tools_and_the_verdict():
+    assert timedpath.row_line(Row(1.5, "fall", "period", 2.90108, 2.89290, 0.28, "pass")) == (
+        "slew 1.5 Q fall period: OpenSTA 2.90108, ngspice 2.89290, error +0.28%, pass")
+    assert timedpath.row_line(Row(0.1, "rise", "arrival", 0.43128, None, None, "not measured", "no capture")) == (
+        "slew 0.1 Q rise arrival: OpenSTA 0.43128, ngspice none, error none, not measured: no capture")

@@ -169,3 +169,17 @@ def test_report_names_the_state_that_set_each_entry(tmp_path):
     assert "| bh_sdff_tg_1 | SE_setup_rising_rise | 2 | -2.00 | 1.16667, 1.16667 | 3.00 | D1_SI0 | pass |" in text
     assert "| 0.04, 0.0733333 | 30.00 | D0_SI1 29.50, D1_SI0 29.00 | D0_SI1 | +0.50 | 2.00 |" in text
     assert "set by D1_SI0 (D0_SI1 58.00, D1_SI0 62.00 ps)" in unseen.miss_line({**rows[1], "passes": False})
+
+
+def test_table_lines_give_each_table_its_count_and_worst_point_in_both_orders():
+    def row(table, error, bound, data=0.1):
+        return {"cell": "c", "table": table, "data_slew": data, "clock_slew": 0.2, "error_ps": error, "bound_ps": bound,
+                "passes": abs(error) <= bound}
+
+    near, far = row("T", 1.9, 2.0), row("T", -2.2, 3.0)
+    pulse = row("CLK_min_pulse_width_rise", 3.1, 3.0, data=None)
+    for rows in ([near, far, pulse], [pulse, far, near]):
+        assert unseen.table_lines(rows) == [
+            "unseen points c CLK_min_pulse_width_rise: 0 of 1 within the bound, worst +3.10 ps at D, CLK -, 0.2 ns "
+            "(bound 3.00 ps)",
+            "unseen points c T: 2 of 2 within the bound, worst +1.90 ps at D, CLK 0.1, 0.2 ns (bound 2.00 ps)"]

@@ -133,10 +133,10 @@ def run_cells(cells, corner, name, workers=None, build=BUILD, grid_file=study.GR
                                            guesses=guesses))
                 plan.append((cell, table_name, one, pairs))
         for table_name, searches in cell.pulse_tables.items():
-            index = list(pulsewidth.CLOCK_SLEWS)
-            slews = grids.midpoints(index)
+            slews = grids.midpoints(list(pulsewidth.CLOCK_SLEWS))
             for one in searches:
-                guesses = [float(np.interp(slew, index, _line(widths[(cell.name, one.name)])[1])) for slew in slews]
+                line = _line(widths[(cell.name, one.name)])
+                guesses = [float(np.interp(slew, *line)) for slew in slews]
                 jobs.append(pulsewidth.job(cell, corner, one, slews, runs / cell.name / f"{one.name}_probes", settings,
                                            guesses=guesses))
                 plan.append((cell, table_name, one, slews))

@@ -652,6 +652,18 @@ def placed(wave, cell, constraint, vdd, offset):
         raise WaveformError(f"D is placed {error * 1e12:+.4f} ps off the offset asked for")
 
 
+def job_files(finished, runs, rows):
+    """The waveform files a finished job wrote, one a run, or None once every row notes why there are none."""
+    try:
+        if finished.code != 0:
+            raise JobError(f"ngspice exit status {finished.code}")
+        return log_files(finished.log, len(runs))
+    except JobError as error:
+        for row in rows.values():
+            row.note = f"{finished.job.folder}: {error}"
+        return None
+
+
 def measure(planned, runs, finished, corner):
     """One row a point from a finished table job."""
     cell, one = planned.cell, planned.constraint
@@ -659,13 +671,8 @@ def measure(planned, runs, finished, corner):
         return measure_pulse(planned, runs, finished, corner)
     rows = {id(point): Row(cell.name, table_label(one), point_label(point), point.data_slew, point.clock_slew, point.value)
             for point in planned.points}
-    try:
-        if finished.code != 0:
-            raise JobError(f"ngspice exit status {finished.code}")
-        files = log_files(finished.log, len(runs))
-    except JobError as error:
-        for row in rows.values():
-            row.note = f"{finished.job.folder}: {error}"
+    files = job_files(finished, runs, rows)
+    if files is None:
         return list(rows.values())
 
     results = {}
@@ -728,13 +735,8 @@ def measure_pulse(planned, runs, finished, corner):
     cell, pulse = planned.cell, planned.constraint
     rows = {id(point): Row(cell.name, table_label(pulse), point_label(point), None, point.clock_slew, point.value)
             for point in planned.points}
-    try:
-        if finished.code != 0:
-            raise JobError(f"ngspice exit status {finished.code}")
-        files = log_files(finished.log, len(runs))
-    except JobError as error:
-        for row in rows.values():
-            row.note = f"{finished.job.folder}: {error}"
+    files = job_files(finished, runs, rows)
+    if files is None:
         return list(rows.values())
 
     read = pulse_nodes(cell, pulse)

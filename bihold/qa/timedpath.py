@@ -879,6 +879,12 @@ def write_report(text, path=REPORT):
     return path
 
 
+def row_line(row):
+    error = f"{row.error_pct:+.2f}%" if row.error_pct is not None else "none"
+    return (f"slew {slew_text(row.slew)} Q {row.edge} {row.figure}: OpenSTA {row.sta:.5f}, ngspice "
+            f"{_value(row.spice)}, error {error}, {row.verdict}{': ' + row.reason if row.reason else ''}")
+
+
 def summary_line(cell_name, rows):
     far = worst(rows)
     if far.error_pct is None:
@@ -913,9 +919,7 @@ def main(argv=None):
         return 1
 
     for row in rows:
-        error = f"{row.error_pct:+.2f}%" if row.error_pct is not None else "none"
-        print(f"slew {slew_text(row.slew)} Q {row.edge} {row.figure}: OpenSTA {row.sta:.5f}, ngspice "
-              f"{_value(row.spice)}, error {error}, {row.verdict}{': ' + row.reason if row.reason else ''}")
+        print(row_line(row))
     write_report(report_text(run, arguments.library, arguments.cell, corner.name, rows, units=unit_names(corner)),
                  arguments.report)
     return 0 if passed(rows) else 1

@@ -250,6 +250,18 @@ def slews_text(row):
     return f"{row['data_slew']:g}, {row['clock_slew']:g}"
 
 
+def table_lines(rows):
+    """One line a table: its points within the bound and its worst error against the bound there."""
+    lines = []
+    for key in sorted({(row["cell"], row["table"]) for row in rows}):
+        group = [row for row in rows if (row["cell"], row["table"]) == key]
+        bad = worst(group)
+        within = sum(row["passes"] for row in group)
+        lines.append(f"unseen points {key[0]} {key[1]}: {within} of {len(group)} within the bound, worst "
+                     f"{bad['error_ps']:+.2f} ps at D, CLK {slews_text(bad)} ns (bound {bad['bound_ps']:.2f} ps)")
+    return lines
+
+
 def miss_line(row):
     line = (f"unseen-point miss: {row['cell']} {row['table']} at D, CLK {slews_text(row)} ns: "
             f"written {row['written_ps']:.2f} ps, direct {row['direct_ps']:.2f} ps, error {row['error_ps']:+.2f} ps, "
