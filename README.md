@@ -180,6 +180,17 @@ min for the committed-library gate (72 ngspice jobs, 924 CPU seconds, all 28 tab
 within their bounds). The sample measured the same 674 constraint slew pairs as at d0c4e24, with 8242
 transients against 8234 there, because the tight end of a hold search now lies further out.
 
+The CI run at 674c240 on 2026-12-21 (a clean clone, an empty HOME, two cores by `taskset -c 0,1`, the sample with
+bh_dff_tg_1's pulse widths and the whole timed path) took 36 min 13 s and ended green: 6.6 min for the environment
+and tests, 1.2 min for the round trip, 15.8 min for the sample, 5.9 min for signoff on its three configurations,
+and 6.7 min for the committed-library gate (32 tables, the four pulse-width tables of the library of our flops
+among them, 88 ngspice jobs, 788 CPU seconds, all within their bounds). The machine's speed moves between runs (the
+characterisation without pulse widths took 1715 CPU seconds at d0c4e24 and 1317 in the measurement below), so the
+sample's cost was measured by running `bihold --workers 2 sample` before and after at the same time on two pairs of
+cores (`taskset`), after that CI run: at df343da, without pulse widths, 14 min 24 s (8242 transients, 1317 CPU
+seconds in the characterisation), and at 04cfdb0 17 min 10 s (8776 transients, 1523 CPU seconds), 2 min 46 s more
+for the pulse widths and their gates and for the whole timed path.
+
 The committed sample was rebuilt by `make cisample` at 20391fc with bh_dff_tg_1's minimum pulse width of CLK
 (`reports/unseen.md`, `reports/pushout.md`, `reports/timed_path.bh_dff_tg_1.md`). Its characterisation measured the
 same 674 constraint slew pairs and 40 pulse-width CLK slews (two tables, each with D at 1 and at 0, refinement
