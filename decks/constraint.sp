@@ -19,7 +19,7 @@ vdat <<data_node>> 0 pwl(<<data_pwl>>)
 <<instance>>
 cload <<output_node>> 0 <<load>>
 
-* PRIOR STATE
+* PRIOR STATE: both latches at Q's old level in the operating point, which is solved with CLK high
 <<initial>>
 
 .control
@@ -50,6 +50,8 @@ let pushlimit = <<pushout>>
 let swinglimit = <<settled>>
 let tcqguess = <<tcq_guess>>
 let lead = <<lead>>
+let tfall = <<clock_fall>>
+let low = <<low_phase>>
 let tstep = <<tstep>>
 let tmax = <<tmax>>
 let res = <<resolution>>

@@ -1,6 +1,7 @@
 <<title>>
 * Clock-to-Q delay and output slew: one edge of one cell, every (clock slew, load) point, in one session.
-* Times in the control script are in ps. The data pin stands at the new level from the start.
+* Times in the control script are in ps. The data pin moves to the new level in the prior state, while CLK is high,
+* and the tested rising edge follows CLK's fall and low phase.
 
 .lib "<<models>>" <<section>>
 .include "<<netlist>>"
@@ -15,7 +16,7 @@ vclk <<clock_node>> 0 pwl(<<clock_pwl>>)
 <<instance>>
 cload <<output_node>> 0 <<load>>
 
-* PRIOR STATE
+* PRIOR STATE: both latches at Q's old level in the operating point, which is solved with CLK high
 <<initial>>
 
 .control
@@ -35,7 +36,8 @@ let vlow = <<slew_lower>> * vdd
 let vhigh = <<slew_upper>> * vdd
 let settled = <<settled>>
 let guess = <<tcq_guess>>
-let lead = <<lead>>
+let tfall = <<clock_fall>>
+let low = <<low_phase>>
 let tstep = <<tstep>>
 let tmax = <<tmax>>
 let maxlong = <<lengthen_steps>>
@@ -51,17 +53,19 @@ while p < npoints
   while done = 0
 
 * ONE TRANSIENT
-    let tcs = lead
-    let tce = lead + rc
+    let tcs = tfall + rc + low
+    let tce = tcs + rc
     let tstop = tce + window
     let tend = tstop + 1000
+    let tfs_s = tfall * 1e-12
+    let tfe_s = (tfall + rc) * 1e-12
     let tcs_s = tcs * 1e-12
     let tce_s = tce * 1e-12
     let tend_s = tend * 1e-12
     let tstop_s = tstop * 1e-12
     let tstep_s = tstep * 1e-12
     let tmax_s = tmax * 1e-12
-    alter @vclk[pwl] = [ 0 <<clock_from>> $&tcs_s <<clock_from>> $&tce_s <<clock_to>> $&tend_s <<clock_to>> ]
+    alter @vclk[pwl] = [ 0 $&vdd $&tfs_s $&vdd $&tfe_s 0 $&tcs_s 0 $&tce_s $&vdd $&tend_s $&vdd ]
     alter cload = $&cl
     set before = "$curplot"
     tran $&tstep_s $&tstop_s 0 $&tmax_s

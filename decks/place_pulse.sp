@@ -1,9 +1,8 @@
 * Placement of one pulse-width step: a CLK pulse of width x (50% to 50% of its two ramps) with D at the new level.
 * Each edge is a full ramp of rc, and a pulse narrower than rc is the sum of the two ramps, so it turns back before
 * the rail. A width near rc keeps a flat top of 0.05 ps, because edge times pass with six digits.
-* A high pulse rises from a low clock. A low pulse falls from a high clock after a first rising edge that stores the
-* old level, with D moved to the new level while the clock is high. Clock-to-Q runs from the capturing edge's 50% time
-* (the pulse's leading edge when high, its trailing edge when low).
+* CLK is high in the prior state. A high pulse follows its fall and low phase; a low pulse is that fall. Clock-to-Q
+* runs from the capturing edge's 50% time (the pulse's leading edge when high, its trailing edge when low).
     let high = <<pulse_high>>
     let lo = x
     if rc < lo
@@ -15,19 +14,15 @@
     end
     let swing = vdd * lo / rc
     if high = 1
-      let tps = lead
+      let tps = tfall + rc + low
       let tcs = tps
-      let tds = lead / 4
-      let tde = lead / 2
       let tstop = tps + rc + 3 * tcqnom + 50
       if tps + x + rc + 2 * tcqnom + 50 > tstop
         let tstop = tps + x + rc + 2 * tcqnom + 50
       end
     else
-      let tps = lead + rc + 2 * tcqguess
+      let tps = tfall
       let tcs = tps + x
-      let tds = lead + rc + tcqguess / 2
-      let tde = tds + rd
       let tstop = tcs + rc + 3 * tcqnom + 50
     end
     let tce = tcs + rc
@@ -39,18 +34,16 @@
     let tpe_s = (tps + x + rc) * 1e-12
     let tcap_s = tcap * 1e-12
     let tcs_s = tcs * 1e-12
-    let tds_s = tds * 1e-12
-    let tde_s = tde * 1e-12
     let tend_s = tend * 1e-12
     let tstop_s = tstop * 1e-12
     let tstep_s = tstep * 1e-12
     let tmax_s = tmax * 1e-12
     if high = 1
-      alter @vclk[pwl] = [ 0 0 $&tps_s 0 $&tlo_s $&swing $&thi_s $&swing $&tpe_s 0 $&tend_s 0 ]
+      let tfs_s = tfall * 1e-12
+      let tfe_s = (tfall + rc) * 1e-12
+      alter @vclk[pwl] = [ 0 $&vdd $&tfs_s $&vdd $&tfe_s 0 $&tps_s 0 $&tlo_s $&swing $&thi_s $&swing $&tpe_s 0 $&tend_s 0 ]
     else
-      let tfs_s = lead * 1e-12
-      let tfe_s = (lead + rc) * 1e-12
       let dip = vdd - swing
-      alter @vclk[pwl] = [ 0 0 $&tfs_s 0 $&tfe_s $&vdd $&tps_s $&vdd $&tlo_s $&dip $&thi_s $&dip $&tpe_s $&vdd $&tend_s $&vdd ]
+      alter @vclk[pwl] = [ 0 $&vdd $&tps_s $&vdd $&tlo_s $&dip $&thi_s $&dip $&tpe_s $&vdd $&tend_s $&vdd ]
     end
-    alter @vdat[pwl] = [ 0 $&d0 $&tds_s $&d0 $&tde_s $&d1 $&tend_s $&d1 ]
+    alter @vdat[pwl] = [ <<data_prior>> $&tend_s $&d1 ]

@@ -18,7 +18,7 @@ vdat <<data_node>> 0 pwl(<<data_pwl>>)
 <<instance>>
 cload <<output_node>> 0 <<load>>
 
-* PRIOR STATE
+* PRIOR STATE: both latches at Q's old level in the operating point, which is solved with CLK high
 <<initial>>
 
 .control

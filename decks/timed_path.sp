@@ -1,6 +1,7 @@
 <<title>>
 * The whole timed path r1/Q -> u1 -> u2 -> r2/D under a 50% duty clock: one Q edge of r1, every clock slew,
-* in one session. Times in the control script are in ps. r1's D pin stands at the new level from the start.
+* in one session. Times in the control script are in ps. r1's D pin moves to the new level in the prior state, while
+* the clock is high, and the launch edge follows the clock's fall and low phase.
 
 .lib "<<models>>" <<section>>
 .include "<<netlist>>"
@@ -10,7 +11,7 @@
 
 * SUPPLIES AND INPUTS
 <<supplies>>
-vd <<data_node>> 0 <<data_level>>
+vd <<data_node>> 0 pwl(<<data_pwl>>)
 vclk <<clock_node>> 0 pwl(<<clock_pwl>>)
 
 * FLOPS AND GATES
@@ -19,7 +20,7 @@ vclk <<clock_node>> 0 pwl(<<clock_pwl>>)
 <<buffer>>
 <<capture>>
 
-* PRIOR STATE
+* PRIOR STATE: both latches of both flops in the operating point, which is solved with the clock high
 <<initial>>
 
 .control
@@ -42,7 +43,8 @@ let q2new = <<capture_new>>
 let pushlimit = <<pushout>>
 let settled = <<settled>> * vdd
 let window = <<window>>
-let lead = <<lead>>
+let tprior = <<clock_fall>>
+let low = <<low_phase>>
 let longperiod = <<long_period>>
 let tightfraction = <<tight_fraction>>
 let res = <<resolution>>
@@ -57,6 +59,7 @@ let sentinel = -1e30
 let p = 0
 while p < nslews
   let rc = crampv[p]
+  let lead = tprior + rc + low
 
 * SEARCH STATE
 * Phase 0 is the long period, 1 the short end, 2 the bracket and 3 the end of the search.
@@ -76,8 +79,9 @@ while p < nslews
   while phase < 3
 
 * CLOCK PWL AT THIS PERIOD
-* The clock is the sum of straight ramps of length rc, rising at k*period and falling at k*period + period/2
-* from the launch edge on, so a half period shorter than the ramp gives the partial swing a slow clock has.
+* After the prior state's fall, the clock is the sum of straight ramps of length rc, rising at k*period and falling
+* at k*period + period/2 from the launch edge on, so a half period shorter than the ramp gives the partial swing a
+* slow clock has.
 * Breakpoints closer than merge are taken once, because $& prints six digits and PWL times must rise.
     let half = period / 2
     let tcap = lead + period
@@ -86,9 +90,13 @@ while p < nslews
     let tstop = tcap + rc + window
     let tend = tstop + 1000
     let span = tend - lead
-    let room = 2 * floor(span / half) + 8
+    let room = 2 * floor(span / half) + 10
     let pwlv = vector(2 * room) * 0
-    let npt = 1
+    let pwlv[1] = vdd
+    let pwlv[2] = tprior * 1e-12
+    let pwlv[3] = vdd
+    let pwlv[4] = (tprior + rc) * 1e-12
+    let npt = 3
     let ia = 0
     let ib = 0
     let u = 0

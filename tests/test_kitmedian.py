@@ -601,7 +601,8 @@ def test_run_writes_a_section_a_flop(monkeypatch, tmp_path, names):
         "above the specification's 25%"]
 
     # each flop in its own folders, the extracted one with its storage nodes under their extracted names
-    assert benches[(EDFX, "kitdiag_extracted")][1] == {"a_791_264": "IQ", "a_1591_413": "!IQ"}
+    assert benches[(EDFX, "kitdiag_extracted")][1] == {"a_1150_159": "IQ", "a_986_413": "!IQ", "a_791_264": "IQ",
+                                                       "a_1591_413": "!IQ"}
     assert len({folder for _, _, folder in benches.values()}) == 6
 
     lines = (tmp_path / "kit_median.md").read_text().splitlines()

@@ -117,7 +117,7 @@ def test_netlist_used_as_drawn_is_left_as_it_is(tmp_path):
 
     cells = diagnosis_cells(load_named("sky130_fd_sc_hd__dfxtp_1"), tmp_path / "drawn.spice")
     assert cells["extracted"].simulated_netlist("tt_025C_1v80") == tmp_path / "drawn.spice"
-    assert cells["extracted"].storage == {"a_891_413": "IQ", "a_1059_315": "!IQ"}
+    assert cells["extracted"].storage == {"a_634_159": "IQ", "a_466_413": "!IQ", "a_891_413": "IQ", "a_1059_315": "!IQ"}
     assert cells["bare plain"].simulated_netlist("tt_025C_1v80") == cells["estimated"].netlist
 
 
@@ -493,3 +493,33 @@ def test_diagnosis_of_a_gated_flop_without_a_description_fails_with_its_name(mon
         prefit.diagnose_flops(from_kit("tt_025C_1v80"))
     with pytest.raises(prefit.FitError, match="not a gated kit flop"):
         prefit.diagnose_flops(from_kit("tt_025C_1v80"), names=["dfrtp_1"])
+
+
+def test_both_latches_of_a_reset_flop():
+    # Worked by hand on the kit netlist: the slave's a_1108_47# is written through a transmission gate from
+    # a_761_289#, an inverter of a_543_47# in the master.
+    plain = kit_subcircuit("dfrtp_1")
+    supplies = prelayout.supplies_of(plain)
+    from bihold.char import loops
+
+    found = prefit.latches_of(plain, supplies, loops.analyse(plain, supplies))
+    assert found == {"a_761_289#": "IQ", "a_543_47#": "!IQ", "a_1283_21#": "!IQ", "a_1108_47#": "IQ"}
+
+
+@pytest.mark.parametrize("name", ["bh_dff_tg_1", "bh_sdff_tg_1", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__edfxtp_1"])
+def test_the_structural_latches_match_the_description(name):
+    from bihold.char import loops
+
+    cell = load_named(name)
+    subcircuit = spice.read(cell.netlist, name)
+    supplies = prelayout.supplies_of(subcircuit, cell.pins)
+    assert prefit.latches_of(subcircuit, supplies, loops.analyse(subcircuit, supplies, cell.pins)) == cell.storage
+
+
+def test_a_latch_has_no_master_to_find():
+    from bihold.char import loops
+
+    plain = kit_subcircuit("dlxtp_1")
+    supplies = prelayout.supplies_of(plain)
+    with pytest.raises(prefit.FitError, match="not from one master net"):
+        prefit.latches_of(plain, supplies, loops.analyse(plain, supplies))

@@ -34,7 +34,7 @@ def test_both_pulses_are_searched_at_both_data_levels():
     assert list(cell.pulse_tables) == ["CLK_min_pulse_width_rise", "CLK_min_pulse_width_fall"]
     high_d0, low_d1 = cell.pulses[1], cell.pulses[2]
     assert high_d0.table == "rise_constraint" and high_d0.q_levels == (1, 0) and high_d0.data_levels == (0, 0)
-    assert low_d1.table == "fall_constraint" and low_d1.q_levels == (0, 1) and low_d1.data_levels == (0, 1)
+    assert low_d1.table == "fall_constraint" and low_d1.q_levels == (0, 1) and low_d1.data_levels == (1, 1)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -63,6 +63,8 @@ def test_the_deck_places_a_pulse_and_times_clock_to_q_from_the_capturing_edge(co
     assert "let high = 1" in text and "meas tran tcqm trig at=$&tcap_s targ v(q) val=$&vmid rise=1" in text
     assert "vdat d 0 pwl(0 1.8 1e-09 1.8)" in text.replace("1e-9", "1e-09")
     assert "let d0 = 1.8" in text and "let d1 = 1.8" in text
+    assert "alter @vdat[pwl] = [ 0 0 1e-11 0 3e-11 1.8 $&tend_s $&d1 ]" in text
+    assert "let tps = tfall + rc + low" in text and "let tfall = 280" in text
     ramps = [corner.ramp(slew, "rise") * 1e12 for slew in slews]
     relaxed = re.search(r"compose xrelaxv values (.*)", text)[1]
     tight = re.search(r"compose xtightv values (.*)", text)[1]
@@ -70,8 +72,9 @@ def test_the_deck_places_a_pulse_and_times_clock_to_q_from_the_capturing_edge(co
     assert [float(value) for value in re.findall(r"\(([^)]*)\)", tight)] == pytest.approx([ramp / 4 for ramp in ramps])
 
     text = pulsewidth.job(cell, corner, low, slews, tmp_path / "low").deck
-    assert "let high = 0" in text and "let d0 = 1.8" in text and "let d1 = 0" in text
-    assert ".ic v(xdut.slv)=1.8 v(xdut.slvb)=0" in text
+    assert "let high = 0" in text and "let d0 = 0" in text and "let d1 = 0" in text
+    assert "alter @vdat[pwl] = [ 0 1.8 1e-11 1.8 3e-11 0 $&tend_s $&d1 ]" in text
+    assert ".ic v(xdut.mstb)=1.8 v(xdut.mst)=0 v(xdut.slv)=1.8 v(xdut.slvb)=0" in text
     assert "<<" not in text and ">>" not in text
 
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from bihold import liberty
-from bihold.char import constraint
+from bihold.char import constraint, prior
 from bihold.char.cell import load_named
 from bihold.char.runner import JobError
 from bihold.qa import pushout
@@ -481,6 +481,10 @@ HIGH, LOW = "CLK_min_pulse_width_rise", "CLK_min_pulse_width_fall"
 PULSES = Path(__file__).parent / "cases" / "pushout" / "pulse.lib"
 
 
+# D at the stored 0 in the operating point, moved to 1 from 10 to 30 ps; CLK falls at 280 ps.
+STARTED = prior.Prior(levels={"D": 0}, moves={"D": (0, 1)}, lead_ps=10.0, settle_ps=250.0, low_ps=1000.0)
+
+
 def pulse_search(table_name, level):
     return next(one for one in load_named("bh_dff_tg_1").pulse_tables[table_name] if one.level == level)
 
@@ -515,31 +519,34 @@ def pulse_rows(folder, pulse, clock_to_q):
 
 @pytest.mark.parametrize("width, ramp", [(300.0, 100.0), (40.0, 100.0), (100.0, 100.0)])
 def test_high_pulse_puts_its_ramps_a_width_apart(width, ramp):
-    clock, data, start, capture, stop = pushout.pulse_sources(pulse_search(HIGH, 1), VDD, width, ramp, 20.0, 10.0, 250.0)
+    # CLK falls from the prior state at 280 ps (D moved at 10 ps), and the pulse follows the low phase.
+    clock, data, start, capture, stop = pushout.pulse_sources(pulse_search(HIGH, 1), STARTED, VDD, width, ramp, 250.0)
+    begin = 280 + ramp + 1000
     times = np.linspace(0, stop, 200001)
-    up = np.clip((times - 10e-12) / (ramp * 1e-12), 0, 1)
-    down = np.clip((times - (10 + width) * 1e-12) / (ramp * 1e-12), 0, 1)
-    assert np.allclose(wave(clock, times), VDD * (up - down), atol=1e-9)
-    assert max(volts for _, volts in clock) == pytest.approx(VDD * min(width / ramp, 1))
-    assert (start, capture) == (pytest.approx(10e-12), pytest.approx((10 + ramp / 2) * 1e-12))
-    assert data == [(0.0, VDD), (pytest.approx((stop * 1e12 + 1000) * 1e-12), VDD)]
+    fall = 1 - np.clip((times - 280e-12) / (ramp * 1e-12), 0, 1)
+    up = np.clip((times - begin * 1e-12) / (ramp * 1e-12), 0, 1)
+    down = np.clip((times - (begin + width) * 1e-12) / (ramp * 1e-12), 0, 1)
+    assert np.allclose(wave(clock, times), VDD * (fall + up - down), atol=1e-9)
+    assert max(volts for time, volts in clock if time > 1e-9) == pytest.approx(VDD * min(width / ramp, 1))
+    assert (start, capture) == (pytest.approx(begin * 1e-12), pytest.approx((begin + ramp / 2) * 1e-12))
+    assert data == [(0.0, 0.0), (pytest.approx(10e-12), 0.0), (pytest.approx(30e-12), VDD),
+                    (pytest.approx((stop * 1e12 + 1000) * 1e-12), VDD)]
 
 
-def test_low_pulse_follows_a_stored_edge_and_captures_on_its_trailing_edge():
+def test_low_pulse_is_the_prior_fall_and_captures_on_its_trailing_edge():
     ramp, width, guess = 100.0, 40.0, 250.0
-    clock, data, start, capture, stop = pushout.pulse_sources(pulse_search(LOW, 1), VDD, width, ramp, 20.0, 10.0, guess)
-    begin = 10 + ramp + 2 * guess
-    assert clock[:3] == [(0.0, 0.0), (pytest.approx(10e-12), 0.0), (pytest.approx((10 + ramp) * 1e-12), VDD)]
-    assert min(volts for _, volts in clock[3:]) == pytest.approx(VDD * (1 - width / ramp))
+    clock, data, start, capture, stop = pushout.pulse_sources(pulse_search(LOW, 1), STARTED, VDD, width, ramp, guess)
+    begin = 280
+    assert clock[:2] == [(0.0, VDD), (pytest.approx(begin * 1e-12), VDD)]
+    assert min(volts for _, volts in clock) == pytest.approx(VDD * (1 - width / ramp))
     assert start == pytest.approx((begin + width) * 1e-12) and capture == pytest.approx((begin + width + ramp / 2) * 1e-12)
-    middle = (10 + ramp + begin) / 2
-    assert data[:3] == [(0.0, 0.0), (pytest.approx((middle - 10) * 1e-12), 0.0), (pytest.approx((middle + 10) * 1e-12), VDD)]
+    assert data[:3] == [(0.0, 0.0), (pytest.approx(10e-12), 0.0), (pytest.approx(30e-12), VDD)]
     assert stop * 1e12 == pytest.approx(begin + width + ramp + 4 * guess)
 
 
 def test_a_pulse_of_no_width_is_not_run():
     with pytest.raises(pushout.PushoutError):
-        pushout.pulse_sources(pulse_search(HIGH, 1), VDD, 0.0, 100.0, 20.0, 10.0, 250.0)
+        pushout.pulse_sources(pulse_search(HIGH, 1), STARTED, VDD, 0.0, 100.0, 250.0)
 
 
 @pytest.mark.parametrize("at_value, narrower, verdict", [
@@ -729,3 +736,40 @@ def test_a_searched_pulse_width_holds_in_a_second_simulation(tmp_path, monkeypat
     assert row.measure <= cell.pushout + pushout.TOLERANCE
     assert row.tighter >= cell.pushout - pushout.TOLERANCE
     assert row.verdict == "pass"
+
+
+# THE PRIOR STATE IN A WAVEFORM
+
+def prior_wave(clock_corners, q_corners, stop=2e-9):
+    time = np.linspace(0, stop, 4001)
+    data = wave([(0, 0), (stop, 0)], time)
+    return pushout.Wave(time, {"clk": wave(clock_corners, time), "d": data, "q": wave(q_corners, time)})
+
+
+def test_the_tested_edges_are_read_after_the_prior_fall():
+    # CLK falls at 100 ps and rises again at 1 ns: only the second edge is CLK's edge after the low phase begins.
+    found = prior_wave([(0, VDD), (100e-12, VDD), (110e-12, 0), (995e-12, 0), (1005e-12, VDD), (2e-9, VDD)],
+                       [(0, 0), (2e-9, 0)])
+    search = load_named("bh_dff_tg_1").constraint("D_setup_rising_rise")
+    pushout.held(found, load_named("bh_dff_tg_1"), search, VDD, 500e-12)
+    later = found.since(500e-12)
+    assert later.time[0] >= 500e-12 and pushout.single_edge(later.time, later.volts["clk"], VDD / 2, 1, "CLK") == \
+        pytest.approx(1e-9)
+    with pytest.raises(pushout.WaveformError, match="crosses its middle 2 times"):
+        pushout.single_edge(found.time, found.volts["clk"], VDD / 2, 1, "CLK")
+
+
+@pytest.mark.parametrize("clock, q, message", [
+    ([(0, VDD), (2e-9, VDD)], [(0, 0), (2e-9, 0)], "CLK is at 1.800 V"),                      # CLK never fell
+    ([(0, VDD), (100e-12, VDD), (110e-12, 0), (2e-9, 0)], [(0, 0), (300e-12, 0), (310e-12, VDD), (2e-9, VDD)],
+     "Q is at 1.800 V after the prior state"),                                               # Q lost its level
+])
+def test_a_prior_state_that_did_not_hold_fails(clock, q, message):
+    cell = load_named("bh_dff_tg_1")
+    with pytest.raises(pushout.MeasureError, match=message):
+        pushout.held(prior_wave(clock, q), cell, cell.constraint("D_setup_rising_rise"), VDD, 500e-12)
+
+
+def test_a_wave_that_ends_before_the_tested_edges_fails():
+    with pytest.raises(pushout.WaveformError, match="no sample after"):
+        prior_wave([(0, 0), (2e-9, 0)], [(0, 0), (2e-9, 0)]).since(3e-9)

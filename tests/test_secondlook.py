@@ -195,7 +195,7 @@ def offset_runs(tmp_path, unsafe_q, unsafe_stop=1e-9):
         time, clock, data, output = made_up(shapes[kind], clock_mid=100e-12, data_mid=100e-12 + offset)
         write_wave(folder / "wave.txt", time, clock, data, output)
         stop = unsafe_stop if kind == "unsafe" else 1e-9
-        runs.append((kind, SimpleNamespace(folder=folder), stop, offset))
+        runs.append((kind, SimpleNamespace(folder=folder, meta={"begin": 0.0}), stop, offset))
         finished.append(SimpleNamespace(log=GOOD_LOG, code=0))
     look = secondlook.Look("setup", "here", "0.05 ns", "", "")
     return look, cell, one, runs, finished
@@ -259,8 +259,11 @@ def test_fixed_offset_deck_has_plain_sources(tmp_path):
                                               20.0, 30.0, tmp_path)
     assert "alter @" not in job.deck and job.deck.count("\ntran ") == 1 and "set num_threads=1" in job.deck
     assert offset == pytest.approx(12.345678e-12)
-    # CLK from 10 ps to 40 ps, so D's middle at 25 + 12.345678 ps and its ramp from 27.345678 ps.
-    assert "vdat d 0 pwl(0 1.8 2.7345678e-11 1.8 4.7345678e-11 0 " in job.deck
+    # D moves from the stored 0 to 1 at 10 ps and CLK falls at 280 ps; the tested CLK ramp runs from 1310 ps to
+    # 1340 ps, so D's middle is at 1325 + 12.345678 ps and its ramp starts at 1327.345678 ps.
+    assert "vdat d 0 pwl(0 0 1e-11 0 3e-11 1.8 1.327345678e-09 1.8 1.347345678e-09 0 " in job.deck
+    assert "vclk clk 0 pwl(0 1.8 2.8e-10 1.8 3.1e-10 0 1.31e-09 0 1.34e-09 1.8 " in job.deck
+    assert job.meta["begin"] == pytest.approx(1310e-12)
 
 
 # SEVERAL SENSITISING STATES
@@ -293,7 +296,7 @@ def state_runs(tmp_path, search, shapes):
         time, clock, data, output = made_up(shapes[kind], clock_mid=100e-12, data_mid=100e-12 + offset,
                                             data_rise=search.edge == "rise")
         write_wave(folder / "wave.txt", time, clock, data, output, header=f"time v(clk) v({search.pin.lower()}) v(q)")
-        runs.append((kind, SimpleNamespace(folder=folder), 1e-9, offset))
+        runs.append((kind, SimpleNamespace(folder=folder, meta={"begin": 0.0}), 1e-9, offset))
         finished.append(SimpleNamespace(log=GOOD_LOG, code=0))
     return runs, finished
 

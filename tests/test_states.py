@@ -173,9 +173,10 @@ def test_largest_grid_of_states_on_different_grids_fails():
 def test_clock_to_q_deck_of_a_cell_with_a_side_pin(corner, tmp_path, monkeypatch):
     cell = load(EDFXTP)
     monkeypatch.setattr(type(cell), "simulated_netlist", lambda self, name: tmp_path / "cell.spice")
-    for edge, level in (("rise", 1.8), ("fall", 0)):
+    # D stands at Q's old level in the operating point and moves to the new one while CLK is high.
+    for edge, levels in (("rise", "0 0 1e-11 0 3e-11 1.8"), ("fall", "0 1.8 1e-11 1.8 3e-11 0")):
         text = delay.job(cell, corner, edge, [(0.01, 0.0005)], tmp_path / edge).deck
-        assert re.search(rf"^vd d 0 {level:g}$", text, re.M), text
+        assert f"\nvd d 0 pwl({levels})\n" in text, text
         assert re.search(r"^vde de 0 1\.8$", text, re.M)
         assert "xdut clk d de vgnd vnb vpb vpwr q sky130_fd_sc_hd__edfxtp_1" in text
 
@@ -185,7 +186,7 @@ def test_scan_flop_clock_to_q_deck_holds_scan_pins_low(corner, tmp_path, monkeyp
     monkeypatch.setattr(type(cell), "simulated_netlist", lambda self, name: tmp_path / "cell.spice")
     text = delay.job(cell, corner, "rise", [(0.01, 0.0005)], tmp_path / "rise").deck
     assert re.search(r"^vse se 0 0$", text, re.M) and re.search(r"^vsi si 0 0$", text, re.M)
-    assert re.search(r"^vd d 0 1\.8$", text, re.M)
+    assert "\nvd d 0 pwl(0 0 1e-11 0 3e-11 1.8)\n" in text
 
 
 def test_constraint_deck_of_a_state_holds_its_side_pins(corner, tmp_path, monkeypatch):
@@ -193,8 +194,10 @@ def test_constraint_deck_of_a_state_holds_its_side_pins(corner, tmp_path, monkey
     monkeypatch.setattr(type(cell), "simulated_netlist", lambda self, name: tmp_path / "cell.spice")
     one = cell.constraint("DE_setup_rising_fall_D0_Q1")
     text = constraint.job(cell, corner, one, [(0.01, 0.01)], tmp_path / "de").deck
-    assert re.search(r"^vd d 0 0$", text, re.M)
+    # The flop captured the old 1 through D with DE high, and D moves to 0 while CLK is high.
+    assert "\nvd d 0 pwl(0 1.8 1e-11 1.8 3e-11 0)\n" in text
     assert "vdat de 0 pwl" in text and "vde " not in text
+    assert "alter @vdat[pwl] = [ 0 1.8 $&tds_s $&d0" in text
     assert re.search(r"^let keep = 1$", text, re.M)
     assert "v(xdut.a_791_264#)=1.8" in text and "v(xdut.a_1591_413#)=0" in text
 

@@ -379,8 +379,10 @@ def test_deck_holds_the_path_and_its_states(tmp_path):
     assert "xu1 q1 vgnd vnb vpb vpwr n2 sky130_fd_sc_hd__inv_1" in text
     assert "xu2 n2 vgnd vnb vpb vpwr n3 sky130_fd_sc_hd__buf_1" in text
     assert "xr2 clk n3 vgnd vnb vpb vpwr q2 bh_dff_tg_1" in text
-    assert ".ic v(xr1.slv)=1.8 v(xr1.slvb)=0 v(xr2.slv)=0 v(xr2.slvb)=1.8" in text
-    assert "vd d 0 0\n" in text and f'.include "{gates}"' in text
+    assert (".ic v(xr1.mstb)=1.8 v(xr1.mst)=0 v(xr1.slv)=1.8 v(xr1.slvb)=0 "
+            "v(xr2.mstb)=0 v(xr2.mst)=1.8 v(xr2.slv)=0 v(xr2.slvb)=1.8") in text
+    assert "vd d 0 pwl(0 1.8 1e-11 1.8 3e-11 0)\n" in text and f'.include "{gates}"' in text
+    assert "let tprior = 280\n" in text and "let lead = tprior + rc + low\n" in text
     assert "v(q1)=$&vlaunch fall=1" in text and "v(q2)=$&vcapture rise=1 td=$&tcap_s" in text
     assert "let longperiod = 10000\n" in text and "let q2new = 1.8\n" in text
     assert not deck.fields(text)
@@ -393,15 +395,21 @@ def test_long_period_must_hold_the_slowest_ramp(tmp_path):
         timedpath.job(load_named("bh_dff_tg_1"), CORNER, "rise", [0.1, 3.0], tmp_path / "rise", Settings(), gates)
 
 
+PRIOR_FALL = 10.0           # the prior state's clock fall, ahead of the launch edge at its lead
+LOW = 1000.0
+
+
 def sum_of_ramps(times, lead, period, ramp, vdd):
-    """The clock as a 50% duty square wave from the launch edge, averaged over the ramp: the sum of its ramps."""
+    """The clock as a 50% duty square wave from the launch edge, averaged over the ramp: the sum of its ramps, after
+    the prior state's fall from high."""
     def integral(x):
         x = np.maximum(x, 0.0)
         cycles = np.floor(x / period)
         return cycles * period / 2 + np.minimum(x - cycles * period, period / 2)
 
     u = np.asarray(times) - lead
-    return vdd * (integral(u) - integral(u - ramp)) / ramp
+    prior = 1 - np.clip((np.asarray(times) - PRIOR_FALL) / ramp, 0.0, 1.0)
+    return vdd * (prior + (integral(u) - integral(u - ramp)) / ramp)
 
 
 def clock_points(tmp_path, ramp, period):
@@ -410,7 +418,7 @@ def clock_points(tmp_path, ramp, period):
     section = text[text.index("* CLOCK PWL AT THIS PERIOD"):text.index("* ONE TRANSIENT")]
     lines = ["* the clock PWL of decks/timed_path.sp", "vclk clk 0 pwl(0 0 1n 0)", "rclk clk 0 1meg", ".control",
              "set num_threads=1", "let p = 0", "let vdd = 1.8", f"let rc = {ramp}", f"let period = {period}",
-             "let lead = 1000", "let window = 1000", "let merge = 0.5", section, 'echo "POINTS $&clockpoints"',
+             f"let tprior = {PRIOR_FALL}", f"let lead = {PRIOR_FALL + ramp + LOW}", "let window = 1000", "let merge = 0.5", section, 'echo "POINTS $&clockpoints"',
              "quit 0", ".endc", ".end", ""]
     (tmp_path / "clock.sp").write_text("\n".join(lines))
     done = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True,
@@ -426,12 +434,14 @@ def clock_points(tmp_path, ramp, period):
 def test_clock_pwl_is_the_sum_of_ramps(tmp_path, ramp, period):
     times, volts = clock_points(tmp_path, ramp, period)
     assert times[0] == 0 and np.all(np.diff(times) > 0)
-    stop = 1000 + period + ramp + 1000 + 1000
+    lead = PRIOR_FALL + ramp + LOW
+    stop = lead + period + ramp + 1000 + 1000
     assert times[-1] == pytest.approx(stop, abs=0.5)
-    probes = np.concatenate([np.linspace(0, stop, 97), 1000 + np.array([0.5, 0.25, 1.0, 1.5, 2.0]) * period + ramp / 3])
-    assert np.interp(probes, times, volts) == pytest.approx(sum_of_ramps(probes, 1000, period, ramp, 1.8), abs=1e-3)
+    probes = np.concatenate([np.linspace(0, stop, 97), lead + np.array([0.5, 0.25, 1.0, 1.5, 2.0]) * period + ramp / 3,
+                             PRIOR_FALL + np.array([0.0, 0.5, 1.0]) * ramp])
+    assert np.interp(probes, times, volts) == pytest.approx(sum_of_ramps(probes, lead, period, ramp, 1.8), abs=1e-3)
     if period / 2 < ramp:
-        assert volts.max() < 1.8 - 0.1
+        assert volts[times > lead].max() < 1.8 - 0.1
 
 
 # THE GATE

@@ -46,14 +46,18 @@ def step_job(cell, corner, table, settings, data_ramp, clock_ramp, offset, windo
     Times are written to 6 significant digits in seconds, as the control script's $& substitution writes them,
     so both ways simulate the same sources."""
     vdd = corner.vdd
-    edges = constraint.place(table.kind, data_ramp, clock_ramp, offset, settings.lead_ps, window_tcq)
-    start, end = (level * vdd for level in table.data_levels)
-    clock = [(0, 0), (edges.clock_start * 1e-12, 0), (edges.clock_end * 1e-12, vdd), (edges.end * 1e-12, vdd)]
-    data = [(0, start), (edges.data_start * 1e-12, start), (edges.data_end * 1e-12, end), (edges.end * 1e-12, end)]
+    start = constraint.prior_of(cell, table, settings)
+    edges = constraint.place(table.kind, data_ramp, clock_ramp, offset, start.begin_ps(clock_ramp), window_tcq)
+    begin, end = (level * vdd for level in table.data_levels)
+    clock = start.clock_points(clock_ramp, vdd) + [(edges.clock_start, 0), (edges.clock_end, vdd), (edges.end, vdd)]
+    data = start.pin_points(table.pin, vdd) + [(edges.data_start, begin), (edges.data_end, end), (edges.end, end)]
+    clock = [(time * 1e-12, volts) for time, volts in clock]
+    data = [(time * 1e-12, volts) for time, volts in data]
     fields = {
         "title": f"* {cell.name} {table.name} {corner.name} step at {offset:.6g} ps",
         "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
-        "temp": f"{corner.temperature:g}", "supplies": constraint.supplies(cell, vdd, table.side, driven=(table.pin,)),
+        "temp": f"{corner.temperature:g}",
+        "supplies": constraint.supplies(cell, vdd, table.side, driven=(table.pin,), start=start),
         "clock_node": cell.clock.lower(), "data_node": table.pin.lower(),
         "clock_pwl": deck.pwl_text(clock, "clock"), "data_pwl": deck.pwl_text(data, "data"),
         "instance": constraint.instance(cell), "output_node": cell.output.lower(),

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from typing import NamedTuple
 from pathlib import Path
 
-from bihold.char import deck, grids
+from bihold.char import deck, grids, prior
 from bihold.char.runner import Job, JobError, faults
 
 # SEARCH SETTINGS
@@ -82,9 +82,9 @@ def bounds(constraint, data_ramp, clock_ramp, guess):
     return relaxed, tight
 
 
-def supplies(cell, vdd, side=None, driven=()):
+def supplies(cell, vdd, side=None, driven=(), start=None):
     """Supply sources, and a source at its level for each held pin and side pin; pins in driven have sources
-    of their own."""
+    of their own. Given the prior state start, a pin that moves to its level while CLK is high gets a PWL."""
     lines = []
     side = {pin: level for pin, level in {**cell.held, **(side or {})}.items() if pin not in driven}
     for pin in cell.ports:
@@ -94,7 +94,11 @@ def supplies(cell, vdd, side=None, driven=()):
         elif role in ("ground", "pwell"):
             lines.append(f"v{pin.lower()} {pin.lower()} 0 0")
     for pin, level in sorted(side.items()):
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {level * vdd:.6g}")
+        if start is not None and pin in start.moves:
+            points = [(time * 1e-12, volts) for time, volts in start.pin_points(pin, vdd)]
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({deck.pwl_text(points, pin)})")
+        else:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {level * vdd:.6g}")
     return "\n".join(lines)
 
 
@@ -103,7 +107,7 @@ def instance(cell):
 
 
 def initial(cell, stored, vdd):
-    """.ic lines for the storage nodes, for a stored level of 0 or 1."""
+    """.ic lines for the storage nodes of both latches, for a stored level of 0 or 1."""
     values = []
     for node, sense in cell.storage.items():
         level = stored if sense == "IQ" else 1 - stored
@@ -122,14 +126,14 @@ def job(cell, corner, constraint, pairs, folder, settings=Settings(), guesses=No
     relaxed, tight = zip(*(bounds(constraint, rd, rc, guess) for rd, rc in zip(data_ramps, clock_ramps)))
 
     # Both ends of every pair's range must give PWLs whose times rise.
+    start = prior_of(cell, constraint, settings)
     for (data_ramp, clock_ramp, loose, tight_end) in zip(data_ramps, clock_ramps, relaxed, tight):
         for offset in (loose, tight_end):
-            _edges(constraint, data_ramp, clock_ramp, offset, settings.lead_ps, guess)
+            _edges(constraint, data_ramp, clock_ramp, offset, start, guess)
 
     fields = search_fields(cell, corner, constraint, settings, guesses, title, data_ramps, clock_ramps, relaxed, tight,
                            chain(pairs, settings))
-    fields.update({"capture_trigger": f"trig v({cell.clock.lower()}) val=$&vmid rise=1",
-                   "clock_from": "0", "clock_to": f"{corner.vdd:.6g}"})
+    fields["capture_trigger"] = f"trig v({cell.clock.lower()}) val=$&vmid rise=1"
     text = deck.render(deck.compose(deck.template("constraint.sp"), placement=deck.template("place_offset.sp")), fields)
     meta = {"cell": cell.name, "corner": corner.name, "pin": constraint.pin, "timing_type": constraint.timing_type,
             "edge": constraint.edge, "outcome": constraint.outcome, "table": constraint.table,
@@ -156,11 +160,13 @@ def search_fields(cell, corner, constraint, settings, guesses, title, data_ramps
                 known[at], values[at], margin[at] = 1, float(value), settings.guess_margin_ps
     start, end = constraint.data_levels
     q_old, q_new = constraint.q_levels
+    driven = driven_pin(constraint)
+    state = prior_of(cell, constraint, settings)
     return {
         "title": title or f"* {cell.name} {constraint.name} {corner.name}",
         "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
-        "temp": f"{corner.temperature:g}", "supplies": supplies(cell, vdd, constraint.side, driven=(constraint.pin,)),
-        "clock_node": cell.clock.lower(), "data_node": constraint.pin.lower(),
+        "temp": f"{corner.temperature:g}", "supplies": supplies(cell, vdd, constraint.side, driven=(driven,), start=state),
+        "clock_node": cell.clock.lower(), "data_node": driven.lower(),
         "clock_pwl": deck.pwl_text([(0, 0), (1e-9, 0)], "clock"),
         "data_pwl": deck.pwl_text([(0, start * vdd), (1e-9, start * vdd)], "data"),
         "instance": instance(cell), "output_node": cell.output.lower(), "load": f"{settings_load(cell, corner):.6g}",
@@ -178,7 +184,20 @@ def search_fields(cell, corner, constraint, settings, guesses, title, data_ramps
         "capture_step": deck.ps(settings.capture_step_ps),
         "push_steps": settings.push_steps, "capture_steps": settings.capture_steps, "widen_steps": settings.widen_steps,
         "q_edge": "rise" if q_new > q_old else "fall",
+        "clock_fall": deck.ps(state.fall_ps), "low_phase": deck.ps(state.low_ps),
+        "data_prior": " ".join(f"{time * 1e-12:.12g} {volts:.6g}" for time, volts in state.pin_points(driven, vdd)),
     }
+
+
+def driven_pin(search):
+    """The pin a search moves: the constrained pin, or the data pin of a pulse-width search."""
+    return search.data if search.kind == "pulse" else search.pin
+
+
+def prior_of(cell, search, settings):
+    """The prior state of a search: its pin at its starting level, the side and held pins at theirs."""
+    pin = driven_pin(search)
+    return prior.of(cell, search.q_levels[0], {**cell.held, **search.side, pin: search.data_levels[0]}, settings.lead_ps)
 
 
 def settings_load(cell, corner):
@@ -197,8 +216,9 @@ class Edges(NamedTuple):
 
 
 def place(kind, data_ramp, clock_ramp, offset, lead, window_tcq):
-    """Edges at an offset, as the control script places them: the earlier ramp starts at lead, and the stop
-    leaves room for three clock-to-Q times of window_tcq after the clock ramp and for the whole data ramp."""
+    """Edges at an offset, as the control script places them: the earlier ramp starts at lead (the prior state's
+    begin), and the stop leaves room for three clock-to-Q times of window_tcq after the clock ramp and for the
+    whole data ramp."""
     if kind == "setup":
         data_mid = lead + data_ramp / 2
         clock_mid = data_mid + offset
@@ -216,11 +236,13 @@ def place(kind, data_ramp, clock_ramp, offset, lead, window_tcq):
                  data_mid + data_ramp / 2, stop, stop + 1000)
 
 
-def _edges(constraint, data_ramp, clock_ramp, offset, lead, guess):
-    """The clock and data PWLs at an offset, checked for rising times."""
-    edges = place(constraint.kind, data_ramp, clock_ramp, offset, lead, guess)
-    clock = [(0, 0), (edges.clock_start, 0), (edges.clock_end, 1), (edges.end, 1)]
-    data = [(0, 0), (edges.data_start, 0), (edges.data_end, 1), (edges.end, 1)]
+def _edges(constraint, data_ramp, clock_ramp, offset, start, guess):
+    """The clock and data PWLs (ps, share of the swing) at an offset after the prior state start, checked for
+    rising times."""
+    edges = place(constraint.kind, data_ramp, clock_ramp, offset, start.begin_ps(clock_ramp), guess)
+    begin, end = constraint.data_levels
+    clock = start.clock_points(clock_ramp, 1) + [(edges.clock_start, 0), (edges.clock_end, 1), (edges.end, 1)]
+    data = start.pin_points(constraint.pin, 1) + [(edges.data_start, begin), (edges.data_end, end), (edges.end, end)]
     deck.check_pwl(clock, "clock"), deck.check_pwl(data, "data")
     return clock, data
 

@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from bihold.char import deck
+from bihold.char import deck, prior
 from bihold.char.constraint import Settings, number, initial, instance, numbers, supplies
 from bihold.char.runner import Job, JobError, faults
 
@@ -22,10 +22,11 @@ def job(cell, corner, edge, points, folder, settings=Settings(), title=None):
     loads = [load * corner.capacitance_unit for _, load in points]
     low, high = corner.threshold("slew_lower", edge), corner.threshold("slew_upper", edge)
     side = {cell.data_pin: q_new}
+    start = prior.of(cell, q_old, {**cell.held, **side}, settings.lead_ps)
     fields = {
         "title": title or f"* {cell.name} clock-to-Q {edge} {corner.name}",
         "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name), "options": settings.options,
-        "temp": f"{corner.temperature:g}", "supplies": supplies(cell, vdd, side),
+        "temp": f"{corner.temperature:g}", "supplies": supplies(cell, vdd, side, start=start),
         "clock_node": cell.clock.lower(), "clock_pwl": deck.pwl_text([(0, 0), (1e-9, 0)], "clock"),
         "instance": instance(cell), "output_node": cell.output.lower(), "load": f"{loads[0]:.6g}",
         "initial": initial(cell, q_old, vdd), "point_count": len(points),
@@ -34,9 +35,9 @@ def job(cell, corner, edge, points, folder, settings=Settings(), title=None):
         "input_threshold": f"{corner.threshold('input', 'rise'):.6g}",
         "output_threshold": f"{corner.threshold('output', edge):.6g}",
         "slew_lower": f"{low:.6g}", "slew_upper": f"{high:.6g}", "settled": f"{settings.settled:.6g}",
-        "tcq_guess": f"{cell.clock_to_q_guess_ps:.6g}", "lead": deck.ps(settings.lead_ps),
+        "tcq_guess": f"{cell.clock_to_q_guess_ps:.6g}",
         "tstep": deck.ps(settings.step_ps), "tmax": deck.ps(settings.max_step_ps), "lengthen_steps": LENGTHEN_STEPS,
-        "clock_from": "0", "clock_to": f"{vdd:.6g}", "clock_edge": "rise", "q_edge": edge,
+        "clock_fall": deck.ps(start.fall_ps), "low_phase": deck.ps(start.low_ps), "clock_edge": "rise", "q_edge": edge,
         "slew_from": "$&vlow" if edge == "rise" else "$&vhigh", "slew_to": "$&vhigh" if edge == "rise" else "$&vlow",
     }
     text = deck.render(deck.template("delay.sp"), fields)

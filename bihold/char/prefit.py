@@ -456,6 +456,35 @@ def storage_of(subcircuit, supplies, structure, output="Q"):
     raise FitError(f"{subcircuit.name}: no storage loop behind {output}")
 
 
+def latches_of(subcircuit, supplies, structure, output="Q"):
+    """{node: "IQ" or "!IQ"} of both latches: the slave behind the output, and the master, the other loop, whose
+    net the slave is written from. A transmission gate passes that net with its sense in either direction, and a
+    logic stage inverts it."""
+    slave = storage_of(subcircuit, supplies, structure, output)
+    nets = [{net for at in pair for net in structure.stages[at].outputs} for pair in structure.loops]
+    found = {}
+    for node, sense in slave.items():
+        for stage in structure.stages:
+            if stage.passing and node in stage.channel:
+                candidates, written = sorted(stage.channel - {node}), sense
+            elif not stage.passing and node in stage.outputs:
+                candidates, written = sorted(stage.gates), "!IQ" if sense == "IQ" else "IQ"
+            else:
+                continue
+            for net in candidates:
+                for loop in nets:
+                    if net in loop and not set(slave) <= loop:
+                        found.setdefault(net, set()).add(written)
+    if len(found) != 1 or any(len(senses) != 1 for senses in found.values()):
+        raise FitError(f"{subcircuit.name}: the slave is written from {sorted(found) or 'no loop'}, not from one master net")
+    (net, (sense,)), = found.items()
+    loop = next(loop for loop in nets if net in loop)
+    if len(loop) != 2:
+        raise FitError(f"{subcircuit.name}: the master loop at {net} has the nets {sorted(loop)}")
+    other = next(iter(loop - {net}))
+    return {net: sense, other: "!IQ" if sense == "IQ" else "IQ", **slave}
+
+
 def flop_cell(name, netlist, subcircuit, storage):
     """A bench description of a kit flop: D constrained against CLK, Q measured, set, reset and scan pins held."""
     pins = {}
@@ -542,7 +571,7 @@ def compare(estimated, extracted):
 
 def _bench_cells(name, pair, extracted_path, estimates, folder):
     """[(label, cell)] of one flop: its extracted layout, and its plain netlist under each named estimate."""
-    storage = storage_of(pair.plain, pair.supplies, loops.analyse(pair.plain, pair.supplies))
+    storage = latches_of(pair.plain, pair.supplies, loops.analyse(pair.plain, pair.supplies))
     extracted = spice.read(extracted_path, name)
     out = [("extracted", flop_cell(name, extracted_path, extracted,
                                    {extracted_name(node): sense for node, sense in storage.items()}))]

@@ -52,8 +52,8 @@ class Pulse:
 
     @property
     def data_levels(self):
-        """(from, to) of the data pin: at the new level throughout a high pulse, moved to it ahead of a low one."""
-        return (self.level, self.level) if self.high else (1 - self.level, self.level)
+        """(from, to) of the data pin through the pulse: at the new level, to which it moved in the prior state."""
+        return self.level, self.level
 
 
 def pulses_of(cell, names):
@@ -86,7 +86,7 @@ def job(cell, corner, pulse, clock_slews, folder, settings=constraint.Settings()
     chained = constraint.chain([(slew, 0.0) for slew in clock_slews], settings)
     fields = constraint.search_fields(cell, corner, pulse, settings, guesses, title, data_ramps, clock_ramps, relaxed,
                                       tight, chained)
-    fields.update({"data_node": pulse.data.lower(), "pulse_high": int(pulse.high), "capture_trigger": "trig at=$&tcap_s"})
+    fields.update({"pulse_high": int(pulse.high), "capture_trigger": "trig at=$&tcap_s"})
     text = deck.render(deck.compose(deck.template("constraint.sp"), placement=deck.template("place_pulse.sp")), fields)
     meta = {"cell": cell.name, "corner": corner.name, "pin": pulse.pin, "timing_type": pulse.timing_type,
             "edge": pulse.edge, "outcome": pulse.outcome, "table": pulse.table,

@@ -12,7 +12,7 @@ import numpy as np
 from bihold import liberty, runname
 from bihold.char import deck, pulsewidth, study
 from bihold.char.cell import ROOT, CellError, load_named
-from bihold.char.constraint import initial, instance, settings_load, supplies
+from bihold.char.constraint import initial, instance, prior_of, settings_load, supplies
 from bihold.char.corner import UNITS, from_kit
 from bihold.char.runner import Job, JobError, run_all, trouble
 
@@ -40,7 +40,6 @@ RELAXED_CLOCK_TO_Q = 3      # clock-to-Q guesses in the relaxed offset
 WINDOW_CLOCK_TO_Q = 4       # clock-to-Q guesses simulated after the clock ramp
 TAIL_PS = 100.0             # simulated after the D ramp
 PULSE_RELAXED_CLOCK_TO_Q = 2    # clock-to-Q guesses beyond the clock ramp in the wide pulse
-HIGH_PHASE_CLOCK_TO_Q = 2   # clock-to-Q guesses from the first rising edge to a low pulse
 MERGED_PS = 1e-6            # pulse corners closer than this are one corner
 MIN_ROWS = 20
 
@@ -74,6 +73,13 @@ class CaptureError(MeasureError):
 class Wave:
     time: np.ndarray
     volts: dict
+
+    def since(self, time):
+        """The samples from time (s) on: the tested edges, without the prior state's clock fall and pin moves."""
+        keep = self.time >= time
+        if not np.any(keep):
+            raise WaveformError(f"no sample after {time:.6g} s")
+        return Wave(self.time[keep], {node: volts[keep] for node, volts in self.volts.items()})
 
 
 def read_waveform(path, nodes, stop):
@@ -410,29 +416,35 @@ class Run:
     stop: float        # s
     clock_pwl: list
     data_pwl: list
+    begin: float = 0.0  # s, the earliest tested edge, after CLK's fall from the prior state
 
 
 def relaxed_ps(data_ramp_ps, clock_ramp_ps, guess_ps):
     return RELAXED_RAMPS * (data_ramp_ps + clock_ramp_ps) + RELAXED_CLOCK_TO_Q * guess_ps
 
 
-def edges(kind, value_ps, data_ramp_ps, clock_ramp_ps, lead_ps, guess_ps):
-    """(clock start, data start, stop) in ps for D's middle value_ps before (setup) or after (hold) CLK's."""
+def edges(kind, value_ps, data_ramp_ps, clock_ramp_ps, begin_ps, guess_ps):
+    """(clock start, data start, stop) in ps for D's middle value_ps before (setup) or after (hold) CLK's, the
+    earlier ramp starting at begin_ps."""
     offset = -value_ps if kind == "setup" else value_ps
     clock_start, data_start = -clock_ramp_ps / 2, offset - data_ramp_ps / 2
-    shift = lead_ps - min(clock_start, data_start)
+    shift = begin_ps - min(clock_start, data_start)
     clock_start, data_start = clock_start + shift, data_start + shift
     stop = max(clock_start + clock_ramp_ps + WINDOW_CLOCK_TO_Q * guess_ps, data_start + data_ramp_ps + TAIL_PS)
     return clock_start, data_start, stop
 
 
-def sources(constraint, vdd, value_ps, data_ramp_ps, clock_ramp_ps, lead_ps, guess_ps):
-    """(clock PWL, data PWL, stop) in seconds and volts, checked for rising times."""
-    clock_start, data_start, stop = edges(constraint.kind, value_ps, data_ramp_ps, clock_ramp_ps, lead_ps, guess_ps)
-    start, end = (level * vdd for level in constraint.data_levels)
-    last = (stop + 1000.0) * 1e-12
-    clock = [(0.0, 0.0), (clock_start * 1e-12, 0.0), ((clock_start + clock_ramp_ps) * 1e-12, vdd), (last, vdd)]
-    data = [(0.0, start), (data_start * 1e-12, start), ((data_start + data_ramp_ps) * 1e-12, end), (last, end)]
+def sources(constraint, start, vdd, value_ps, data_ramp_ps, clock_ramp_ps, guess_ps):
+    """(clock PWL, data PWL, stop) in seconds and volts, checked for rising times. CLK falls from the prior state
+    start, and the edges are placed after its low phase."""
+    clock_start, data_start, stop = edges(constraint.kind, value_ps, data_ramp_ps, clock_ramp_ps,
+                                          start.begin_ps(clock_ramp_ps), guess_ps)
+    begin, end = (level * vdd for level in constraint.data_levels)
+    last = stop + 1000.0
+    clock = start.clock_points(clock_ramp_ps, vdd) + [(clock_start, 0.0), (clock_start + clock_ramp_ps, vdd), (last, vdd)]
+    data = start.pin_points(constraint.pin, vdd) + [(data_start, begin), (data_start + data_ramp_ps, end), (last, end)]
+    clock = [(time * 1e-12, volts) for time, volts in clock]
+    data = [(time * 1e-12, volts) for time, volts in data]
     return deck.check_pwl(clock, "clock"), deck.check_pwl(data, "data"), stop * 1e-12
 
 
@@ -444,6 +456,7 @@ def runs_of(planned, corner, settings):
     """A relaxed run and a run at the written value for each point."""
     cell, one = planned.cell, planned.constraint
     guess = cell.clock_to_q_guess_ps
+    start = prior_of(cell, one, settings)
     runs = []
     for point in planned.points:
         data_ramp = corner.ramp(point.data_slew, one.edge) * 1e12
@@ -453,9 +466,10 @@ def runs_of(planned, corner, settings):
         if one.outcome == "keep":
             kinds.append(("tighter", written - TIGHTER_PS))
         for kind, value_ps in kinds:
-            clock, data, stop = sources(one, corner.vdd, value_ps, data_ramp, clock_ramp, settings.lead_ps, guess)
+            clock, data, stop = sources(one, start, corner.vdd, value_ps, data_ramp, clock_ramp, guess)
             offset = (-value_ps if one.kind == "setup" else value_ps) * 1e-12
-            runs.append(Run(point, kind, value_ps, offset, f"run{len(runs)}.txt", stop, clock, data))
+            runs.append(Run(point, kind, value_ps, offset, f"run{len(runs)}.txt", stop, clock, data,
+                            start.begin_ps(clock_ramp) * 1e-12))
     return runs
 
 
@@ -467,7 +481,8 @@ def common_fields(cell, constraint, corner, settings, title):
     """Fields shared by the push-out deck and the fixed-offset deck."""
     return {
         "title": title, "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name),
-        "options": settings.options, "temp": f"{corner.temperature:g}", "supplies": supplies(cell, corner.vdd, constraint.side, driven=(constraint.pin,)),
+        "options": settings.options, "temp": f"{corner.temperature:g}",
+        "supplies": supplies(cell, corner.vdd, constraint.side, driven=(constraint.pin,), start=prior_of(cell, constraint, settings)),
         "clock_node": cell.clock.lower(), "data_node": constraint.pin.lower(), "instance": instance(cell),
         "output_node": cell.output.lower(), "load": f"{settings_load(cell, corner):.6g}",
         "initial": initial(cell, constraint.q_levels[0], corner.vdd),
@@ -534,44 +549,40 @@ def pulse_shape(begin_ps, width_ps, ramp_ps):
     return [(time, level(time)) for time in corners]
 
 
-def pulse_edges(pulse, width_ps, clock_ramp_ps, lead_ps, guess_ps):
-    """(pulse begin, capturing ramp start, stop) in ps. A high pulse begins after the lead and captures on its
-    leading edge; a low pulse begins HIGH_PHASE_CLOCK_TO_Q guesses after a first rising edge and captures on its
-    trailing edge."""
+def pulse_edges(pulse, width_ps, clock_ramp_ps, start, guess_ps):
+    """(pulse begin, capturing ramp start, stop) in ps. A high pulse begins after CLK's fall from the prior state
+    start and its low phase, and captures on its leading edge; a low pulse begins with that fall and captures on
+    its trailing edge."""
     if not width_ps > 0:
         raise PushoutError(f"a pulse {width_ps:g} ps wide")
-    begin = lead_ps if pulse.high else lead_ps + clock_ramp_ps + HIGH_PHASE_CLOCK_TO_Q * guess_ps
-    start = begin if pulse.high else begin + width_ps
-    stop = max(start + clock_ramp_ps + WINDOW_CLOCK_TO_Q * guess_ps, begin + width_ps + clock_ramp_ps + TAIL_PS)
-    return begin, start, stop
+    begin = start.begin_ps(clock_ramp_ps) if pulse.high else start.fall_ps
+    capture = begin if pulse.high else begin + width_ps
+    stop = max(capture + clock_ramp_ps + WINDOW_CLOCK_TO_Q * guess_ps, begin + width_ps + clock_ramp_ps + TAIL_PS)
+    return begin, capture, stop
 
 
-def pulse_sources(pulse, vdd, width_ps, clock_ramp_ps, data_ramp_ps, lead_ps, guess_ps):
-    """(clock PWL, data PWL, capturing ramp start, capture time, stop) in seconds and volts. D holds its new level
-    through a high pulse, and moves to it halfway through the high phase ahead of a low pulse."""
-    begin, start, stop = pulse_edges(pulse, width_ps, clock_ramp_ps, lead_ps, guess_ps)
+def pulse_sources(pulse, start, vdd, width_ps, clock_ramp_ps, guess_ps):
+    """(clock PWL, data PWL, capturing ramp start, capture time, stop) in seconds and volts. D moves to its new level
+    in the prior state start, while CLK is high."""
+    begin, capture, stop = pulse_edges(pulse, width_ps, clock_ramp_ps, start, guess_ps)
     last = stop + 1000.0
     shape = pulse_shape(begin, width_ps, clock_ramp_ps)
-    old, new = (level * vdd for level in pulse.data_levels)
     if pulse.high:
-        clock = [(0.0, 0.0)] + [(time, share * vdd) for time, share in shape] + [(last, 0.0)]
-        data = [(0.0, new), (last, new)]
+        clock = start.clock_points(clock_ramp_ps, vdd) + [(time, share * vdd) for time, share in shape] + [(last, 0.0)]
     else:
-        clock = [(0.0, 0.0), (lead_ps, 0.0), (lead_ps + clock_ramp_ps, vdd)]
-        clock += [(time, (1 - share) * vdd) for time, share in shape] + [(last, vdd)]
-        middle = (lead_ps + clock_ramp_ps + begin) / 2
-        data = [(0.0, old), (middle - data_ramp_ps / 2, old), (middle + data_ramp_ps / 2, new), (last, new)]
+        clock = [(0.0, vdd)] + [(time, (1 - share) * vdd) for time, share in shape] + [(last, vdd)]
+    data = start.pin_points(pulse.data, vdd) + [(last, pulse.level * vdd)]
     clock = [(time * 1e-12, volts) for time, volts in clock]
     data = [(time * 1e-12, volts) for time, volts in data]
-    return (deck.check_pwl(clock, "clock"), deck.check_pwl(data, "data"), start * 1e-12,
-            (start + clock_ramp_ps / 2) * 1e-12, stop * 1e-12)
+    return (deck.check_pwl(clock, "clock"), deck.check_pwl(data, "data"), capture * 1e-12,
+            (capture + clock_ramp_ps / 2) * 1e-12, stop * 1e-12)
 
 
 def pulse_runs(planned, corner, settings):
     """A wide pulse, a pulse of the written width and one TIGHTER_PS narrower at each point."""
     cell, pulse = planned.cell, planned.constraint
     guess = cell.clock_to_q_guess_ps
-    data_ramp = corner.ramp(pulsewidth.DATA_SLEW, "rise" if pulse.level else "fall") * 1e12
+    start = prior_of(cell, pulse, settings)
     runs = []
     for point in planned.points:
         clock_ramp = corner.ramp(point.clock_slew, "rise") * 1e12
@@ -579,10 +590,9 @@ def pulse_runs(planned, corner, settings):
         widths = (("relaxed", clock_ramp + PULSE_RELAXED_CLOCK_TO_Q * guess), ("value", written),
                   ("narrower", written - TIGHTER_PS))
         for kind, width in widths:
-            clock, data, start, capture, stop = pulse_sources(pulse, corner.vdd, width, clock_ramp, data_ramp,
-                                                              settings.lead_ps, guess)
-            runs.append(PulseRun(point, kind, width, start, capture, stop, f"run{len(runs)}.txt", clock, data,
-                                 clock_ramp, data_ramp))
+            clock, data, capturing, capture, stop = pulse_sources(pulse, start, corner.vdd, width, clock_ramp, guess)
+            runs.append(PulseRun(point, kind, width, capturing, capture, stop, f"run{len(runs)}.txt", clock, data,
+                                 clock_ramp, start.ramp_ps))
     return runs
 
 
@@ -652,6 +662,17 @@ def placed(wave, cell, constraint, vdd, offset):
         raise WaveformError(f"D is placed {error * 1e12:+.4f} ps off the offset asked for")
 
 
+def held(wave, cell, constraint, vdd, begin):
+    """Fails unless CLK is low and Q at its old level when the tested edges may begin (s), after the prior state."""
+    clock_node, _, output_node = nodes(cell, constraint)
+    clock = float(np.interp(begin, wave.time, wave.volts[clock_node]))
+    output = float(np.interp(begin, wave.time, wave.volts[output_node]))
+    if clock > SETTLED * vdd:
+        raise WaveformError(f"CLK is at {clock:.3f} V when the tested edges may begin")
+    if abs(output - constraint.q_levels[0] * vdd) > SETTLED * vdd:
+        raise CaptureError(f"Q is at {output:.3f} V after the prior state, not at its old level")
+
+
 def job_files(finished, runs, rows):
     """The waveform files a finished job wrote, one a run, or None once every row notes why there are none."""
     try:
@@ -679,6 +700,8 @@ def measure(planned, runs, finished, corner):
     for run, file in zip(runs, files):
         try:
             wave = read_waveform(Path(finished.job.folder) / file, nodes(cell, one), run.stop)
+            held(wave, cell, one, corner.vdd, run.begin)
+            wave = wave.since(run.begin)
             placed(wave, cell, one, corner.vdd, run.offset)
             if run.kind == "tighter":
                 results[(id(run.point), run.kind)] = distance(wave.volts[nodes(cell, one)[2]], corner.vdd, one.q_levels[0])
@@ -941,9 +964,11 @@ def write_report(rows, run, library_path, corner_name, problem=None, path=REPORT
              "and at the inner grid point nearest the middle of each axis range. At each point one transient placed D's "
              "50% crossing exactly at the written value from CLK's 50% crossing, and a relaxed one placed it "
              f"{RELAXED_RAMPS} ramp lengths of each edge and {RELAXED_CLOCK_TO_Q} clock-to-Q guesses away on the safe "
-             "side for the nominal clock-to-Q. Each table ran in one ngspice session with the project's simulator "
-             "settings, and clock-to-Q was measured from the written waveforms by linear interpolation of the 50% "
-             "crossings.", "",
+             "side for the nominal clock-to-Q. Every run started in the clocked prior state of the benches: the "
+             "operating point solved with CLK high and both latches at Q's old level, a pin whose starting level differs "
+             "moved while CLK was high, then CLK fell and stayed low for its low phase before the tested edges. Each "
+             "table ran in one ngspice session with the project's simulator settings, and clock-to-Q was measured from "
+             "the written waveforms by linear interpolation of the 50% crossings after that low phase began.", "",
              f"A switching table passes when its push-out is within {100 * TOLERANCE:g} points of the cell's push-out "
              f"fraction. A flop that must keep its value flips rather than glitches, so its Q excursion jumps from a "
              "fraction of a percent to the whole swing within the search's resolution and no offset shows the window. "
@@ -961,10 +986,9 @@ def write_report(rows, run, library_path, corner_name, problem=None, path=REPORT
              "Every min_pulse_width table was read at its first and last CLK slew and at the inner one nearest the "
              "middle of its range, and each data level of the table was simulated at the written width, which is the "
              "largest of the levels' values. A pulse is two full ramps of the clock's ramp whose 50% points are the "
-             "width apart, and a pulse narrower than the ramp is their sum, so it turns back before the rail. A high "
-             "pulse rises from a low clock with D already at the new level. A low pulse begins "
-             f"{HIGH_PHASE_CLOCK_TO_Q} clock-to-Q guesses after a first rising edge that stores the old level, and D "
-             "moves to the new level halfway through that high phase. Clock-to-Q runs from the capturing edge's ideal "
+             "width apart, and a pulse narrower than the ramp is their sum, so it turns back before the rail. D moved to "
+             "the new level in the prior state, while CLK was high. A high pulse rises after CLK's fall and low phase, "
+             "and a low pulse is that fall. Clock-to-Q runs from the capturing edge's ideal "
              "50% time (the leading edge of a high pulse, the trailing edge of a low one) to Q's 50% crossing, and "
              "its nominal value comes from a wide pulse of the full ramp and "
              f"{PULSE_RELAXED_CLOCK_TO_Q} clock-to-Q guesses, in the same session.", "",

@@ -10,6 +10,7 @@ from pathlib import Path
 from bihold import liberty, runname
 from bihold.char import deck, spice, study
 from bihold.char.cell import ROOT, load_named
+from bihold.char.constraint import prior_of
 from bihold.char.corner import from_kit
 from bihold.char.runner import Job, JobError, faults, run_all
 from bihold.qa import pushout
@@ -94,7 +95,8 @@ def wave_file(log, code):
 
 def offset_job(cell, constraint, corner, settings, value_ps, data_ramp_ps, clock_ramp_ps, folder):
     """(job, stop, offset) for one transient with D's middle value_ps on the safe side of CLK's."""
-    clock, data, stop = pushout.sources(constraint, corner.vdd, value_ps, data_ramp_ps, clock_ramp_ps, settings.lead_ps,
+    start = prior_of(cell, constraint, settings)
+    clock, data, stop = pushout.sources(constraint, start, corner.vdd, value_ps, data_ramp_ps, clock_ramp_ps,
                                         cell.clock_to_q_guess_ps)
     fields = pushout.common_fields(cell, constraint, corner, settings,
                                    f"* {cell.name} {constraint.name} fixed offset {value_ps:.4f} ps {corner.name}")
@@ -103,7 +105,9 @@ def offset_job(cell, constraint, corner, settings, value_ps, data_ramp_ps, clock
                    "tmax": f"{settings.max_step_ps * 1e-12:.6g}", "file": "wave.txt"})
     text = deck.render(deck.template("fixed_offset.sp"), fields)
     offset = (-value_ps if constraint.kind == "setup" else value_ps) * 1e-12
-    return Job(name=f"{cell.name}.{constraint.name}.{Path(folder).name}", folder=Path(folder), deck=text), stop, offset
+    job = Job(name=f"{cell.name}.{constraint.name}.{Path(folder).name}", folder=Path(folder), deck=text,
+              meta={"begin": start.begin_ps(clock_ramp_ps) * 1e-12})
+    return job, stop, offset
 
 
 def offset_plan(library, cell_group, cell, timing_type, edge, corner, settings, build, pin=PIN):
@@ -146,6 +150,8 @@ def offset_figures(cell, constraint, runs, finished, vdd):
     for (kind, job, stop, offset), done in zip(runs, finished):
         file = wave_file(done.log, done.code)
         wave = pushout.read_waveform(Path(job.folder) / file, pushout.nodes(cell, constraint), stop)
+        pushout.held(wave, cell, constraint, vdd, job.meta["begin"])
+        wave = wave.since(job.meta["begin"])
         pushout.placed(wave, cell, constraint, vdd, offset)
         try:
             figures[kind] = pushout.figure(wave, cell, constraint, vdd)

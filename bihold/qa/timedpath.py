@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bihold import runname
-from bihold.char import deck, prelayout, spice, study
+from bihold.char import deck, prelayout, prior, spice, study
 from bihold.char.cell import ROOT, CellError, expand, load_named
 from bihold.char.constraint import number, numbers, supplies
 from bihold.char.corner import CornerError, _unit, from_kit
@@ -32,7 +32,6 @@ EDGES = ("rise", "fall")
 FIGURES = ("arrival", "period")
 FAST_SLEW_S = 0.1e-9        # the fast clock slew; the slow one is the last point of the index
 LONG_PERIOD_S = 10e-9
-LEAD_PS = 1000.0            # clock low before the launch edge
 WINDOW_GUESSES = 4          # transient length after the capture ramp, in clock-to-Q guesses
 TIGHT_FRACTION = 0.5        # the short end of the period search, as a fraction of the arrival
 RESOLUTION_PS = 1.0
@@ -527,7 +526,8 @@ def gate_instance(cell, gate, ports, into, out):
 
 
 def initial(cell, stored, vdd):
-    """r1 stores the old level of its Q, and r2 the level its D has before the launch, its inverse."""
+    """Both latches of r1 store the old level of its Q, and those of r2 the level its D has before the launch,
+    its inverse."""
     values = []
     for name, level in (("xr1", stored), ("xr2", 1 - stored)):
         for node, sense in cell.storage.items():
@@ -553,11 +553,16 @@ def job(cell, corner, edge, slews, folder, settings, gates):
     except spice.SpiceError as error:
         raise GateError(str(error)) from None
     inverter, buffer = GATES
+    _, data, _ = pins_of(cell)
+    try:
+        start = prior.of(cell, q_old, {**cell.held, data: q_new}, settings.lead_ps)
+    except prior.PriorError as error:
+        raise GateError(str(error)) from None
     fields = {
         "title": f"* {cell.name} timed path through {inverter.name} and {buffer.name}, r1 Q {edge}, {corner.name}",
         "models": corner.models, "section": corner.process, "netlist": cell.simulated_netlist(corner.name),
         "gates": gates, "options": settings.options, "temp": f"{corner.temperature:g}", "supplies": supplies(cell, vdd),
-        "data_node": DATA_NET, "data_level": f"{q_new * vdd:.6g}",
+        "data_node": DATA_NET, "data_pwl": deck.pwl_text([(time * 1e-12, volts) for time, volts in start.pin_points(data, vdd)], "data"),
         "clock_node": CLOCK_NET, "clock_pwl": deck.pwl_text([(0, 0), (1e-9, 0)], "clock"),
         "launch": flop_instance(cell, "xr1", CLOCK_NET, DATA_NET, LAUNCH_NET),
         "inverter": gate_instance(cell, inverter, ports[inverter.name], LAUNCH_NET, INVERTER_NET),
@@ -573,7 +578,7 @@ def job(cell, corner, edge, slews, folder, settings, gates):
         "launch_new": f"{q_new * vdd:.6g}", "inverter_new": f"{q_old * vdd:.6g}",
         "capture_old": f"{q_new * vdd:.6g}", "capture_new": f"{q_old * vdd:.6g}",
         "pushout": f"{cell.pushout:.6g}", "settled": f"{settings.settled:.6g}", "window": deck.ps(window),
-        "lead": deck.ps(LEAD_PS), "long_period": deck.ps(long_ps), "tight_fraction": f"{TIGHT_FRACTION:g}",
+        "clock_fall": deck.ps(start.fall_ps), "low_phase": deck.ps(start.low_ps), "long_period": deck.ps(long_ps), "tight_fraction": f"{TIGHT_FRACTION:g}",
         "resolution": deck.ps(RESOLUTION_PS), "step_limit": STEP_LIMIT, "merge": deck.ps(MERGE_PS),
         "tstep": deck.ps(settings.step_ps), "tmax": deck.ps(settings.max_step_ps),
         "launch_node": LAUNCH_NET, "inverter_node": INVERTER_NET, "buffer_node": BUFFER_NET, "capture_node": OUT_NET,
