@@ -5,7 +5,7 @@ Findings R1 to R16 are those that came with the plan, found before any code was 
 third round, which came with the pre-layout estimate, and R21 to R30 those of its fourth and fifth rounds, which
 came with training the estimate on flip-flops and with the storage-loop term. T1 and T2 are the timed-path
 changes that the first and second rounds made to the plan without a number of their own. Cases S1 to S4 were
-found later by reading the plan and the specification, with no simulation. This table says what the project did
+found later by reading the plan and the specification, with no simulation, and S5 by a direct run. This table says what the project did
 about each and which test or run covers it. A part that is not built yet points at its row in
 ``signoff/pending``.
 
@@ -328,3 +328,8 @@ about each and which test or run covers it. A part that is not built yet points 
      - medium
      - Holds for the plan. The scale verb is not built; its pending row carries the rule to scale by physical dimension.
      - ``plan:liberty:verbs``.
+   * - S5
+     - From an operating point with CLK low, dfxtp_1's floating feedback node made kit-flop constraints optimistic.
+     - high
+     - Operating point with CLK high, both latches set; pins move, CLK falls.
+     - ``tests/test_prior.py``; libraries characterised again.

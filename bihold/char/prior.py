@@ -3,10 +3,10 @@ from dataclasses import dataclass
 from bihold.char import logic
 
 # TIMING OF THE PRIOR STATE, IN CLOCK-TO-Q GUESSES
-# A floating stack node of a clocked feedback inverter settles over microseconds while CLK is high, and its
-# level at the falling edge sets how fast the master is written at the next rising edge. The operating point
-# with CLK high gives the level that a long high phase leaves, which is also the slowest write. The results
-# stop moving with the low phase at about four guesses (reports/prior_state.md).
+# The stack node of a clocked feedback inverter keeps drifting for microseconds while CLK is high, and its level
+# at the falling edge sets how fast the master is written at the next rising edge. The operating point with CLK
+# high gives the level a long high phase leaves. The low phase is long enough for the master to take a moved
+# data pin and for the written values to stop depending on its length.
 SETTLE_CLOCK_TO_Q = 1.0     # CLK stays high this long after the pins have moved
 LOW_CLOCK_TO_Q = 4.0        # CLK low before the tested edges are placed
 MOVE_RAMP_PS = 20.0         # a pin moving to its starting level while CLK is high

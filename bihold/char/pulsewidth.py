@@ -1,13 +1,12 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bihold.char import constraint, deck, grids
+from bihold.char import constraint, deck, grids, prior
 from bihold.char.runner import Job, JobError
 
 # Liberty keeps the high pulse in rise_constraint and the low pulse in fall_constraint.
 PULSES = {"high": "rise", "low": "fall"}
 TIMING_TYPE = "min_pulse_width"
-DATA_SLEW = grids.DELAY_SLEWS[0]        # the D edge ahead of a low pulse, in library time units
 CLOCK_SLEWS = grids.CURVATURE_SLEWS     # the starting CLK-slew index, the kit's constraint points among them
 TIGHT_SHARE = 0.25                      # the tight end in ramps: a pulse reaching a quarter of the swing
 
@@ -79,7 +78,7 @@ def job(cell, corner, pulse, clock_slews, folder, settings=constraint.Settings()
         raise JobError(f"{cell.name} {pulse.name}: no clock slews")
     guess = cell.clock_to_q_guess_ps
     clock_ramps = [corner.ramp(slew, "rise") * 1e12 for slew in clock_slews]
-    data_ramps = [corner.ramp(DATA_SLEW, "rise" if pulse.level else "fall") * 1e12] * len(clock_slews)
+    data_ramps = [prior.MOVE_RAMP_PS] * len(clock_slews)
     relaxed, tight = zip(*(bounds(ramp, guess) for ramp in clock_ramps))
 
     # Neighbours run along the clock axis, so a width is extrapolated from the two slews before it.

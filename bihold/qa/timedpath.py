@@ -809,7 +809,9 @@ def report_text(run, library, cell_name, corner, rows=None, problem=None, units=
              "pulse-width report. Its shortest period is the larger of the arrival plus the setup time and twice the "
              "larger pulse-width requirement.", "",
              "ngspice simulates the same circuit with every plain netlist through the pre-layout estimate, the kit gates "
-             "included. The clock is a sum of straight ramps of the clock slew, so a half period shorter than the ramp "
+             "included. Both flops start as the benches do, from an operating point with the clock high and both "
+             "latches of each set, r1/D moving to its new level while the clock is high; the clock then falls and, "
+             "after its low phase, is a sum of straight ramps of the clock slew, so a half period shorter than the ramp "
              "gives a partial swing. The arrival and the stage delays are measured at the library's thresholds at a "
              f"long period of {LONG_PERIOD_S * 1e9:g} ns, where r2's clock-to-Q is the nominal one. The shortest period "
              f"is the one at which r2's clock-to-Q from the capture edge pushes out past {limit}, "

@@ -106,13 +106,24 @@ fails when the current estimate differs.
 
 A cell description (`cells/CELL.toml`) names the netlist, the pins and their roles, the Liberty `next_state`, the
 data pin that the clock-to-Q bench drives (`[clock_to_q]`), the pins held at a level in every bench that does not
-drive them (`[held]`), the storage nodes that set a prior state, and each constraint table with its expected
+drive them (`[held]`), the storage nodes of both latches, and each constraint table with its expected
 outcome (Q switches, or Q keeps its value). A pin whose effect depends on the other inputs (SE, DE) is searched in
 each of its sensitising states (`states`, for example D=0 SI=1 and D=1 SI=0), and the larger value is written at
 each slew pair. The loader works out Q before and after the edge from `next_state` in each state, and fails by
 name on a state that does not sensitise the pin or an outcome that `next_state` contradicts. Decks are
 templates in `decks/` with `<<field>>` fields. One ngspice process runs one table: it loads the models once and
 runs the whole search for every slew pair in its control script, moving the edges with `alter`.
+
+Every bench starts from the state of a flop in clocked operation (`bihold/char/prior.py`). The operating point is
+solved with CLK high and both latches at Q's old level (`.ic` on the `[storage]` nodes), with the data pin of the
+clock-to-Q bench at that level and the held pins at theirs, as after a capture of the old level. A pin whose
+starting level differs (D ahead of a hold test, D and DE in the enable tables) then moves while CLK is high, CLK
+falls with the table's clock ramp, and the tested edges follow a low phase of four clock-to-Q guesses (1 ns for
+our cells). This matters for a flop with clocked-inverter feedback: the stack node of dfxtp_1's master feedback
+floats while CLK is low, and from an operating point with CLK low it sits at its leakage level (1.80 V) rather
+than near 0.7 V, where a high phase leaves it. The master is then written faster at the tested edge, and the
+setup and hold found are smaller than in clocked use. Our own flops have transmission-gate feedback and no
+such node.
 
 | Step | Rule |
 |---|---|
