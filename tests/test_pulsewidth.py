@@ -64,7 +64,7 @@ def test_the_deck_places_a_pulse_and_times_clock_to_q_from_the_capturing_edge(co
     assert "vdat d 0 pwl(0 1.8 1e-09 1.8)" in text.replace("1e-9", "1e-09")
     assert "let d0 = 1.8" in text and "let d1 = 1.8" in text
     assert "alter @vdat[pwl] = [ 0 0 1e-11 0 3e-11 1.8 $&tend_s $&d1 ]" in text
-    assert "let tps = tfall + rc + low" in text and "let tfall = 280" in text
+    assert "let tps = tfall + rc + low" in text and "let tfall = 1030" in text
     ramps = [corner.ramp(slew, "rise") * 1e12 for slew in slews]
     relaxed = re.search(r"compose xrelaxv values (.*)", text)[1]
     tight = re.search(r"compose xtightv values (.*)", text)[1]

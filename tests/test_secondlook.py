@@ -259,11 +259,11 @@ def test_fixed_offset_deck_has_plain_sources(tmp_path):
                                               20.0, 30.0, tmp_path)
     assert "alter @" not in job.deck and job.deck.count("\ntran ") == 1 and "set num_threads=1" in job.deck
     assert offset == pytest.approx(12.345678e-12)
-    # D moves from the stored 0 to 1 at 10 ps and CLK falls at 280 ps; the tested CLK ramp runs from 1310 ps to
-    # 1340 ps, so D's middle is at 1325 + 12.345678 ps and its ramp starts at 1327.345678 ps.
-    assert "vdat d 0 pwl(0 0 1e-11 0 3e-11 1.8 1.327345678e-09 1.8 1.347345678e-09 0 " in job.deck
-    assert "vclk clk 0 pwl(0 1.8 2.8e-10 1.8 3.1e-10 0 1.31e-09 0 1.34e-09 1.8 " in job.deck
-    assert job.meta["begin"] == pytest.approx(1310e-12)
+    # D moves from the stored 0 to 1 at 10 ps and CLK falls at 1030 ps; after 2 ns low the tested CLK ramp runs
+    # from 3060 ps to 3090 ps, so D's middle is at 3075 + 12.345678 ps and its ramp starts at 3077.345678 ps.
+    assert "vdat d 0 pwl(0 0 1e-11 0 3e-11 1.8 3.077345678e-09 1.8 3.097345678e-09 0 " in job.deck
+    assert "vclk clk 0 pwl(0 1.8 1.03e-09 1.8 1.06e-09 0 3.06e-09 0 3.09e-09 1.8 " in job.deck
+    assert job.meta["begin"] == pytest.approx(3060e-12)
 
 
 # SEVERAL SENSITISING STATES

@@ -382,7 +382,7 @@ def test_deck_holds_the_path_and_its_states(tmp_path):
     assert (".ic v(xr1.mstb)=1.8 v(xr1.mst)=0 v(xr1.slv)=1.8 v(xr1.slvb)=0 "
             "v(xr2.mstb)=0 v(xr2.mst)=1.8 v(xr2.slv)=0 v(xr2.slvb)=1.8") in text
     assert "vd d 0 pwl(0 1.8 1e-11 1.8 3e-11 0)\n" in text and f'.include "{gates}"' in text
-    assert "let tprior = 280\n" in text and "let lead = tprior + rc + low\n" in text
+    assert "let tprior = 1030\n" in text and "let lead = tprior + rc + low\n" in text
     assert "v(q1)=$&vlaunch fall=1" in text and "v(q2)=$&vcapture rise=1 td=$&tcap_s" in text
     assert "let longperiod = 10000\n" in text and "let q2new = 1.8\n" in text
     assert not deck.fields(text)

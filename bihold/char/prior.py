@@ -5,10 +5,11 @@ from bihold.char import logic
 # TIMING OF THE PRIOR STATE, IN CLOCK-TO-Q GUESSES
 # The stack node of a clocked feedback inverter keeps drifting for microseconds while CLK is high, and its level
 # at the falling edge sets how fast the master is written at the next rising edge. The operating point with CLK
-# high gives the level a long high phase leaves. The low phase is long enough for the master to take a moved
-# data pin and for the written values to stop depending on its length.
-SETTLE_CLOCK_TO_Q = 1.0     # CLK stays high this long after the pins have moved
-LOW_CLOCK_TO_Q = 4.0        # CLK low before the tested edges are placed
+# high gives the level a long high phase leaves. A minimum hvt input inverter takes about 500 ps to settle after
+# a pin moves, and the master keeps settling for over a nanosecond after it opens, so both phases below are long
+# enough for the written values to stop depending on them.
+SETTLE_CLOCK_TO_Q = 4.0     # CLK stays high this long after the pins have moved
+LOW_CLOCK_TO_Q = 8.0        # CLK low before the tested edges are placed
 MOVE_RAMP_PS = 20.0         # a pin moving to its starting level while CLK is high
 
 
