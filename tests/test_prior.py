@@ -191,3 +191,8 @@ def test_the_search_deck_starts_with_clk_high_and_both_latches_set(tmp_path):
     assert ic == ".ic v(xdut.a_634_159#)=1.8 v(xdut.a_466_413#)=0 v(xdut.a_891_413#)=1.8 v(xdut.a_1059_315#)=0"
     assert math.isclose(float(next(line.split()[-1] for line in text.splitlines() if line.startswith("let low ="))),
                         prior.LOW_CLOCK_TO_Q * cell.clock_to_q_guess_ps)
+
+
+def test_a_prior_state_that_leaves_a_pin_of_next_state_unset_fails():
+    with pytest.raises(prior.PriorError, match="leaves DE of next_state unset"):
+        prior.of(load_named("sky130_fd_sc_hd__edfxtp_1"), 0, {"D": 1}, 10.0)

@@ -56,7 +56,7 @@ def of(cell, q_old, starting, lead_ps):
     the bench drives or holds) with Q at q_old. The data pin that the clock-to-Q bench drives stands at q_old and
     the held pins at their levels, so next_state shows the stored level; any other pin stands at its starting
     level."""
-    unknown = sorted(set(starting) - set(cell.inputs) | {cell.clock} & set(starting))
+    unknown = sorted(pin for pin in starting if pin not in cell.inputs or pin == cell.clock)
     if unknown:
         raise PriorError(f"{cell.name}: the prior state is asked for {', '.join(unknown)}, which is no data input")
     levels = dict(starting)

@@ -118,12 +118,13 @@ Every bench starts from the state of a flop in clocked operation (`bihold/char/p
 solved with CLK high and both latches at Q's old level (`.ic` on the `[storage]` nodes), with the data pin of the
 clock-to-Q bench at that level and the held pins at theirs, as after a capture of the old level. A pin whose
 starting level differs (D ahead of a hold test, D and DE in the enable tables) then moves while CLK is high, CLK
-falls with the table's clock ramp, and the tested edges follow a low phase of four clock-to-Q guesses (1 ns for
-our cells). This matters for a flop with clocked-inverter feedback: the stack node of dfxtp_1's master feedback
-floats while CLK is low, and from an operating point with CLK low it sits at its leakage level (1.80 V) rather
-than near 0.7 V, where a high phase leaves it. The master is then written faster at the tested edge, and the
-setup and hold found are smaller than in clocked use. Our own flops have transmission-gate feedback and no
-such node.
+stays high for four clock-to-Q guesses (1 ns for our cells and the kit's), falls with the table's clock ramp, and
+the tested edges follow a low phase of eight guesses. Both phases are long enough that doubling them moves no
+value we checked by more than 0.12 ps. This matters for a flop with clocked-inverter feedback: the stack node of
+dfxtp_1's master feedback floats while CLK is low, and from an operating point with CLK low it sits at its
+leakage level (1.80 V) rather than near 0.7 V, where a long high phase leaves it. The master is then written
+faster at the tested edge, and the setup and hold found are smaller than in clocked use. Our own flops have
+transmission-gate feedback and no such node.
 
 | Step | Rule |
 |---|---|
