@@ -220,7 +220,7 @@ Entries by error against the kit's table; build/kit_median_sky130_fd_sc_hd__edfx
 
 ## Minimum pulse width of sky130_fd_sc_hd__dfxtp_1 (diagnosis)
 
-Made by `python -m bihold.qa.kitmedian pulses` at d82598dd95, 2026-12-21 07:20 UTC.
+Made by `python -m bihold.qa.kitmedian pulses` at a784576a6b, 2026-12-21 21:48 UTC.
 
 We search the clock's minimum pulse width of sky130_fd_sc_hd__dfxtp_1 on its estimated netlist (build/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.spice) with the bench of our own min_pulse_width tables, high and low, each with D at 1 and at 0, and compare it with the kit's min_pulse_width on CLK in sky130_fd_sc_hd__tt_025C_1v80.lib at the kit's own CLK slews. The widths are written into no library, because the specification's kit median is a figure of setup and hold, so this is a diagnosis with no bound.
 
@@ -232,9 +232,9 @@ The difference is ours minus the kit's, in ps and in % of the kit's value, so a 
 
 | Pulse | Kit table | CLK slew (ns) | Ours, D at 1 (ps) | Ours, D at 0 (ps) | Ours, larger (ps) | Kit (ps) | Ours - kit (ps) | Ours - kit (%) | Full ramp (ps) | Kit is the full ramp |
 |---|---|---|---|---|---|---|---|---|---|---|
-| high | rise_constraint | 0.01 | 166.5 | 116.0 | 166.5 (D1) | 168.7 | -2.2 | -1.3 | 16.7 | no |
-| high | rise_constraint | 0.5 | 516.6 | 513.0 | 516.6 (D1) | 833.3 | -316.8 | -38.0 | 833.3 | yes |
-| high | rise_constraint | 1.5 | 1393.2 | 1379.0 | 1393.2 (D1) | 2500.0 | -1106.8 | -44.3 | 2500.0 | yes |
-| low | fall_constraint | 0.01 | 181.3 | 216.9 | 216.9 (D0) | 208.2 | +8.6 | +4.1 | 16.7 | no |
-| low | fall_constraint | 0.5 | 559.1 | 566.4 | 566.4 (D0) | 833.3 | -267.0 | -32.0 | 833.3 | yes |
-| low | fall_constraint | 1.5 | 1442.7 | 1448.6 | 1448.6 (D0) | 2500.0 | -1051.4 | -42.1 | 2500.0 | yes |
+| high | rise_constraint | 0.01 | 167.0 | 115.4 | 167.0 (D1) | 168.7 | -1.7 | -1.0 | 16.7 | no |
+| high | rise_constraint | 0.5 | 516.3 | 513.0 | 516.3 (D1) | 833.3 | -317.0 | -38.0 | 833.3 | yes |
+| high | rise_constraint | 1.5 | 1392.8 | 1378.9 | 1392.8 (D1) | 2500.0 | -1107.2 | -44.3 | 2500.0 | yes |
+| low | fall_constraint | 0.01 | 181.3 | 217.2 | 217.2 (D0) | 208.2 | +9.0 | +4.3 | 16.7 | no |
+| low | fall_constraint | 0.5 | 559.2 | 566.2 | 566.2 (D0) | 833.3 | -267.1 | -32.1 | 833.3 | yes |
+| low | fall_constraint | 1.5 | 1442.7 | 1448.5 | 1448.5 (D0) | 2500.0 | -1051.5 | -42.1 | 2500.0 | yes |
