@@ -100,7 +100,6 @@ def bound_ps(direct):
 
 
 @pytest.mark.kit
-@pytest.mark.xfail(strict=True, reason="the committed libraries were characterised from an operating point with CLK low")
 def test_written_setup_fall_holds_for_a_flop_clocked_once_before(tmp_path):
     # dfxtp_1's master feedback has a clocked inverter whose stack node floats while CLK is low. A flop started
     # from an operating point with CLK low has it at its leakage level, one clocked before at the level a high

@@ -14,7 +14,7 @@ module bh_dff_tg_1 (
     // Delays at CLK slew 0.01 ns and load 0.0005 pF; limits at D and CLK slews 0.01 ns, the larger of rise and fall;
     // pulse widths, where the library has them, at CLK slew 0.01 ns.
     specify
-        (posedge CLK => (Q +: D)) = (0.2811, 0.2972);
+        (posedge CLK => (Q +: D)) = (0.2812, 0.2972);
         $setuphold(posedge CLK, D, 0.1344, -0.0358);
         $width(posedge CLK, 0.1612);
         $width(negedge CLK, 0.2355);

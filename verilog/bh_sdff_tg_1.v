@@ -17,11 +17,11 @@ module bh_sdff_tg_1 (
     // pulse widths, where the library has them, at CLK slew 0.01 ns.
     specify
         (posedge CLK => (Q +: D)) = (0.2815, 0.2992);
-        $setuphold(posedge CLK, D, 0.3089, -0.0965);
-        $setuphold(posedge CLK, SI, 0.3120, -0.0928);
-        $setuphold(posedge CLK, SE, 0.2927, -0.0685);
+        $setuphold(posedge CLK, D, 0.3089, -0.0964);
+        $setuphold(posedge CLK, SI, 0.3121, -0.0928);
+        $setuphold(posedge CLK, SE, 0.2926, -0.0685);
         $width(posedge CLK, 0.1612);
-        $width(negedge CLK, 0.3207);
+        $width(negedge CLK, 0.3202);
     endspecify
 
 endmodule

@@ -1,13 +1,13 @@
 # CI sample
 
-Made by `bihold sample` at 20391fcc74, 2026-12-21 06:08 UTC.
+Made by `bihold sample` at 8f2a5b1283+changes, 2026-12-21 21:33 UTC.
 
-Characterisation at tt_025C_1v80: 674 constraint slew pairs and 40 pulse-width CLK slews (grid and added points, every state), 8776 transients in their searches, 12.3 transients a search point, 34 ngspice jobs, 2087 CPU seconds and 505 s of wall time. The whole run, gates included, took 678 s of wall time.
+Characterisation at tt_025C_1v80: 674 constraint slew pairs and 40 pulse-width CLK slews (grid and added points, every state), 8769 transients in their searches, 12.3 transients a search point, 34 ngspice jobs, 1434 CPU seconds and 761 s of wall time. The whole run, gates included, took 1036 s of wall time.
 
 | Cell | Kit median of constraints (%) | On the kit's own points (%) | Kit median of delays and slews (%) | Written |
 |---|---|---|---|---|
 | bh_dff_tg_1 | no kit table | no kit table | no kit table | yes |
-| sky130_fd_sc_hd__dfxtp_1 | 14.46 | 16.46 | 3.95 | yes |
+| sky130_fd_sc_hd__dfxtp_1 | 14.97 | 15.97 | 3.98 | yes |
 
 Refinement, points added a table and axis:
 

@@ -1,6 +1,6 @@
 # Second look at one point
 
-Made by `bihold sample` at 20391fcc74, 2026-12-21 06:07 UTC.
+Made by `bihold sample` at 8f2a5b1283+changes, 2026-12-21 21:33 UTC.
 
 Library build/lib/cisample_tt_025C_1v80_candidates.lib at tt_025C_1v80. For each setup and hold table in the list below, the inner grid point of the table nearest the middle of each axis range was read, and the constrained pin was placed by a plain transient with fixed sources 1 ps on the safe side and 1 ps on the unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice deck with the project's simulator settings, measured from the written waveforms.
 
@@ -10,9 +10,9 @@ The pin capacitance is set against a hand value from the gate areas of the trans
 
 | Figure | Where | Written | Set by | Second look | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| setup | bh_dff_tg_1 D setup_rising rise_constraint at D 0.75 ns, CLK 0.75 ns | 0.10828 ns | - | nominal clock-to-Q 442.11 ps; push-out 9.48% at +1 ps, push-out 10.52% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
-| hold | bh_dff_tg_1 D hold_rising fall_constraint at D 0.75 ns, CLK 0.75 ns | -0.21413 ns | - | nominal clock-to-Q 442.11 ps; push-out 9.77% at +1 ps, push-out 10.22% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
-| capacitance | bh_dff_tg_1 D capacitance | 1.5950 fF | - | hand 1.7996 fF (wire 0.5052 fF), ratio 0.886 | ratio 0.7 to 1.4 (our own bound) | pass |
+| setup | bh_dff_tg_1 D setup_rising rise_constraint at D 0.75 ns, CLK 0.75 ns | 0.10830 ns | - | nominal clock-to-Q 442.11 ps; push-out 9.47% at +1 ps, push-out 10.51% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
+| hold | bh_dff_tg_1 D hold_rising fall_constraint at D 0.75 ns, CLK 0.75 ns | -0.21413 ns | - | nominal clock-to-Q 442.10 ps; push-out 9.77% at +1 ps, push-out 10.23% at -1 ps | push-out at most 10% at +1 ps, over it or no capture at -1 ps | pass |
+| capacitance | bh_dff_tg_1 D capacitance | 1.5584 fF | - | hand 1.7996 fF (wire 0.5052 fF), ratio 0.866 | ratio 0.7 to 1.4 (our own bound) | pass |
 
 Gates on bh_dff_tg_1 D in the hand value:
 
