@@ -172,116 +172,91 @@ estimate digests (`bihold prelayout check`), that Yosys maps a four-stage scan c
 
 ## Measured
 
-The whole CI run (`.ci/run` on a clean clone, an empty HOME, two cores by `taskset -c 0,1`, while a diagnosis ran
-on three of the machine's other cores) took 15 min 26 s at commit 28f98f4 on 2026-12-20, and ended green: 2.3 min
-for the environment and tests, 0.8 min for the round trip, 9.7 min for the sample (characterisation 7.6 min, 674
-constraint slew pairs at 12.2 transients a pair, 886 CPU seconds), and 2.6 min for signoff, of which the three
-planted faults took 150 s. One session a table costs about an eighth of the CPU time of one ngspice process a step
-on the same search (`reports/bench.md`).
+The whole CI run (`.ci/run` on a clean clone, an empty HOME, two cores by `taskset -c 0,1`, while `make kitmedian`
+ran on four of the machine's other cores) took 24 min 23 s at 90aa7a2 and ended green: 2.6 min for the environment
+and tests, 0.6 min for the round trip, 12.9 min for the sample, 4.4 min for signoff on its three configurations (of
+which the planted faults took 242 s), and 3.9 min for the committed-library gate (32 tables of both committed
+libraries, 88 ngspice jobs, 465 CPU seconds, all within their bounds). One session a table costs about an eighth of
+the CPU time of one ngspice process a step on the same search (8.69 times in `reports/bench.md`, `make bench` at
+e0297d1).
 
-The same CI run at commit d0c4e24 on 2026-12-20, with nothing else running, took 30 min 41 s and ended
-green: 4.5 min for the environment and tests, 1.4 min for the round trip (which now has OpenSTA read each original
-too), 19.9 min for the sample and 4.8 min for signoff. Its characterisation did the same work (674 constraint slew
-pairs, 8234 transients) in 1715 CPU seconds against 886 at 28f98f4, so the machine of that run was about 1.9 times
-slower on the same ngspice work.
+Starting every bench in the clocked prior state makes each transient longer, and the cost lies in the small steps
+after the prior fall rather than in the length of the two phases. The committed sample was characterised by `bihold
+--workers 2 sample` at 8f2a5b1 (its uncommitted changes were README.md alone) on two cores while `make lib` ran on
+six others: 674 constraint slew pairs and 40 pulse-width CLK slews (two tables, each with D at 1 and at 0,
+refinement adding 0.15 ns to both), 8769 transients, 1434 CPU seconds, and 17 min 16 s for the whole sample with its
+gates (`reports/sample.md`).
 
-The CI run at df343da on 2026-12-21 (a clean clone, an empty HOME, two cores by `taskset -c 0,1`) took 41 min 0 s
-and ended green: 5.5 min for the environment and tests, 1.4 min for the round trip, 19.7 min for the sample, 6.5
-min for signoff on its three configurations (the committed-library fault in signoff/bihold.toml included), and 7.8
-min for the committed-library gate (72 ngspice jobs, 924 CPU seconds, all 28 tables of both committed libraries
-within their bounds). The sample measured the same 674 constraint slew pairs as at d0c4e24, with 8242
-transients against 8234 there, because the tight end of a hold search now lies further out.
+In that sample the written high pulse of bh_dff_tg_1 is 161 ps at 0.01 ns CLK slew and 1394 ps at 1.5 ns, the low
+pulse 236 and 1451 ps. The 18 unseen pulse-width points are within 1.91 ps of a fresh search (bound 3 ps), and
+the six push-out points pass, the low pulse at 0.75 and 1.5 ns at a cliff (9.79% and 8.09% at the width, no
+capture 1 ps narrower). All 154 unseen points and 46 push-out points pass (`reports/unseen.md`,
+`reports/pushout.md`). signoff's arcs check works the cell at each pulse width at 0.01 ns and disturbs it 30%
+short of it.
 
-The CI run at 674c240 on 2026-12-21 (a clean clone, an empty HOME, two cores by `taskset -c 0,1`, the sample with
-bh_dff_tg_1's pulse widths and the whole timed path) took 36 min 13 s and ended green: 6.6 min for the environment
-and tests, 1.2 min for the round trip, 15.8 min for the sample, 5.9 min for signoff on its three configurations,
-and 6.7 min for the committed-library gate (32 tables, the four pulse-width tables of the library of our flops
-among them, 88 ngspice jobs, 788 CPU seconds, all within their bounds). The machine's speed moves between runs (the
-characterisation without pulse widths took 1715 CPU seconds at d0c4e24 and 1317 in the measurement below), so the
-sample's cost was measured by running `bihold --workers 2 sample` before and after at the same time on two pairs of
-cores (`taskset`), after that CI run: at df343da, without pulse widths, 14 min 24 s (8242 transients, 1317 CPU
-seconds in the characterisation), and at 04cfdb0 17 min 10 s (8776 transients, 1523 CPU seconds), 2 min 46 s more
-for the pulse widths and their gates and for the whole timed path.
+The whole timed path of that sample, r1/Q through inv_1 and buf_1 to r2/D with a 50% duty clock, agrees with
+ngspice within 3.07% on the arrival and 5.79% on the shortest period (`reports/timed_path.bh_dff_tg_1.md`). At
+0.1 ns CLK slew OpenSTA's period is 3.46% (Q rise, set by arrival plus setup) and 5.79% (Q fall, set by pulse
+width by 1.6 ps) shorter than ngspice's, at which r2's clock-to-Q pushes out 10%. A setup that grows as the low
+phase shrinks would give that sign; the gate does not measure r2's setup inside the path. At 1.5 ns the period is
+set by the low pulse width (2 x 1.451 ns) and agrees within 0.28%, ngspice's capture failing at a cliff at the
+same period. Each kit gate's Liberty arc differs from its estimated netlist by up to 13.8% (inv_1 fall) and 11.5%
+(buf_1 fall), and the flop's clock-to-Q by 0.2%.
 
-The committed sample was rebuilt by `make cisample` at 20391fc with bh_dff_tg_1's minimum pulse width of CLK
-(`reports/unseen.md`, `reports/pushout.md`, `reports/timed_path.bh_dff_tg_1.md`). Its characterisation measured the
-same 674 constraint slew pairs and 40 pulse-width CLK slews (two tables, each with D at 1 and at 0, refinement
-adding 0.15 ns to both) in 8776 transients and 2087 CPU seconds, against 8242 transients without the pulse widths.
-The written high pulse is 161 ps at 0.01 ns CLK slew and 1393 ps at 1.5 ns, the low pulse 235 and 1451 ps. The 18
-unseen pulse-width points are within 1.93 ps of a fresh search (bound 3 ps), and the six push-out points pass, the
-low pulse at 0.75 and 1.5 ns at a cliff (8.79% and 8.09% at the width, no capture 1 ps narrower). signoff's arcs
-check works the cell at each pulse width at 0.01 ns and disturbs it 30% short of it.
-
-The whole timed path of that run, r1/Q through inv_1 and buf_1 to r2/D with a 50% duty clock, agrees with ngspice
-within 3.07% on the arrival and 5.79% on the shortest period. At 0.1 ns CLK slew OpenSTA's period is 3.35% (Q rise,
-set by arrival plus setup) and 5.79% (Q fall, set by pulse width by 1.6 ps) shorter than ngspice's, at which r2's
-clock-to-Q pushes out 10%. A setup that grows as the low phase shrinks would give that sign; this run did not
-measure r2's setup inside the path. At 1.5 ns the period is set by the low pulse width (2 x 1.451 ns) and agrees
-within 0.28%, ngspice's capture failing at a cliff at the same period. Each kit gate's Liberty arc differs from its
-estimated netlist by up to 13.7% (inv_1 fall) and 11.5% (buf_1 fall), and the flop's clock-to-Q by 0.2%.
-
-`python -m bihold.qa.kitmedian pulses` (`make kitpulses`) at d82598d searched dfxtp_1's pulse widths on its
-estimated netlist (a diagnosis, not written into any library): at 0.01 ns CLK slew they are 2.2 ps narrower (high)
-and 8.6 ps wider (low) than the kit's. At 0.5 and 1.5 ns the kit's values are the full ramp of the slew within 1 fs, a
+`python -m bihold.qa.kitmedian pulses` (`make kitpulses`) at a784576 searched dfxtp_1's pulse widths on its
+estimated netlist (a diagnosis, not written into any library): at 0.01 ns CLK slew they are 1.7 ps narrower (high)
+and 9.0 ps wider (low) than the kit's. At 0.5 and 1.5 ns the kit's values are the full ramp of the slew within 1 fs, a
 pulse that reaches the rail, and ours are the narrowest pulse that still captures, 32 to 44% narrower
 (`reports/kit_median.md`).
 
-The kit-flop library of `make lib` was written and gated at 03d7913 (`bihold lib --from-raw`) from the raw results
-of a characterisation run of the two kit flops at a6994ed, after edfxtp_1's recorded index gained points (1578
-pairs, 19423 transients, 4018 CPU seconds, 13 min on eight workers). The library of our flops was characterised
-again with both cells' pulse widths by `bihold lib --libraries bihold`, started at 872248d (1812 constraint slew
-pairs and 82 pulse-width CLK slews in every state, 24711 transients, 6488 CPU seconds, 20 min on six workers; its
-reports named the following commit, which changed a test only, and called the run make lib, as the command then
-did), and written and gated from those raw results by `bihold lib --libraries bihold --from-raw` at 280b06b. Its 24
-constraint and delay tables are equal to those written at 03d7913 from the run at 7c00c70. Every own gate passes in
-every state (`reports/bihold_tt_025C_1v80/` and `reports/kitflops_tt_025C_1v80/`):
+Both committed libraries were characterised by `bihold --workers 6 --build build/librun lib`, started at 8f2a5b1,
+which wrote its reports at 3c9a7a8 with the same stimulus: 3428 constraint slew pairs and 82 pulse-width CLK slews
+in every state, 44628 transients, 9522 CPU seconds, 30 min on six workers for the characterisation, 36 min in all.
+Every own gate passes in every state (`reports/bihold_tt_025C_1v80/` and `reports/kitflops_tt_025C_1v80/`):
 
 | Library | Unseen points (worst error against its bound) | Push-out points | Second looks | Timed path (worst) |
 |---|---|---|---|---|
-| bihold_tt_025C_1v80 | 315 of 315 (bh_sdff_tg_1 SI_hold_rising_fall +2.75 ps, bound 3.00 ps) | 92 of 92 | 7 of 7 | +7.63% (bh_sdff_tg_1, period at 0.1 ns, Q fall) |
-| kitflops_tt_025C_1v80 | 212 of 212 (edfxtp_1 D_hold_rising_fall -2.51 ps, bound 3.00 ps) | 60 of 60 | 4 of 4 | no cell of ours |
+| bihold_tt_025C_1v80 | 315 of 315 (bh_sdff_tg_1 SI_hold_rising_fall +2.72 ps, bound 3.00 ps) | 92 of 92 | 7 of 7 | +7.66% (bh_sdff_tg_1, period at 0.1 ns, Q fall) |
+| kitflops_tt_025C_1v80 | 213 of 213 (edfxtp_1 D_hold_rising_fall -2.34 ps, bound 2.63 ps) | 60 of 60 | 4 of 4 | no cell of ours |
 
 Both configurations end in SIGNOFF PASS, including signoff's arcs check, which runs a select pin's setup and hold
-storing either level. In the SE and DE tables the two states differ by up to 189 ps, and in seven of the eight
-tables each state sets some entries (`states.md` in each report folder): in bh_sdff_tg_1's SE_hold_rising_rise
-D=1 SI=0 sets 66 entries, mostly at low slews, and D=0 SI=1 the other 33. Where the states cross, the written larger
-value has a valley that bilinear lookup overshoots. The first run missed the unseen-point bound there in two of
-edfxtp_1's tables (+4.27 and +4.41 ps), the second, with a point added to both axes of each, in one (+4.86 ps),
-and the recorded index of DE_setup_rising_rise now has points every 0.125 ns along that line. The first run also
-showed that edfxtp_1's keep-value tables flip rather than glitch: at the written value Q moves by 0.02 to 0.45%
-of the swing, so no offset shows the 10% excursion, and the push-out check now judges such a point at the written
-value and 1 ps tighter.
+storing either level. In the SE and DE tables the two states differ by up to 198 ps, and in seven of the eight
+tables each state sets some entries (`states.md` in each report folder): in bh_sdff_tg_1's SE_hold_rising_rise D=1
+SI=0 sets 66 entries, mostly at low slews, and D=0 SI=1 the other 33. Where the states cross, the written larger
+value has a valley that bilinear lookup overshoots, so edfxtp_1's recorded index has points added along those lines
+(DE_setup_rising_rise every 0.125 ns between 0.75 and 1.5 ns, 0.875 ns in DE_hold_rising_rise and 0.625 ns in
+DE_hold_rising_fall, each where a run of `make lib` missed the unseen-point bound). edfxtp_1's keep-value tables
+flip rather than glitch: at the written value Q moves by 0.01 to 0.42% of the swing, so no offset shows the 10%
+excursion, and the push-out check judges such a point at the written value and 1 ps tighter.
 
-The kit's edfxtp_1 has a constraint median of 8.86% over 780 entries and 8.46% over the 72 on the kit's own
-index points (bound 25% on each), and a delay and slew median of 4.88% (bound 10%), from make lib at 03d7913
-and from signoff's reference table in the same build; `make kitmedian` at 18461b3 gave the same three figures
-(`reports/kit_median.md`). Its bare plain netlist gives 24.47% (25.24% on the kit's points) and 23.87%, and its
-extracted layout 15.47% (15.69%) and 6.59%, so on this flop the estimate is closer to the kit than the layout
-through our benches. Its D hold fall is the table furthest off on the estimate (ours 46.9 ps below the kit's at
-the median, and 70.7 ps below on the extracted layout).
+The kit's edfxtp_1 has a constraint median of 9.40% over 799 entries and 8.84% over the 72 on the kit's own index
+points (bound 25% on each), and a delay and slew median of 5.31% (bound 10%), from make lib at 8f2a5b1 and from
+signoff's reference table in the same build; `make kitmedian` at 90aa7a2 gave the same three figures
+(`reports/kit_median.md`). Its bare plain netlist gives 24.46% (26.17% on the kit's points) and 23.12%, and its
+extracted layout 15.37% (16.01%) and 6.62%, so on this flop the estimate is closer to the kit than the layout
+through our benches. At the median of each table, its D hold fall is the most optimistic (ours 37.5 ps below the
+kit's, and 61.1 ps below on the extracted layout) and its DE setup rise has the largest error (16.2%).
 
 The kit flop sky130_fd_sc_hd__dfxtp_1 is in the sample library and in the kit-flop library, characterised on its
-estimated netlist (estimate drive1_reach_marks, digest b88ea2e6f822). Against the kit's tables its constraint
-median is 14.46% over 342 entries and 16.46% over the 36 entries on the kit's own index points (the specification's
-bound is 25% on each), and its delay and slew median 3.95% (bound 10%). `make kitmedian` gave these figures at
-ea198ab952 with the coefficients later committed in fc6c60f, and again at 18461b3 (`reports/kit_median.md`), and so
-did the sample of `make lib` and our count from signoff's reference table in the same build, and the kit-flop
-library of make lib at 03d7913. The CI run at 28f98f4 gave the same three figures, from its sample and from
-signoff's reference table. The bare plain netlist gives 27.31% (29.32% on the kit's points) and 24.55%, the kit's
-extracted layout 11.52% (11.52%) and 5.40%.
+estimated netlist (estimate drive1_reach_marks, digest b88ea2e6f822). Against the kit's tables its constraint median
+is 14.97% over 342 entries and 15.97% over the 36 entries on the kit's own index points (the specification's bound
+is 25% on each), and its delay and slew median 3.98% (bound 10%). `make kitmedian` at 90aa7a2, the sample at 8f2a5b1
+and the kit-flop library of make lib at 8f2a5b1 gave these figures, and so did our count from signoff's reference
+table in the CI run at 90aa7a2. The bare plain netlist gives 27.11% (28.64% on the kit's points) and 24.57%, the
+kit's extracted layout 11.01% (11.33%) and 5.24%.
 
-- At the median of each table, our hold is 12.5 ps (fall) and 10.9 ps (rise) below the kit's, against 4.1 and
-  5.4 ps from the extracted layout, and our setup 27.8 and 18.0 ps above it, against 24.4 and 17.8 ps. Before the
-  estimate was trained on flip-flops, hold was 45.3 and 17.5 ps below.
-- The estimate now puts dfxtp_1's two internal clock nets 0.20 fF above their extracted totals, where the earlier
-  estimate put them 0.82 and 0.87 fF below (`reports/prelayout.md`, a diagnosis: no gated flop enters the fit or
-  the choice).
-- Every variant of the estimate with the loop terms gives dfxtp_1 12.80 to 16.50% over all entries and 13.75 to
-  18.50% on the kit's own points; without them, 16.58 to 20.89% and 19.41 to 25.29% (`make prelayout-flops
-  FLOPS=sky130_fd_sc_hd__dfxtp_1`, `reports/prelayout_flops.md`, a diagnosis made after the choice).
-- On the flops of the held-out cores, 22 of 28 clock nets are within 0.3 fF of extracted, and the largest miss is
-  0.49 fF (sdfbbp_1). Three held-out flops through the benches have hold medians between 10.7 ps below and 8.4 ps
-  above their extracted layout's (`reports/prelayout.md`).
+- At the median of each table, our hold is 7.0 ps (fall) and 10.2 ps (rise) below the kit's, against 2.0 ps above
+  and 4.6 ps below from the extracted layout, and our setup 34.5 and 19.0 ps above it, against 31.7 and 18.4 ps
+  (`make kitmedian` at 90aa7a2).
+- The estimate puts dfxtp_1's two internal clock nets 0.20 fF above their extracted totals, and on the flops of the
+  held-out cores 22 of 28 clock nets are within 0.3 fF of extracted, the largest miss 0.49 fF (sdfbbp_1)
+  (`reports/prelayout.md`, a diagnosis: no gated flop enters the fit or the choice).
+- These bench figures come from the earlier start of the benches, an operating point with CLK low and the slave
+  alone set, and were not run again: every variant of the estimate with the loop terms gave dfxtp_1 12.80 to 16.50%
+  over all entries and 13.75 to 18.50% on the kit's own points, and without them 16.58 to 20.89% and 19.41 to
+  25.29% (`make prelayout-flops FLOPS=sky130_fd_sc_hd__dfxtp_1`, `reports/prelayout_flops.md`, a diagnosis made after
+  the choice), and three held-out flops through the benches had hold medians between 10.7 ps below and 8.4 ps above
+  their extracted layout's (`reports/prelayout.md`).
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Gated kit flops against the kit's tables
 
-Made by `make kitmedian` at 18461b3781, 2026-12-21 02:11 UTC.
+Made by `make kitmedian` at 90aa7a2ecf, 2026-12-21 22:00 UTC.
 
 Each gated kit flop runs through our benches three ways: from its bare plain netlist, from the pre-layout estimate of that netlist (build/CORNER/CELL.spice, which every bench and signoff simulate), and from the kit's extracted layout (signoff extract). Each entry of our table that lies inside the kit's index range is compared with the kit's table, looked up by variable name at our slews and load. The error is |ours - kit| / |kit|, and the signed difference is ours minus the kit's in ps, so a hold that is too small (optimistic) reads as negative.
 
@@ -12,9 +12,9 @@ Each table is listed by pin, so a data pin's tables stand apart from an enable p
 
 | Netlist | Role | Constraint entries | Constraint median (%) | On the kit's points (%) | Delay and slew entries | Delay and slew median (%) | On the kit's points (%) | Bounds (%) |
 |---|---|---|---|---|---|---|---|---|
-| estimated | gate | 342 | 14.46 | 16.46 | 196 | 3.95 | 3.95 | 25 and 10 |
-| bare plain | diagnosis | 342 | 27.31 | 29.32 | 196 | 24.55 | 24.55 | none (diagnosis) |
-| extracted | diagnosis | 342 | 11.52 | 11.52 | 196 | 5.40 | 5.40 | none (diagnosis) |
+| estimated | gate | 342 | 14.97 | 15.97 | 196 | 3.98 | 3.98 | 25 and 10 |
+| bare plain | diagnosis | 342 | 27.11 | 28.64 | 196 | 24.57 | 24.57 | none (diagnosis) |
+| extracted | diagnosis | 342 | 11.01 | 11.33 | 196 | 5.24 | 5.24 | none (diagnosis) |
 
 The constraint tables run on the index recorded in the cell description for tt_025C_1v80, with no refinement: D_setup_rising_rise D 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; D_setup_rising_fall D 0.01, 0.105, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5 by CLK 0.01, 0.03, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5; D_hold_rising_rise D 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; D_hold_rising_fall D 0.01, 0.055, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5 by CLK 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5.
 
@@ -24,64 +24,64 @@ The constraint tables run on the index recorded in the cell description for tt_0
 
 | Pin | Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) | Below (%) |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | all | 90 | 12.7 | -12.47 | 27 | 73 |
-| D | hold_rising | fall_constraint | kit's points | 9 | 10.0 | -14.09 | 33 | 67 |
-| D | hold_rising | rise_constraint | all | 81 | 21.2 | -10.87 | 17 | 83 |
-| D | hold_rising | rise_constraint | kit's points | 9 | 21.5 | -10.38 | 0 | 100 |
-| D | setup_rising | fall_constraint | all | 99 | 9.0 | +27.76 | 98 | 2 |
-| D | setup_rising | fall_constraint | kit's points | 9 | 12.3 | +37.84 | 100 | 0 |
-| D | setup_rising | rise_constraint | all | 72 | 20.7 | +17.98 | 94 | 6 |
-| D | setup_rising | rise_constraint | kit's points | 9 | 21.8 | +22.72 | 100 | 0 |
-| Q | rising_edge | cell_fall | all | 49 | 1.5 | +2.11 | 51 | 49 |
-| Q | rising_edge | cell_fall | kit's points | 49 | 1.5 | +2.11 | 51 | 49 |
-| Q | rising_edge | cell_rise | all | 49 | 4.0 | +12.88 | 84 | 16 |
-| Q | rising_edge | cell_rise | kit's points | 49 | 4.0 | +12.88 | 84 | 16 |
-| Q | rising_edge | fall_transition | all | 49 | 3.7 | -0.96 | 43 | 57 |
-| Q | rising_edge | fall_transition | kit's points | 49 | 3.7 | -0.96 | 43 | 57 |
-| Q | rising_edge | rise_transition | all | 49 | 14.4 | +13.89 | 100 | 0 |
-| Q | rising_edge | rise_transition | kit's points | 49 | 14.4 | +13.89 | 100 | 0 |
+| D | hold_rising | fall_constraint | all | 90 | 10.3 | -6.95 | 38 | 62 |
+| D | hold_rising | fall_constraint | kit's points | 9 | 7.1 | -8.62 | 33 | 67 |
+| D | hold_rising | rise_constraint | all | 81 | 19.5 | -10.22 | 21 | 79 |
+| D | hold_rising | rise_constraint | kit's points | 9 | 20.4 | -9.48 | 11 | 89 |
+| D | setup_rising | fall_constraint | all | 99 | 11.0 | +34.52 | 100 | 0 |
+| D | setup_rising | fall_constraint | kit's points | 9 | 15.2 | +43.34 | 100 | 0 |
+| D | setup_rising | rise_constraint | all | 72 | 21.6 | +19.03 | 96 | 4 |
+| D | setup_rising | rise_constraint | kit's points | 9 | 22.8 | +24.12 | 100 | 0 |
+| Q | rising_edge | cell_fall | all | 49 | 1.5 | +1.95 | 51 | 49 |
+| Q | rising_edge | cell_fall | kit's points | 49 | 1.5 | +1.95 | 51 | 49 |
+| Q | rising_edge | cell_rise | all | 49 | 4.2 | +13.34 | 84 | 16 |
+| Q | rising_edge | cell_rise | kit's points | 49 | 4.2 | +13.34 | 84 | 16 |
+| Q | rising_edge | fall_transition | all | 49 | 3.5 | -1.01 | 39 | 61 |
+| Q | rising_edge | fall_transition | kit's points | 49 | 3.5 | -1.01 | 39 | 61 |
+| Q | rising_edge | rise_transition | all | 49 | 14.5 | +13.99 | 100 | 0 |
+| Q | rising_edge | rise_transition | kit's points | 49 | 14.5 | +13.99 | 100 | 0 |
 
 #### Bare plain netlist
 
 | Pin | Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) | Below (%) |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | all | 90 | 22.2 | -30.18 | 32 | 68 |
-| D | hold_rising | fall_constraint | kit's points | 9 | 21.1 | -29.68 | 33 | 67 |
-| D | hold_rising | rise_constraint | all | 81 | 40.7 | +1.50 | 51 | 49 |
-| D | hold_rising | rise_constraint | kit's points | 9 | 40.7 | -4.64 | 44 | 56 |
-| D | setup_rising | fall_constraint | all | 99 | 12.5 | -11.02 | 45 | 55 |
-| D | setup_rising | fall_constraint | kit's points | 9 | 15.8 | +14.96 | 56 | 44 |
-| D | setup_rising | rise_constraint | all | 72 | 35.8 | -14.06 | 36 | 64 |
-| D | setup_rising | rise_constraint | kit's points | 9 | 40.3 | -8.00 | 44 | 56 |
-| Q | rising_edge | cell_fall | all | 49 | 37.8 | -138.11 | 0 | 100 |
-| Q | rising_edge | cell_fall | kit's points | 49 | 37.8 | -138.11 | 0 | 100 |
-| Q | rising_edge | cell_rise | all | 49 | 28.5 | -100.79 | 10 | 90 |
-| Q | rising_edge | cell_rise | kit's points | 49 | 28.5 | -100.79 | 10 | 90 |
-| Q | rising_edge | fall_transition | all | 49 | 14.9 | -7.97 | 0 | 100 |
-| Q | rising_edge | fall_transition | kit's points | 49 | 14.9 | -7.97 | 0 | 100 |
-| Q | rising_edge | rise_transition | all | 49 | 13.6 | +5.39 | 57 | 43 |
-| Q | rising_edge | rise_transition | kit's points | 49 | 13.6 | +5.39 | 57 | 43 |
+| D | hold_rising | fall_constraint | all | 90 | 21.3 | -25.42 | 37 | 63 |
+| D | hold_rising | fall_constraint | kit's points | 9 | 18.4 | -25.87 | 44 | 56 |
+| D | hold_rising | rise_constraint | all | 81 | 39.9 | +2.48 | 53 | 47 |
+| D | hold_rising | rise_constraint | kit's points | 9 | 42.3 | -3.44 | 44 | 56 |
+| D | setup_rising | fall_constraint | all | 99 | 12.1 | -8.99 | 47 | 53 |
+| D | setup_rising | fall_constraint | kit's points | 9 | 16.4 | +17.04 | 56 | 44 |
+| D | setup_rising | rise_constraint | all | 72 | 35.2 | -13.55 | 38 | 62 |
+| D | setup_rising | rise_constraint | kit's points | 9 | 39.7 | -7.52 | 44 | 56 |
+| Q | rising_edge | cell_fall | all | 49 | 37.8 | -138.26 | 0 | 100 |
+| Q | rising_edge | cell_fall | kit's points | 49 | 37.8 | -138.26 | 0 | 100 |
+| Q | rising_edge | cell_rise | all | 49 | 28.4 | -100.52 | 10 | 90 |
+| Q | rising_edge | cell_rise | kit's points | 49 | 28.4 | -100.52 | 10 | 90 |
+| Q | rising_edge | fall_transition | all | 49 | 15.0 | -7.99 | 0 | 100 |
+| Q | rising_edge | fall_transition | kit's points | 49 | 15.0 | -7.99 | 0 | 100 |
+| Q | rising_edge | rise_transition | all | 49 | 13.6 | +5.36 | 57 | 43 |
+| Q | rising_edge | rise_transition | kit's points | 49 | 13.6 | +5.36 | 57 | 43 |
 
 #### Extracted netlist
 
 | Pin | Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) | Below (%) |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | all | 90 | 8.6 | -4.06 | 39 | 61 |
-| D | hold_rising | fall_constraint | kit's points | 9 | 4.4 | -4.96 | 33 | 67 |
-| D | hold_rising | rise_constraint | all | 81 | 15.0 | -5.41 | 37 | 63 |
-| D | hold_rising | rise_constraint | kit's points | 9 | 11.8 | -5.04 | 33 | 67 |
-| D | setup_rising | fall_constraint | all | 99 | 8.0 | +24.37 | 89 | 11 |
-| D | setup_rising | fall_constraint | kit's points | 9 | 9.5 | +28.71 | 100 | 0 |
-| D | setup_rising | rise_constraint | all | 72 | 20.1 | +17.77 | 88 | 12 |
-| D | setup_rising | rise_constraint | kit's points | 9 | 22.0 | +18.26 | 100 | 0 |
-| Q | rising_edge | cell_fall | all | 49 | 3.8 | +16.90 | 82 | 18 |
-| Q | rising_edge | cell_fall | kit's points | 49 | 3.8 | +16.90 | 82 | 18 |
-| Q | rising_edge | cell_rise | all | 49 | 3.2 | +7.34 | 78 | 22 |
-| Q | rising_edge | cell_rise | kit's points | 49 | 3.2 | +7.34 | 78 | 22 |
-| Q | rising_edge | fall_transition | all | 49 | 4.3 | -0.66 | 43 | 57 |
-| Q | rising_edge | fall_transition | kit's points | 49 | 4.3 | -0.66 | 43 | 57 |
-| Q | rising_edge | rise_transition | all | 49 | 14.6 | +14.60 | 100 | 0 |
-| Q | rising_edge | rise_transition | kit's points | 49 | 14.6 | +14.60 | 100 | 0 |
+| D | hold_rising | fall_constraint | all | 90 | 7.5 | +1.96 | 54 | 46 |
+| D | hold_rising | fall_constraint | kit's points | 9 | 5.9 | +0.48 | 56 | 44 |
+| D | hold_rising | rise_constraint | all | 81 | 16.1 | -4.64 | 38 | 62 |
+| D | hold_rising | rise_constraint | kit's points | 9 | 10.9 | -4.23 | 33 | 67 |
+| D | setup_rising | fall_constraint | all | 99 | 10.2 | +31.72 | 98 | 2 |
+| D | setup_rising | fall_constraint | kit's points | 9 | 12.9 | +35.04 | 100 | 0 |
+| D | setup_rising | rise_constraint | all | 72 | 20.8 | +18.40 | 88 | 12 |
+| D | setup_rising | rise_constraint | kit's points | 9 | 22.7 | +18.61 | 100 | 0 |
+| Q | rising_edge | cell_fall | all | 49 | 3.8 | +16.77 | 82 | 18 |
+| Q | rising_edge | cell_fall | kit's points | 49 | 3.8 | +16.77 | 82 | 18 |
+| Q | rising_edge | cell_rise | all | 49 | 3.2 | +7.72 | 80 | 20 |
+| Q | rising_edge | cell_rise | kit's points | 49 | 3.2 | +7.72 | 80 | 20 |
+| Q | rising_edge | fall_transition | all | 49 | 4.3 | -0.69 | 43 | 57 |
+| Q | rising_edge | fall_transition | kit's points | 49 | 4.3 | -0.69 | 43 | 57 |
+| Q | rising_edge | rise_transition | all | 49 | 14.6 | +14.59 | 100 | 0 |
+| Q | rising_edge | rise_transition | kit's points | 49 | 14.6 | +14.59 | 100 | 0 |
 
 ### Histogram of the gate's constraint errors (estimated)
 
@@ -89,27 +89,27 @@ Entries by error against the kit's table; build/kit_median_sky130_fd_sc_hd__dfxt
 
 | Error (%) | Entries |
 |---|---|
-| 0 to 5 | 69 |
-| 5 to 10 | 74 |
-| 10 to 15 | 30 |
-| 15 to 20 | 30 |
-| 20 to 25 | 34 |
-| 25 to 30 | 12 |
-| 30 to 40 | 18 |
-| 40 to 50 | 17 |
+| 0 to 5 | 59 |
+| 5 to 10 | 72 |
+| 10 to 15 | 40 |
+| 15 to 20 | 39 |
+| 20 to 25 | 24 |
+| 25 to 30 | 11 |
+| 30 to 40 | 16 |
+| 40 to 50 | 20 |
 | 50 to 75 | 22 |
-| 75 to 100 | 7 |
+| 75 to 100 | 10 |
 | 100 and above | 29 |
 
 ## sky130_fd_sc_hd__edfxtp_1
 
 | Netlist | Role | Constraint entries | Constraint median (%) | On the kit's points (%) | Delay and slew entries | Delay and slew median (%) | On the kit's points (%) | Bounds (%) |
 |---|---|---|---|---|---|---|---|---|
-| estimated | gate | 780 | 8.86 | 8.46 | 196 | 4.88 | 4.95 | 25 and 10 |
-| bare plain | diagnosis | 780 | 24.47 | 25.24 | 196 | 23.87 | 37.55 | none (diagnosis) |
-| extracted | diagnosis | 780 | 15.47 | 15.69 | 196 | 6.59 | 6.29 | none (diagnosis) |
+| estimated | gate | 799 | 9.40 | 8.84 | 196 | 5.31 | 5.07 | 25 and 10 |
+| bare plain | diagnosis | 799 | 24.46 | 26.17 | 196 | 23.12 | 37.61 | none (diagnosis) |
+| extracted | diagnosis | 799 | 15.37 | 16.01 | 196 | 6.62 | 6.26 | none (diagnosis) |
 
-The constraint tables run on the index recorded in the cell description for tt_025C_1v80, with no refinement: D_setup_rising_rise D 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; D_setup_rising_fall D 0.01, 0.105, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5 by CLK 0.01, 0.03, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5; D_hold_rising_rise D 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; D_hold_rising_fall D 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5 by CLK 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; DE_setup_rising_rise DE 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.0625, 1.125, 1.25, 1.375, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 0.875, 1, 1.0625, 1.125, 1.25, 1.375, 1.5; DE_setup_rising_fall DE 0.01, 0.2, 0.35, 0.425, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 1, 1.5; DE_hold_rising_rise DE 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.5; DE_hold_rising_fall DE 0.01, 0.055, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.055, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5. A table searched in several sensitising states holds the largest value of its states at each entry, as in the written library: DE_setup_rising_rise in D1_Q0 and D0_Q1; DE_setup_rising_fall in D1_Q0 and D0_Q1; DE_hold_rising_rise in D1_Q0 and D0_Q1; DE_hold_rising_fall in D1_Q0 and D0_Q1.
+The constraint tables run on the index recorded in the cell description for tt_025C_1v80, with no refinement: D_setup_rising_rise D 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; D_setup_rising_fall D 0.01, 0.105, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5 by CLK 0.01, 0.03, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5; D_hold_rising_rise D 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; D_hold_rising_fall D 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5 by CLK 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; DE_setup_rising_rise DE 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.0625, 1.125, 1.25, 1.375, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 0.875, 1, 1.0625, 1.125, 1.25, 1.375, 1.5; DE_setup_rising_fall DE 0.01, 0.2, 0.35, 0.425, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 1, 1.5; DE_hold_rising_rise DE 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.5; DE_hold_rising_fall DE 0.01, 0.055, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 1, 1.5 by CLK 0.01, 0.055, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 1, 1.5. A table searched in several sensitising states holds the largest value of its states at each entry, as in the written library: DE_setup_rising_rise in D1_Q0 and D0_Q1; DE_setup_rising_fall in D1_Q0 and D0_Q1; DE_hold_rising_rise in D1_Q0 and D0_Q1; DE_hold_rising_fall in D1_Q0 and D0_Q1.
 
 ### By table
 
@@ -117,88 +117,88 @@ The constraint tables run on the index recorded in the cell description for tt_0
 
 | Pin | Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) | Below (%) |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | all | 72 | 15.7 | -46.92 | 0 | 100 |
-| D | hold_rising | fall_constraint | kit's points | 9 | 18.1 | -52.28 | 0 | 100 |
-| D | hold_rising | rise_constraint | all | 81 | 7.8 | +6.63 | 67 | 33 |
-| D | hold_rising | rise_constraint | kit's points | 9 | 5.7 | +6.97 | 67 | 33 |
-| DE | hold_rising | fall_constraint | all | 81 | 5.7 | -12.13 | 19 | 81 |
-| DE | hold_rising | fall_constraint | kit's points | 9 | 7.8 | -12.62 | 11 | 89 |
-| DE | hold_rising | rise_constraint | all | 100 | 8.9 | +13.04 | 75 | 25 |
-| DE | hold_rising | rise_constraint | kit's points | 9 | 7.0 | +12.89 | 67 | 33 |
-| D | setup_rising | fall_constraint | all | 99 | 10.5 | +48.07 | 100 | 0 |
-| D | setup_rising | fall_constraint | kit's points | 9 | 13.4 | +63.75 | 100 | 0 |
-| D | setup_rising | rise_constraint | all | 72 | 7.6 | -12.23 | 25 | 75 |
-| D | setup_rising | rise_constraint | kit's points | 9 | 6.2 | -12.50 | 22 | 78 |
-| DE | setup_rising | fall_constraint | all | 80 | 4.0 | -8.02 | 44 | 56 |
-| DE | setup_rising | fall_constraint | kit's points | 9 | 3.7 | +0.70 | 56 | 44 |
-| DE | setup_rising | rise_constraint | all | 195 | 12.8 | +29.26 | 87 | 13 |
-| DE | setup_rising | rise_constraint | kit's points | 9 | 10.3 | +25.05 | 89 | 11 |
-| Q | rising_edge | cell_fall | all | 49 | 4.8 | +24.73 | 86 | 14 |
-| Q | rising_edge | cell_fall | kit's points | 7 | 6.6 | +23.12 | 86 | 14 |
-| Q | rising_edge | cell_rise | all | 49 | 3.5 | -7.81 | 39 | 61 |
-| Q | rising_edge | cell_rise | kit's points | 7 | 3.6 | -10.57 | 0 | 100 |
-| Q | rising_edge | fall_transition | all | 49 | 1.6 | +1.71 | 71 | 29 |
-| Q | rising_edge | fall_transition | kit's points | 7 | 7.5 | +3.67 | 100 | 0 |
-| Q | rising_edge | rise_transition | all | 49 | 11.8 | +12.33 | 100 | 0 |
-| Q | rising_edge | rise_transition | kit's points | 7 | 4.8 | +1.46 | 100 | 0 |
+| D | hold_rising | fall_constraint | all | 72 | 12.5 | -37.46 | 0 | 100 |
+| D | hold_rising | fall_constraint | kit's points | 9 | 14.6 | -41.27 | 0 | 100 |
+| D | hold_rising | rise_constraint | all | 81 | 7.7 | +7.98 | 68 | 32 |
+| D | hold_rising | rise_constraint | kit's points | 9 | 5.8 | +9.04 | 67 | 33 |
+| DE | hold_rising | fall_constraint | all | 100 | 5.2 | -11.24 | 27 | 73 |
+| DE | hold_rising | fall_constraint | kit's points | 9 | 7.2 | -10.99 | 22 | 78 |
+| DE | hold_rising | rise_constraint | all | 100 | 8.7 | +12.87 | 75 | 25 |
+| DE | hold_rising | rise_constraint | kit's points | 9 | 7.0 | +12.85 | 67 | 33 |
+| D | setup_rising | fall_constraint | all | 99 | 13.0 | +58.20 | 100 | 0 |
+| D | setup_rising | fall_constraint | kit's points | 9 | 16.6 | +75.68 | 100 | 0 |
+| D | setup_rising | rise_constraint | all | 72 | 7.0 | -10.99 | 25 | 75 |
+| D | setup_rising | rise_constraint | kit's points | 9 | 5.7 | -11.39 | 22 | 78 |
+| DE | setup_rising | fall_constraint | all | 80 | 5.9 | -15.66 | 32 | 68 |
+| DE | setup_rising | fall_constraint | kit's points | 9 | 4.8 | -7.33 | 33 | 67 |
+| DE | setup_rising | rise_constraint | all | 195 | 16.2 | +36.95 | 95 | 5 |
+| DE | setup_rising | rise_constraint | kit's points | 9 | 13.6 | +32.86 | 100 | 0 |
+| Q | rising_edge | cell_fall | all | 49 | 5.6 | +30.02 | 86 | 14 |
+| Q | rising_edge | cell_fall | kit's points | 7 | 8.1 | +28.35 | 86 | 14 |
+| Q | rising_edge | cell_rise | all | 49 | 3.3 | -6.92 | 39 | 61 |
+| Q | rising_edge | cell_rise | kit's points | 7 | 3.3 | -9.65 | 0 | 100 |
+| Q | rising_edge | fall_transition | all | 49 | 1.6 | +1.55 | 73 | 27 |
+| Q | rising_edge | fall_transition | kit's points | 7 | 7.6 | +3.74 | 100 | 0 |
+| Q | rising_edge | rise_transition | all | 49 | 11.9 | +12.35 | 100 | 0 |
+| Q | rising_edge | rise_transition | kit's points | 7 | 4.6 | +1.42 | 100 | 0 |
 
 #### Bare plain netlist
 
 | Pin | Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) | Below (%) |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | all | 72 | 15.5 | +20.49 | 58 | 42 |
-| D | hold_rising | fall_constraint | kit's points | 9 | 17.5 | +0.37 | 56 | 44 |
-| D | hold_rising | rise_constraint | all | 81 | 35.0 | +45.24 | 78 | 22 |
-| D | hold_rising | rise_constraint | kit's points | 9 | 35.3 | +46.07 | 78 | 22 |
-| DE | hold_rising | fall_constraint | all | 81 | 18.9 | +46.45 | 89 | 11 |
-| DE | hold_rising | fall_constraint | kit's points | 9 | 13.2 | +34.75 | 67 | 33 |
-| DE | hold_rising | rise_constraint | all | 100 | 35.6 | +53.08 | 83 | 17 |
-| DE | hold_rising | rise_constraint | kit's points | 9 | 41.4 | +47.24 | 89 | 11 |
-| D | setup_rising | fall_constraint | all | 99 | 16.5 | -53.53 | 25 | 75 |
-| D | setup_rising | fall_constraint | kit's points | 9 | 17.7 | -23.71 | 33 | 67 |
-| D | setup_rising | rise_constraint | all | 72 | 32.5 | -53.81 | 18 | 82 |
-| D | setup_rising | rise_constraint | kit's points | 9 | 32.1 | -49.96 | 22 | 78 |
-| DE | setup_rising | fall_constraint | all | 80 | 21.7 | -68.68 | 14 | 86 |
-| DE | setup_rising | fall_constraint | kit's points | 9 | 24.0 | -45.08 | 22 | 78 |
-| DE | setup_rising | rise_constraint | all | 195 | 25.3 | -33.66 | 29 | 71 |
-| DE | setup_rising | rise_constraint | kit's points | 9 | 32.5 | -72.90 | 33 | 67 |
-| Q | rising_edge | cell_fall | all | 49 | 27.7 | -128.72 | 0 | 100 |
-| Q | rising_edge | cell_fall | kit's points | 7 | 31.8 | -107.84 | 0 | 100 |
-| Q | rising_edge | cell_rise | all | 49 | 38.3 | -137.52 | 10 | 90 |
-| Q | rising_edge | cell_rise | kit's points | 7 | 47.2 | -143.59 | 0 | 100 |
-| Q | rising_edge | fall_transition | all | 49 | 20.2 | -21.28 | 0 | 100 |
-| Q | rising_edge | fall_transition | kit's points | 7 | 28.1 | -13.80 | 0 | 100 |
-| Q | rising_edge | rise_transition | all | 49 | 19.2 | +1.58 | 57 | 43 |
-| Q | rising_edge | rise_transition | kit's points | 7 | 37.7 | -11.54 | 0 | 100 |
+| D | hold_rising | fall_constraint | all | 72 | 16.2 | +27.40 | 67 | 33 |
+| D | hold_rising | fall_constraint | kit's points | 9 | 19.0 | +7.20 | 67 | 33 |
+| D | hold_rising | rise_constraint | all | 81 | 36.0 | +46.31 | 78 | 22 |
+| D | hold_rising | rise_constraint | kit's points | 9 | 36.3 | +48.24 | 78 | 22 |
+| DE | hold_rising | fall_constraint | all | 100 | 19.3 | +38.16 | 92 | 8 |
+| DE | hold_rising | fall_constraint | kit's points | 9 | 13.8 | +36.48 | 78 | 22 |
+| DE | hold_rising | rise_constraint | all | 100 | 35.5 | +52.54 | 83 | 17 |
+| DE | hold_rising | rise_constraint | kit's points | 9 | 41.0 | +46.67 | 89 | 11 |
+| D | setup_rising | fall_constraint | all | 99 | 15.8 | -49.07 | 30 | 70 |
+| D | setup_rising | fall_constraint | kit's points | 9 | 15.4 | -18.93 | 33 | 67 |
+| D | setup_rising | rise_constraint | all | 72 | 32.1 | -52.56 | 18 | 82 |
+| D | setup_rising | rise_constraint | kit's points | 9 | 31.4 | -48.91 | 22 | 78 |
+| DE | setup_rising | fall_constraint | all | 80 | 23.0 | -74.00 | 14 | 86 |
+| DE | setup_rising | fall_constraint | kit's points | 9 | 25.2 | -50.34 | 22 | 78 |
+| DE | setup_rising | rise_constraint | all | 195 | 26.0 | -30.25 | 30 | 70 |
+| DE | setup_rising | rise_constraint | kit's points | 9 | 31.0 | -69.54 | 33 | 67 |
+| Q | rising_edge | cell_fall | all | 49 | 26.5 | -123.78 | 0 | 100 |
+| Q | rising_edge | cell_fall | kit's points | 7 | 30.2 | -102.86 | 0 | 100 |
+| Q | rising_edge | cell_rise | all | 49 | 38.1 | -136.77 | 10 | 90 |
+| Q | rising_edge | cell_rise | kit's points | 7 | 47.2 | -142.83 | 0 | 100 |
+| Q | rising_edge | fall_transition | all | 49 | 20.2 | -21.24 | 0 | 100 |
+| Q | rising_edge | fall_transition | kit's points | 7 | 28.1 | -13.81 | 0 | 100 |
+| Q | rising_edge | rise_transition | all | 49 | 19.2 | +1.59 | 57 | 43 |
+| Q | rising_edge | rise_transition | kit's points | 7 | 37.7 | -11.56 | 0 | 100 |
 
 #### Extracted netlist
 
 | Pin | Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) | Below (%) |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | all | 72 | 25.0 | -70.71 | 0 | 100 |
-| D | hold_rising | fall_constraint | kit's points | 9 | 25.7 | -72.72 | 0 | 100 |
-| D | hold_rising | rise_constraint | all | 81 | 5.7 | -5.16 | 38 | 62 |
-| D | hold_rising | rise_constraint | kit's points | 9 | 4.3 | -7.66 | 33 | 67 |
-| DE | hold_rising | fall_constraint | all | 81 | 9.9 | -23.83 | 9 | 91 |
-| DE | hold_rising | fall_constraint | kit's points | 9 | 13.9 | -25.43 | 11 | 89 |
-| DE | hold_rising | rise_constraint | all | 100 | 6.9 | +4.31 | 60 | 40 |
-| DE | hold_rising | rise_constraint | kit's points | 9 | 8.0 | +1.67 | 56 | 44 |
-| D | setup_rising | fall_constraint | all | 99 | 22.5 | +82.05 | 100 | 0 |
-| D | setup_rising | fall_constraint | kit's points | 9 | 25.0 | +95.08 | 100 | 0 |
-| D | setup_rising | rise_constraint | all | 72 | 5.3 | -0.99 | 49 | 51 |
-| D | setup_rising | rise_constraint | kit's points | 9 | 5.5 | +1.85 | 56 | 44 |
-| DE | setup_rising | fall_constraint | all | 80 | 2.3 | +9.50 | 79 | 21 |
-| DE | setup_rising | fall_constraint | kit's points | 9 | 3.9 | +11.75 | 89 | 11 |
-| DE | setup_rising | rise_constraint | all | 195 | 26.9 | +61.56 | 100 | 0 |
-| DE | setup_rising | rise_constraint | kit's points | 9 | 25.4 | +61.49 | 100 | 0 |
-| Q | rising_edge | cell_fall | all | 49 | 2.9 | +11.37 | 82 | 18 |
-| Q | rising_edge | cell_fall | kit's points | 7 | 3.0 | +8.86 | 71 | 29 |
-| Q | rising_edge | cell_rise | all | 49 | 8.4 | +27.23 | 96 | 4 |
-| Q | rising_edge | cell_rise | kit's points | 7 | 7.4 | +23.58 | 86 | 14 |
-| Q | rising_edge | fall_transition | all | 49 | 6.1 | +5.25 | 86 | 14 |
-| Q | rising_edge | fall_transition | kit's points | 7 | 10.0 | +4.90 | 100 | 0 |
-| Q | rising_edge | rise_transition | all | 49 | 13.9 | +14.44 | 100 | 0 |
-| Q | rising_edge | rise_transition | kit's points | 7 | 6.3 | +1.93 | 100 | 0 |
+| D | hold_rising | fall_constraint | all | 72 | 21.1 | -61.05 | 0 | 100 |
+| D | hold_rising | fall_constraint | kit's points | 9 | 21.1 | -62.95 | 0 | 100 |
+| D | hold_rising | rise_constraint | all | 81 | 5.7 | -3.56 | 42 | 58 |
+| D | hold_rising | rise_constraint | kit's points | 9 | 4.8 | -5.76 | 33 | 67 |
+| DE | hold_rising | fall_constraint | all | 100 | 9.6 | -22.43 | 12 | 88 |
+| DE | hold_rising | fall_constraint | kit's points | 9 | 12.2 | -23.85 | 22 | 78 |
+| DE | hold_rising | rise_constraint | all | 100 | 6.6 | +3.68 | 58 | 42 |
+| DE | hold_rising | rise_constraint | kit's points | 9 | 11.3 | +1.45 | 56 | 44 |
+| D | setup_rising | fall_constraint | all | 99 | 26.3 | +95.16 | 100 | 0 |
+| D | setup_rising | fall_constraint | kit's points | 9 | 29.7 | +108.92 | 100 | 0 |
+| D | setup_rising | rise_constraint | all | 72 | 4.9 | +0.32 | 50 | 50 |
+| D | setup_rising | rise_constraint | kit's points | 9 | 5.1 | +2.81 | 56 | 44 |
+| DE | setup_rising | fall_constraint | all | 80 | 2.9 | +0.24 | 50 | 50 |
+| DE | setup_rising | fall_constraint | kit's points | 9 | 1.3 | +3.12 | 56 | 44 |
+| DE | setup_rising | rise_constraint | all | 195 | 31.1 | +70.81 | 100 | 0 |
+| DE | setup_rising | rise_constraint | kit's points | 9 | 28.9 | +70.18 | 100 | 0 |
+| Q | rising_edge | cell_fall | all | 49 | 3.7 | +16.52 | 86 | 14 |
+| Q | rising_edge | cell_fall | kit's points | 7 | 4.0 | +13.90 | 86 | 14 |
+| Q | rising_edge | cell_rise | all | 49 | 8.7 | +28.10 | 96 | 4 |
+| Q | rising_edge | cell_rise | kit's points | 7 | 7.6 | +24.44 | 86 | 14 |
+| Q | rising_edge | fall_transition | all | 49 | 6.2 | +5.31 | 86 | 14 |
+| Q | rising_edge | fall_transition | kit's points | 7 | 10.1 | +4.98 | 100 | 0 |
+| Q | rising_edge | rise_transition | all | 49 | 13.9 | +14.46 | 100 | 0 |
+| Q | rising_edge | rise_transition | kit's points | 7 | 6.3 | +1.92 | 100 | 0 |
 
 ### Histogram of the gate's constraint errors (estimated)
 
@@ -206,17 +206,17 @@ Entries by error against the kit's table; build/kit_median_sky130_fd_sc_hd__edfx
 
 | Error (%) | Entries |
 |---|---|
-| 0 to 5 | 225 |
-| 5 to 10 | 207 |
-| 10 to 15 | 130 |
-| 15 to 20 | 58 |
-| 20 to 25 | 38 |
-| 25 to 30 | 24 |
-| 30 to 40 | 36 |
-| 40 to 50 | 24 |
-| 50 to 75 | 18 |
-| 75 to 100 | 8 |
-| 100 and above | 12 |
+| 0 to 5 | 204 |
+| 5 to 10 | 221 |
+| 10 to 15 | 146 |
+| 15 to 20 | 62 |
+| 20 to 25 | 35 |
+| 25 to 30 | 23 |
+| 30 to 40 | 41 |
+| 40 to 50 | 22 |
+| 50 to 75 | 21 |
+| 75 to 100 | 9 |
+| 100 and above | 15 |
 
 ## Minimum pulse width of sky130_fd_sc_hd__dfxtp_1 (diagnosis)
 
