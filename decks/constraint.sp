@@ -49,7 +49,6 @@ let qnew = <<q_new>>
 let pushlimit = <<pushout>>
 let swinglimit = <<settled>>
 let tcqguess = <<tcq_guess>>
-let lead = <<lead>>
 let tfall = <<clock_fall>>
 let low = <<low_phase>>
 let tstep = <<tstep>>

@@ -178,7 +178,7 @@ def search_fields(cell, corner, constraint, settings, guesses, title, data_ramps
         "sense": 1 if constraint.kind == "setup" else -1, "keep": int(constraint.outcome == "keep"),
         "vdd": f"{vdd:.6g}", "data_from": f"{start * vdd:.6g}", "data_to": f"{end * vdd:.6g}",
         "q_old": f"{q_old * vdd:.6g}", "q_new": f"{q_new * vdd:.6g}", "pushout": f"{cell.pushout:.6g}",
-        "settled": f"{settings.settled:.6g}", "tcq_guess": f"{guess:.6g}", "lead": deck.ps(settings.lead_ps),
+        "settled": f"{settings.settled:.6g}", "tcq_guess": f"{guess:.6g}",
         "tstep": deck.ps(settings.step_ps), "tmax": deck.ps(settings.max_step_ps),
         "resolution": deck.ps(settings.resolution_ps), "capture_resolution": deck.ps(settings.capture_resolution_ps),
         "capture_step": deck.ps(settings.capture_step_ps),

@@ -556,15 +556,15 @@ def pulse_edges(pulse, width_ps, clock_ramp_ps, start, guess_ps):
     if not width_ps > 0:
         raise PushoutError(f"a pulse {width_ps:g} ps wide")
     begin = start.begin_ps(clock_ramp_ps) if pulse.high else start.fall_ps
-    capture = begin if pulse.high else begin + width_ps
-    stop = max(capture + clock_ramp_ps + WINDOW_CLOCK_TO_Q * guess_ps, begin + width_ps + clock_ramp_ps + TAIL_PS)
-    return begin, capture, stop
+    capturing = begin if pulse.high else begin + width_ps
+    stop = max(capturing + clock_ramp_ps + WINDOW_CLOCK_TO_Q * guess_ps, begin + width_ps + clock_ramp_ps + TAIL_PS)
+    return begin, capturing, stop
 
 
 def pulse_sources(pulse, start, vdd, width_ps, clock_ramp_ps, guess_ps):
     """(clock PWL, data PWL, capturing ramp start, capture time, stop) in seconds and volts. D moves to its new level
     in the prior state start, while CLK is high."""
-    begin, capture, stop = pulse_edges(pulse, width_ps, clock_ramp_ps, start, guess_ps)
+    begin, capturing, stop = pulse_edges(pulse, width_ps, clock_ramp_ps, start, guess_ps)
     last = stop + 1000.0
     shape = pulse_shape(begin, width_ps, clock_ramp_ps)
     if pulse.high:
@@ -574,8 +574,8 @@ def pulse_sources(pulse, start, vdd, width_ps, clock_ramp_ps, guess_ps):
     data = start.pin_points(pulse.data, vdd) + [(last, pulse.level * vdd)]
     clock = [(time * 1e-12, volts) for time, volts in clock]
     data = [(time * 1e-12, volts) for time, volts in data]
-    return (deck.check_pwl(clock, "clock"), deck.check_pwl(data, "data"), capture * 1e-12,
-            (capture + clock_ramp_ps / 2) * 1e-12, stop * 1e-12)
+    return (deck.check_pwl(clock, "clock"), deck.check_pwl(data, "data"), capturing * 1e-12,
+            (capturing + clock_ramp_ps / 2) * 1e-12, stop * 1e-12)
 
 
 def pulse_runs(planned, corner, settings):
