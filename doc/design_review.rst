@@ -2,11 +2,11 @@ Design review findings
 ======================
 
 Findings R1 to R16 are those that came with the plan, found before any code was written, R17 to R20 those of its
-third round, which came with the pre-layout estimate, and R21 to R30 those of its fourth and fifth rounds, which
-came with training the estimate on flip-flops and with the storage-loop term. T1 and T2 are the timed-path
-changes that the first and second rounds made to the plan without a number of their own. Cases S1 to S4 were
-found later by reading the plan and the specification, with no simulation, and S5 by a direct run. This table says what the project did
-about each and which test or run covers it. A part that is not built yet points at its row in
+third round, which came with the pre-layout estimate, and R21 to R30 those of its fourth and fifth rounds, which came
+with training the estimate on flip-flops and with the storage-loop term. T1 and T2 are the timed-path changes that
+the first and second rounds made to the plan without a number of their own. Cases S1 to S4 were found later by
+reading the plan and the specification, with no simulation, and S5 and S6 by direct runs. This table says what the
+project did about each and which test or run covers it. A part that is not built yet points at its row in
 ``signoff/pending``.
 
 .. list-table::
@@ -333,3 +333,8 @@ about each and which test or run covers it. A part that is not built yet points 
      - high
      - Operating point with CLK high, both latches set; pins move, CLK falls.
      - ``tests/test_prior.py``; libraries characterised again.
+   * - S6
+     - edfxtp_1's D hold fall was optimistic mid-interval between CLK slews 1.0 and 1.5 ns.
+     - high
+     - Its recorded index gained 1.25 ns (CLK) and 0.055 ns (D).
+     - ``tests/test_interval_middles.py``; kit-flop library characterised again.
