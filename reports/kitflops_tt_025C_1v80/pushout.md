@@ -1,6 +1,6 @@
 # Push-out at the written constraint values
 
-Made by `bihold lib` at 3c9a7a8872, 2026-12-21 21:52 UTC.
+Made by `bihold lib --libraries kitflops --from-raw` at c417641fb2, 2026-12-22 01:38 UTC.
 
 Library build/librun/lib/kitflops_tt_025C_1v80_candidates.lib at tt_025C_1v80. Every setup and hold table was read at its four grid corners and at the inner grid point nearest the middle of each axis range. At each point one transient placed D's 50% crossing exactly at the written value from CLK's 50% crossing, and a relaxed one placed it 2 ramp lengths of each edge and 3 clock-to-Q guesses away on the safe side for the nominal clock-to-Q. Every run started in the clocked prior state of the benches: the operating point solved with CLK high and both latches at Q's old level, a pin whose starting level differs moved while CLK was high, then CLK fell and stayed low for its low phase before the tested edges. Each table ran in one ngspice session with the project's simulator settings, and clock-to-Q was measured from the written waveforms by linear interpolation of the 50% crossings after that low phase began.
 
@@ -52,10 +52,10 @@ A pulse-width point is judged like a keep-value point. At slow clock slews the f
 | sky130_fd_sc_hd__edfxtp_1 | D hold_rising rise_constraint | corner (8,8) | 1.5 | 1.5 | -0.27059 | 550.60 | 605.69 | 10.01 | - | - | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D hold_rising rise_constraint | inner (6,6) | 0.75 | 0.75 | -0.20097 | 495.27 | 544.69 | 9.98 | - | - | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D hold_rising fall_constraint | corner (0,0) | 0.01 | 0.01 | -0.17862 | 268.94 | 295.82 | 9.99 | - | - | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D hold_rising fall_constraint | corner (0,7) | 0.01 | 1.5 | -0.03102 | 484.40 | 532.48 | 9.93 | - | - | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D hold_rising fall_constraint | corner (8,0) | 1.5 | 0.01 | -0.68359 | 268.94 | 295.82 | 9.99 | - | - | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D hold_rising fall_constraint | corner (8,7) | 1.5 | 1.5 | -0.55023 | 484.40 | 532.84 | 10.00 | - | - | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D hold_rising fall_constraint | inner (5,5) | 0.75 | 0.75 | -0.35867 | 429.85 | 472.75 | 9.98 | - | - | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D hold_rising fall_constraint | corner (0,8) | 0.01 | 1.5 | -0.03107 | 484.40 | 532.83 | 10.00 | - | - | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D hold_rising fall_constraint | corner (9,0) | 1.5 | 0.01 | -0.68356 | 268.94 | 295.74 | 9.97 | - | - | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D hold_rising fall_constraint | corner (9,8) | 1.5 | 1.5 | -0.55020 | 484.40 | 532.73 | 9.98 | - | - | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D hold_rising fall_constraint | inner (6,5) | 0.75 | 0.75 | -0.35867 | 429.85 | 472.76 | 9.98 | - | - | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE setup_rising rise_constraint | corner (0,0) | 0.01 | 0.01 | 0.31209 | 339.62 | 373.81 | 10.07 | D0_Q1 | D1_Q0 -0.04, D0_Q1 10.07 | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE setup_rising rise_constraint | corner (0,14) | 0.01 | 1.5 | 0.13328 | 550.49 | 605.51 | 10.00 | D0_Q1 | D1_Q0 -2.52, D0_Q1 10.00 | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE setup_rising rise_constraint | corner (12,0) | 1.5 | 0.01 | 0.40800 | 339.67 | 373.58 | 9.98 | D0_Q1 | D1_Q0 0.58, D0_Q1 9.98 | pass |

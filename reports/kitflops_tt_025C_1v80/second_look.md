@@ -1,6 +1,6 @@
 # Second look at one point
 
-Made by `bihold lib` at 3c9a7a8872, 2026-12-21 21:52 UTC.
+Made by `bihold lib --libraries kitflops --from-raw` at c417641fb2, 2026-12-22 01:39 UTC.
 
 Library build/librun/lib/kitflops_tt_025C_1v80_candidates.lib at tt_025C_1v80. For each setup and hold table in the list below, the inner grid point of the table nearest the middle of each axis range was read, and the constrained pin was placed by a plain transient with fixed sources 1 ps on the safe side and 1 ps on the unsafe side of the written value, with a relaxed run for the nominal clock-to-Q. Each run is its own ngspice deck with the project's simulator settings, measured from the written waveforms.
 

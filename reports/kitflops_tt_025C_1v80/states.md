@@ -1,6 +1,6 @@
 # Constraint tables searched in several states
 
-Made by `bihold lib` at 3c9a7a8872, 2026-12-21 21:52 UTC.
+Made by `bihold lib --libraries kitflops --from-raw` at c417641fb2, 2026-12-22 01:39 UTC.
 
 A constrained pin whose effect depends on the other inputs is searched in every sensitising state, and the larger value of the states is written at each slew pair. Each grid below gives, at each D slew (rows) and CLK slew (columns) in ns, the state that set the written entry and the other state's value below it in ps.
 

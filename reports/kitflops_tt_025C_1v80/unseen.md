@@ -1,6 +1,6 @@
 # Unseen constraint and pulse-width points
 
-Made by `bihold lib` at 3c9a7a8872, 2026-12-21 21:52 UTC.
+Made by `bihold lib --libraries kitflops --from-raw` at c417641fb2, 2026-12-22 01:38 UTC.
 
 Each point lies one third into an interval of the written index (the diagonal and anti-diagonal of those thirds, so every interval of both axes is visited). A min_pulse_width table has a CLK-slew index alone, and each of its intervals is visited one third in, the last included. The direct value is a fresh push-out search there; the written value is the table lookup. The bound is the specification's: min(3 ps, max(2 ps, 5% of the direct value)).
 
@@ -16,7 +16,7 @@ A table searched in several sensitising states is searched in each of them at ev
 | sky130_fd_sc_hd__edfxtp_1 | DE_hold_rising_rise | 17 | +1.87 | 1.16667, 0.0233333 | 3.00 | D1_Q0 | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE_setup_rising_fall | 16 | +2.63 | 0.583333, 0.666667 | 3.00 | D1_Q0 | pass |
 | sky130_fd_sc_hd__edfxtp_1 | DE_setup_rising_rise | 28 | +1.45 | 1.29167, 0.133333 | 3.00 | D0_Q1 | pass |
-| sky130_fd_sc_hd__edfxtp_1 | D_hold_rising_fall | 16 | -2.34 | 0.04, 1.16667 | 2.63 | - | pass |
+| sky130_fd_sc_hd__edfxtp_1 | D_hold_rising_fall | 17 | -1.68 | 0.025, 0.04 | 3.00 | - | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D_hold_rising_rise | 16 | -0.94 | 0.0233333, 1.16667 | 2.00 | - | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D_setup_rising_fall | 20 | +1.74 | 0.25, 0.133333 | 3.00 | - | pass |
 | sky130_fd_sc_hd__edfxtp_1 | D_setup_rising_rise | 15 | -2.31 | 1.16667, 0.0233333 | 3.00 | - | pass |
