@@ -173,10 +173,10 @@ estimate digests (`bihold prelayout check`), that Yosys maps a four-stage scan c
 ## Measured
 
 The whole CI run (`.ci/run` on a clean clone, an empty HOME, two cores by `taskset -c 0,1`, while `make kitmedian`
-ran on four of the machine's other cores) took 24 min 23 s at 90aa7a2 and ended green: 2.6 min for the environment
-and tests, 0.6 min for the round trip, 12.9 min for the sample, 4.4 min for signoff on its three configurations (of
-which the planted faults took 242 s), and 3.9 min for the committed-library gate (32 tables of both committed
-libraries, 88 ngspice jobs, 465 CPU seconds, all within their bounds). One session a table costs about an eighth of
+ran on six of the machine's other cores) took 27 min 35 s at d3f8560 and ended green: 3.6 min for the environment
+and tests, 0.7 min for the round trip, 13.9 min for the sample, 5.0 min for signoff on its three configurations (of
+which the planted faults took 271 s), and 4.4 min for the committed-library gate (32 tables of both committed
+libraries, 88 ngspice jobs, 519 CPU seconds, all within their bounds). One session a table costs about an eighth of
 the CPU time of one ngspice process a step on the same search (8.69 times in `reports/bench.md`, `make bench` at
 e0297d1).
 
@@ -209,45 +209,52 @@ and 9.0 ps wider (low) than the kit's. At 0.5 and 1.5 ns the kit's values are th
 pulse that reaches the rail, and ours are the narrowest pulse that still captures, 32 to 44% narrower
 (`reports/kit_median.md`).
 
-Both committed libraries were characterised by `bihold --workers 6 --build build/librun lib`, started at 8f2a5b1,
-which wrote its reports at 3c9a7a8 with the same stimulus: 3428 constraint slew pairs and 82 pulse-width CLK slews
-in every state, 44628 transients, 9522 CPU seconds, 30 min on six workers for the characterisation, 36 min in all.
-Every own gate passes in every state (`reports/bihold_tt_025C_1v80/` and `reports/kitflops_tt_025C_1v80/`):
+The library of our flops was characterised by `bihold --workers 6 --build build/librun lib`, started at 8f2a5b1,
+which wrote its reports at 3c9a7a8. With the kit-flop library of that run it took 3428 constraint slew pairs and 82
+pulse-width CLK slews in every state, 44628 transients, 9522 CPU seconds, 30 min on six workers for the
+characterisation and 36 min in all. The kit-flop library was characterised by `bihold --workers 7 --build
+build/librun lib --libraries kitflops`, started at 6c82212 (1634 constraint slew pairs, 20146 transients, 3142 CPU
+seconds, 9.5 min for the characterisation), and written and gated from its raw results by `lib --from-raw` at
+c417641. Every own gate passes in every state (`reports/bihold_tt_025C_1v80/` and `reports/kitflops_tt_025C_1v80/`):
 
 | Library | Unseen points (worst error against its bound) | Push-out points | Second looks | Timed path (worst) |
 |---|---|---|---|---|
 | bihold_tt_025C_1v80 | 315 of 315 (bh_sdff_tg_1 SI_hold_rising_fall +2.72 ps, bound 3.00 ps) | 92 of 92 | 7 of 7 | +7.66% (bh_sdff_tg_1, period at 0.1 ns, Q fall) |
-| kitflops_tt_025C_1v80 | 213 of 213 (edfxtp_1 D_hold_rising_fall -2.34 ps, bound 2.63 ps) | 60 of 60 | 4 of 4 | no cell of ours |
+| kitflops_tt_025C_1v80 | 214 of 214 (edfxtp_1 DE_setup_rising_fall +2.63 ps, bound 3.00 ps) | 60 of 60 | 4 of 4 | no cell of ours |
 
 Both configurations end in SIGNOFF PASS, including signoff's arcs check, which runs a select pin's setup and hold
-storing either level. In the SE and DE tables the two states differ by up to 198 ps, and in seven of the eight
-tables each state sets some entries (`states.md` in each report folder): in bh_sdff_tg_1's SE_hold_rising_rise D=1
-SI=0 sets 66 entries, mostly at low slews, and D=0 SI=1 the other 33. Where the states cross, the written larger
-value has a valley that bilinear lookup overshoots, so edfxtp_1's recorded index has points added along those lines
+storing either level. In the SE and DE tables the two states differ by up to 198 ps, and in seven of the eight tables
+each state sets some entries (`states.md` in each report folder): in bh_sdff_tg_1's SE_hold_rising_rise D=1 SI=0 sets
+66 entries, mostly at low slews, and D=0 SI=1 the other 33. Where the states cross, the written larger value has a
+valley that bilinear lookup overshoots, so edfxtp_1's recorded index has points added along those lines
 (DE_setup_rising_rise every 0.125 ns between 0.75 and 1.5 ns, 0.875 ns in DE_hold_rising_rise and 0.625 ns in
-DE_hold_rising_fall, each where a run of `make lib` missed the unseen-point bound). edfxtp_1's keep-value tables
-flip rather than glitch: at the written value Q moves by 0.01 to 0.42% of the swing, so no offset shows the 10%
-excursion, and the push-out check judges such a point at the written value and 1 ps tighter.
+DE_hold_rising_fall, each where a run of `make lib` missed the unseen-point bound). Its D_hold_rising_fall bends
+along CLK slew near 1 ns and along D slew below 0.1 ns, where the hold is small and the bound 2 ps, and bilinear
+lookup lies furthest from such a curve in the middle of an interval, so that table has 1.25 ns on the CLK axis and
+0.055 ns on the D axis, as dfxtp_1's has (`tests/test_interval_middles.py` searches it directly at D 0.03 ns and CLK
+1.25 ns). edfxtp_1's keep-value tables flip rather than glitch: at the written value Q moves by 0.01 to 0.42% of the
+swing, so no offset shows the 10% excursion, and the push-out check judges such a point at the written value and 1 ps
+tighter.
 
-The kit's edfxtp_1 has a constraint median of 9.40% over 799 entries and 8.84% over the 72 on the kit's own index
-points (bound 25% on each), and a delay and slew median of 5.31% (bound 10%), from make lib at 8f2a5b1 and from
-signoff's reference table in the same build; `make kitmedian` at 90aa7a2 gave the same three figures
-(`reports/kit_median.md`). Its bare plain netlist gives 24.46% (26.17% on the kit's points) and 23.12%, and its
-extracted layout 15.37% (16.01%) and 6.62%, so on this flop the estimate is closer to the kit than the layout
-through our benches. At the median of each table, its D hold fall is the most optimistic (ours 37.5 ps below the
-kit's, and 61.1 ps below on the extracted layout) and its DE setup rise has the largest error (16.2%).
+The kit's edfxtp_1 has a constraint median of 9.56% over 817 entries and 8.84% over the 72 on the kit's own index
+points (bound 25% on each), and a delay and slew median of 5.31% (bound 10%), from the kit-flop library above, from
+signoff's reference table in the CI run at d3f8560 and from `make kitmedian` at d3f8560 (`reports/kit_median.md`).
+Its bare plain netlist gives 24.69% (26.17% on the kit's points) and 23.12%, and its extracted layout 15.63% (16.01%)
+and 6.62%, so on this flop the estimate is closer to the kit than the layout through our benches. At the median of
+each table, its D hold fall is the most optimistic (ours 40.2 ps below the kit's, and 52.6 ps below on the extracted
+layout) and its DE setup rise has the largest error (16.2%).
 
 The kit flop sky130_fd_sc_hd__dfxtp_1 is in the sample library and in the kit-flop library, characterised on its
 estimated netlist (estimate drive1_reach_marks, digest b88ea2e6f822). Against the kit's tables its constraint median
-is 14.97% over 342 entries and 15.97% over the 36 entries on the kit's own index points (the specification's bound
-is 25% on each), and its delay and slew median 3.98% (bound 10%). `make kitmedian` at 90aa7a2, the sample at 8f2a5b1
-and the kit-flop library of make lib at 8f2a5b1 gave these figures, and so did our count from signoff's reference
-table in the CI run at 90aa7a2. The bare plain netlist gives 27.11% (28.64% on the kit's points) and 24.57%, the
-kit's extracted layout 11.01% (11.33%) and 5.24%.
+is 14.97% over 342 entries and 15.97% over the 36 entries on the kit's own index points (the specification's bound is
+25% on each), and its delay and slew median 3.98% (bound 10%). `make kitmedian` at d3f8560, the sample at 8f2a5b1 and
+the kit-flop library above gave these figures, and so did our count from signoff's reference table in the CI run at
+d3f8560. The bare plain netlist gives 27.11% (28.64% on the kit's points) and 24.57%, the kit's extracted layout
+11.01% (11.33%) and 5.24%.
 
 - At the median of each table, our hold is 7.0 ps (fall) and 10.2 ps (rise) below the kit's, against 2.0 ps above
   and 4.6 ps below from the extracted layout, and our setup 34.5 and 19.0 ps above it, against 31.7 and 18.4 ps
-  (`make kitmedian` at 90aa7a2).
+  (`make kitmedian` at d3f8560).
 - The estimate puts dfxtp_1's two internal clock nets 0.20 fF above their extracted totals, and on the flops of the
   held-out cores 22 of 28 clock nets are within 0.3 fF of extracted, the largest miss 0.49 fF (sdfbbp_1)
   (`reports/prelayout.md`, a diagnosis: no gated flop enters the fit or the choice).

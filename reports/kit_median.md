@@ -1,6 +1,6 @@
 # Gated kit flops against the kit's tables
 
-Made by `make kitmedian` at 90aa7a2ecf, 2026-12-21 22:00 UTC.
+Made by `make kitmedian` at d3f8560edd, 2026-12-22 01:41 UTC.
 
 Each gated kit flop runs through our benches three ways: from its bare plain netlist, from the pre-layout estimate of that netlist (build/CORNER/CELL.spice, which every bench and signoff simulate), and from the kit's extracted layout (signoff extract). Each entry of our table that lies inside the kit's index range is compared with the kit's table, looked up by variable name at our slews and load. The error is |ours - kit| / |kit|, and the signed difference is ours minus the kit's in ps, so a hold that is too small (optimistic) reads as negative.
 
@@ -105,11 +105,11 @@ Entries by error against the kit's table; build/kit_median_sky130_fd_sc_hd__dfxt
 
 | Netlist | Role | Constraint entries | Constraint median (%) | On the kit's points (%) | Delay and slew entries | Delay and slew median (%) | On the kit's points (%) | Bounds (%) |
 |---|---|---|---|---|---|---|---|---|
-| estimated | gate | 799 | 9.40 | 8.84 | 196 | 5.31 | 5.07 | 25 and 10 |
-| bare plain | diagnosis | 799 | 24.46 | 26.17 | 196 | 23.12 | 37.61 | none (diagnosis) |
-| extracted | diagnosis | 799 | 15.37 | 16.01 | 196 | 6.62 | 6.26 | none (diagnosis) |
+| estimated | gate | 817 | 9.56 | 8.84 | 196 | 5.31 | 5.07 | 25 and 10 |
+| bare plain | diagnosis | 817 | 24.69 | 26.17 | 196 | 23.12 | 37.61 | none (diagnosis) |
+| extracted | diagnosis | 817 | 15.63 | 16.01 | 196 | 6.62 | 6.26 | none (diagnosis) |
 
-The constraint tables run on the index recorded in the cell description for tt_025C_1v80, with no refinement: D_setup_rising_rise D 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; D_setup_rising_fall D 0.01, 0.105, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5 by CLK 0.01, 0.03, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5; D_hold_rising_rise D 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; D_hold_rising_fall D 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5 by CLK 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; DE_setup_rising_rise DE 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.0625, 1.125, 1.25, 1.375, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 0.875, 1, 1.0625, 1.125, 1.25, 1.375, 1.5; DE_setup_rising_fall DE 0.01, 0.2, 0.35, 0.425, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 1, 1.5; DE_hold_rising_rise DE 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.5; DE_hold_rising_fall DE 0.01, 0.055, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 1, 1.5 by CLK 0.01, 0.055, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 1, 1.5. A table searched in several sensitising states holds the largest value of its states at each entry, as in the written library: DE_setup_rising_rise in D1_Q0 and D0_Q1; DE_setup_rising_fall in D1_Q0 and D0_Q1; DE_hold_rising_rise in D1_Q0 and D0_Q1; DE_hold_rising_fall in D1_Q0 and D0_Q1.
+The constraint tables run on the index recorded in the cell description for tt_025C_1v80, with no refinement: D_setup_rising_rise D 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; D_setup_rising_fall D 0.01, 0.105, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5 by CLK 0.01, 0.03, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5; D_hold_rising_rise D 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.5; D_hold_rising_fall D 0.01, 0.055, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5 by CLK 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 1, 1.25, 1.5; DE_setup_rising_rise DE 0.01, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.0625, 1.125, 1.25, 1.375, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 0.875, 1, 1.0625, 1.125, 1.25, 1.375, 1.5; DE_setup_rising_fall DE 0.01, 0.2, 0.35, 0.425, 0.5, 0.75, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 1, 1.5; DE_hold_rising_rise DE 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.5 by CLK 0.01, 0.05, 0.1, 0.2, 0.35, 0.5, 0.75, 0.875, 1, 1.5; DE_hold_rising_fall DE 0.01, 0.055, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 1, 1.5 by CLK 0.01, 0.055, 0.1, 0.2, 0.35, 0.5, 0.625, 0.75, 1, 1.5. A table searched in several sensitising states holds the largest value of its states at each entry, as in the written library: DE_setup_rising_rise in D1_Q0 and D0_Q1; DE_setup_rising_fall in D1_Q0 and D0_Q1; DE_hold_rising_rise in D1_Q0 and D0_Q1; DE_hold_rising_fall in D1_Q0 and D0_Q1.
 
 ### By table
 
@@ -117,8 +117,8 @@ The constraint tables run on the index recorded in the cell description for tt_0
 
 | Pin | Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) | Below (%) |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | all | 72 | 12.5 | -37.46 | 0 | 100 |
-| D | hold_rising | fall_constraint | kit's points | 9 | 14.6 | -41.27 | 0 | 100 |
+| D | hold_rising | fall_constraint | all | 90 | 15.3 | -40.21 | 0 | 100 |
+| D | hold_rising | fall_constraint | kit's points | 9 | 14.6 | -41.24 | 0 | 100 |
 | D | hold_rising | rise_constraint | all | 81 | 7.7 | +7.98 | 68 | 32 |
 | D | hold_rising | rise_constraint | kit's points | 9 | 5.8 | +9.04 | 67 | 33 |
 | DE | hold_rising | fall_constraint | all | 100 | 5.2 | -11.24 | 27 | 73 |
@@ -146,7 +146,7 @@ The constraint tables run on the index recorded in the cell description for tt_0
 
 | Pin | Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) | Below (%) |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | all | 72 | 16.2 | +27.40 | 67 | 33 |
+| D | hold_rising | fall_constraint | all | 90 | 17.0 | +10.01 | 59 | 41 |
 | D | hold_rising | fall_constraint | kit's points | 9 | 19.0 | +7.20 | 67 | 33 |
 | D | hold_rising | rise_constraint | all | 81 | 36.0 | +46.31 | 78 | 22 |
 | D | hold_rising | rise_constraint | kit's points | 9 | 36.3 | +48.24 | 78 | 22 |
@@ -175,8 +175,8 @@ The constraint tables run on the index recorded in the cell description for tt_0
 
 | Pin | Timing type | Table | Entries | Count | Median error (%) | Median of ours - kit (ps) | Above (%) | Below (%) |
 |---|---|---|---|---|---|---|---|---|
-| D | hold_rising | fall_constraint | all | 72 | 21.1 | -61.05 | 0 | 100 |
-| D | hold_rising | fall_constraint | kit's points | 9 | 21.1 | -62.95 | 0 | 100 |
+| D | hold_rising | fall_constraint | all | 90 | 23.5 | -52.62 | 0 | 100 |
+| D | hold_rising | fall_constraint | kit's points | 9 | 21.1 | -62.94 | 0 | 100 |
 | D | hold_rising | rise_constraint | all | 81 | 5.7 | -3.56 | 42 | 58 |
 | D | hold_rising | rise_constraint | kit's points | 9 | 4.8 | -5.76 | 33 | 67 |
 | DE | hold_rising | fall_constraint | all | 100 | 9.6 | -22.43 | 12 | 88 |
@@ -206,17 +206,17 @@ Entries by error against the kit's table; build/kit_median_sky130_fd_sc_hd__edfx
 
 | Error (%) | Entries |
 |---|---|
-| 0 to 5 | 204 |
-| 5 to 10 | 221 |
-| 10 to 15 | 146 |
-| 15 to 20 | 62 |
-| 20 to 25 | 35 |
-| 25 to 30 | 23 |
-| 30 to 40 | 41 |
-| 40 to 50 | 22 |
-| 50 to 75 | 21 |
-| 75 to 100 | 9 |
-| 100 and above | 15 |
+| 0 to 5 | 206 |
+| 5 to 10 | 222 |
+| 10 to 15 | 147 |
+| 15 to 20 | 63 |
+| 20 to 25 | 37 |
+| 25 to 30 | 25 |
+| 30 to 40 | 43 |
+| 40 to 50 | 23 |
+| 50 to 75 | 22 |
+| 75 to 100 | 10 |
+| 100 and above | 19 |
 
 ## Minimum pulse width of sky130_fd_sc_hd__dfxtp_1 (diagnosis)
 
